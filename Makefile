@@ -1,0 +1,43 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= typical
+
+.PHONY: all deps lock pytest signoff test pending vco loop-whole loop-behavioural blocks clean
+
+all: signoff
+
+deps:
+	bash tools/install.sh
+
+lock:
+	signoff lock
+
+pytest: deps
+	$(PYTHON) -m pytest -q -m "not spice" tests
+
+signoff: deps
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: pytest pending signoff
+
+# one bench at one corner while designing
+vco loop-whole:
+	CORNER=$(CORNER) RUN_DIR=build/runs/$@-$(CORNER) $(PYTHON) benches/$(subst -,_,$@).py
+
+loop-behavioural:
+	RUN_DIR=build/runs/loop-behavioural $(PYTHON) benches/loop_whole.py \
+	  --behavioural xtal_osc,bias,level_up,pfd,charge_pump,loop_filter,vtoi,ring_vco,cml_div2,cml_to_cmos,cmos_div
+
+blocks:
+	for bench in xo bias pump cml_div2 cml_to_cmos cmos_div; do \
+	  CORNER=$(CORNER) RUN_DIR=build/runs/$$bench-$(CORNER) $(PYTHON) benches/$$bench.py || exit 1; \
+	done
+
+clean:
+	rm -rf build

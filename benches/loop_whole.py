@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+"""Whole loop on transistors at 1.6 GHz (N = 32), from a preset band with Vctrl off
+its locked value and a phase error, until lock; prints lock_phase_ps and power_mw."""
+import argparse
+import os
+import pathlib
+import re
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import loopmeasure  # noqa: E402
+import spice  # noqa: E402
+
+STEP = 12.5e-12
+STOP = 1.5e-6
+CK_LOAD = 100e-15
+MODULUS = 8
+RATE = {"sel1": 1, "sel0": 1, "trim2": 0, "trim1": 1, "trim0": 1}
+TARGET_HZ = 1.6e9
+VCTRL_OFFSET = 0.020
+PHASE_TARGET = 1e-9
+ENABLE_AT = 100e-9
+RESET_AT = 20e-9
+HOLD_CYCLES = 20
+BOUND = 100e-12
+BAND_BITS = 5
+MOTIONAL_PEAK = 2.1e-3
+
+
+def supplies():
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"])
+    found = spice.corner(os.environ.get("CORNER", "typical"))
+    return float(found["vdd"]), float(found["vddh"])
+
+
+def without_subcircuits(netlist, names):
+    kept, skipping = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if words and words[0].lower() == ".ends" and skipping:
+            skipping = False
+    return "\n".join(kept) + "\n"
+
+
+def behavioural(names):
+    text = (ROOT / "benches" / "behavioural" / "blocks.spice").read_text()
+    blocks = re.findall(r"(\.subckt (\w+) .*?\.ends \2)", text, flags=re.S)
+    return "\n".join(block for block, name in blocks if name in names) + "\n"
+
+
+def control_sources(levels, vdd):
+    lines = []
+    for name, level in levels.items():
+        if isinstance(level, tuple):
+            start, finish, at = level
+            lines.append(f"v{name} {name}_src 0 pwl(0 {start * vdd} {at} {start * vdd} "
+                         f"{at + 50e-12} {finish * vdd})")
+        else:
+            lines.append(f"v{name} {name}_src 0 {level * vdd}")
+        lines.append(f"r{name} {name}_src {name} 100")
+    return "\n".join(lines) + "\n"
+
+
+def band_levels(band):
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)}
+
+
+def ring_deck(ctx, band, vctrl, netlist, stop=25e-9):
+    """Ring, vtoi and bias with the loop's loads, vctrl held by the filter's charge."""
+    vdd, vddh = supplies()
+    levels = {"bias_en": 1, "pll_en": 1, **band_levels(band)}
+    bands = " ".join(f"band_h{bit}" for bit in reversed(range(BAND_BITS)))
+    deck = [f"ring at band {band}, vctrl {vctrl:.3f}", ctx["header"], netlist,
+            f"vvdd vdd 0 {vdd}", f"vvddh vddh 0 {vddh}", control_sources(levels, vdd)]
+    for bit in range(BAND_BITS):
+        deck.append(f"xlu{bit} band{bit} band_h{bit} band_hb{bit} vdd vddh 0 level_up")
+    deck += [
+        "xlub bias_en bias_en_h bias_en_hb vdd vddh 0 level_up",
+        "xlup pll_en pll_en_h pll_en_hb vdd vddh 0 level_up",
+        "xbias bias_en_h vref ib_cp ib_vco ib_div1 ib_div2 ib_b0 ib_b1 ib_b2 ib_b3 ib_b4 vddh vdd 0 bias",
+        "rib_cp ib_cp 0 20k", "rib_div2 ib_div2 0 10k", "rib_b4 ib_b4 0 10k",
+        "xlf vctrl 0 vref vdd 0 loop_filter",
+        "xvtoi vctrl pll_en_h ib_vco tune_p tune_n vdd vddh 0 vtoi",
+        f"xvco tune_p tune_n {bands} pll_en_h i_p i_n q_p q_n vddh 0 ring_vco",
+        "xck0 i_p i_n ib_b0 pll_en_h ck0 vddh vdd 0 cml_to_cmos",
+        "xck180 i_n i_p ib_b1 pll_en_h ck180 vddh vdd 0 cml_to_cmos",
+        "xck90 q_p q_n ib_b2 pll_en_h ck90 vddh vdd 0 cml_to_cmos",
+        "xck270 q_n q_p ib_b3 pll_en_h ck270 vddh vdd 0 cml_to_cmos",
+        "xdiv1 i_p i_n ib_div1 pll_en_h d2_p d2_n vddh 0 cml_div2",
+        "xdummy q_p q_n 0 0 dm_p dm_n vddh 0 cml_div2",
+    ]
+    for index, node in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        deck.append(f"xload{index} {node} 0 cap_cmim w=8.16u l=8.16u")
+    deck += [ring_kick(""),
+             f".ic v(vctrl)={vctrl} {filter_ic('xlf', vctrl)}",
+             ".options method=trap reltol=1e-4 vntol=1e-5 abstol=1e-10",
+             ".control", "save v(i_p) v(i_n)", f"tran {STEP} {stop} 0 {STEP}",
+             "wrdata ring.txt v(i_p) v(i_n)", ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+def ring_kick(prefix):
+    """A 100 ps current pulse at t = 0 unbalances the ring so that it starts at once;
+    an .ic on its outputs stalls the first time point."""
+    return f"ikick {prefix}i_n 0 pulse(0 300u 10p 20p 20p 100p)"
+
+
+def filter_ic(instance, vctrl):
+    """The filter's inner R-C node, named as in loop_filter."""
+    return f"v({instance}.vcap)={vctrl}"
+
+
+def with_operating_point(deck, folder, name):
+    """Solves the deck's operating point with its .ic nodes held by sources and gives every
+    other node that point as a .nodeset, so that the transient's own start begins at a
+    solution; from nothing, with .ic lines, it often fails to converge."""
+    lines = deck.splitlines()
+    start = lines.index(".control")
+    body = [line for line in lines[:start] if not line.startswith(".ic")]
+    held = re.findall(r"v\(([^)]+)\)=([-+.\deE]+)", " ".join(l for l in lines if l.startswith(".ic")))
+    body += [f"vhold{index} {node} 0 {value}" for index, (node, value) in enumerate(held)]
+    log = spice.run("\n".join(body + [".control", "op", "print all", ".endc", ".end"]) + "\n",
+                    folder, f"{name}_op")
+    forced = {node for node, _ in held}
+    nodeset = []
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and "(" not in words[0]:
+            # the q-side dummy divider has its tails off, so its nodes float and are
+            # left to the solver; a nodeset there stops it converging
+            if words[0] not in forced and "xdummy." not in words[0]:
+                nodeset.append(f".nodeset v({words[0]})={float(words[2]):.6g}")
+    if not nodeset:
+        raise spice.SpiceError(f"{name}: the operating point gave no node voltages")
+    return "\n".join(lines[:start] + nodeset + lines[start:]) + "\n"
+
+
+def ring_frequency(ctx, band, vctrl, netlist, folder):
+    name = f"ring_b{band}_v{round(vctrl * 1000)}"
+    spice.run(with_operating_point(ring_deck(ctx, band, vctrl, netlist), folder, name), folder, name)
+    t, (p, n) = spice.read_wrdata(folder / "ring.txt", 2)
+    crossings = loopmeasure.edges(t, p - n, 0.0)
+    crossings = crossings[crossings > t[-1] / 2]
+    if crossings.size < 4:
+        raise spice.SpiceError(f"ring at band {band} did not oscillate")
+    return 1.0 / np.mean(np.diff(crossings))
+
+
+def choose_band(ctx, netlist, folder):
+    """Binary search for the band nearest the target at vctrl = 0.6 V, then its neighbour."""
+    tried = {}
+
+    def frequency(band):
+        if band not in tried:
+            tried[band] = ring_frequency(ctx, band, 0.6, netlist, folder)
+        return tried[band]
+
+    band = 0
+    for bit in reversed(range(BAND_BITS)):
+        trial = band | (1 << bit)
+        if frequency(trial) <= TARGET_HZ:
+            band = trial
+    for neighbour in (band, band + 1):
+        if 0 <= neighbour < 2 ** BAND_BITS:
+            frequency(neighbour)
+    best = min((b for b in tried if abs(b - band) <= 1), key=lambda b: abs(tried[b] - TARGET_HZ))
+    return best, tried
+
+
+def locked_vctrl(ctx, band, netlist, folder):
+    """Control voltage that puts the band on the target, from two points."""
+    low, high = 0.5, 0.7
+    f_low = ring_frequency(ctx, band, low, netlist, folder)
+    f_high = ring_frequency(ctx, band, high, netlist, folder)
+    if f_high <= f_low:
+        raise spice.SpiceError(f"band {band} does not tune upward with vctrl")
+    vctrl = low + (TARGET_HZ - f_low) * (high - low) / (f_high - f_low)
+    return vctrl, (f_high - f_low) / (high - low)
+
+
+def whole_deck(ctx, band, vctrl, netlist, reset_at, enable_at, stop):
+    vdd, vddh = supplies()
+    levels = {"xo_en": 1, "xo_oe": 1, "bias_en": 1, "pll_en": 1, "preset": 0,
+              "pfd_en": (0, 1, enable_at) if enable_at is not None else 0,
+              "div_rst": (1, 0, reset_at), **RATE, **band_levels(band)}
+    ports = ("xin xout ck0 ck90 ck180 ck270 fb_clk div4_clk ref_logic xo_en xo_oe bias_en pll_en "
+             "pfd_en preset div_rst sel1 sel0 band4 band3 band2 band1 band0 trim2 trim1 trim0 "
+             "vddh vdd 0")
+    side = 8.16e-6
+    deck = [f"whole loop at band {band}", ctx["header"], netlist,
+            (ROOT / "circuits" / "easel_strobe.spice").read_text(),
+            crystal_fixture(),
+            f"vvdd vdd 0 {vdd}", f"vvddh vddh 0 {vddh}", control_sources(levels, vdd),
+            f"xdut {ports} easel_strobe", crystal_instance()]
+    for node in ("ck0", "ck90", "ck180", "ck270"):
+        deck.append(f"xload_{node} {node} 0 cap_cmim w={side} l={side}")
+    for node in ("fb_clk", "div4_clk", "ref_logic"):
+        deck.append(f"xload_{node} {node} 0 cparasitic c=10f")
+    deck += [ring_kick("xdut."),
+             f".ic v(xdut.vctrl)={vctrl} {filter_ic('xdut.xlf', vctrl)}",
+             ".options method=trap reltol=1e-4 vntol=1e-5 abstol=1e-10",
+             ".control",
+             "save v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) i(vvdd) i(vvddh) v(div4_clk)",
+             f"tran {STEP} {stop} 0 {STEP}",
+             "wrdata loop.txt v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) i(vvdd) i(vvddh)",
+             "rusage all", ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+def crystal_instance():
+    return "xcrystal xin xout vddh 0 crystal"
+
+
+def crystal_fixture():
+    """The crystal starts at its steady amplitude with the motional current zero and Cs
+    charged to I_peak/(w Cs); I_peak is the xo bench's steady motional current at typical."""
+    text = (ROOT / "benches" / "crystal.spice").read_text()
+    line = ".param xtal_vcs0=0"
+    if line not in text:
+        raise spice.SpiceError("crystal fixture has no xtal_vcs0 parameter")
+    return text.replace(line, f".param xtal_vcs0={{{MOTIONAL_PEAK}/(6.283185307*xtal_f*xtal_cs)}}")
+
+
+def run_whole(ctx, band, vctrl, netlist, folder, reset_at, enable_at, stop, name):
+    started = time.process_time()
+    deck = with_operating_point(whole_deck(ctx, band, vctrl, netlist, reset_at, enable_at, stop),
+                                folder, name)
+    log = spice.run(deck, folder, name, timeout=3600)
+    t, (ref, fb, vc, i_vdd, i_vddh) = spice.read_wrdata(folder / "loop.txt", 5)
+    return {"t": t, "ref": ref, "fb": fb, "vctrl": vc, "i_vdd": i_vdd, "i_vddh": i_vddh,
+            "log": log, "cpu": time.process_time() - started}
+
+
+def aligned_reset(ctx, band, vctrl, netlist, folder):
+    """Moves the divider's reset release by whole clock periods so that the first
+    feedback edge after enable trails its reference edge by about PHASE_TARGET."""
+    vdd, _ = supplies()
+    stop = ENABLE_AT + 45e-9
+    trial = run_whole(ctx, band, vctrl, netlist, folder, RESET_AT, None, stop, "align")
+    ref = loopmeasure.edges(trial["t"], trial["ref"], vdd / 2)
+    fb = loopmeasure.edges(trial["t"], trial["fb"], vdd / 2)
+    ref = ref[ref > ENABLE_AT]
+    fb = fb[fb > RESET_AT]
+    if ref.size < 1 or fb.size < 2:
+        raise spice.SpiceError("no reference or feedback edges before the loop closes")
+    clock = np.median(np.diff(fb)) / MODULUS
+    wanted = ref[0] + PHASE_TARGET
+    shift = (wanted - fb[np.searchsorted(fb, wanted) - 1]) % (MODULUS * clock)
+    periods = int(round(shift / clock)) % MODULUS
+    return RESET_AT + periods * clock
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--behavioural", default="", help="blocks to replace by stand-ins")
+    parser.add_argument("--stop", type=float, default=STOP)
+    args = parser.parse_args()
+
+    ctx = spice.context()
+    folder = ctx["folder"]
+    swapped = {name for name in args.behavioural.split(",") if name}
+    netlist = without_subcircuits(ctx["netlist"], swapped) + behavioural(swapped)
+    vdd, vddh = supplies()
+    wall = time.time()
+
+    band, tried = choose_band(ctx, netlist, folder)
+    vctrl, kvco = locked_vctrl(ctx, band, netlist, folder)
+    for trial_band in sorted(tried):
+        print(f"band {trial_band}: {tried[trial_band] / 1e9:.4f} GHz at 0.6 V")
+    print(f"preset band = {band}")
+    print(f"vctrl_locked_v = {vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+
+    reset_at = aligned_reset(ctx, band, vctrl + VCTRL_OFFSET, netlist, folder)
+    run = run_whole(ctx, band, vctrl + VCTRL_OFFSET, netlist, folder, reset_at, ENABLE_AT,
+                    args.stop, "loop")
+    ref = loopmeasure.edges(run["t"], run["ref"], vdd / 2)
+    fb = loopmeasure.edges(run["t"], run["fb"], vdd / 2)
+    closed = ref[ref > ENABLE_AT]
+    errors = loopmeasure.phase_errors(closed, fb)
+    lock = loopmeasure.lock_phase(closed, fb, HOLD_CYCLES)
+    settle = loopmeasure.settle_time(closed, fb, BOUND)
+    window = (closed[-HOLD_CYCLES - 1], closed[-1])
+    power = -loopmeasure.average_power(run["t"], [(vdd, run["i_vdd"]), (vddh, run["i_vddh"])],
+                                       *window)
+    stats = spice.stats(run["log"])
+
+    print(f"initial_phase_ps = {errors[0] * 1e12:.1f}")
+    print(f"settle_us = {(settle - ENABLE_AT) * 1e6:.3f}")
+    print(f"vctrl_final_v = {np.interp(window[1], run['t'], run['vctrl']):.4f}")
+    print(f"lock_phase_ps = {lock * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    for key, label in (("transient analysis time", "cpu_s"), ("accepted timepoints", "points"),
+                       ("rejected timepoints", "rejected_points"),
+                       ("transient iterations", "iterations")):
+        if key not in stats:
+            raise spice.SpiceError(f"ngspice did not report {key}")
+        print(f"{label} = {stats[key]:.0f}")
+    print(f"wall_s = {time.time() - wall:.0f}")
+    print(f"blocks_behavioural = {len(swapped)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, loopmeasure.MeasureError) as error:
+        print(f"loop_whole failed: {error}", file=sys.stderr)
+        sys.exit(1)

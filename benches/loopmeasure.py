@@ -1,0 +1,85 @@
+"""Edge, phase and power measurements of the locked loop."""
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    return t, v
+
+
+def edges(t, v, level, rising=True):
+    """Times at which v crosses level, linearly interpolated."""
+    t, v = _checked(t, v)
+    above = v >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) * (t[index + 1] - t[index]) / (v1 - v0)
+
+
+def phase_errors(ref, fb):
+    """fb minus ref for each reference edge, against its nearest feedback edge."""
+    ref = np.asarray(ref, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    if ref.size == 0 or fb.size == 0:
+        raise MeasureError("no reference or no feedback edge")
+    nearest = np.searchsorted(fb, ref)
+    below = fb[np.clip(nearest - 1, 0, fb.size - 1)]
+    above = fb[np.clip(nearest, 0, fb.size - 1)]
+    return np.where(np.abs(above - ref) < np.abs(below - ref), above - ref, below - ref)
+
+
+def lock_phase(ref, fb, cycles=20):
+    """Largest |t_fb - t_ref| over the last reference cycles."""
+    ref = np.asarray(ref, dtype=float)
+    if ref.size < cycles + 1:
+        raise MeasureError(f"{ref.size} reference edges, {cycles + 1} needed")
+    last = ref[-cycles:]
+    errors = phase_errors(last, fb)
+    period = np.median(np.diff(ref))
+    if np.any(np.abs(errors) > period / 2):
+        raise MeasureError("a reference edge has no feedback edge within half a period")
+    return float(np.max(np.abs(errors)))
+
+
+def settle_time(ref, fb, bound, start=0.0):
+    """Reference edge after which |phase error| stays under bound; inf if never."""
+    ref = np.asarray(ref, dtype=float)
+    ref = ref[ref >= start]
+    errors = np.abs(phase_errors(ref, fb))
+    outside = np.nonzero(errors >= bound)[0]
+    if outside.size == 0:
+        return float(ref[0]) if ref.size else float("inf")
+    if outside[-1] == ref.size - 1:
+        return float("inf")
+    return float(ref[outside[-1] + 1])
+
+
+def average_power(t, supplies, start, stop):
+    """Mean of the sum of v*i over [start, stop]; supplies is a list of (volts, current drawn)."""
+    t = np.asarray(t, dtype=float)
+    if not supplies:
+        raise MeasureError("no supply given")
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError("averaging window lies outside the waveform")
+    power = np.zeros_like(t)
+    for volts, current in supplies:
+        _, current = _checked(t, current)
+        power += volts * current
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("averaging window holds under two points")
+    return float(np.trapezoid(power[inside], t[inside]) / (t[inside][-1] - t[inside][0]))

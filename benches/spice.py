@@ -1,0 +1,121 @@
+"""Runs ngspice decks for the command benches and reads their wrdata output."""
+import os
+import pathlib
+import shutil
+import subprocess
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "easel_strobe.limits.toml"
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+LIBRARIES = {
+    "cornerMOSlv.lib": "mos_{process}",
+    "cornerMOShv.lib": "mos_{process}",
+    "cornerRES.lib": "res_{res}",
+    "cornerCAP.lib": "cap_{cap}",
+    "cornerHBT.lib": "hbt_{hbt}",
+    "cornerDIO.lib": "dio_{process}",
+}
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corner(name):
+    """The corner of the locked limits file, with its supplies and temperature."""
+    table = tomllib.loads(LIMITS.read_text())
+    for entry in table["corner"]:
+        if entry["name"] == name:
+            found = {"res": "typ", "cap": "typ", "hbt": "typ"} | entry
+            found["vddh"] = entry.get("params", {})["vddh"]
+            return found
+    raise SpiceError(f"no corner {name} in {LIMITS.name}")
+
+
+def header(name, temp=None):
+    """Model lines of a corner, for runs outside signoff (signoff writes its own)."""
+    found = corner(name)
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SpiceError("PDK_ROOT is not set")
+    lines = [f"* {name}"]
+    for library, section in LIBRARIES.items():
+        lines.append(f".lib {MODELS}/{library} {section.format(**found)}".replace("$PDK_ROOT", pdk))
+    lines.append(f".include {MODELS}/sg13g2_bondpad.lib".replace("$PDK_ROOT", pdk))
+    lines.append(f".temp {found['temp'] if temp is None else temp}")
+    lines.append(f".param vdd={found['vdd']}")
+    lines.append(f".param vddh={found['vddh']}")
+    return "\n".join(lines) + "\n"
+
+
+def context():
+    """Header and cell netlist of this run: signoff's when it runs us, else typical."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        header_text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        name = os.environ.get("SIGNOFF_CORNER", "typical")
+    else:
+        name = os.environ.get("CORNER", "typical")
+        header_text = header(name)
+        netlist = "\n".join(p.read_text() for p in sorted((ROOT / "circuits").glob("*.spice"))
+                            if p.name != "easel_strobe.spice")
+        folder = pathlib.Path(os.environ.get("RUN_DIR", ROOT / "build" / "runs" / name))
+    folder.mkdir(parents=True, exist_ok=True)
+    return {"corner": name, "header": header_text, "netlist": netlist, "folder": folder}
+
+
+def run(deck, folder, name="run", timeout=3600):
+    """Writes and runs one deck in batch mode; fails on any ngspice error."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "benches" / "spiceinit", folder / ".spiceinit")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"{name}: ngspice ran past {timeout} s") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
+           or "timestep too small" in line.lower() or "no simulations run" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise SpiceError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}")
+    return log
+
+
+def read_wrdata(path, columns):
+    """Reads an ngspice wrdata file of `columns` vectors into time and value arrays."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SpiceError(f"missing wrdata file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns:
+        raise SpiceError(f"{path.name}: {data.shape[1]} columns, expected {2 * columns}")
+    # breakpoints of event-driven parts repeat a time point; keep the last value
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def stats(log):
+    """CPU time, points and iterations that ngspice reports with rusage all."""
+    found = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        key, value = parts[0].strip().lower(), parts[1].split()[0] if parts[1].split() else ""
+        if key in ("total analysis time (seconds)", "transient analysis time",
+                   "transient iterations", "accepted timepoints", "rejected timepoints"):
+            try:
+                found[key] = float(value)
+            except ValueError:
+                pass
+    return found

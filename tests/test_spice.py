@@ -1,0 +1,65 @@
+import sys
+import pathlib
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import spice
+
+
+def test_corner_comes_from_the_locked_limits():
+    slow = spice.corner("slow")
+    assert (slow["process"], slow["vdd"], slow["vddh"], slow["temp"]) == ("ss", 1.14, 2.375, 125)
+    assert spice.corner("typical")["hbt"] == "typ"
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.corner("nokit_corner")
+
+
+def test_header_names_the_corner(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    text = spice.header("fast", temp=125)
+    assert ".lib /pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff" in text
+    assert "cornerHBT.lib hbt_bcs" in text
+    assert ".temp 125" in text and ".param vddh=2.625" in text
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1 0 2\n1 3 1 4\n1 5 1 6\n2 7 2 8\n")
+    t, (a, b) = spice.read_wrdata(path, 2)
+    assert list(t) == [0, 1, 2]
+    assert list(a) == [1, 5, 7] and list(b) == [2, 6, 8]
+
+
+def test_read_wrdata_fails_on_wrong_columns_or_missing_file(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1 0 2\n1 3 1 4\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(path, 3)
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(tmp_path / "none.txt", 1)
+    path.write_text("0 1 0\n1 x 1\n")
+    with pytest.raises(ValueError):
+        spice.read_wrdata(path, 1)
+
+
+def test_stats():
+    log = "Transient iterations = 120\nAccepted timepoints = 40\nTransient analysis time = 2.5\n"
+    found = spice.stats(log)
+    assert found == {"transient iterations": 120, "accepted timepoints": 40,
+                     "transient analysis time": 2.5}
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run("broken\nr1 a 0 nokit_model_value\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+def test_run_gives_the_log(tmp_path):
+    log = spice.run("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n",
+                    tmp_path)
+    assert "v(b) = 7.500000e-01" in log

@@ -1,0 +1,56 @@
+# easel-strobe
+
+easel-strobe is the clock source of a DRAM interface PHY on IHP SG13G2. It is an integer-N
+charge-pump PLL that makes quadrature CK at 1.0, 1.2, 1.4 and 1.6 GHz from a 50 MHz crystal. A
+two-stage differential npn13G2 ring gives I and Q directly and is band-switched by cap_cmim loads.
+Two CML dividers by 2 and a CMOS divider by 5 to 8 close the loop, so N runs from 20 to 32 and the
+loop bandwidth stays near 2 MHz at every rate. The reference is an on-chip Pierce amplifier with
+two weak feedback devices, a deliberately low-gm first inverter, a widened second stage, an
+amplitude regulator and break-before-make output drivers.
+
+```
+ crystal ── xtal_osc ── ref_loop ─┐           ┌─ i_p/i_n ── cml_to_cmos x2 ── ck0, ck180
+  50 MHz     │ ref_logic         pfd ─ charge_pump ─ loop_filter ─ vtoi ─ ring_vco ─┤
+             └── logic           ▲ fb                               ▲ band  └─ q_p/q_n ── cml_to_cmos x2 ── ck90, ck270
+                                 │                                  │              │
+                            cmos_div /5..8 ── cml_to_cmos ── cml_div2 ── cml_div2 ─┘
+ bias (bandgap V_BG/R and constant gm) feeds every analog block; level_up carries 1.2 V controls into the 2.5 V blocks
+```
+
+Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, and
+`circuits/easel_strobe.spice` only instantiates them. The crystal, with its pads and ESD diodes,
+is a bench fixture in `benches/crystal.spice`.
+
+## Results
+
+Figures come from the schematic (junction areas and estimated wire loads, no extraction). Each
+names the run that made it. RESULTS_TABLE
+
+## Setting up and running
+
+The sign-off command `signoff` must be on the PATH, with ngspice and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Only a final line `SIGNOFF PASS` from `signoff run` means signed off. A line
+`SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which is
+printed with every test run.
+
+On a fresh machine these two commands install the Python packages and do everything:
+
+| Command | What it does |
+|---|---|
+| `make signoff` | runs `signoff run` on each configuration in `signoff/` (the main job) |
+| `make test` | runs the pytest tests, prints `signoff/pending` and runs the sign-off |
+
+While designing, one bench at one corner is run with, for example,
+`make vco CORNER=slow` or `signoff sim signoff/easel_strobe.toml vco --corner typical`.
+`make loop-behavioural` closes the loop with the behavioural stand-ins of
+`benches/behavioural/blocks.spice`, which exist only to bring the loop up.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| `circuits/` | one subcircuit a block, and the top level |
+| `benches/` | bench scripts and decks, the crystal fixture, measurement code |
+| `tests/` | pytest tests of the measurement code |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design notes |
