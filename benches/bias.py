@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import spice  # noqa: E402
 
 FILTER_LENGTH = "69.4u"
-CGM_OUTPUTS = ["div1", "div2", "buf0", "buf1", "buf2", "buf3", "buf4"]
+CGM_OUTPUTS = ["div1", "div2", "div3", "buf0", "buf1", "buf2", "buf3", "buf4"]
 SWEEP = [("typical", None), ("slow", None), ("fast", None), ("slow", -40), ("fast", 125)]
 ICP_R_TOLERANCE = 0.05
 
@@ -56,7 +56,7 @@ v_vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
 v_en en_drive 0 pwl(0 0 {RAMP} {{vddh}} {DISABLE} {{vddh}} {DISABLE + 2e-9} 0)
 r_en en_drive en 1k
 
-x1 en vref ib_cp ib_vco ib_div1 ib_div2 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 vddh vdd 0 bias
+x1 en vref ib_cp ib_vco ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 vddh vdd 0 bias
 
 * pump input behind the filter resistor replica
 xr_filter ib_cp cp_sense 0 rppd w=2u l={FILTER_LENGTH}
@@ -162,7 +162,7 @@ def measure(time, columns, vdd, vddh):
         "ib_cp_ua": icp * 1e6,
         "ib_vco_ua": ivco * 1e6,
         "ib_div1_ua": cgm[0] * 1e6,
-        "ib_buf0_ua": cgm[2] * 1e6,
+        "ib_buf0_ua": cgm[3] * 1e6,
         "ib_cgm_min_ua": min(cgm) * 1e6,
         "ib_cgm_max_ua": max(cgm) * 1e6,
         "icp_r_v": idle("v(ib_cp)-v(cp_load)"),

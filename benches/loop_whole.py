@@ -86,7 +86,7 @@ def ring_deck(ctx, band, vctrl, netlist, stop=25e-9):
     deck += [
         "xlub bias_en bias_en_h bias_en_hb vdd vddh 0 level_up",
         "xlup pll_en pll_en_h pll_en_hb vdd vddh 0 level_up",
-        "xbias bias_en_h vref ib_cp ib_vco ib_div1 ib_div2 ib_b0 ib_b1 ib_b2 ib_b3 ib_b4 vddh vdd 0 bias",
+        "xbias bias_en_h vref ib_cp ib_vco ib_div1 ib_div2 ib_div3 ib_b0 ib_b1 ib_b2 ib_b3 ib_b4 vddh vdd 0 bias",
         "rib_cp ib_cp 0 20k", "rib_div2 ib_div2 0 10k", "rib_b4 ib_b4 0 10k",
         "xlf vctrl 0 vref vdd 0 loop_filter",
         "xvtoi vctrl pll_en_h ib_vco tune_p tune_n vdd vddh 0 vtoi",
@@ -96,7 +96,7 @@ def ring_deck(ctx, band, vctrl, netlist, stop=25e-9):
         "xck90 q_p q_n ib_b2 pll_en_h ck90 vddh vdd 0 cml_to_cmos",
         "xck270 q_n q_p ib_b3 pll_en_h ck270 vddh vdd 0 cml_to_cmos",
         "xdiv1 i_p i_n ib_div1 pll_en_h d2_p d2_n vddh 0 cml_div2",
-        "xdummy q_p q_n 0 0 dm_p dm_n vddh 0 cml_div2",
+        "xdummy q_p q_n ib_div3 pll_en_h dm_p dm_n vddh 0 cml_div2",
     ]
     for index, node in enumerate(("ck0", "ck90", "ck180", "ck270")):
         deck.append(f"xload{index} {node} 0 cap_cmim w=8.16u l=8.16u")
@@ -119,26 +119,54 @@ def filter_ic(instance, vctrl):
     return f"v({instance}.vcap)={vctrl}"
 
 
-def with_operating_point(deck, folder, name):
-    """Solves the deck's operating point with its .ic nodes held by sources and gives every
-    other node that point as a .nodeset, so that the transient's own start begins at a
-    solution; from nothing, with .ic lines, it often fails to converge."""
+def node_voltages(log):
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and "(" not in words[0]:
+            found[words[0]] = float(words[2])
+    return found
+
+
+def bias_alone(ctx, netlist, folder):
+    """Node voltages of bias by itself, with diode loads like its consumers'."""
+    vdd, vddh = supplies()
+    outputs = ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_b0", "ib_b1", "ib_b2", "ib_b3", "ib_b4")
+    loads = [f"xm{index} {node} {node} 0 0 sg13_hv_nmos w=4u l=1u" for index, node in enumerate(outputs)]
+    deck = ["bias alone", ctx["header"], netlist, f"vvdd vdd 0 {vdd}", f"vvddh vddh 0 {vddh}",
+            f"ven en 0 {vddh}", f"xbias en vref ib_cp {' '.join(outputs)} vddh vdd 0 bias",
+            "xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=4u", *loads,
+            ".control", "op", "print all", ".endc", ".end"]
+    found = node_voltages(spice.run("\n".join(deck) + "\n", folder, "bias_alone"))
+    inner = {node[len("xbias."):]: value for node, value in found.items() if node.startswith("xbias.")}
+    if not inner:
+        raise spice.SpiceError("the bias operating point gave no node voltages")
+    return inner
+
+
+def with_operating_point(ctx, deck, netlist, folder, name, bias_prefix):
+    """Gives the deck's transient a starting point that its own solver can't find.
+
+    ngspice's gmin and source stepping fail on the whole circuit with bias in it, so the
+    point is built in three steps: the deck with bias as a stand-in and its .ic nodes held
+    by sources, bias by itself, then the deck with the transistor bias started from both,
+    whose solution becomes a .nodeset on every node."""
     lines = deck.splitlines()
     start = lines.index(".control")
     body = [line for line in lines[:start] if not line.startswith(".ic")]
     held = re.findall(r"v\(([^)]+)\)=([-+.\deE]+)", " ".join(l for l in lines if l.startswith(".ic")))
     body += [f"vhold{index} {node} 0 {value}" for index, (node, value) in enumerate(held)]
-    log = spice.run("\n".join(body + [".control", "op", "print all", ".endc", ".end"]) + "\n",
-                    folder, f"{name}_op")
+    solve = [".control", "op", "print all", ".endc", ".end"]
+
+    stand_in = without_subcircuits("\n".join(body), {"bias"}) + behavioural({"bias"})
+    guess = node_voltages(spice.run(stand_in + "\n".join(solve) + "\n", folder, f"{name}_guess"))
+    guess = {node: value for node, value in guess.items() if not node.startswith(bias_prefix)}
+    guess |= {bias_prefix + node: value for node, value in bias_alone(ctx, netlist, folder).items()}
+    start_lines = [f".nodeset v({node})={value:.9g}" for node, value in guess.items()]
+
+    solved = node_voltages(spice.run("\n".join(body + start_lines + solve) + "\n", folder, f"{name}_op"))
     forced = {node for node, _ in held}
-    nodeset = []
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and "(" not in words[0]:
-            # the q-side dummy divider has its tails off, so its nodes float and are
-            # left to the solver; a nodeset there stops it converging
-            if words[0] not in forced and "xdummy." not in words[0]:
-                nodeset.append(f".nodeset v({words[0]})={float(words[2]):.6g}")
+    nodeset = [f".nodeset v({node})={value:.9g}" for node, value in solved.items() if node not in forced]
     if not nodeset:
         raise spice.SpiceError(f"{name}: the operating point gave no node voltages")
     return "\n".join(lines[:start] + nodeset + lines[start:]) + "\n"
@@ -146,7 +174,9 @@ def with_operating_point(deck, folder, name):
 
 def ring_frequency(ctx, band, vctrl, netlist, folder):
     name = f"ring_b{band}_v{round(vctrl * 1000)}"
-    spice.run(with_operating_point(ring_deck(ctx, band, vctrl, netlist), folder, name), folder, name)
+    deck = with_operating_point(ctx, ring_deck(ctx, band, vctrl, netlist), netlist, folder, name,
+                                "xbias.")
+    spice.run(deck, folder, name)
     t, (p, n) = spice.read_wrdata(folder / "ring.txt", 2)
     crossings = loopmeasure.edges(t, p - n, 0.0)
     crossings = crossings[crossings > t[-1] / 2]
@@ -232,8 +262,8 @@ def crystal_fixture():
 
 def run_whole(ctx, band, vctrl, netlist, folder, reset_at, enable_at, stop, name):
     started = time.process_time()
-    deck = with_operating_point(whole_deck(ctx, band, vctrl, netlist, reset_at, enable_at, stop),
-                                folder, name)
+    deck = with_operating_point(ctx, whole_deck(ctx, band, vctrl, netlist, reset_at, enable_at, stop),
+                                netlist, folder, name, "xdut.xbias.")
     log = spice.run(deck, folder, name, timeout=3600)
     t, (ref, fb, vc, i_vdd, i_vddh) = spice.read_wrdata(folder / "loop.txt", 5)
     return {"t": t, "ref": ref, "fb": fb, "vctrl": vc, "i_vdd": i_vdd, "i_vddh": i_vddh,

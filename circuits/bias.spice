@@ -1,4 +1,4 @@
-.subckt bias en vref ib_cp ib_vco ib_div1 ib_div2 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 vddh vdd vss
+.subckt bias en vref ib_cp ib_vco ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 vddh vdd vss
 
 * every hbt runs with selft=0, without which the operating point does not converge
 
@@ -89,6 +89,7 @@ xsgd sgm_up enb vss vss sg13_hv_nmos w=1u l=0.5u
 * constant gm outputs, 50 uA each
 xmodiv1 ib_div1 pgm vddh vddh sg13_hv_pmos w=40u l=2u ng=10
 xmodiv2 ib_div2 pgm vddh vddh sg13_hv_pmos w=40u l=2u ng=10
+xmodiv3 ib_div3 pgm vddh vddh sg13_hv_pmos w=40u l=2u ng=10  $ q-side dummy divider
 xmobuf0 ib_buf0 pgm vddh vddh sg13_hv_pmos w=40u l=2u ng=10
 xmobuf1 ib_buf1 pgm vddh vddh sg13_hv_pmos w=40u l=2u ng=10
 xmobuf2 ib_buf2 pgm vddh vddh sg13_hv_pmos w=40u l=2u ng=10

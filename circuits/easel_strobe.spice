@@ -17,7 +17,7 @@ xlu_band0 band0 band_h0 band_hb0 vdd vddh vss level_up
 * reference
 xxo xin xout xo_en_h xo_oe_h ref_loop ref_logic vddh vdd vss xtal_osc
 
-xbias bias_en_h vref ib_cp ib_vco ib_div1 ib_div2 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4
+xbias bias_en_h vref ib_cp ib_vco ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4
 + vddh vdd vss bias
 
 * phase detector, pump, filter
@@ -42,8 +42,8 @@ xdiv2 d2_p d2_n ib_div2 pll_en_h d4_p d4_n vddh vss cml_div2
 xdiv4buf d4_p d4_n ib_buf4 pll_en_h div4_clk vddh vdd vss cml_to_cmos
 xdiv div4_clk sel1 sel0 div_rst fb_clk vdd vss cmos_div
 
-* q dummy of the first divider's input, tail off to save 2 mW
-xdummy q_p q_n vss vss dummy_p dummy_n vddh vss cml_div2
+* q-side dummy of the first divider, running, so both ring stages see the same load
+xdummy q_p q_n ib_div3 pll_en_h dummy_p dummy_n vddh vss cml_div2
 
 * wire loads, estimated from a 300 um by 200 um floorplan at 0.2 fF/um
 xw_ref ref_loop vss cparasitic c=20f

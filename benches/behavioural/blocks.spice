@@ -8,13 +8,14 @@ rlog ref_src ref_logic 100
 rx xin xout 1meg
 .ends xtal_osc
 
-.subckt bias en vref ib_cp ib_vco ib_div1 ib_div2 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 vddh vdd vss
+.subckt bias en vref ib_cp ib_vco ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 vddh vdd vss
 vr vr0 vss 0.6
 rr vr0 vref 200
 icp vdd ib_cp 8u
 ivco vddh ib_vco 50u
 id1 vddh ib_div1 50u
 id2 vddh ib_div2 50u
+id3 vddh ib_div3 50u
 ib0 vddh ib_buf0 50u
 ib1 vddh ib_buf1 50u
 ib2 vddh ib_buf2 50u
