@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= typical
 
-.PHONY: all deps lock pytest signoff test pending vco loop-whole loop-behavioural blocks clean
+.PHONY: all deps lock pytest signoff test pending vco loop-whole xo-startup loop-behavioural blocks clean
 
 all: signoff
 
@@ -30,12 +30,15 @@ test: pytest pending signoff
 vco loop-whole:
 	CORNER=$(CORNER) RUN_DIR=build/runs/$@-$(CORNER) $(PYTHON) benches/$(subst -,_,$@).py
 
+xo-startup:
+	RUN_DIR=build/runs/xo-startup $(PYTHON) benches/xo_startup.py
+
 loop-behavioural:
 	RUN_DIR=build/runs/loop-behavioural $(PYTHON) benches/loop_whole.py \
 	  --behavioural xtal_osc,bias,level_up,pfd,charge_pump,loop_filter,vtoi,ring_vco,cml_div2,cml_to_cmos,cmos_div
 
 blocks:
-	for bench in xo bias pump cml_div2 cml_to_cmos cmos_div; do \
+	for bench in xo bias pfd charge_pump loop_filter level_up cml_div2 cml_to_cmos cmos_div; do \
 	  CORNER=$(CORNER) RUN_DIR=build/runs/$$bench-$(CORNER) $(PYTHON) benches/$$bench.py || exit 1; \
 	done
 

@@ -15,9 +15,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loopmeasure  # noqa: E402
 import spice  # noqa: E402
 
-STEP = 12.5e-12
+STEP = 10e-12
 STOP = 1.5e-6
-CK_LOAD = 100e-15
 MODULUS = 8
 RATE = {"sel1": 1, "sel0": 1, "trim2": 0, "trim1": 1, "trim0": 1}
 TARGET_HZ = 1.6e9
@@ -28,6 +27,7 @@ RESET_AT = 20e-9
 HOLD_CYCLES = 20
 BOUND = 100e-12
 BAND_BITS = 5
+RING_STOP = 30e-9
 MOTIONAL_PEAK = 2.1e-3
 
 
@@ -72,40 +72,6 @@ def control_sources(levels, vdd):
 
 def band_levels(band):
     return {f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)}
-
-
-def ring_deck(ctx, band, vctrl, netlist, stop=25e-9):
-    """Ring, vtoi and bias with the loop's loads, vctrl held by the filter's charge."""
-    vdd, vddh = supplies()
-    levels = {"bias_en": 1, "pll_en": 1, **band_levels(band)}
-    bands = " ".join(f"band_h{bit}" for bit in reversed(range(BAND_BITS)))
-    deck = [f"ring at band {band}, vctrl {vctrl:.3f}", ctx["header"], netlist,
-            f"vvdd vdd 0 {vdd}", f"vvddh vddh 0 {vddh}", control_sources(levels, vdd)]
-    for bit in range(BAND_BITS):
-        deck.append(f"xlu{bit} band{bit} band_h{bit} band_hb{bit} vdd vddh 0 level_up")
-    deck += [
-        "xlub bias_en bias_en_h bias_en_hb vdd vddh 0 level_up",
-        "xlup pll_en pll_en_h pll_en_hb vdd vddh 0 level_up",
-        "xbias bias_en_h vref ib_cp ib_vco ib_div1 ib_div2 ib_div3 ib_b0 ib_b1 ib_b2 ib_b3 ib_b4 vddh vdd 0 bias",
-        "rib_cp ib_cp 0 20k", "rib_div2 ib_div2 0 10k", "rib_b4 ib_b4 0 10k",
-        "xlf vctrl 0 vref vdd 0 loop_filter",
-        "xvtoi vctrl pll_en_h ib_vco tune_p tune_n vdd vddh 0 vtoi",
-        f"xvco tune_p tune_n {bands} pll_en_h i_p i_n q_p q_n vddh 0 ring_vco",
-        "xck0 i_p i_n ib_b0 pll_en_h ck0 vddh vdd 0 cml_to_cmos",
-        "xck180 i_n i_p ib_b1 pll_en_h ck180 vddh vdd 0 cml_to_cmos",
-        "xck90 q_p q_n ib_b2 pll_en_h ck90 vddh vdd 0 cml_to_cmos",
-        "xck270 q_n q_p ib_b3 pll_en_h ck270 vddh vdd 0 cml_to_cmos",
-        "xdiv1 i_p i_n ib_div1 pll_en_h d2_p d2_n vddh 0 cml_div2",
-        "xdummy q_p q_n ib_div3 pll_en_h dm_p dm_n vddh 0 cml_div2",
-    ]
-    for index, node in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        deck.append(f"xload{index} {node} 0 cap_cmim w=8.16u l=8.16u")
-    deck += [ring_kick(""),
-             f".ic v(vctrl)={vctrl} {filter_ic('xlf', vctrl)}",
-             ".options method=trap reltol=1e-4 vntol=1e-5 abstol=1e-10",
-             ".control", "save v(i_p) v(i_n)", f"tran {STEP} {stop} 0 {STEP}",
-             "wrdata ring.txt v(i_p) v(i_n)", ".endc", ".end"]
-    return "\n".join(deck) + "\n"
 
 
 def ring_kick(prefix):
@@ -173,13 +139,11 @@ def with_operating_point(ctx, deck, netlist, folder, name, bias_prefix):
 
 
 def ring_frequency(ctx, band, vctrl, netlist, folder):
-    name = f"ring_b{band}_v{round(vctrl * 1000)}"
-    deck = with_operating_point(ctx, ring_deck(ctx, band, vctrl, netlist), netlist, folder, name,
-                                "xbias.")
-    spice.run(deck, folder, name)
-    t, (p, n) = spice.read_wrdata(folder / "ring.txt", 2)
-    crossings = loopmeasure.edges(t, p - n, 0.0)
-    crossings = crossings[crossings > t[-1] / 2]
+    """Ring frequency in the whole deck, loop open, so that every load and wire is there."""
+    run = run_whole(ctx, band, vctrl, netlist, folder, RESET_AT, None, RING_STOP,
+                    f"ring_b{band}_v{round(vctrl * 1000)}")
+    crossings = loopmeasure.edges(run["t"], run["i_p"] - run["i_n"], 0.0)
+    crossings = crossings[crossings > RING_STOP / 2]
     if crossings.size < 4:
         raise spice.SpiceError(f"ring at band {band} did not oscillate")
     return 1.0 / np.mean(np.diff(crossings))
@@ -237,11 +201,12 @@ def whole_deck(ctx, band, vctrl, netlist, reset_at, enable_at, stop):
         deck.append(f"xload_{node} {node} 0 cparasitic c=10f")
     deck += [ring_kick("xdut."),
              f".ic v(xdut.vctrl)={vctrl} {filter_ic('xdut.xlf', vctrl)}",
-             ".options method=trap reltol=1e-4 vntol=1e-5 abstol=1e-10",
+             ".options method=trap vntol=1e-5 abstol=1e-10",
              ".control",
-             "save v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) i(vvdd) i(vvddh) v(div4_clk)",
+             "save v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) i(vvdd) i(vvddh) v(xdut.i_p) v(xdut.i_n)",
              f"tran {STEP} {stop} 0 {STEP}",
-             "wrdata loop.txt v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) i(vvdd) i(vvddh)",
+             "wrdata loop.txt v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) i(vvdd) i(vvddh) "
+             "v(xdut.i_p) v(xdut.i_n)",
              "rusage all", ".endc", ".end"]
     return "\n".join(deck) + "\n"
 
@@ -265,8 +230,9 @@ def run_whole(ctx, band, vctrl, netlist, folder, reset_at, enable_at, stop, name
     deck = with_operating_point(ctx, whole_deck(ctx, band, vctrl, netlist, reset_at, enable_at, stop),
                                 netlist, folder, name, "xdut.xbias.")
     log = spice.run(deck, folder, name, timeout=3600)
-    t, (ref, fb, vc, i_vdd, i_vddh) = spice.read_wrdata(folder / "loop.txt", 5)
+    t, (ref, fb, vc, i_vdd, i_vddh, i_p, i_n) = spice.read_wrdata(folder / "loop.txt", 7)
     return {"t": t, "ref": ref, "fb": fb, "vctrl": vc, "i_vdd": i_vdd, "i_vddh": i_vddh,
+            "i_p": i_p, "i_n": i_n,
             "log": log, "cpu": time.process_time() - started}
 
 

@@ -63,9 +63,11 @@ xma4 agbh ag vddh vddh sg13_hv_pmos w=1u l=0.4u
 xdc3 ag agbh ag_lv agb_lv vdd vss xtal_osc_down
 
 * pierce amplifier
-* The trip point, and so the dc level of xin and xout, sits near 1.6 V rather than
-* vddh/2, because the nmos source stands on the current source. The swing of 0.4 V
-* peak still stays clear of both rails at xin.
+* The amplifier follows the oscillator block of Fig. 3 and the staggered output buffer of
+* Figs. 5 and 6 of "Design features of high-frequency CMOS ICs for crystal-stabilized
+* oscillators" (translated title). The trip point, and so the dc level of xin and xout,
+* sits near 1.6 V rather than vddh/2, because the nmos source stands on the current
+* source. The swing of 0.4 V peak still stays clear of both rails at xin.
 xmf1 xin en xout vss sg13_hv_nmos w=0.5u l=2u  $ weak feedback, mostly off at a 1.6 V bias
 xmf2 xin enb xout vddh sg13_hv_pmos w=0.5u l=2u  $ weak feedback, near 100 kohm, so the bias settles in 1 us
 xmf3 xin enb vss vss sg13_hv_nmos w=0.5u l=0.45u  $ parks xin low when disabled, so xout rests high and no pin floats

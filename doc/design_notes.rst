@@ -26,6 +26,13 @@ Default tolerances are too loose for the loop deck
    "timestep too small" at random times. Benches of the ring, the crystal and the loop use
    reltol=1e-4, vntol=1e-5 and abstol=1e-10.
 
+12.5 ps steps stall the whole loop
+   With the plan's 50 steps a ring cycle (12.5 ps), the whole-loop transient stopped with
+   "timestep too small" on a ring HBT between 8 and 57 ns, whatever the integration method or
+   tolerance, while the ring alone ran 150 ns at the same step. At 10 ps it ran clean. The
+   whole-loop bench uses 10 ps, trap, and the default reltol, which costs about 20 ms a time
+   point, so 1.5 µs needs close to an hour of CPU against the plan's 20 minutes.
+
 Floating bench nodes crash ngspice
    An unused bias output left as a bare current source crashed ngspice with a segmentation fault
    instead of an error. Bench decks terminate every unused current output.
@@ -117,4 +124,29 @@ The loop was first closed with every block behavioural, then the blocks were swa
 transistors one group at a time. The behavioural stand-ins are in
 ``benches/behavioural/blocks.spice``.
 
-SWAP_NOTES
+All stand-ins
+   With every block behavioural the loop locked, with 18 ps of phase error left from the
+   event-driven bridges' time quantisation.
+
+PFD, pump and filter on transistors
+   The loop locked slowly, because the behavioural divider ignores rst, so the starting phase
+   error could not be set and came out at -3.6 ns with a cycle slip. The run took 866 s of CPU
+   for 1.5 µs, most of it in the event-driven parts' breakpoints.
+
+CMOS divider on transistors
+   This run used a placeholder crystal that left xin and xout without a DC path, so the matrix
+   was singular and the result was void. From then on every run used the real fixture.
+
+Ring, vtoi, dividers and buffers on transistors
+   The HBT self-heating, .ic and tolerance failures of the Simulator section all came up here.
+
+Bias and level shifters on transistors
+   The operating point no longer converged. Two causes were found. The Q-side dummy divider had
+   its tails off to save 2 mW, so its inner nodes floated, and a .nodeset there stopped Newton
+   from converging. The dummy now runs from its own constant-gm output (ib_div3), which also makes
+   it the identical load that the quadrature of the ring needs. Even so, gmin and source stepping
+   failed on the whole circuit with the bias block in it, although each block converged alone.
+   The whole-loop bench therefore builds the starting point in three steps: the deck with a bias
+   stand-in and the .ic nodes held by sources, the bias block alone, then the transistor deck
+   started from both. Its solution is given to the transient as a .nodeset on every node, and the
+   transistor operating point then converges in about 5 s.

@@ -70,7 +70,9 @@ First review
      - A 2.5 µs whole-loop transient needs 25 to 35 minutes on a CI core.
      - Puts three rows at risk
      - Run 1.5 µs with a 20-minute budget, printing CPU time, points and iterations.
-     - loop_whole prints cpu_s, points and iterations (exists).
+     - loop_whole prints cpu_s, points and iterations (exists). The measured cost is about
+       20 ms a time point, close to an hour for 1.5 µs, so the run is recorded outside CI and
+       lock_typical is in signoff/pending.
 
 Second review
 -------------
@@ -97,7 +99,9 @@ Second review
      - Breaks start-up
      - An amplitude-good output from the peak detector, with hysteresis, gates ref_logic
        without glitches, and the 1024-cycle count starts only then.
-     - Growing-amplitude case of the xo bench and the logic bench (see signoff/pending).
+     - xtal_osc has the gate (a second detector pair, a Schmitt trigger and a latch that
+       changes only in the clock's low phase). No growing-amplitude run has been made yet, and
+       the logic is not written (signoff/pending rows amplitude-good and logic).
    * - 3
      - No row covers temperature drift after calibration. Bands stored at −40 °C may leave the
        control window at 125 °C.

@@ -23,8 +23,32 @@ is a bench fixture in `benches/crystal.spice`.
 
 ## Results
 
-Figures come from the schematic (junction areas and estimated wire loads, no extraction). Each
-names the run that made it. RESULTS_TABLE
+Figures come from the schematic (junction areas and estimated wire loads, no extraction).
+The block rows come from `signoff run signoff/easel_strobe.toml` (the spec
+group) at the typical, slow and fast corners, and each entry gives the worst corner.
+
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| range_low | at most 1.0 GHz | 0.861 GHz | fast | vco bench, schematic |
+| range_high | at least 1.6 GHz | 1.979 GHz | slow | vco bench, schematic |
+| band_overlap | at least 2% | 12.7% | slow | vco bench, schematic |
+| xo_negative_resistance | at least 150 Ω | 174.8 Ω | slow, 125 °C | xo bench, schematic |
+| xo_drive (stretch) | at most 100 µW | 65.9 µW | fast | xo bench, schematic |
+| icp_r (own) | 72 mV ± 5% | 73.1 mV | slow, 125 °C | bias bench, schematic |
+| filter_preset (own) | at most 10 mV | 7.5 mV | slow | loop_filter bench, schematic |
+| vref_preset_high, vref_preset_low (own) | at most 10 mV | 40.7 mV and 35.2 mV | fast and typical | bias bench, schematic, unmet |
+| pump_match (own, trims 0, 3, 7) | at most 5% | 3.8% | slow | charge_pump bench, schematic |
+| pfd_reset (own) | 150 to 250 ps | 159 to 244 ps | fast and slow | pfd bench, schematic |
+| divider_speed (own) | at least 2.8 GHz | 2.8 GHz | every corner | cml_div2 bench, schematic |
+| counter_count, counter_switch (own) | 0 cycles | 0 | every corner | cmos_div bench, schematic |
+| shifter_delay (own) | at most 2 ns | 1.32 ns | slow | level_up bench, schematic |
+| lock_typical | at most 100 ps | LOCK_FIGURE | typical | loop_whole, schematic, recorded outside CI |
+| power | at most 25 mW | POWER_FIGURE | typical | loop_whole, schematic, recorded outside CI |
+
+Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
+The whole transistor loop needs close to an hour of CPU (about 20 ms a time point at 10 ps
+steps), which is past the 30 minutes that a sign-off bench may take, so it is run by
+`make loop-whole` and recorded here rather than in CI.
 
 ## Setting up and running
 
