@@ -93,8 +93,8 @@ def test_measure_reads_known_figures():
     assert figures["ib_cp_ua"] == pytest.approx(8.0, rel=1e-3)
     assert figures["ib_vco_ua"] == pytest.approx(50.0, rel=1e-3)
     assert figures["icp_r_v"] == pytest.approx(0.072, rel=1e-3)
-    # 2.5 V * 800 uA + 1.2 V * 58 uA, less the delivered 2.5 V * 400 uA + 1.2 V * 8 uA
-    assert figures["power_mw"] == pytest.approx(1.06, rel=1e-3)
+    # 2.5 V * 800 uA + 1.2 V * 58 uA, less the delivered 2.5 V * 450 uA + 1.2 V * 8 uA
+    assert figures["power_mw"] == pytest.approx(0.935, rel=1e-3)
     assert figures["vref_rout_source_ohm"] == pytest.approx(50.0, rel=1e-2)
     assert figures["vref_rout_sink_ohm"] == pytest.approx(50.0, rel=1e-2)
     assert figures["preset_from_high_mv"] == pytest.approx(5.0, abs=0.1)
