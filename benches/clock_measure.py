@@ -6,7 +6,7 @@ class MeasureError(ValueError):
     pass
 
 
-def _checked(t, v):
+def checked(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 3:
@@ -20,7 +20,7 @@ def _checked(t, v):
 
 def crossings(t, v, level, rising):
     """Interpolated times where v crosses level in one direction."""
-    t, v = _checked(t, v)
+    t, v = checked(t, v)
     above = v >= level
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -116,7 +116,7 @@ def swing(t, v, start=0.0):
     """Settled peak-to-peak value after start, 5th to 95th percentile in time.
 
     Short glitches at the clock edges would otherwise count as swing."""
-    t, v = _checked(t, v)
+    t, v = checked(t, v)
     inside = t >= start
     if np.count_nonzero(inside) < 3:
         raise MeasureError("no samples after start")

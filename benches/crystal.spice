@@ -17,13 +17,15 @@
 
 * initial charge on cs
 * The motional branch can't take a .ic without uic, because every node of it is tied
-* to a pin through ls or rs at dc and cs holds near 1 kV at full swing. The step of
+* to a pin through ls or rs at dc and cs holds near 2 kV at full swing. The step of
 * vstart at t = 0 leaves cs charged by xtal_vcs0 against its dc state with the
-* motional current zero, and reads the motional current afterwards.
+* motional current zero, and reads the motional current afterwards. The step takes
+* 20 ps because a 1 ps step of kilovolts stalls the first time points of the loop deck;
+* the motional current it starts, V t / 2 Ls, is under 1% of the peak.
 .param xtal_vcs0=0
 
 .subckt crystal_motional a b
-vstart a m1 pwl(0 {-xtal_vcs0} 1p 0)
+vstart a m1 pwl(0 {-xtal_vcs0} 20p 0)
 lm m1 m2 {xtal_ls}
 cm m2 m3 {xtal_cs}
 rm m3 b {xtal_rs}

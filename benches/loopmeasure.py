@@ -1,33 +1,12 @@
 """Edge, phase and power measurements of the locked loop."""
 import numpy as np
 
-
-class MeasureError(ValueError):
-    pass
-
-
-def _checked(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasureError("time and value must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("waveform holds a non-finite value")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time does not increase")
-    return t, v
+from clock_measure import MeasureError, checked, crossings
 
 
 def edges(t, v, level, rising=True):
     """Times at which v crosses level, linearly interpolated."""
-    t, v = _checked(t, v)
-    above = v >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = v[index], v[index + 1]
-    return t[index] + (level - v0) * (t[index + 1] - t[index]) / (v1 - v0)
+    return crossings(t, v, level, rising)
 
 
 def phase_errors(ref, fb):
@@ -77,7 +56,7 @@ def average_power(t, supplies, start, stop):
         raise MeasureError("averaging window lies outside the waveform")
     power = np.zeros_like(t)
     for volts, current in supplies:
-        _, current = _checked(t, current)
+        _, current = checked(t, current)
         power += volts * current
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 2:
