@@ -18,7 +18,9 @@ pytest: deps
 
 signoff: deps
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1; result=$$?; cat $$log; \
+	  [ $$result -eq 0 ] || status=1; \
 	done; exit $$status
 
 pending:

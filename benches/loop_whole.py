@@ -222,7 +222,12 @@ def crystal_fixture():
     line = ".param xtal_vcs0=0"
     if line not in text:
         raise spice.SpiceError("crystal fixture has no xtal_vcs0 parameter")
-    return text.replace(line, f".param xtal_vcs0={{{MOTIONAL_PEAK}/(6.283185307*xtal_f*xtal_cs)}}")
+    text = text.replace(line, f".param xtal_vcs0={{{MOTIONAL_PEAK}/(6.283185307*xtal_f*xtal_cs)}}")
+    rise = ".param xtal_rise=1p"
+    if rise not in text:
+        raise spice.SpiceError("crystal fixture has no xtal_rise parameter")
+    # a 1 ps step of kilovolts stalls the first time points of this deck
+    return text.replace(rise, ".param xtal_rise=20p")
 
 
 def run_whole(ctx, band, vctrl, netlist, folder, reset_at, enable_at, stop, name):

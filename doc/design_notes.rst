@@ -140,6 +140,13 @@ CMOS divider on transistors
 Ring, vtoi, dividers and buffers on transistors
    The HBT self-heating, .ic and tolerance failures of the Simulator section all came up here.
 
+The band found without the wire loads was wrong
+   The band search first ran on a deck of ring, vtoi, bias and their loads, and chose band 17
+   for 1.616 GHz. In the whole deck the same band ran at 1.43 GHz, because the estimated wire
+   loads of the top level (15 fF on each ring output) and the second divider were missing. The
+   whole-loop bench now searches the band on the whole deck with the loop open, which picks
+   band 20 (1.583 GHz at 0.6 V, 674 MHz/V).
+
 Bias and level shifters on transistors
    The operating point no longer converged. Two causes were found. The Q-side dummy divider had
    its tails off to save 2 mW, so its inner nodes floated, and a .nodeset there stopped Newton

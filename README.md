@@ -45,6 +45,9 @@ group) at the typical, slow and fast corners, and each entry gives the worst cor
 | lock_typical | at most 100 ps | LOCK_FIGURE | typical | loop_whole, schematic, recorded outside CI |
 | power | at most 25 mW | POWER_FIGURE | typical | loop_whole, schematic, recorded outside CI |
 
+The tuning curves of every band at the three corners are in `doc/tuning_curves.png`, which
+`doc/plots.py` draws from the vco bench's tables of a sign-off run.
+
 Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
 The whole transistor loop needs close to an hour of CPU (about 20 ms a time point at 10 ps
 steps), which is past the 30 minutes that a sign-off bench may take, so it is run by
