@@ -96,11 +96,10 @@ def node_voltages(log):
 
 def bias_alone(ctx, netlist, folder):
     """Node voltages of bias by itself, with diode loads like its consumers'."""
-    vdd, vddh = supplies()
     outputs = ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_b0", "ib_b1", "ib_b2", "ib_b3", "ib_b4")
     loads = [f"xm{index} {node} {node} 0 0 sg13_hv_nmos w=4u l=1u" for index, node in enumerate(outputs)]
-    deck = ["bias alone", ctx["header"], netlist, f"vvdd vdd 0 {vdd}", f"vvddh vddh 0 {vddh}",
-            f"ven en 0 {vddh}", f"xbias en vref ib_cp {' '.join(outputs)} vddh vdd 0 bias",
+    deck = ["bias alone", ctx["header"], netlist, "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}",
+            "ven en 0 {vddh}", f"xbias en vref ib_cp {' '.join(outputs)} vddh vdd 0 bias",
             "xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=4u", *loads,
             ".control", "op", "print all", ".endc", ".end"]
     found = node_voltages(spice.run("\n".join(deck) + "\n", folder, "bias_alone"))
@@ -193,7 +192,7 @@ def whole_deck(ctx, band, vctrl, netlist, reset_at, enable_at, stop):
     deck = [f"whole loop at band {band}", ctx["header"], netlist,
             (ROOT / "circuits" / "easel_strobe.spice").read_text(),
             crystal_fixture(),
-            f"vvdd vdd 0 {vdd}", f"vvddh vddh 0 {vddh}", control_sources(levels, vdd),
+            "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", control_sources(levels, vdd),
             f"xdut {ports} easel_strobe", crystal_instance()]
     for node in ("ck0", "ck90", "ck180", "ck270"):
         deck.append(f"xload_{node} {node} 0 cap_cmim w={side} l={side}")

@@ -1,6 +1,4 @@
 """Frequency and band-table figures of the ring oscillator."""
-import math
-
 import numpy as np
 
 

@@ -1,7 +1,6 @@
 import sys
 import pathlib
 
-import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))

@@ -3,8 +3,10 @@
 easel-strobe is the clock source of a DRAM interface PHY on IHP SG13G2. It is an integer-N
 charge-pump PLL that makes quadrature CK at 1.0, 1.2, 1.4 and 1.6 GHz from a 50 MHz crystal. A
 two-stage differential npn13G2 ring gives I and Q directly and is band-switched by cap_cmim loads.
-Two CML dividers by 2 and a CMOS divider by 5 to 8 close the loop, so N runs from 20 to 32 and the
-loop bandwidth stays near 2 MHz at every rate. The reference is an on-chip Pierce amplifier with
+Two CML dividers by 2 and a CMOS divider by 5 to 8 close the loop, so N runs from 20 to 32. The
+ring tunes by a fixed fraction of its frequency, so Kvco/N and with it the planned 2.2 MHz
+bandwidth are the same at every rate (the phase-domain model that will show this is not built
+yet). The reference is an on-chip Pierce amplifier with
 two weak feedback devices, a deliberately low-gm first inverter, a widened second stage, an
 amplitude regulator and break-before-make output drivers.
 
