@@ -157,3 +157,10 @@ Bias and level shifters on transistors
    stand-in and the .ic nodes held by sources, the bias block alone, then the transistor deck
    started from both. Its solution is given to the transient as a .nodeset on every node, and the
    transistor operating point then converges in about 5 s.
+
+Every block on transistors
+   With the crystal and xtal_osc in place, a 1 ps start step of the motional branch stalled the
+   first time points at the default reltol, so the loop deck takes a 20 ps step. The whole
+   loop then locked: 29.6 ps of largest phase error over the last 20 reference cycles, 16.3 mW,
+   settled in 0.53 µs from a 485 ps phase error and Vctrl 20 mV high, in 3324 s of CPU
+   (make loop-whole, schematic, recorded outside CI).

@@ -44,8 +44,8 @@ group) at the typical, slow and fast corners, and each entry gives the worst cor
 | divider_speed (own) | at least 2.8 GHz | 2.8 GHz | every corner | cml_div2 bench, schematic |
 | counter_count, counter_switch (own) | 0 cycles | 0 | every corner | cmos_div bench, schematic |
 | shifter_delay (own) | at most 2 ns | 1.32 ns | slow | level_up bench, schematic |
-| lock_typical | at most 100 ps | LOCK_FIGURE | typical | loop_whole, schematic, recorded outside CI |
-| power | at most 25 mW | POWER_FIGURE | typical | loop_whole, schematic, recorded outside CI |
+| lock_typical | at most 100 ps | 29.6 ps | typical | loop_whole, schematic, recorded outside CI |
+| power | at most 25 mW | 16.3 mW | typical | loop_whole, schematic, recorded outside CI |
 
 The tuning curves of every band at the three corners are in `doc/tuning_curves.png`, which
 `doc/plots.py` draws from the vco bench's tables of a sign-off run.
@@ -53,7 +53,10 @@ The tuning curves of every band at the three corners are in `doc/tuning_curves.p
 Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
 The whole transistor loop needs close to an hour of CPU (about 20 ms a time point at 10 ps
 steps), which is past the 30 minutes that a sign-off bench may take, so it is run by
-`make loop-whole` and recorded here rather than in CI.
+`make loop-whole` and recorded here rather than in CI. The recorded run started in band 20
+(1.583 GHz at 0.6 V, 674 MHz/V in the whole deck) with Vctrl 20 mV above its locked value and a
+485 ps phase error, settled under 100 ps in 0.53 µs, and took 3324 s of CPU for 150,040 time
+points and 559,471 iterations (4328 s of wall time with the band search and the alignment run).
 
 ## Setting up and running
 
