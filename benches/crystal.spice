@@ -15,19 +15,22 @@
 .param xtal_cs=3f
 .param xtal_ls={1/((2*3.14159265359*xtal_f/(1+xtal_cs/(2*(xtal_cp+xtal_cl))))**2*xtal_cs)}
 
-* initial charge on cs
+* initial state of the motional branch
 * The motional branch can't take a .ic without uic, because every node of it is tied
 * to a pin through ls or rs at dc and cs holds near 2 kV at full swing. The step of
-* vstart at t = 0 leaves cs charged by xtal_vcs0 against its dc state with the
-* motional current zero, and reads the motional current afterwards. The whole-loop
-* bench sets xtal_rise to 20 ps because a 1 ps step of kilovolts stalls its first time
-* points there; the motional current that the step starts, V t / 2 Ls, stays under 1%
-* of the peak.
+* vstart at t = 0 leaves cs charged by xtal_vcs0 against its dc state, and reads the
+* motional current afterwards. istart circulates xtal_is0 through lm at dc and lets go
+* of it at t = 0, so lm starts with that current; the two together set the phase of
+* the oscillation. The whole-loop bench sets xtal_rise to 20 ps because a 1 ps step of
+* kilovolts stalls its first time points there; the motional current that the step
+* starts, V t / 2 Ls, stays under 1% of the peak.
 .param xtal_vcs0=0
+.param xtal_is0=0
 .param xtal_rise=1p
 
 .subckt crystal_motional a b
 vstart a m1 pwl(0 {-xtal_vcs0} {xtal_rise} 0)
+istart m1 m2 pwl(0 {xtal_is0} {xtal_rise} 0)
 lm m1 m2 {xtal_ls}
 cm m2 m3 {xtal_cs}
 rm m3 b {xtal_rs}

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Whole loop on transistors at 1.6 GHz (N = 32), from a preset band with Vctrl off
-its locked value and a phase error, until lock; prints lock_phase_ps and power_mw."""
+"""Whole loop on transistors at 1.6 GHz (N = 32), from the IP's own preset with a phase
+error, until lock; prints lock_phase_ps and power_mw."""
 import argparse
 import os
 import pathlib
@@ -15,20 +15,27 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loopmeasure  # noqa: E402
 import spice  # noqa: E402
 
+# 12.5 ps steps stall this deck (design notes); 10 ps costs the same per nanosecond
 STEP = 10e-12
-STOP = 1.5e-6
-MODULUS = 8
 RATE = {"sel1": 1, "sel0": 1, "trim2": 0, "trim1": 1, "trim0": 1}
-TARGET_HZ = 1.6e9
-VCTRL_OFFSET = 0.020
-PHASE_TARGET = 1e-9
-ENABLE_AT = 100e-9
-RESET_AT = 20e-9
+
+# band 20 is the band nearest 1.6 GHz at vref in the whole deck (1.581 GHz)
+BAND = 20
+RESET_AT = 10e-9
+ENABLE_AT = 40e-9
+
+# The crystal's phase puts the first reference edge after enable about 1 ns ahead of
+# its feedback edge, so the pump starts upward, as the slow preset band needs. From
+# that start the error stays near 600 ps for 300 ns while C charges, then falls under
+# 100 ps about 1.0 us after enable; a start 1.16 ns the other way took 1.05 us. The
+# stop leaves 1.2 us for settling before the 20-cycle hold.
+MOTIONAL_PEAK = 2.1e-3
+MOTIONAL_PHASE_DEG = -75.0
+SETTLE = 1.2e-6
 HOLD_CYCLES = 20
+STOP = ENABLE_AT + SETTLE + (HOLD_CYCLES + 1) * 20e-9
 BOUND = 100e-12
 BAND_BITS = 5
-RING_STOP = 30e-9
-MOTIONAL_PEAK = 2.1e-3
 
 
 def supplies():
@@ -78,11 +85,6 @@ def ring_kick(prefix):
     """A 100 ps current pulse at t = 0 unbalances the ring so that it starts at once;
     an .ic on its outputs stalls the first time point."""
     return f"ikick {prefix}i_n 0 pulse(0 300u 10p 20p 20p 100p)"
-
-
-def filter_ic(instance, vctrl):
-    """The filter's inner R-C node, named as in loop_filter."""
-    return f"v({instance}.vcap)={vctrl}"
 
 
 def node_voltages(log):
@@ -137,69 +139,27 @@ def with_operating_point(ctx, deck, netlist, folder, name, bias_prefix):
     return "\n".join(lines[:start] + nodeset + lines[start:]) + "\n"
 
 
-def ring_frequency(ctx, band, vctrl, netlist, folder):
-    """Ring frequency in the whole deck, loop open, so that every load and wire is there."""
-    run = run_whole(ctx, band, vctrl, netlist, folder, RESET_AT, None, RING_STOP,
-                    f"ring_b{band}_v{round(vctrl * 1000)}")
-    crossings = loopmeasure.edges(run["t"], run["i_p"] - run["i_n"], 0.0)
-    crossings = crossings[crossings > RING_STOP / 2]
-    if crossings.size < 4:
-        raise spice.SpiceError(f"ring at band {band} did not oscillate")
-    return 1.0 / np.mean(np.diff(crossings))
-
-
-def choose_band(ctx, netlist, folder):
-    """Binary search for the band nearest the target at vctrl = 0.6 V, then its neighbour."""
-    tried = {}
-
-    def frequency(band):
-        if band not in tried:
-            tried[band] = ring_frequency(ctx, band, 0.6, netlist, folder)
-        return tried[band]
-
-    band = 0
-    for bit in reversed(range(BAND_BITS)):
-        trial = band | (1 << bit)
-        if frequency(trial) <= TARGET_HZ:
-            band = trial
-    for neighbour in (band, band + 1):
-        if 0 <= neighbour < 2 ** BAND_BITS:
-            frequency(neighbour)
-    best = min((b for b in tried if abs(b - band) <= 1), key=lambda b: abs(tried[b] - TARGET_HZ))
-    return best, tried
-
-
-def locked_vctrl(ctx, band, netlist, folder):
-    """Control voltage that puts the band on the target, from two points."""
-    low, high = 0.5, 0.7
-    f_low = ring_frequency(ctx, band, low, netlist, folder)
-    f_high = ring_frequency(ctx, band, high, netlist, folder)
-    if f_high <= f_low:
-        raise spice.SpiceError(f"band {band} does not tune upward with vctrl")
-    vctrl = low + (TARGET_HZ - f_low) * (high - low) / (f_high - f_low)
-    return vctrl, (f_high - f_low) / (high - low)
-
-
-def whole_deck(ctx, band, vctrl, netlist, reset_at, enable_at, stop):
-    vdd, vddh = supplies()
-    levels = {"xo_en": 1, "xo_oe": 1, "bias_en": 1, "pll_en": 1, "preset": 0,
-              "pfd_en": (0, 1, enable_at) if enable_at is not None else 0,
-              "div_rst": (1, 0, reset_at), **RATE, **band_levels(band)}
+def whole_deck(ctx, netlist, stop):
+    """The IP at band BAND and rate 3, preset held from the operating point until
+    ENABLE_AT, when the PFD is enabled."""
+    levels = {"xo_en": 1, "xo_oe": 1, "bias_en": 1, "pll_en": 1,
+              "preset": (1, 0, ENABLE_AT), "pfd_en": (0, 1, ENABLE_AT),
+              "div_rst": (1, 0, RESET_AT), **RATE, **band_levels(BAND)}
     ports = ("xin xout ck0 ck90 ck180 ck270 fb_clk div4_clk ref_logic xo_en xo_oe bias_en pll_en "
              "pfd_en preset div_rst sel1 sel0 band4 band3 band2 band1 band0 trim2 trim1 trim0 "
              "vddh vdd 0")
     side = 8.16e-6
-    deck = [f"whole loop at band {band}", ctx["header"], netlist,
+    vdd, _ = supplies()
+    deck = [f"whole loop at band {BAND}", ctx["header"], netlist,
             (ROOT / "circuits" / "easel_strobe.spice").read_text(),
             crystal_fixture(),
             "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", control_sources(levels, vdd),
-            f"xdut {ports} easel_strobe", crystal_instance()]
+            f"xdut {ports} easel_strobe", "xcrystal xin xout vddh 0 crystal"]
     for node in ("ck0", "ck90", "ck180", "ck270"):
         deck.append(f"xload_{node} {node} 0 cap_cmim w={side} l={side}")
     for node in ("fb_clk", "div4_clk", "ref_logic"):
         deck.append(f"xload_{node} {node} 0 cparasitic c=10f")
     deck += [ring_kick("xdut."),
-             f".ic v(xdut.vctrl)={vctrl} {filter_ic('xdut.xlf', vctrl)}",
              ".options method=trap vntol=1e-5 abstol=1e-10",
              ".control",
              "save v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) i(vvdd) i(vvddh) v(xdut.i_p) v(xdut.i_n)",
@@ -210,53 +170,33 @@ def whole_deck(ctx, band, vctrl, netlist, reset_at, enable_at, stop):
     return "\n".join(deck) + "\n"
 
 
-def crystal_instance():
-    return "xcrystal xin xout vddh 0 crystal"
-
-
 def crystal_fixture():
-    """The crystal starts at its steady amplitude with the motional current zero and Cs
-    charged to I_peak/(w Cs); I_peak is the xo bench's steady motional current at typical."""
+    """The crystal starts at its steady amplitude, the motional current's peak taken from
+    the xo bench at typical and its phase set by MOTIONAL_PHASE_DEG: at 0 degrees cs holds
+    the whole swing and the current is zero."""
     text = (ROOT / "benches" / "crystal.spice").read_text()
-    line = ".param xtal_vcs0=0"
-    if line not in text:
-        raise spice.SpiceError("crystal fixture has no xtal_vcs0 parameter")
-    text = text.replace(line, f".param xtal_vcs0={{{MOTIONAL_PEAK}/(6.283185307*xtal_f*xtal_cs)}}")
-    rise = ".param xtal_rise=1p"
-    if rise not in text:
-        raise spice.SpiceError("crystal fixture has no xtal_rise parameter")
-    # a 1 ps step of kilovolts stalls the first time points of this deck
-    return text.replace(rise, ".param xtal_rise=20p")
+    phase = np.radians(MOTIONAL_PHASE_DEG)
+    settings = {
+        ".param xtal_vcs0=0": f".param xtal_vcs0={{{MOTIONAL_PEAK * np.cos(phase):.6g}"
+                              f"/(6.283185307*xtal_f*xtal_cs)}}",
+        ".param xtal_is0=0": f".param xtal_is0={MOTIONAL_PEAK * np.sin(phase):.6g}",
+        # a 1 ps step of kilovolts stalls the first time points of this deck
+        ".param xtal_rise=1p": ".param xtal_rise=20p",
+    }
+    for line, replacement in settings.items():
+        if line not in text:
+            raise spice.SpiceError(f"crystal fixture has no line {line}")
+        text = text.replace(line, replacement)
+    return text
 
 
-def run_whole(ctx, band, vctrl, netlist, folder, reset_at, enable_at, stop, name):
-    started = time.process_time()
-    deck = with_operating_point(ctx, whole_deck(ctx, band, vctrl, netlist, reset_at, enable_at, stop),
-                                netlist, folder, name, "xdut.xbias.")
-    log = spice.run(deck, folder, name, timeout=3600)
+def run_whole(ctx, netlist, folder, stop, name):
+    deck = with_operating_point(ctx, whole_deck(ctx, netlist, stop), netlist, folder, name,
+                                "xdut.xbias.")
+    log = spice.run(deck, folder, name)
     t, (ref, fb, vc, i_vdd, i_vddh, i_p, i_n) = spice.read_wrdata(folder / "loop.txt", 7)
     return {"t": t, "ref": ref, "fb": fb, "vctrl": vc, "i_vdd": i_vdd, "i_vddh": i_vddh,
-            "i_p": i_p, "i_n": i_n,
-            "log": log, "cpu": time.process_time() - started}
-
-
-def aligned_reset(ctx, band, vctrl, netlist, folder):
-    """Moves the divider's reset release by whole clock periods so that the first
-    feedback edge after enable trails its reference edge by about PHASE_TARGET."""
-    vdd, _ = supplies()
-    stop = ENABLE_AT + 45e-9
-    trial = run_whole(ctx, band, vctrl, netlist, folder, RESET_AT, None, stop, "align")
-    ref = loopmeasure.edges(trial["t"], trial["ref"], vdd / 2)
-    fb = loopmeasure.edges(trial["t"], trial["fb"], vdd / 2)
-    ref = ref[ref > ENABLE_AT]
-    fb = fb[fb > RESET_AT]
-    if ref.size < 1 or fb.size < 2:
-        raise spice.SpiceError("no reference or feedback edges before the loop closes")
-    clock = np.median(np.diff(fb)) / MODULUS
-    wanted = ref[0] + PHASE_TARGET
-    shift = (wanted - fb[np.searchsorted(fb, wanted) - 1]) % (MODULUS * clock)
-    periods = int(round(shift / clock)) % MODULUS
-    return RESET_AT + periods * clock
+            "i_p": i_p, "i_n": i_n, "log": log}
 
 
 def main():
@@ -272,19 +212,10 @@ def main():
     vdd, vddh = supplies()
     wall = time.time()
 
-    band, tried = choose_band(ctx, netlist, folder)
-    vctrl, kvco = locked_vctrl(ctx, band, netlist, folder)
-    for trial_band in sorted(tried):
-        print(f"band {trial_band}: {tried[trial_band] / 1e9:.4f} GHz at 0.6 V")
-    print(f"preset band = {band}")
-    print(f"vctrl_locked_v = {vctrl:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-
-    reset_at = aligned_reset(ctx, band, vctrl + VCTRL_OFFSET, netlist, folder)
-    run = run_whole(ctx, band, vctrl + VCTRL_OFFSET, netlist, folder, reset_at, ENABLE_AT,
-                    args.stop, "loop")
+    run = run_whole(ctx, netlist, folder, args.stop, "loop")
     ref = loopmeasure.edges(run["t"], run["ref"], vdd / 2)
     fb = loopmeasure.edges(run["t"], run["fb"], vdd / 2)
+    ring = loopmeasure.edges(run["t"], run["i_p"] - run["i_n"], 0.0)
     closed = ref[ref > ENABLE_AT]
     errors = loopmeasure.phase_errors(closed, fb)
     lock = loopmeasure.lock_phase(closed, fb, HOLD_CYCLES)
@@ -292,8 +223,12 @@ def main():
     window = (closed[-HOLD_CYCLES - 1], closed[-1])
     power = -loopmeasure.average_power(run["t"], [(vdd, run["i_vdd"]), (vddh, run["i_vddh"])],
                                        *window)
+    preset_hz = loopmeasure.frequency(ring, ENABLE_AT / 2, ENABLE_AT)
     stats = spice.stats(run["log"])
 
+    print(f"band = {BAND}")
+    print(f"ring_preset_ghz = {preset_hz / 1e9:.4f}")
+    print(f"vctrl_enable_v = {np.interp(ENABLE_AT, run['t'], run['vctrl']):.4f}")
     print(f"initial_phase_ps = {errors[0] * 1e12:.1f}")
     print(f"settle_us = {(settle - ENABLE_AT) * 1e6:.3f}")
     print(f"vctrl_final_v = {np.interp(window[1], run['t'], run['vctrl']):.4f}")

@@ -9,6 +9,15 @@ def edges(t, v, level, rising=True):
     return crossings(t, v, level, rising)
 
 
+def frequency(edges, start, stop):
+    """Mean frequency from the rising edges that fall within [start, stop]."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasureError(f"{inside.size} edges between {start:.3g} and {stop:.3g} s, 3 needed")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
 def phase_errors(ref, fb):
     """fb minus ref for each reference edge, against its nearest feedback edge."""
     ref = np.asarray(ref, dtype=float)

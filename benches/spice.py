@@ -68,18 +68,17 @@ def context():
     return {"corner": name, "header": header_text, "netlist": netlist, "folder": folder}
 
 
-def run(deck, folder, name="run", timeout=3600):
-    """Writes and runs one deck in batch mode; fails on any ngspice error."""
+def run(deck, folder, name="run"):
+    """Writes and runs one deck in batch mode; fails on any ngspice error.
+
+    There is no time-out here. A run's length is set by its stop time, and signoff's
+    minutes for the bench are the only limit on the wall clock."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / "benches" / "spiceinit", folder / ".spiceinit")
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"{name}: ngspice ran past {timeout} s") from error
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()

@@ -53,7 +53,7 @@ def runts(t, v, level, period):
 
 def main():
     ctx = spice.context()
-    spice.run(deck(ctx), ctx["folder"], "startup", timeout=4 * 3600)
+    spice.run(deck(ctx), ctx["folder"], "startup")
     t, (current, logic) = spice.read_wrdata(ctx["folder"] / "startup.txt", 2)
     mids, peaks = xo.cycle_amplitudes(t, current)
     early = (mids > EARLY[0]) & (mids < EARLY[1])

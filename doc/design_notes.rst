@@ -27,11 +27,14 @@ Default tolerances are too loose for the loop deck
    reltol=1e-4, vntol=1e-5 and abstol=1e-10.
 
 12.5 ps steps stall the whole loop
-   With the plan's 50 steps a ring cycle (12.5 ps), the whole-loop transient stopped with
-   "timestep too small" on a ring HBT between 8 and 57 ns, whatever the integration method or
-   tolerance, while the ring alone ran 150 ns at the same step. At 10 ps it ran clean. The
-   whole-loop bench uses 10 ps, trap, and the default reltol, which costs about 20 ms a time
-   point, so 1.5 µs needs close to an hour of CPU against the plan's 20 minutes.
+   With the plan's 50 steps a ring cycle (12.5 ps), the whole-loop transient stops with
+   "timestep too small" while the step is cut to 1.6e-23 s, so Newton fails at any step there.
+   Started from the preset operating point it stopped at 0.89 ns on the bandgap's diode HBT,
+   and without the ring's start pulse at 7.7 ns on a ring HBT. Gear integration, xmu of 0.45,
+   itl4 of 40, rshunt and the default vntol and abstol each stopped it too, between 3 and 51
+   ns. reltol of 5e-4 ran 30 ns clean but needed 4.6 iterations a point, so it cost the same
+   1.8 s of CPU a nanosecond as 10 ps at the default reltol. The whole-loop bench uses 10 ps,
+   trap and the default reltol, which ran every whole-loop run so far.
 
 Floating bench nodes crash ngspice
    An unused bias output left as a bare current source crashed ngspice with a segmentation fault
@@ -164,3 +167,19 @@ Every block on transistors
    loop then locked: 29.6 ps of largest phase error over the last 20 reference cycles, 16.3 mW,
    settled in 0.53 µs from a 485 ps phase error and Vctrl 20 mV high, in 3324 s of CPU
    (make loop-whole, schematic, recorded outside CI).
+
+The whole loop in sign-off
+   The first whole-loop bench ran a band search and an alignment run on the whole deck before
+   the loop run, which added about 1000 s, and started vctrl and the filter from .ic lines.
+   It now states the band, starts from the IP's own preset (preset high at the operating
+   point, released with the PFD enable after two reference cycles) and sets the phase error
+   at enable through the crystal's initial motional current. The first run of this kind
+   started with the feedback edge 1.16 ns early. The pump then drove vctrl down while the
+   preset band was already 1.2% slow, the error swung to +980 ps and took 1.05 µs to fall
+   under 100 ps, so the 1.16 µs run ended at 273 ps (signoff sim, typical, schematic). The
+   crystal's phase now puts the feedback edge 1.05 ns late, so the pump starts upward. The
+   error then stayed near 600 ps for 300 ns while C charged and fell under 100 ps 1.01 µs
+   after enable, so a stop that left 0.9 µs for settling ended at 121 ps. With 1.2 µs of
+   settling before the 20-cycle hold the run ends at 59.7 ps, in 2626 s of CPU for 166,040
+   time points (signoff sim, typical, schematic). The loop is slower than the plan's second-order
+   loop predicts, which is listed as loop-speed in signoff/pending.

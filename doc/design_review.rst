@@ -70,9 +70,9 @@ First review
      - A 2.5 µs whole-loop transient needs 25 to 35 minutes on a CI core.
      - Puts three rows at risk
      - Run 1.5 µs with a 20-minute budget, printing CPU time, points and iterations.
-     - loop_whole prints cpu_s, points and iterations (exists). The measured cost is about
-       20 ms a time point, close to an hour for 1.5 µs, so the run is recorded outside CI and
-       lock_typical is in signoff/pending.
+     - loop_whole, a bench of signoff at typical, prints cpu_s, points and iterations
+       (exists). The run costs about 15 ms a time point and is sized from the loop's settling
+       rather than held to 20 minutes (see the review of the first loop, finding 1).
 
 Second review
 -------------
@@ -114,3 +114,85 @@ Second review
      - quadrature stays pending until the drawn ring is extracted and returned to the clocks
        bench.
      - signoff/pending row quadrature.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The whole transistor loop took 3324 s of CPU plus about 1000 s of band search and
+       alignment runs, so lock_typical, power and model_agreement stood outside CI.
+     - Three rows unjudged in CI
+     - No search or trial run in the bench, a stated preset band, the IP's own 2-cycle preset,
+       a stop sized from the settling, and minutes set above the measured time.
+     - loop_whole in signoff at typical, printing cpu_s, points and iterations (exists).
+       model_agreement needs the model (not built yet, in signoff/pending).
+   * - 2
+     - The vco bench loads the ring with generic pairs and an ideal current, so its band 20
+       runs at 1.406 GHz against 1.583 GHz in the whole deck.
+     - Model and calibration fitted to the wrong ring
+     - The ring's real next stages, wire estimates and bias in the vco bench.
+     - loop_whole prints ring_preset_ghz, the open-loop frequency during the preset (exists).
+       The vco bench still has the generic loads (not done yet).
+   * - 3
+     - A loop started with a phase step and a 1% frequency step together differs from a model
+       started from an ideal 1 ns step by 28 to 77% of the step.
+     - Breaks model_agreement
+     - The model starts from the run's own state at enable.
+     - loop_whole prints initial_phase_ps, ring_preset_ghz and vctrl_enable_v (exists). The
+       model is not built yet.
+   * - 4
+     - A model stepped one reference cycle at a time can't make div4_clk edges once the
+       reference stops.
+     - Breaks logic_bench
+     - An event-driven model on absolute time, with the reference as a stream that can stop.
+     - Not built yet (signoff/pending rows model and logic-bench).
+   * - 5
+     - A reference-loss threshold of 3N/8 div4_clk edges trips with the reference present when
+       vctrl sits at vdd.
+     - Breaks function
+     - Threshold N/2 edges.
+     - Logic bench case (not built yet).
+   * - 6
+     - The divider bench stopped at 2.8 GHz, so divider_speed read the sweep's end, and no
+       bench shows the ring against the divider at the control-voltage extremes.
+     - Unshown margin
+     - vco bench points at vctrl = 0 and vdd with the divider counted, divider bench to
+       failure, divider_speed at 1.1 times the ring's top.
+     - Not done yet.
+   * - 7
+     - vref leaves the 44 pF preset load up to 41 mV off after 160 ns.
+     - Degrades relock
+     - Both halves of the output stage biased.
+     - Rows vref_preset_high and vref_preset_low (exist, unmet, in signoff/pending).
+   * - 8
+     - The seven tests marked spice are deselected by ``make test``.
+     - A silent skip
+     - Run them in CI or remove those that a sign-off bench holds.
+     - Not done yet.
+   * - 9
+     - cml_to_cmos reads in_p alone, so duty and quadrature rest on single-ended crossings.
+     - Risk to quadrature, duty and jitter
+     - Judged by the clocks bench with a stated vddh ripple case.
+     - Not built yet (signoff/pending rows clocks-bench and buffer-common-mode).
+   * - 10
+     - Every HBT runs with selft=0, so the ring's frequency at 125 °C leaves out its own
+       heating.
+     - Unknown margin on range at slow
+     - One recorded run with self-heating on at slow and 125 °C.
+     - Not run yet.
+   * - 11
+     - loop_whole ran under a 3600 s wall-clock time-out of its own, which killed a rerun of
+       the recorded deck on another machine.
+     - A check that fails by the machine's speed
+     - No time-out by seconds inside a bench. The stop time sets the run's length and
+       signoff's minutes are the only limit.
+     - benches/spice.py has no time-out (exists).

@@ -106,3 +106,16 @@ def test_missing_edges_fail():
         lm.average_power(t, [], 0, 1e-6)
     with pytest.raises(lm.MeasureError):
         lm.average_power(t, [(1.2, np.ones_like(t))], 0, 2e-6)
+
+
+def test_frequency_of_known_edges():
+    edges = np.arange(0, 60) * 0.625e-9 + 0.1e-9
+    assert lm.frequency(edges, 20e-9, 36e-9) == pytest.approx(1.6e9, rel=1e-9)
+    assert lm.frequency(edges[::2], 20e-9, 36e-9) == pytest.approx(0.8e9, rel=1e-9)
+
+
+def test_frequency_fails_on_too_few_edges():
+    with pytest.raises(lm.MeasureError):
+        lm.frequency(np.array([1e-9, 2e-9, 50e-9]), 0, 10e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.frequency(np.array([]), 0, 10e-9)

@@ -44,19 +44,24 @@ group) at the typical, slow and fast corners, and each entry gives the worst cor
 | divider_speed (own) | at least 2.8 GHz | 2.8 GHz | every corner | cml_div2 bench, schematic |
 | counter_count, counter_switch (own) | 0 cycles | 0 | every corner | cmos_div bench, schematic |
 | shifter_delay (own) | at most 2 ns | 1.32 ns | slow | level_up bench, schematic |
-| lock_typical | at most 100 ps | 29.6 ps | typical | loop_whole, schematic, recorded outside CI |
-| power | at most 25 mW | 16.3 mW | typical | loop_whole, schematic, recorded outside CI |
+| lock_typical | at most 100 ps | 59.7 ps | typical | loop_whole bench, schematic |
+| power | at most 25 mW | 16.3 mW | typical | loop_whole bench, schematic |
 
 The tuning curves of every band at the three corners are in `doc/tuning_curves.png`, which
 `doc/plots.py` draws from the vco bench's tables of a sign-off run.
 
 Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
-The whole transistor loop needs close to an hour of CPU (about 20 ms a time point at 10 ps
-steps), which is past the 30 minutes that a sign-off bench may take, so it is run by
-`make loop-whole` and recorded here rather than in CI. The recorded run started in band 20
-(1.583 GHz at 0.6 V, 674 MHz/V in the whole deck) with Vctrl 20 mV above its locked value and a
-485 ps phase error, settled under 100 ps in 0.53 µs, and took 3324 s of CPU for 150,040 time
-points and 559,471 iterations (4328 s of wall time with the band search and the alignment run).
+
+The loop_whole bench runs the whole transistor deck at 1.6 GHz (N = 32) inside `signoff run`
+at the typical corner. It starts from the IP's own preset in band 20 (1.581 GHz at vref in the
+whole deck), releases the preset and enables the PFD after two reference cycles, and sets the
+phase error at enable (1.05 ns, feedback late) through the crystal's initial conditions. The
+error fell under 100 ps 1.01 µs after enable, and the largest error over the last 20 reference
+cycles was 59.7 ps. The run is 1.66 µs at 10 ps steps and took 2626 s of CPU for 166,040 time
+points and 619,160 iterations (`signoff sim signoff/easel_strobe.toml loop_whole --corner
+typical`). That is well past the plan's 20 minutes, because the deck costs about 16 ms a time
+point and the loop needs over 1 µs to settle from this start. The bench's minutes are set to
+100, and it sets the length of a CI run, about 50 minutes on two cores.
 
 ## Setting up and running
 
