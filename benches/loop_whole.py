@@ -19,7 +19,10 @@ import spice  # noqa: E402
 STEP = 10e-12
 RATE = {"sel1": 1, "sel0": 1, "trim2": 0, "trim1": 1, "trim0": 1}
 
-# band 20 is the band nearest 1.6 GHz at vref in the whole deck (1.581 GHz)
+# band 20: of bands 20 and 21, the nearer to 1.6 GHz at 0.6 V in the whole deck (1.583 GHz),
+# found by the band search of the recorded run that this bench replaced. The vco bench's
+# table names band 24, because its loads are not the ring's real next stages
+# (signoff/pending, vco-loads).
 BAND = 20
 RESET_AT = 10e-9
 ENABLE_AT = 40e-9

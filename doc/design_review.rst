@@ -71,7 +71,7 @@ First review
      - Puts three rows at risk
      - Run 1.5 µs with a 20-minute budget, printing CPU time, points and iterations.
      - loop_whole, a bench of signoff at typical, prints cpu_s, points and iterations
-       (exists). The run costs about 15 ms a time point and is sized from the loop's settling
+       (exists). The run costs 16 to 17 ms a time point and is sized from the loop's settling
        rather than held to 20 minutes (see the review of the first loop, finding 1).
 
 Second review
@@ -137,7 +137,7 @@ Review of the first loop
        model_agreement needs the model (not built yet, in signoff/pending).
    * - 2
      - The vco bench loads the ring with generic pairs and an ideal current, so its band 20
-       runs at 1.406 GHz against 1.583 GHz in the whole deck.
+       runs at 1.406 GHz at 0.6 V against 1.583 GHz in the whole deck.
      - Model and calibration fitted to the wrong ring
      - The ring's real next stages, wire estimates and bias in the vco bench.
      - loop_whole prints ring_preset_ghz, the open-loop frequency during the preset (exists).

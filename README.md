@@ -59,7 +59,7 @@ phase error at enable (1.05 ns, feedback late) through the crystal's initial con
 error fell under 100 ps 1.01 µs after enable, and the largest error over the last 20 reference
 cycles was 59.7 ps. The run is 1.66 µs at 10 ps steps and took 2626 s of CPU for 166,040 time
 points and 619,160 iterations (`signoff sim signoff/easel_strobe.toml loop_whole --corner
-typical`). That is well past the plan's 20 minutes, because the deck costs about 16 ms a time
+typical`). That is well past the plan's 20 minutes, because the deck costs 16 to 17 ms a time
 point and the loop needs over 1 µs to settle from this start. In the `.ci/run` of a clean clone
 the same bench took 2882 s of CPU (619,156 iterations, same figures), and the whole CI run took
 3001 s of wall time, most of it this bench. Its minutes are set to 100
