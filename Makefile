@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= typical
 
-.PHONY: all deps lock pytest signoff test pending vco loop-whole xo-startup loop-behavioural blocks clean
+.PHONY: all deps lock pytest signoff test pending vco loop-whole xo-startup loop-behavioural blocks logic-skew clean
 
 all: signoff
 
@@ -14,7 +14,7 @@ lock:
 	signoff lock
 
 pytest: deps
-	$(PYTHON) -m pytest -q -m "not spice" tests
+	$(PYTHON) -m pytest -q tests
 
 signoff: deps
 	@status=0; for config in $(CONFIGS); do \
@@ -43,6 +43,12 @@ blocks:
 	for bench in xo bias pfd charge_pump loop_filter level_up cml_div2 cml_to_cmos cmos_div; do \
 	  CORNER=$(CORNER) RUN_DIR=build/runs/$$bench-$(CORNER) $(PYTHON) benches/$$bench.py || exit 1; \
 	done
+
+# the skew sweep alone, which the lock-window fault must fail
+logic-skew:
+	@mkdir -p build; RUN_DIR=build/runs/logic-skew $(PYTHON) benches/logic.py --cases skew_sweep > build/logic-skew.out
+	@cat build/logic-skew.out
+	@grep -qx "failures = 0" build/logic-skew.out || { echo "skew sweep: a lock window check failed"; exit 1; }
 
 clean:
 	rm -rf build

@@ -24,12 +24,14 @@ SINK_STEP = (16e-6, 18e-6)
 PRESET_HIGH = 20e-6
 PRESET_LOW = 22e-6
 PRESET_WINDOW = 160e-9
+PRESET_HOLD = 0.8e-6
+EDGE = 50e-12
 DISABLE = 23e-6
 STOP = 25e-6
 
 VECTORS = ["v(x1.nbg)", "v(vref)", "v(ib_cp)-v(cp_load)", "i(vs_cp)", "i(vs_vco)"] + \
     [f"i(vs_{name})" for name in CGM_OUTPUTS] + \
-    ["i(v_vddh)", "i(v_vdd)", "i(vs_load)", "v(cf_high)", "v(cf_low)"]
+    ["i(v_vddh)", "i(v_vdd)", "i(vs_load)", "v(xlf_high.vcap)", "v(xlf_low.vcap)"]
 
 
 def with_temp(header, temp):
@@ -72,20 +74,21 @@ v_load load_drive 0 pwl(0 0.6 {SOURCE_STEP[0]} 0.6 {SOURCE_STEP[0] + 1e-9} 0 {SI
 r_load load_drive load_node 6k
 vs_load load_node vref 0
 
-* filter preset from 1.2 V and from 0 V: 44 pF through about 500 ohm
+* filter preset from 1.2 V and from 0 V through the filter's own switches
+xlf_high vctrl_high preset_high vref vdd 0 loop_filter
+xlf_low vctrl_low preset_low vref vdd 0 loop_filter
+xw_vref vref 0 cparasitic c=20f
+xw_high vctrl_high 0 cparasitic c=30f
+xw_low vctrl_low 0 cparasitic c=30f
 v_pre_high pre_high 0 {{vdd}}
-xpre_high cf_high gpre_high pre_high 0 sg13_hv_nmos w=10u l=0.5u
+xpre_high vctrl_high gpre_high pre_high 0 sg13_hv_nmos w=10u l=0.5u
 v_gpre_high gpre_high 0 pwl(0 0 {RAMP} {{vddh}} {PRESET_HIGH - 100e-9} {{vddh}} {PRESET_HIGH - 99e-9} 0)
-xc_high cf_high 0 cap_cmim w=171.3u l=171.3u
-xsw_high cf_high gsw_high sw_high 0 sg13_hv_nmos w=40u l=0.5u
-v_gsw_high gsw_high 0 pwl(0 0 {PRESET_HIGH} 0 {PRESET_HIGH + 0.1e-9} {{vddh}} {PRESET_LOW - 100e-9} {{vddh}} {PRESET_LOW - 99.9e-9} 0)
-xrs_high sw_high vref 0 rppd w=2u l=2.3u
-xpre_low cf_low gpre_low 0 0 sg13_hv_nmos w=10u l=0.5u
+xpre_low vctrl_low gpre_low 0 0 sg13_hv_nmos w=10u l=0.5u
 v_gpre_low gpre_low 0 pwl(0 0 {RAMP} {{vddh}} {PRESET_LOW - 100e-9} {{vddh}} {PRESET_LOW - 99e-9} 0)
-xc_low cf_low 0 cap_cmim w=171.3u l=171.3u
-xsw_low cf_low gsw_low sw_low 0 sg13_hv_nmos w=40u l=0.5u
-v_gsw_low gsw_low 0 pwl(0 0 {PRESET_LOW} 0 {PRESET_LOW + 0.1e-9} {{vddh}})
-xrs_low sw_low vref 0 rppd w=2u l=2.3u
+v_preset_high preset_high_drive 0 pwl(0 0 {PRESET_HIGH} 0 {PRESET_HIGH + EDGE} {{vdd}} {PRESET_HIGH + PRESET_HOLD} {{vdd}} {PRESET_HIGH + PRESET_HOLD + EDGE} 0)
+r_preset_high preset_high_drive preset_high 100
+v_preset_low preset_low_drive 0 pwl(0 0 {PRESET_LOW} 0 {PRESET_LOW + EDGE} {{vdd}} {PRESET_LOW + PRESET_HOLD} {{vdd}} {PRESET_LOW + PRESET_HOLD + EDGE} 0)
+r_preset_low preset_low_drive preset_low 100
 
 .options method=trap
 .control
@@ -125,6 +128,18 @@ def value_at(time, values, when):
     return float(np.interp(when, time, values))
 
 
+def preset_error(time, values, target, start):
+    """Largest distance in mV from target, from PRESET_WINDOW after start until the preset ends."""
+    begin, end = start + PRESET_WINDOW, start + PRESET_HOLD
+    inside = (time > begin) & (time <= end)
+    if inside.sum() < 2 or end > time[-1]:
+        raise ValueError(f"preset window {begin} to {end} is not in the run")
+    errors = np.append(values[inside], value_at(time, values, begin)) - target
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("preset waveform is not finite")
+    return float(np.max(np.abs(errors)) * 1e3)
+
+
 def resistance(v_idle, v_loaded, i_idle, i_loaded):
     """Small-signal output resistance from two settled points."""
     if i_loaded == i_idle:
@@ -150,8 +165,6 @@ def measure(time, columns, vdd, vddh):
     i_idle = idle("i(vs_load)")
     rout_source = resistance(vref, settled("v(vref)", *SOURCE_STEP), i_idle, settled("i(vs_load)", *SOURCE_STEP))
     rout_sink = resistance(vref, settled("v(vref)", *SINK_STEP), i_idle, settled("i(vs_load)", *SINK_STEP))
-    high = value_at(time, named["v(cf_high)"], PRESET_HIGH + PRESET_WINDOW)
-    low = value_at(time, named["v(cf_low)"], PRESET_LOW + PRESET_WINDOW)
     startup = max(settle_time(time, named[vector], idle(vector), tolerance, IDLE[1])
                   for vector, tolerance in [("v(x1.nbg)", 0.01), ("i(vs_cp)", 0.02), ("i(vs_div1)", 0.02),
                                             ("i(vs_vco)", 0.02)])
@@ -169,8 +182,8 @@ def measure(time, columns, vdd, vddh):
         "power_mw": (supply - delivered) * 1e3,
         "vref_rout_source_ohm": rout_source,
         "vref_rout_sink_ohm": rout_sink,
-        "preset_from_high_mv": (high - vref) * 1e3,
-        "preset_from_low_mv": (low - vref) * 1e3,
+        "preset_from_high_mv": preset_error(time, named["v(xlf_high.vcap)"], vref, PRESET_HIGH),
+        "preset_from_low_mv": preset_error(time, named["v(xlf_low.vcap)"], vref, PRESET_LOW),
         "startup_us": (startup - time[0]) * 1e6,
         "disabled_uw": off * 1e6,
     }
@@ -187,9 +200,16 @@ def supplies(header):
 
 
 def simulate(header, netlist, folder, name):
+    if not re.search(r"(?im)^\.subckt\s+loop_filter\s", netlist):
+        raise spice.SpiceError("no loop_filter in the netlist, so the preset load is missing")
     spice.run(deck(header, netlist), folder, name)
     time, columns = spice.read_wrdata(pathlib.Path(folder) / "bias.txt", len(VECTORS))
     return measure(time, columns, *supplies(header))
+
+
+def report(figures, prefix=""):
+    for key, value in figures.items():
+        print(f"{prefix}{key} = {value:.6g}")
 
 
 def main():
@@ -203,8 +223,7 @@ def main():
         if not args.sweep:
             figures = simulate(with_temp(context["header"], args.temp), context["netlist"],
                                context["folder"], "bias")
-            for key, value in figures.items():
-                print(f"{key} = {value:.6g}")
+            report(figures)
             return 0
 
         results = {}
@@ -220,8 +239,7 @@ def main():
         for label, figures in results.items():
             figures["icp_r_dev_pct"] = (figures["icp_r_v"] / reference - 1) * 100
             worst = max(worst, abs(figures["icp_r_dev_pct"]))
-            for key, value in figures.items():
-                print(f"{label}.{key} = {value:.6g}")
+            report(figures, f"{label}.")
         print(f"icp_r_worst_dev_pct = {worst:.6g}")
         return 0 if worst <= ICP_R_TOLERANCE * 100 else 1
     except (spice.SpiceError, ValueError) as error:

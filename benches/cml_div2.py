@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Testbench of cml_div2: division across the input range, current and output swing."""
+"""Testbench of cml_div2: division across the input range up to its failure, current and
+output swing."""
 import os
 import pathlib
 import re
@@ -14,6 +15,8 @@ import spice  # noqa: E402
 
 FREQUENCIES_GHZ = [0.3, 0.6, 1.0, 1.6, 2.2, 2.8]
 LOW_END_GHZ = 0.3
+STEP_GHZ = 0.25
+CEILING_GHZ = 40.0
 CYCLES = 40
 SETTLE_CYCLES = 8
 SWING = 0.35
@@ -35,15 +38,32 @@ def transistors():
     return found
 
 
+DRIVER = """
+* ring-like driver: a kit hbt pair switched hard, on the ring's 560 ohm loads and fixed band
+* caps (band 31) with the top level's wire estimate
+xqdp in_n src_p driver_tail 0 npn13G2 Nx=1 selft=0
+xqdn in_p src_n driver_tail 0 npn13G2 Nx=1 selft=0
+xrdt driver_tail 0 0 rppd w=1u l=8.5u  $ 2.3 kohm, about 0.64 mA, so 360 mV a side as the ring gives
+xrlp vddh in_p 0 rppd w=2u l=4.05u
+xrln vddh in_n 0 rppd w=2u l=4.05u
+xcfp in_p 0 cap_cmim w=5.2u l=5.2u
+xcfn in_n 0 cap_cmim w=5.2u l=5.2u
+xwip in_p 0 cparasitic c=15f
+xwin in_n 0 cparasitic c=15f
+"""
+
+
 def source(frequency):
-    """Sine from the ring above the low end; at the low end the first divider's square output."""
+    """The driver from a sine above the low end; at the low end the first divider's square
+    output."""
     if frequency / 1e9 > LOW_END_GHZ:
-        return (f"vsp src_p 0 sin({{vddh - {SWING / 2}}} {SWING / 2} {frequency} 0 0 0)\n"
-                f"vsn src_n 0 sin({{vddh - {SWING / 2}}} {SWING / 2} {frequency} 0 0 180)")
+        return (f"vsp src_p 0 sin({{vddh - 0.4}} 0.2 {frequency} 0 0 0)\n"
+                f"vsn src_n 0 sin({{vddh - 0.4}} 0.2 {frequency} 0 0 180)\n{DRIVER}")
     period = 1.0 / frequency
     width = period / 2 - EDGE
     return (f"vsp src_p 0 pulse({{vddh - {SWING}}} {{vddh}} 0 {EDGE} {EDGE} {width} {period})\n"
-            f"vsn src_n 0 pulse({{vddh}} {{vddh - {SWING}}} 0 {EDGE} {EDGE} {width} {period})")
+            f"vsn src_n 0 pulse({{vddh}} {{vddh - {SWING}}} 0 {EDGE} {EDGE} {width} {period})\n"
+            "rsp src_p in_p 50\nrsn src_n in_n 50")
 
 
 def deck(context, frequency):
@@ -62,10 +82,12 @@ ibias vddh ib {IB}
 ibias2 vddh ib2 {IB}
 ven en 0 {{vddh}}
 {source(frequency)}
-rsp src_p in_p 50
-rsn src_n in_n 50
 xdut in_p in_n ib en out_p out_n vddh_dut 0 cml_div2
 xload out_p out_n ib2 en div4_p div4_n vddh_load 0 cml_div2
+xwop out_p 0 cparasitic c=10f
+xwon out_n 0 cparasitic c=10f
+xwdp div4_p 0 cparasitic c=10f
+xwdn div4_n 0 cparasitic c=10f
 .options method=trap
 .tran {step} {stop} 0 {step}
 .control
@@ -106,36 +128,53 @@ def measure(folder, frequency, nodes):
     }
 
 
+def highest_passing(results):
+    """Highest input frequency above the low end below which every point divides."""
+    passing = 0.0
+    for gigahertz in sorted(f for f in results if f > LOW_END_GHZ):
+        if not results[gigahertz]["ok"]:
+            return passing
+        passing = gigahertz
+    raise spice.SpiceError(f"the divider still divides at {passing:.2f} GHz, no failure found")
+
+
+def simulate(context, gigahertz):
+    frequency = gigahertz * 1e9
+    text, nodes = deck(context, frequency)
+    folder = context["folder"] / f"cml_div2_{gigahertz:.2f}"
+    spice.run(text, folder, "cml_div2")
+    return measure(folder, frequency, nodes)
+
+
 def main():
     context = spice.context()
     if not os.environ.get("SIGNOFF_NETLIST"):
         context["netlist"] = (ROOT / "circuits" / "cml_div2.spice").read_text()
-    results = {}
-    for gigahertz in FREQUENCIES_GHZ:
-        frequency = gigahertz * 1e9
-        text, nodes = deck(context, frequency)
-        folder = context["folder"] / f"cml_div2_{gigahertz:.1f}"
-        spice.run(text, folder, "cml_div2")
-        results[gigahertz] = measure(folder, frequency, nodes)
+    results = {gigahertz: simulate(context, gigahertz) for gigahertz in FREQUENCIES_GHZ}
 
-    passing = 0.0
-    for gigahertz in sorted(f for f in FREQUENCIES_GHZ if f > LOW_END_GHZ):
-        if not results[gigahertz]["ok"]:
+    # upward in fixed steps past the last fixed point until the first point that fails
+    gigahertz = FREQUENCIES_GHZ[-1]
+    while all(result["ok"] for f, result in results.items() if f > LOW_END_GHZ):
+        gigahertz = round(gigahertz + STEP_GHZ, 3)
+        if gigahertz > CEILING_GHZ:
             break
-        passing = gigahertz
+        results[gigahertz] = simulate(context, gigahertz)
+    passing = highest_passing(results)
     typical = results[1.6]
     vddh = float(re.search(r"\.param vddh=([0-9.]+)", context["header"]).group(1))
     print(f"fmax_ok_ghz = {passing:.2f}")
+    print(f"sweep_step_ghz = {STEP_GHZ:.2f}")
     print(f"low_end_ok = {int(results[LOW_END_GHZ]['ok'])}")
     for gigahertz in FREQUENCIES_GHZ:
         print(f"divides_{gigahertz:.1f}ghz = {int(results[gigahertz]['ok'])}".replace(".", "p", 1))
-    print(f"cascade_ok = {int(all(r['cascade'] for r in results.values()))}")
+    fixed = [results[gigahertz] for gigahertz in FREQUENCIES_GHZ]
+    print(f"cascade_ok = {int(all(r['cascade'] for r in fixed))}")
     print(f"current_ma = {typical['current_ma']:.3f}")
     print(f"power_mw = {typical['current_ma'] * vddh:.3f}")
-    print(f"swing_mv = {min(r['swing_mv'] for r in results.values()):.1f}")
-    print(f"swing_max_mv = {max(r['swing_mv'] for r in results.values()):.1f}")
-    print(f"high_drop_mv = {max(r['high_drop_mv'] for r in results.values()):.1f}")
-    print(f"vce_max_v = {max(r['vce_max_v'] for r in results.values()):.3f}")
+    print(f"swing_mv = {min(r['swing_mv'] for r in fixed):.1f}")
+    print(f"swing_max_mv = {max(r['swing_mv'] for r in fixed):.1f}")
+    print(f"high_drop_mv = {max(r['high_drop_mv'] for r in fixed):.1f}")
+    print(f"vce_max_v = {max(r['vce_max_v'] for r in fixed):.3f}")
 
 
 if __name__ == "__main__":

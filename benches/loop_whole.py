@@ -2,15 +2,20 @@
 """Whole loop on transistors at 1.6 GHz (N = 32), from the IP's own preset with a phase
 error, until lock; prints lock_phase_ps and power_mw."""
 import argparse
+import importlib.util
 import os
 import pathlib
 import re
 import sys
+import threading
 import time
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import events  # noqa: E402
+
 sys.path.insert(0, str(ROOT / "benches"))
 import loopmeasure  # noqa: E402
 import spice  # noqa: E402
@@ -19,11 +24,9 @@ import spice  # noqa: E402
 STEP = 10e-12
 RATE = {"sel1": 1, "sel0": 1, "trim2": 0, "trim1": 1, "trim0": 1}
 
-# band 20: of bands 20 and 21, the nearer to 1.6 GHz at 0.6 V in the whole deck (1.583 GHz),
-# found by the band search of the recorded run that this bench replaced. The vco bench's
-# table names band 24, because its loads are not the ring's real next stages
-# (signoff/pending, vco-loads).
+# band 20 is the typical table's band for 1.6 GHz at 0.6 V (1.583 GHz with the ring's real loads)
 BAND = 20
+RATE_INDEX = 3
 RESET_AT = 10e-9
 ENABLE_AT = 40e-9
 
@@ -202,6 +205,42 @@ def run_whole(ctx, netlist, folder, stop, name):
             "i_p": i_p, "i_n": i_n, "log": log}
 
 
+def model_bench():
+    """benches/model.py under its own name, since the package model/ takes that one."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fitted_corner(ctx):
+    """The model's corner from the block benches, run here while the whole deck runs."""
+    bench = model_bench()
+    corner = bench.fit(ctx, False)
+    bench.measure_bands(ctx, corner, [BAND])
+    return corner
+
+
+def in_background(function, *arguments):
+    found = {}
+
+    def target():
+        try:
+            found["value"] = function(*arguments)
+        except Exception as error:  # re-raised in the caller's thread
+            found["error"] = error
+
+    thread = threading.Thread(target=target)
+    thread.start()
+
+    def result():
+        thread.join()
+        if "error" in found:
+            raise found["error"]
+        return found["value"]
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="blocks to replace by stand-ins")
@@ -215,7 +254,16 @@ def main():
     vdd, vddh = supplies()
     wall = time.time()
 
-    run = run_whole(ctx, netlist, folder, args.stop, "loop")
+    whole = in_background(run_whole, ctx, netlist, folder, args.stop, "loop")
+    corner, model_failure = None, None
+    if not swapped:
+        # a model that can't be fitted leaves model_error_pct unprinted, so its row fails,
+        # while the transistor run's own rows are still judged
+        try:
+            corner = fitted_corner(ctx)
+        except (spice.SpiceError, ValueError, RuntimeError, KeyError) as error:
+            model_failure = f"model not fitted: {error}"
+    run = whole()
     ref = loopmeasure.edges(run["t"], run["ref"], vdd / 2)
     fb = loopmeasure.edges(run["t"], run["fb"], vdd / 2)
     ring = loopmeasure.edges(run["t"], run["i_p"] - run["i_n"], 0.0)
@@ -229,14 +277,28 @@ def main():
     preset_hz = loopmeasure.frequency(ring, ENABLE_AT / 2, ENABLE_AT)
     stats = spice.stats(run["log"])
 
+    vctrl_enable = float(np.interp(ENABLE_AT, run["t"], run["vctrl"]))
     print(f"band = {BAND}")
     print(f"ring_preset_ghz = {preset_hz / 1e9:.4f}")
-    print(f"vctrl_enable_v = {np.interp(ENABLE_AT, run['t'], run['vctrl']):.4f}")
+    print(f"vctrl_enable_v = {vctrl_enable:.4f}")
     print(f"initial_phase_ps = {errors[0] * 1e12:.1f}")
     print(f"settle_us = {(settle - ENABLE_AT) * 1e6:.3f}")
     print(f"vctrl_final_v = {np.interp(window[1], run['t'], run['vctrl']):.4f}")
     print(f"lock_phase_ps = {lock * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    if corner is not None:
+        table_hz = corner.frequency(BAND, vctrl_enable)
+        print(f"table_preset_ghz = {table_hz / 1e9:.4f}")
+        print(f"preset_table_error_pct = {(preset_hz - table_hz) / table_hz * 100:.3f}")
+        span = closed[-1] - closed[0] + 20e-9
+        try:
+            model_times, model_errors = events.step_response(
+                corner, RATE_INDEX, BAND, vctrl_enable, errors[0], preset_hz, span)
+            difference = loopmeasure.model_error_pct(closed, errors, model_times, model_errors,
+                                                     errors[0])
+            print(f"model_error_pct = {difference:.2f}")
+        except (ValueError, RuntimeError) as error:
+            model_failure = f"model comparison failed: {error}"
     for key, label in (("transient analysis time", "cpu_s"), ("accepted timepoints", "points"),
                        ("rejected timepoints", "rejected_points"),
                        ("transient iterations", "iterations")):
@@ -245,11 +307,13 @@ def main():
         print(f"{label} = {stats[key]:.0f}")
     print(f"wall_s = {time.time() - wall:.0f}")
     print(f"blocks_behavioural = {len(swapped)}")
+    if model_failure:
+        print(model_failure, file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, loopmeasure.MeasureError) as error:
+    except (spice.SpiceError, ValueError, RuntimeError) as error:
         print(f"loop_whole failed: {error}", file=sys.stderr)
         sys.exit(1)

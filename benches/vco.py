@@ -1,105 +1,234 @@
 #!/usr/bin/env python3
-"""Band table, range and tuning gain of vtoi with ring_vco."""
+"""Band table, range, tuning gain and divider count of vtoi with ring_vco, loaded and biased
+as in the top level."""
 import csv
 import pathlib
+import resource
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import loop_whole  # noqa: E402
 import spice  # noqa: E402
 import vco_measure  # noqa: E402
 
-CONTROLS = (0.35, 0.6, 0.85)
+WINDOW = (0.35, 0.6, 0.85)
 BANDS = range(32)
 TARGET = 1.6e9
-SETTLE = 1.5e-9
+PRESET_BAND = 20
+SKIP = 2
 CYCLES = 6
+STEPS_PER_CYCLE = 50
+
+# steps above about 12 ps end in "timestep too small" on a ring hbt once the real loads are
+# in, whatever the ring's period, so every run keeps under this one
+LONGEST_STEP = 10e-12
+HYSTERESIS = 0.05
+
+# run length and step are sized from the expected frequency, with room for a ring this much
+# slower or faster than expected
+SLOWER = 0.85
+FASTER = 1.15
 
 # collector and emitter nodes of every ring hbt
 HBT_NODES = [("i_p", "tail_i"), ("i_n", "tail_i"), ("i_n", "latch_i"), ("i_p", "latch_i"),
              ("q_n", "tail_q"), ("q_p", "tail_q"), ("q_n", "latch_q"), ("q_p", "latch_q")]
+VCE = " ".join(f"v({c})-v(xring.{e})" for c, e in HBT_NODES)
+PROBES = f"v(i_p)-v(i_n) v(d2_p)-v(d2_n) i(vh) v(i_p) {VCE}"
+SAVED = " ".join(f"v({node})" for node in ["i_p", "i_n", "q_p", "q_n", "d2_p", "d2_n"]
+                 + sorted({f"xring.{e}" for _, e in HBT_NODES}))
 
-LOAD = """
-.subckt vco_load in_p in_n bias vddh vss
-xq1 out_n in_p tail vss npn13G2 Nx=1
-xq2 out_p in_n tail vss npn13G2 Nx=1
-xr1 vddh out_n vss rppd w=1u l=11u
-xr2 vddh out_p vss rppd w=1u l=11u
-xm tail bias vss vss sg13_hv_nmos w=4u l=1u
-.ends vco_load
+# top level's wire estimates on the nets that this bench contains
+WIRES = {"vctrl": "30f", "tune_p": "10f", "tune_n": "10f", "i_p": "15f", "i_n": "15f",
+         "q_p": "15f", "q_n": "15f", "d2_p": "10f", "d2_n": "10f", "d4_p": "10f", "d4_n": "10f",
+         "div4_clk": "15f", "vref": "20f"}
+
+LOADS = """
+* ck buffers, each output loaded with 100 fF
+xck0 i_p i_n ib_buf0 en ck0 vddh_load vdd 0 cml_to_cmos
+xck180 i_n i_p ib_buf1 en ck180 vddh_load vdd 0 cml_to_cmos
+xck90 q_p q_n ib_buf2 en ck90 vddh_load vdd 0 cml_to_cmos
+xck270 q_n q_p ib_buf3 en ck270 vddh_load vdd 0 cml_to_cmos
+xcl0 ck0 0 cap_cmim w=8.16u l=8.16u
+xcl180 ck180 0 cap_cmim w=8.16u l=8.16u
+xcl90 ck90 0 cap_cmim w=8.16u l=8.16u
+xcl270 ck270 0 cap_cmim w=8.16u l=8.16u
+
+* feedback divider up to div4_clk, and the q-side dummy
+xdiv1 i_p i_n ib_div1 en d2_p d2_n vddh_load 0 cml_div2
+xdiv2 d2_p d2_n ib_div2 en d4_p d4_n vddh_load 0 cml_div2
+xdiv4buf d4_p d4_n ib_buf4 en div4_clk vddh_load vdd 0 cml_to_cmos
+xdummy q_p q_n ib_div3 en dummy_p dummy_n vddh_load 0 cml_div2
+
+* bias, with the pump's input as a diode
+xbias bias_en vref ib_cp ib_vco ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4
++ vddh_load vdd 0 bias
+xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=4u
 """
 
 
 def guess(band):
-    """Typical mid-control frequency of a band, only to size the run and its time step."""
+    """Typical mid-control frequency of a band, only to size the first run of a sweep."""
     return 1 / (0.478e-9 + 0.0249e-9 * (31 - band))
 
 
-def deck(context, band, runs, enable="{vddh}"):
-    bits = "\n".join(
-        f"vb{bit} band_source{bit} 0 {{{'vddh' if band >> bit & 1 else 0}}}\n"
-        f"rb{bit} band_source{bit} band{bit} 1k" for bit in range(5))
-    loads = "\n".join(f"xl{pair}{k} {pair}_p {pair}_n load_bias vddh_load 0 vco_load"
-                      for k in range(3) for pair in ("i", "q"))
-    wires = "\n".join(f"xcw{k} {node} 0 cparasitic c=20f"
-                      for k, node in enumerate(("i_p", "i_n", "q_p", "q_n")))
-    # ib scales as 1/rsh_rppd, as the bias block's V_BG/R does, so that vref and the vtoi gain
-    # follow the resistor corner the way they do on chip
+def parameter(context, name):
+    for line in context["header"].splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 3 and words[0] == ".param" and words[1] == name:
+            return float(words[2])
+    raise spice.SpiceError(f"no {name} in the corner header")
+
+
+def controls(context):
+    return (0.0, *WINDOW, parameter(context, "vdd"))
+
+
+def deck(context, band, runs, enable="{vddh}", start=()):
+    # band bits and enables are static 2.5 V levels, as level_up gives them, through 1 kOhm;
+    # level_up itself is left out because it adds a fifth to the cost of every point
+    levels = {f"band{bit}": "{vddh}" if band >> bit & 1 else "0" for bit in range(5)}
+    levels |= {"en": enable, "bias_en": "{vddh}"}
+    sources = "\n".join(f"v{name} {name}_source 0 {level}\nr{name} {name}_source {name} 1k"
+                        for name, level in levels.items())
+    wires = "\n".join(f"xw_{node} {node} 0 cparasitic c={value}" for node, value in WIRES.items())
+    # gmin stepping fails on this deck and then source stepping finds the point; skipping
+    # straight to source stepping cuts each operating point from about 4 s to under 1 s
     return f"""* vco band {band}
 {context['header']}
 {context['netlist']}
-{LOAD}
 vh vddh 0 {{vddh}}
 vl vddh_load 0 {{vddh}}
 vd vdd 0 {{vdd}}
-ven enable_source 0 {enable}
-ren enable_source en 1k
-{bits}
+{sources}
 vctl control_source 0 dc 0.6
 rctl control_source vctrl 1k
-iib vddh_load ib {{50u*260/rsh_rppd}}
-ilb vddh_load load_bias 100u
-xmlb load_bias load_bias 0 0 sg13_hv_nmos w=4u l=1u
-xvtoi vctrl en ib tune_p tune_n vdd vddh 0 vtoi
+xvtoi vctrl en ib_vco tune_p tune_n vdd vddh 0 vtoi
 xring tune_p tune_n band4 band3 band2 band1 band0 en i_p i_n q_p q_n vddh 0 ring_vco
-{loads}
+{LOADS}
 {wires}
 ikick i_n 0 pulse(0 300u 10p 20p 20p 100p)
-.options method=trap
+.options method=trap gminsteps=0
+{chr(10).join(start)}
 .control
+save {SAVED} i(vh) i(vctl)
 {runs}
 .endc
 .end
 """
 
 
-def band_deck(context, band):
-    estimate = guess(band)
-    stop = SETTLE + (CYCLES + 2) / (0.75 * estimate)
-    step = 1 / (60 * 1.3 * estimate)
-    vce = " ".join(f"v({c})-v(xring.{e})" for c, e in HBT_NODES)
-    runs = [f"alter vctl dc={control}\ntran {step:.4g} {stop:.4g}\n"
-            f"wrdata band{band}_{index}.txt v(i_p)-v(i_n) i(vh) v(i_p) {vce}"
-            for index, control in enumerate(CONTROLS)]
-    return deck(context, band, "\n".join(runs))
+def expected(band, previous, levels):
+    """Expected frequency at each control level: the previous band's measurement scaled by
+    guess(), or for the first band guess() with a wide margin."""
+    if previous is None:
+        return [0.8 * guess(band) * max(0.6, 1 + 0.4 * (level - 0.6)) for level in levels]
+    last_band, last_points = previous
+    return [point["frequency"] * guess(band) / guess(last_band) for point in last_points]
 
 
-def measure_enable(context, band, off=8e-9, stop=11e-9):
+def band_runs(band, levels, frequencies):
+    runs = []
+    for index, (level, frequency) in enumerate(zip(levels, frequencies)):
+        step = min(LONGEST_STEP, 1 / (STEPS_PER_CYCLE * FASTER * frequency))
+        stop = (SKIP + CYCLES + 1) / (SLOWER * frequency)
+        runs.append(f"alter vctl dc={level}\ntran {step:.4g} {stop:.4g}\n"
+                    f"wrdata band{band}_{index}.txt {PROBES}")
+    return "\n".join(runs)
+
+
+def measure_point(path, vddh):
+    time, columns = spice.read_wrdata(path, 4 + len(HBT_NODES))
+    ring, divided, supply_current, output = columns[:4]
+    edges = vco_measure.rising_crossings(time, ring)
+    if edges.size <= SKIP:
+        raise ValueError(f"{path.name}: {edges.size} ring edges, the ring does not run")
+    start = edges[SKIP]
+    settled = time >= start
+    return {
+        "frequency": vco_measure.frequency(time, ring, start=start, cycles=CYCLES),
+        "count_error": vco_measure.division_error(time, ring, divided, 2, start, HYSTERESIS),
+        "power": -float(np.mean(supply_current[settled])) * vddh,
+        "swing": float(np.ptp(output[settled])),
+        "high_drop": vddh - float(np.max(output[settled])),
+        "vce": max(float(np.max(column)) for column in columns[4:]),
+    }
+
+
+def starting_point(context, band=16):
+    """Node voltages of one band at 0.6 V, as .nodeset lines for every run of the sweep.
+
+    Source stepping alone fails on this deck at slow and at some bands at fast, so the point
+    is solved once in stages (bias as a stand-in, then bias alone, then the whole deck, with
+    gmin stepping allowed) and every later operating point starts from it."""
+    text = deck(context, band, "op").replace(" gminsteps=0", "")
+    solved = loop_whole.with_operating_point(context, text, context["netlist"], context["folder"],
+                                             "vco_start", "xbias.")
+    return [line for line in solved.splitlines() if line.startswith(".nodeset")]
+
+
+def measure_band(context, band, previous=None, start=()):
+    """Every control level of one band in one ngspice run, each level from its own
+    operating point."""
+    folder = context["folder"]
+    levels = controls(context)
+    frequencies = expected(band, previous, levels)
+    text = deck(context, band, band_runs(band, levels, frequencies), start=start)
+    spice.run(text, folder, f"vco_band{band}")
+    vddh = parameter(context, "vddh")
+    points = []
+    for index, level in enumerate(levels):
+        point = measure_point(folder / f"band{band}_{index}.txt", vddh)
+        point["control"] = level
+        points.append(point)
+    return points
+
+
+def sweep(context, bands=BANDS, start=None):
+    if start is None:
+        start = starting_point(context)
+    results, previous = {}, None
+    for band in bands:
+        results[band] = measure_band(context, band, previous, start)
+        previous = (band, results[band])
+    return results
+
+
+def table(context, bands=BANDS):
+    """Frequency against control voltage of each band, {band: [(vctrl_v, frequency_hz)]}."""
+    return {band: sorted((point["control"], point["frequency"]) for point in points)
+            for band, points in sweep(context, bands).items()}
+
+
+def at(points, level):
+    for point in points:
+        if point["control"] == level:
+            return point
+    raise ValueError(f"no point at {level} V")
+
+
+def window_rows(results):
+    """Each band's frequencies at the control window's three levels, as vco_measure takes them."""
+    rows = {}
+    for band, points in results.items():
+        rows[band] = tuple(at(points, level)["frequency"] for level in WINDOW)
+    return rows
+
+
+def measure_enable(context, band, off=8e-9, stop=11e-9, start=()):
     """Quadrature lag, control pin current, and what is left after en falls."""
     folder = context["folder"]
-    step = 1 / (60 * 1.3 * guess(band))
-    vce = " ".join(f"v({c})-v(xring.{e})" for c, e in HBT_NODES)
-    runs = (f"tran {step:.4g} {stop:.4g}\n"
-            f"wrdata enable.txt v(i_p)-v(i_n) v(q_p)-v(q_n) i(vh) i(vctl) {vce}")
+    runs = (f"tran {LONGEST_STEP:.4g} {stop:.4g}\n"
+            f"wrdata enable.txt v(i_p)-v(i_n) v(q_p)-v(q_n) i(vh) i(vctl) {VCE}")
     enable = f"pwl(0 {{vddh}} {off:.4g} {{vddh}} {off + 100e-12:.4g} 0)"
-    spice.run(deck(context, band, runs, enable), folder, "vco_enable")
+    spice.run(deck(context, band, runs, enable, start), folder, "vco_enable")
     time, columns = spice.read_wrdata(folder / "enable.txt", 4 + len(HBT_NODES))
     in_phase, quadrature, supply_current, control_current = columns[:4]
-    running = (time >= SETTLE) & (time < off)
+    running = (time >= 1.5e-9) & (time < off)
     stopped = time >= stop - 1e-9
-    lag = vco_measure.lag_deg(time[running], in_phase[running], quadrature[running], cycles=CYCLES)
+    lag = vco_measure.lag_deg(time[running], in_phase[running], quadrature[running], cycles=6)
     return {
         "quadrature_lag_deg": lag,
         "vctrl_current_na": float(np.abs(np.mean(control_current[running]))) * 1e9,
@@ -109,66 +238,61 @@ def measure_enable(context, band, off=8e-9, stop=11e-9):
     }
 
 
-def measure_band(context, band):
-    folder = context["folder"]
-    spice.run(band_deck(context, band), folder, f"vco_band{band}")
-    row, power, swing, vce = [], [], [], 0.0
-    for index in range(len(CONTROLS)):
-        data = folder / f"band{band}_{index}.txt"
-        time, columns = spice.read_wrdata(data, 3 + len(HBT_NODES))
-        settled = time >= SETTLE
-        row.append(vco_measure.frequency(time, columns[0], start=SETTLE, cycles=CYCLES))
-        power.append(-np.mean(columns[1][settled]) * supply(context))
-        swing.append((np.ptp(columns[2][settled]), supply(context) - np.max(columns[2][settled])))
-        vce = max(vce, max(float(np.max(column)) for column in columns[3:]))
-    return row, power, swing, vce
+def write_table(path, results, rows):
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "f035_ghz", "f060_ghz", "f085_ghz", "kappa_per_v",
+                         "kvco_mhz_per_v", "f000_ghz", "fvdd_ghz", "divider_count_error"])
+        for band, points in results.items():
+            low, mid, high = rows[band]
+            writer.writerow([band, f"{low / 1e9:.4f}", f"{mid / 1e9:.4f}", f"{high / 1e9:.4f}",
+                             f"{vco_measure.kappa(rows[band]):.4f}",
+                             f"{(high - low) / 0.5 / 1e6:.1f}",
+                             f"{points[0]['frequency'] / 1e9:.4f}",
+                             f"{points[-1]['frequency'] / 1e9:.4f}",
+                             f"{max(point['count_error'] for point in points):g}"])
 
 
-def supply(context):
-    for line in context["header"].splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) == 3 and words[0] == ".param" and words[1] == "vddh":
-            return float(words[2])
-    raise spice.SpiceError("no vddh in the corner header")
+def summary(results):
+    """Range, band, gain and divider figures of a sweep's results."""
+    rows = window_rows(results)
+    every = [point for points in results.values() for point in points]
+    nearest = vco_measure.nearest_band(rows, TARGET)
+    kappa = vco_measure.kappa(rows[nearest])
+    return {
+        "fmin_ghz": rows[min(rows)][0] / 1e9,
+        "fmax_ghz": rows[max(rows)][2] / 1e9,
+        "overlap_pct": vco_measure.overlap_pct(rows),
+        "max_step_pct": vco_measure.max_step_pct(rows),
+        "band_1g6": nearest,
+        "f_1g6_ghz": rows[nearest][1] / 1e9,
+        "f_band20_ghz": rows[PRESET_BAND][1] / 1e9,
+        "kappa_per_v": kappa,
+        "kvco_mhz_per_v": kappa * rows[nearest][1] / 1e6,
+        "kappa_min_per_v": min(vco_measure.kappa(row) for row in rows.values()),
+        "kappa_max_per_v": max(vco_measure.kappa(row) for row in rows.values()),
+        "ring_fmin_ghz": min(point["frequency"] for point in every) / 1e9,
+        "ring_fmax_ghz": max(point["frequency"] for point in every) / 1e9,
+        "divider_count_error": max(point["count_error"] for point in every),
+        "power_mw": at(results[nearest], 0.6)["power"] * 1e3,
+        "swing_min_mv": min(point["swing"] for point in every) * 1e3,
+        "swing_max_mv": max(point["swing"] for point in every) * 1e3,
+        "high_drop_max_mv": max(point["high_drop"] for point in every) * 1e3,
+        "vce_max_v": max(point["vce"] for point in every),
+    }
 
 
 def main():
     context = spice.context()
-    table, powers, swings, vce_max = {}, {}, [], 0.0
-    for band in BANDS:
-        table[band], powers[band], swing, vce = measure_band(context, band)
-        swings.extend(swing)
-        vce_max = max(vce_max, vce)
-
-    nearest = vco_measure.nearest_band(table, TARGET)
-    kappa = vco_measure.kappa(table[nearest])
+    start = starting_point(context)
+    results = sweep(context, start=start)
     path = context["folder"] / "vco_table.csv"
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["band", "f035_ghz", "f060_ghz", "f085_ghz", "kappa_per_v", "kvco_mhz_per_v"])
-        for band in BANDS:
-            low, mid, high = table[band]
-            writer.writerow([band, f"{low / 1e9:.4f}", f"{mid / 1e9:.4f}", f"{high / 1e9:.4f}",
-                             f"{vco_measure.kappa(table[band]):.4f}", f"{(high - low) / 0.5 / 1e6:.1f}"])
+    write_table(path, results, window_rows(results))
 
-    figures = {
-        "fmin_ghz": table[min(BANDS)][0] / 1e9,
-        "fmax_ghz": table[max(BANDS)][2] / 1e9,
-        "overlap_pct": vco_measure.overlap_pct(table),
-        "max_step_pct": vco_measure.max_step_pct(table),
-        "band_1g6": nearest,
-        "f_1g6_ghz": table[nearest][1] / 1e9,
-        "kappa_per_v": kappa,
-        "kvco_mhz_per_v": kappa * table[nearest][1] / 1e6,
-        "kappa_min_per_v": min(vco_measure.kappa(table[band]) for band in BANDS),
-        "kappa_max_per_v": max(vco_measure.kappa(table[band]) for band in BANDS),
-        "power_mw": powers[nearest][1] * 1e3,
-        "swing_min_mv": min(pp for pp, _ in swings) * 1e3,
-        "swing_max_mv": max(pp for pp, _ in swings) * 1e3,
-        "high_drop_max_mv": max(drop for _, drop in swings) * 1e3,
-        "vce_max_v": vce_max,
-    }
-    figures |= measure_enable(context, nearest)
+    figures = summary(results)
+    figures |= measure_enable(context, figures["band_1g6"], start=start)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = used.ru_utime + used.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"{context['corner']}: table in {path}", file=sys.stderr)

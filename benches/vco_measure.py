@@ -87,3 +87,39 @@ def lag_deg(time, lead, lag, start=0.0, cycles=4):
     if len(phases) < cycles:
         raise ValueError("too few crossings of lag")
     return float(np.mean(phases))
+
+
+def counted_edges(time, signal, hysteresis):
+    """Rising zero crossings, each counted only once the signal has been below -hysteresis
+    and then rises above +hysteresis, so ripple near zero adds no edges."""
+    if not hysteresis > 0:
+        raise ValueError("hysteresis must be positive")
+    crossings = rising_crossings(time, signal)
+    signal = np.asarray(signal, dtype=float)
+    time = np.asarray(time, dtype=float)
+    state = np.where(signal > hysteresis, 1, np.where(signal < -hysteresis, -1, 0))
+    decided = np.nonzero(state)[0]
+    changes = np.nonzero((state[decided[:-1]] < 0) & (state[decided[1:]] > 0))[0]
+    edges = []
+    for low, high in zip(decided[changes], decided[changes + 1]):
+        inside = crossings[(crossings > time[low]) & (crossings <= time[high])]
+        edges.append(inside[-1])
+    return np.array(edges)
+
+
+def division_error(time, clock, divided, ratio=2, start=0.0, hysteresis=0.05):
+    """Clock cycles over ratio less divided cycles, as a magnitude, counted between the first
+    and last divided edges after start; with fewer than two divided edges, over every clock
+    cycle after start."""
+    clock_edges = counted_edges(time, clock, hysteresis)
+    clock_edges = clock_edges[clock_edges >= start]
+    if clock_edges.size < 2 * ratio + 1:
+        raise ValueError(f"{clock_edges.size} clock edges after start, need {2 * ratio + 1}")
+    divided_edges = counted_edges(time, divided, hysteresis)
+    divided_edges = divided_edges[(divided_edges >= clock_edges[0])
+                                  & (divided_edges <= clock_edges[-1])]
+    if divided_edges.size < 2:
+        return (clock_edges.size - 1) / ratio
+    phase = np.interp(divided_edges[[0, -1]], clock_edges, np.arange(clock_edges.size))
+    cycles = round(float(phase[1] - phase[0]))
+    return abs(cycles / ratio - (divided_edges.size - 1))

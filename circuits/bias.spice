@@ -39,9 +39,9 @@ xsbn sbg_up nbg vss vss sg13_hv_nmos w=4u l=1u  $ releases once vbg passes about
 xsbu pg sbg_up vss vss sg13_hv_nmos w=1u l=2u  $ pulls the mirror on from the zero state
 xsbd sbg_up enb vss vss sg13_hv_nmos w=1u l=0.5u
 
-* divider for the 0.6 V targets
+* divider for the 0.6 V target
 xrd1 nbg nt2 vss rhigh w=0.5u l=81.75u  $ rhigh keeps the divider near 1.7 uA, a small part of the output leg
-xrd2 nt2 nt1 vss rhigh w=0.5u l=1.55u  $ 8 mV dead band of the sink amplifier
+xrd2 nt2 nt1 vss rhigh w=0.5u l=1.55u  $ with xrd1, sets nt1 at 0.6 V
 xrd3 nt1 vss vss rhigh w=0.5u l=116.5u
 
 * vbg/r, 25 uA through the replica of the filter resistor
@@ -96,24 +96,38 @@ xmobuf2 ib_buf2 pgm vddh vddh sg13_hv_pmos w=40u l=2u ng=10
 xmobuf3 ib_buf3 pgm vddh vddh sg13_hv_pmos w=40u l=2u ng=10
 xmobuf4 ib_buf4 pgm vddh vddh sg13_hv_pmos w=40u l=2u ng=10
 
-* vref source side, holds nt1
-xmta1 sa1 pgm vddh vddh sg13_hv_pmos w=16u l=2u ng=4  $ 20 uA tail, slews the output gate in tens of ns
-xma1p da1 vref sa1 sa1 sg13_hv_pmos w=20u l=1u
-xma1m gpo nt1 sa1 sa1 sg13_hv_pmos w=20u l=1u
-xma1l da1 da1 vss vss sg13_hv_nmos w=4u l=2u
-xma1r gpo da1 vss vss sg13_hv_nmos w=4u l=2u
-xmpo vref gpo vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4  $ sources over 1 mA at vsg 1 V
-xcc1 gpo vref cap_cmim w=14.1u l=14.1u  $ 0.3 pF miller
+* vref replica loop, holds vrep at nt1
+xmrt srp pgm vddh vddh sg13_hv_pmos w=8u l=2u ng=2  $ 2 units, 10 uA tail
+xmri1 dra vrep srp srp sg13_hv_pmos w=20u l=1u  $ wide for weak inversion
+xmri2 drb nt1 srp srp sg13_hv_pmos w=20u l=1u
+xmrl1 dra dra vss vss sg13_hv_nmos w=8u l=2u  $ w/l 4 keeps dra well under srp at fast and 125 C
+xmrs1 prd dra vss vss sg13_hv_nmos w=8u l=2u
+xmrd prd prd vddh vddh sg13_hv_pmos w=4u l=8u  $ long, so the 0.3 V between prd and gfn moves the current under 1 %
+xmrs2 gfn prd vddh vddh sg13_hv_pmos w=4u l=8u  $ branch a into the stack top
+xmrl2 drb drb xrl vss sg13_hv_nmos w=80u l=1u ng=8  $ self-cascode, see xmrk
+xmrl3 xrl drb vss vss sg13_hv_nmos w=20u l=2u ng=2
+xmrk gfp drb xrk vss sg13_hv_nmos w=80u l=1u ng=8  $ branch b out of the stack bottom
+xmrk2 xrk drb vss vss sg13_hv_nmos w=20u l=2u ng=2
 
-* vref sink side, holds nt2 (8 mV above) so it idles off
-xmta2 sa2 pgm vddh vddh sg13_hv_pmos w=16u l=2u ng=4  $ 20 uA tail
-xma2p da2 vref sa2 sa2 sg13_hv_pmos w=20u l=1u
-xma2m gns nt2 sa2 sa2 sg13_hv_pmos w=20u l=1u
-xma2l da2 da2 vss vss sg13_hv_nmos w=4u l=2u
-xma2r gns da2 vss vss sg13_hv_nmos w=4u l=2u
-xmso vref gns vss vss sg13_hv_nmos w=20u l=0.5u ng=2  $ sinks over 1 mA
-xcc2 gns vref cap_cmim w=14.1u l=14.1u  $ 0.3 pF miller
-xmbl vref ng vss vss sg13_hv_nmos w=16u l=2u  $ 40 uA idle load for the source side
+* the sink is a self-cascode because gfp sits 0.1 to 0.3 V above vss, well below drb.
+* a plain mirror lost up to 8 % there and put vrep up to 19 mV off nt1.
+
+* replica stack, 5 uA
+xmrn gfn gfn vmid vss sg13_lv_nmos w=5u l=0.25u  $ one finger of xmon
+xmrp gfp gfp vmid vmid sg13_lv_pmos w=20u l=0.25u  $ one finger of xmop
+xcfn gfn vss cap_cmim w=36.5u l=36.5u  $ 2 pF, holds the gate against the output's kick and sets the loop pole
+xcfp gfp vss cap_cmim w=36.5u l=36.5u
+
+* replica follower pair
+* the loop reads this pair, not vmid, because the diodes' drains sit lower than the output's
+* and would put vref 6 mV above nt1
+xmqn vdd gfn vrep vss sg13_lv_nmos w=5u l=0.25u
+xmqp vss gfp vrep vrep sg13_lv_pmos w=20u l=0.25u
+
+* vref follower pair, both halves at 8 times the replica current
+* short channels keep the gate charge small, which limits the preset's kick on gfn and gfp
+xmon vdd gfn vref vss sg13_lv_nmos w=40u l=0.25u ng=8  $ wide, so rout stays under 500 ohm
+xmop vss gfp vref vref sg13_lv_pmos w=160u l=0.25u ng=8  $ wide for low vsg, so gfp stays above 0.1 V
 xcref vref vss cap_cmim w=25.8u l=25.8u  $ 1 pF
 
 * disable
@@ -125,7 +139,7 @@ xdncp ncp enb vss vss sg13_hv_nmos w=1u l=0.5u
 xdpcp pcp en vdd vdd sg13_hv_pmos w=1u l=0.5u
 xdpgm pgm en vddh vddh sg13_hv_pmos w=1u l=0.5u
 xdng ng enb vss vss sg13_hv_nmos w=1u l=0.5u
-xdgpo gpo en vdd vdd sg13_hv_pmos w=1u l=0.5u
-xdgns gns enb vss vss sg13_hv_nmos w=1u l=0.5u
+xdgfn gfn enb vss vss sg13_hv_nmos w=1u l=0.5u
+xdgfp gfp enb vref vss sg13_hv_nmos w=1u l=0.5u  $ to vref, not vdd, so a jump on gfp can't lift vmid above vdd
 
 .ends bias

@@ -177,7 +177,7 @@ Review of the first loop
      - The seven tests marked spice are deselected by ``make test``.
      - A silent skip
      - Run them in CI or remove those that a sign-off bench holds.
-     - Not done yet.
+     - ``make pytest`` runs every test. The counter test was removed because the counter bench holds its figures (count_error, switch_error); the other six take about 18 s together.
    * - 9
      - cml_to_cmos reads in_p alone, so duty and quadrature rest on single-ended crossings.
      - Risk to quadrature, duty and jitter

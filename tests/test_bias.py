@@ -83,8 +83,8 @@ def synthetic_run(icp=8e-6, scale=1.0):
     load[(time > bias.SINK_STEP[0]) & (time < bias.SINK_STEP[1])] = -100e-6
     columns["i(vs_load)"] = load
     columns["v(vref)"] = columns["v(vref)"] - 50.0 * load
-    columns["v(cf_high)"] = np.full_like(time, 0.605)
-    columns["v(cf_low)"] = np.full_like(time, 0.597)
+    columns["v(xlf_high.vcap)"] = np.full_like(time, 0.605)
+    columns["v(xlf_low.vcap)"] = np.full_like(time, 0.597)
     return time, [columns[name] for name in bias.VECTORS]
 
 
@@ -98,8 +98,69 @@ def test_measure_reads_known_figures():
     assert figures["vref_rout_source_ohm"] == pytest.approx(50.0, rel=1e-2)
     assert figures["vref_rout_sink_ohm"] == pytest.approx(50.0, rel=1e-2)
     assert figures["preset_from_high_mv"] == pytest.approx(5.0, abs=0.1)
-    assert figures["preset_from_low_mv"] == pytest.approx(-3.0, abs=0.1)
+    assert figures["preset_from_low_mv"] == pytest.approx(3.0, abs=0.1)
     assert figures["startup_us"] == pytest.approx(1.0, rel=0.05)
+
+
+def test_negative_preset_error_is_printed_as_its_magnitude(capsys):
+    time, columns = synthetic_run()
+    bias.report(bias.measure(time, columns, 1.2, 2.5))
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["preset_from_low_mv"]) == pytest.approx(3.0, abs=0.1)
+    assert float(lines["preset_from_high_mv"]) == pytest.approx(5.0, abs=0.1)
+
+
+def preset_wave(first, second):
+    """0.6 V with two excursions (mV) inside the judged window and a large one before it."""
+    start = 20e-6
+    time = np.linspace(start, start + 1e-6, 10001)
+    values = np.full_like(time, 0.6)
+    values[time < start + 100e-9] = 0.9
+    values[(time > start + 300e-9) & (time < start + 310e-9)] += first * 1e-3
+    values[(time > start + 500e-9) & (time < start + 510e-9)] += second * 1e-3
+    return time, values, start
+
+
+@pytest.mark.parametrize("first, second", [(4, -7), (-7, 4), (7, -4), (-4, 7)])
+def test_preset_error_picks_the_worst_in_either_order(first, second):
+    time, values, start = preset_wave(first, second)
+    assert bias.preset_error(time, values, 0.6, start) == pytest.approx(7.0, abs=1e-6)
+
+
+def test_preset_error_starts_at_the_window():
+    time, values, start = preset_wave(0, 0)
+    assert bias.preset_error(time, values, 0.6, start) == pytest.approx(0.0, abs=1e-9)
+    values[np.abs(time - (start + 161e-9)) < 1e-9] = 0.58
+    assert bias.preset_error(time, values, 0.6, start) == pytest.approx(20.0, abs=1e-6)
+
+
+def test_preset_error_reads_the_value_at_160_ns():
+    start = 0.0
+    time = np.array([0.0, 100e-9, 200e-9, 400e-9, 900e-9])
+    values = np.array([1.2, 0.9, 0.6, 0.6, 0.6])
+    # linear from 0.9 V at 100 ns to 0.6 V at 200 ns gives 0.72 V at 160 ns
+    assert bias.preset_error(time, values, 0.6, start) == pytest.approx(120.0, rel=1e-6)
+
+
+def test_preset_error_rejects_a_short_or_garbled_run():
+    time, values, start = preset_wave(0, 0)
+    with pytest.raises(ValueError):
+        bias.preset_error(time[time < start + 500e-9], values[time < start + 500e-9], 0.6, start)
+    values[6000] = np.nan
+    with pytest.raises(ValueError):
+        bias.preset_error(time, values, 0.6, start)
+
+
+def test_simulate_needs_the_loop_filter(tmp_path):
+    with pytest.raises(bias.spice.SpiceError):
+        bias.simulate(".param vdd=1.2\n.param vddh=2.5\n", ".subckt bias a b\n.ends bias\n", tmp_path, "bias")
+    assert not (tmp_path / "bias.sp").exists()
+
+
+def test_deck_presets_through_the_filter_cells():
+    deck = bias.deck("* header", "* cells")
+    assert deck.count(" loop_filter\n") == 2
+    assert "cap_cmim" not in deck
 
 
 def test_measure_catches_a_halved_current():

@@ -25,3 +25,30 @@ def test_divides_at_typical(tmp_path):
     assert found["ok"] and found["cascade"]
     assert 300 <= found["swing_mv"] <= 400
     assert found["vce_max_v"] < 1.6
+
+
+def sweep_results(failing, top=6.0):
+    """Pass or fail at each sweep frequency, as the bench records them."""
+    frequencies = list(cml_div2.FREQUENCIES_GHZ)
+    while frequencies[-1] < top:
+        frequencies.append(round(frequencies[-1] + cml_div2.STEP_GHZ, 3))
+    return {f: {"ok": f not in failing} for f in frequencies}
+
+
+def test_highest_passing_is_the_point_below_the_first_failure():
+    results = sweep_results({4.55, 4.8})
+    assert cml_div2.highest_passing(results) == pytest.approx(4.3)
+    reordered = dict(reversed(list(results.items())))
+    assert cml_div2.highest_passing(reordered) == pytest.approx(4.3)
+
+
+def test_highest_passing_ignores_the_low_end_and_stops_at_an_early_failure():
+    assert cml_div2.highest_passing(sweep_results({0.3, 4.55})) == pytest.approx(4.3)
+    assert cml_div2.highest_passing(sweep_results({1.6, 4.55})) == pytest.approx(1.0)
+    assert cml_div2.highest_passing(sweep_results({0.6})) == 0.0
+
+
+def test_a_sweep_that_never_fails_is_no_figure():
+    with pytest.raises(spice.SpiceError):
+        cml_div2.highest_passing(sweep_results(set()))
+

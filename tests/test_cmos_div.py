@@ -160,18 +160,6 @@ def test_glitch_inside_hysteresis_is_not_an_edge():
     assert cmos_div.rising_edges(time, value, VDD / 2, 0.1 * VDD).size == 1
 
 
-@pytest.mark.spice
-def test_bench_runs_at_typical(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("RUN_DIR", str(tmp_path))
-    monkeypatch.setenv("CORNER", "typical")
-    monkeypatch.setattr(cmos_div, "FREQUENCIES_MHZ", [700])
-    monkeypatch.setattr(cmos_div, "POWER_MHZ", 700)
-    assert cmos_div.main() == 0
-    text = capsys.readouterr().out
-    assert "count_error = 0" in text
-    assert "switch_error = 0" in text
-
-
 def test_measure_of_dead_clock_fails():
     time, _, out = train(5, 40)
     with pytest.raises(cmos_div.MeasureError):

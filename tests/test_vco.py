@@ -120,15 +120,189 @@ def test_lag_needs_a_lagging_signal():
         vco_measure.lag_deg(time, in_phase, np.full_like(time, 0.1))
 
 
+def divider_pair(frequency=1.5e9, stop=12e-9, points=24000, divided_phase=None):
+    """A ring sine and a divided output whose cycle count follows divided_phase(clock cycles)."""
+    time = np.linspace(0, stop, points)
+    cycles = frequency * time
+    phase = cycles / 2 if divided_phase is None else divided_phase(cycles)
+    clock = 0.35 * np.sin(2 * np.pi * cycles)
+    divided = 0.3 * np.tanh(8 * np.sin(2 * np.pi * phase - 0.7))
+    return time, clock, divided
+
+
+def test_counted_edges_ignore_ripple_near_zero():
+    time, clock, _ = divider_pair()
+    ripple = 0.02 * np.sin(2 * np.pi * 40e9 * time)
+    plain = vco_measure.counted_edges(time, clock, 0.05)
+    assert plain.size == 17
+    assert vco_measure.counted_edges(time, clock + ripple, 0.05).size == 17
+    assert vco_measure.rising_crossings(time, clock + ripple).size > 17
+    assert vco_measure.counted_edges(time, ripple, 0.05).size == 0
+
+
+def test_division_error_of_a_divide_by_two():
+    time, clock, divided = divider_pair()
+    assert vco_measure.division_error(time, clock, divided, 2, start=1e-9) == 0
+    assert vco_measure.division_error(time, clock, -divided, 2, start=1e-9) == 0
+
+
+def test_division_error_catches_a_divide_by_three():
+    time, clock, divided = divider_pair(divided_phase=lambda cycles: cycles / 3)
+    # the divided edges at ring cycles 3.3 and 15.3 enclose 12 ring cycles and 4 divided ones
+    assert vco_measure.division_error(time, clock, divided, 2) == pytest.approx(2.0)
+
+
+def test_division_error_catches_a_skipped_edge():
+    def held(cycles):
+        return np.where(cycles < 7, cycles / 2, np.where(cycles < 9, 3.5, (cycles - 2) / 2))
+    time, clock, divided = divider_pair(divided_phase=held)
+    assert vco_measure.division_error(time, clock, divided, 2) == 1
+
+
+def test_division_error_of_a_dead_or_undivided_output():
+    time, clock, divided = divider_pair()
+    flat = np.full_like(time, 0.3)
+    assert vco_measure.division_error(time, clock, flat, 2) == pytest.approx(8.0)
+    assert vco_measure.division_error(time, clock, clock, 2) >= 4
+    assert vco_measure.division_error(time, divided, clock, 2) >= 4
+
+
+def test_division_error_needs_a_running_clock_and_clean_samples():
+    time, clock, divided = divider_pair()
+    with pytest.raises(ValueError):
+        vco_measure.division_error(time, np.zeros_like(time), divided, 2)
+    with pytest.raises(ValueError):
+        vco_measure.division_error(time, clock, divided, 2, start=11.5e-9)
+    broken = divided.copy()
+    broken[500] = np.nan
+    with pytest.raises(ValueError):
+        vco_measure.division_error(time, clock, broken, 2)
+    with pytest.raises(ValueError):
+        vco_measure.counted_edges(time, clock, 0.0)
+
+
+def write_point(path, time, columns):
+    data = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(path, data)
+
+
+def point_columns(time, clock, divided):
+    import vco
+    current = np.full_like(time, -2e-3)
+    output = 2.3 + clock / 2
+    stress = [np.full_like(time, 0.9 + 0.01 * k) for k in range(len(vco.HBT_NODES))]
+    return [clock, divided, current, output, *stress]
+
+
+def test_measure_point_from_a_file(tmp_path):
+    import vco
+    time, clock, divided = divider_pair()
+    write_point(tmp_path / "good.txt", time, point_columns(time, clock, divided))
+    point = vco.measure_point(tmp_path / "good.txt", 2.5)
+    assert point["frequency"] == pytest.approx(1.5e9, rel=1e-4)
+    assert point["count_error"] == 0
+    assert point["power"] == pytest.approx(5e-3)
+    assert point["vce"] == pytest.approx(0.97)
+
+    time, clock, divided = divider_pair(divided_phase=lambda cycles: cycles / 3)
+    write_point(tmp_path / "three.txt", time, point_columns(time, clock, divided))
+    assert vco.measure_point(tmp_path / "three.txt", 2.5)["count_error"] > 0
+
+
+def test_measure_point_fails_on_a_missing_or_garbled_file(tmp_path):
+    import spice
+    import vco
+    with pytest.raises(spice.SpiceError):
+        vco.measure_point(tmp_path / "absent.txt", 2.5)
+    time, clock, divided = divider_pair()
+    write_point(tmp_path / "short.txt", time, point_columns(time, clock, divided)[:-1])
+    with pytest.raises(spice.SpiceError):
+        vco.measure_point(tmp_path / "short.txt", 2.5)
+    write_point(tmp_path / "garbled.txt", time, point_columns(time, clock, divided))
+    lines = (tmp_path / "garbled.txt").read_text().splitlines()
+    lines[40] = "simulation interrupted"
+    (tmp_path / "garbled.txt").write_text("\n".join(lines))
+    with pytest.raises(ValueError):
+        vco.measure_point(tmp_path / "garbled.txt", 2.5)
+    write_point(tmp_path / "stopped.txt", time, point_columns(time, 0 * clock + 0.1, divided))
+    with pytest.raises(ValueError):
+        vco.measure_point(tmp_path / "stopped.txt", 2.5)
+
+
+def synthetic_results(count_errors=None, levels=(0.0, 0.35, 0.6, 0.85, 1.2)):
+    results = {}
+    for band in range(32):
+        mid = 0.9e9 * 1.035 ** band
+        results[band] = [{"control": level, "frequency": mid * (1 + 0.4 * (level - 0.6)),
+                          "count_error": 0.0, "power": 4e-3, "swing": 0.35, "high_drop": 0.1,
+                          "vce": 1.0} for level in levels]
+    for (band, index), error in (count_errors or {}).items():
+        results[band][index]["count_error"] = error
+    return results
+
+
+def test_table_is_sorted_by_control(monkeypatch):
+    import vco
+    shuffled = synthetic_results()
+    for points in shuffled.values():
+        points.reverse()
+    monkeypatch.setattr(vco, "sweep", lambda context, bands: {b: shuffled[b] for b in bands})
+    found = vco.table({}, bands=[3, 4])
+    assert sorted(found) == [3, 4]
+    assert [level for level, _ in found[3]] == [0.0, 0.35, 0.6, 0.85, 1.2]
+    assert found[4][2][1] == pytest.approx(0.9e9 * 1.035 ** 4)
+
+
+def test_summary_picks_the_worst_in_either_order():
+    import vco
+    for errors in ({(3, 0): 1.5, (30, 4): 0.5}, {(3, 0): 0.5, (30, 4): 1.5}):
+        figures = vco.summary(synthetic_results(errors))
+        assert figures["divider_count_error"] == 1.5
+    figures = vco.summary(synthetic_results())
+    assert figures["divider_count_error"] == 0
+    assert figures["ring_fmin_ghz"] == pytest.approx(0.9 * 0.76)
+    assert figures["ring_fmax_ghz"] == pytest.approx(0.9 * 1.035 ** 31 * 1.24)
+    assert figures["fmin_ghz"] == pytest.approx(0.9 * 0.9)
+    assert figures["fmax_ghz"] == pytest.approx(0.9 * 1.035 ** 31 * 1.1)
+    assert figures["f_band20_ghz"] == pytest.approx(0.9 * 1.035 ** 20)
+    assert figures["overlap_pct"] == pytest.approx(100 * (1.1 / (1.035 * 0.9) - 1))
+
+
+def test_summary_needs_every_window_level():
+    import vco
+    with pytest.raises(ValueError):
+        vco.summary(synthetic_results(levels=(0.0, 0.35, 0.85, 1.2)))
+
+
+def test_runs_are_sized_from_the_previous_band():
+    import vco
+    previous = (10, synthetic_results()[10])
+    found = vco.expected(11, previous, None)
+    assert found[2] == pytest.approx(0.9e9 * 1.035 ** 10 * vco.guess(11) / vco.guess(10))
+    first = vco.expected(0, None, (0.0, 0.6))
+    assert first[0] < first[1] < vco.guess(0)
+
+
+def test_controls_reach_both_rails():
+    import spice
+    import vco
+    assert vco.controls({"header": ".param vdd=1.14\n.param vddh=2.375\n"}) == (
+        0.0, 0.35, 0.6, 0.85, 1.14)
+    with pytest.raises(spice.SpiceError):
+        vco.controls({"header": ".param vddh=2.5\n"})
+
+
 @pytest.mark.spice
-def test_band_25_runs_near_1g6(tmp_path, monkeypatch):
+def test_band_20_runs_as_in_the_whole_deck(tmp_path, monkeypatch):
     monkeypatch.setenv("RUN_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("CORNER", raising=False)
     import spice
     import vco
-    row, _, swing, vce = vco.measure_band(spice.context(), 25)
-    assert row[0] < row[1] < row[2]
-    assert 1.3e9 < row[1] < 1.9e9
-    assert vce < 1.6
-    assert all(0.3 < pp < 0.45 for pp, _ in swing)
+    points = vco.measure_band(spice.context(), 20)
+    frequencies = [point["frequency"] for point in points]
+    assert frequencies == sorted(frequencies)
+    assert vco.at(points, 0.6)["frequency"] == pytest.approx(1.581e9, rel=0.01)
+    assert all(point["count_error"] == 0 for point in points)
+    assert all(point["vce"] < 1.6 for point in points)
+    assert all(0.3 < point["swing"] < 0.45 for point in points)

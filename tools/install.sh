@@ -12,7 +12,7 @@ if [ ${#missing[@]} -gt 0 ]; then
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
 
-for tool in ngspice signoff; do
+for tool in ngspice signoff iverilog vvp verilator yosys; do
   command -v "$tool" >/dev/null || { echo "install: $tool is not on PATH" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-}/ihp-sg13g2" ] || { echo "install: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }

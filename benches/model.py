@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+"""Phase-domain model fitted to the block benches at one corner: bandwidth, peaking, relock,
+calibration and cold lock."""
+import argparse
+import contextlib
+import io
+import math
+import os
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+# the package is imported before the benches, which put benches/ (and this file) first on the path
+from model import linear, scenarios, search  # noqa: E402
+from model.params import BAND_COUNT, CASES, RATES, TRIMS, Corner, MissingBand  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import charge_pump  # noqa: E402
+import cml_div2  # noqa: E402
+import cmos_div  # noqa: E402
+import loop_filter  # noqa: E402
+import pfd  # noqa: E402
+import spice  # noqa: E402
+import vco  # noqa: E402
+
+CASE_COMMAND = "python3 benches/model.py --write-case"
+DIVIDER_SWEEP_GHZ = (2.8, 3.2, 3.6, 4.0, 4.4, 4.8, 5.2)
+COUNTER_MHZ = 400
+PUMP_LEVEL = 0.6
+RELOCK_RUN_S = 10e-6
+STARTS = {}
+
+
+def printed_figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if equals and not line.startswith("#"):
+            found[name.strip()] = float(value)
+    return found
+
+
+def run_bench(main):
+    """Runs another bench's main and returns the figures that it prints."""
+    captured = io.StringIO()
+    with contextlib.redirect_stdout(captured):
+        main()
+    return printed_figures(captured.getvalue())
+
+
+def supplies(context):
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(spice.corner(context["corner"])["vdd"])
+
+
+def measure_bands(context, corner, bands):
+    # the vco sweep solves its starting point in stages (about 20 s), so it is solved once
+    # here and reused for every band that the searches ask for
+    if hasattr(vco, "starting_point") and hasattr(vco, "sweep"):
+        key = str(context["folder"])
+        if key not in STARTS:
+            STARTS[key] = vco.starting_point(context)
+        found = vco.sweep(context, sorted(bands), start=STARTS[key])
+        table = {band: [(point["control"], point["frequency"]) for point in points]
+                 for band, points in found.items()}
+    else:
+        table = vco.table(context, bands=sorted(bands))
+    for band, points in table.items():
+        corner.bands[band] = sorted((float(v), float(f)) for v, f in points)
+
+
+def with_missing_bands(context, corner, function, *arguments):
+    """Runs function, measuring each band that it asks for and the table lacks."""
+    while True:
+        try:
+            return function(*arguments)
+        except MissingBand as missing:
+            measure_bands(context, corner, [missing.band])
+
+
+def pump_currents(context, vdd):
+    """Up and down currents at 0.6 V for every trim, and the off current into vctrl."""
+    local = dict(context, netlist=charge_pump.cells(context, ["charge_pump"]))
+    folder = context["folder"] / "model_pump"
+    saved = charge_pump.TRIMS
+    charge_pump.TRIMS = tuple(TRIMS)
+    try:
+        text = charge_pump.dc_deck(local, vdd)
+    finally:
+        charge_pump.TRIMS = saved
+    spice.run(text, folder, "dc")
+    up, down = [], []
+    for trim in TRIMS:
+        vctrl, (current,) = spice.read_wrdata(folder / f"dc_up_{trim}.txt", 1)
+        up.append(float(np.interp(PUMP_LEVEL, vctrl, current)))
+        vctrl, (current,) = spice.read_wrdata(folder / f"dc_dn_{trim}.txt", 1)
+        down.append(-float(np.interp(PUMP_LEVEL, vctrl, current)))
+    vctrl, (current,) = spice.read_wrdata(folder / "dc_off_3.txt", 1)
+    return up, down, float(np.interp(PUMP_LEVEL, vctrl, current))
+
+
+def counter_delay(context, vdd):
+    """Mean clock-to-out delay of cmos_div at 400 MHz over the four moduli."""
+    rst_end = 3e-9
+    period = 1e-6 / COUNTER_MHZ
+    cases, first_load, stop = cmos_div.build_cases(COUNTER_MHZ, vdd, rst_end)
+    cases = [case for case in cases if case["change"] is None]
+    folder = context["folder"] / "model_counter"
+    text = cmos_div.deck(context["header"], context["netlist"], COUNTER_MHZ, cases, stop, rst_end)
+    spice.run(text, folder, "counter")
+    time, columns = spice.read_wrdata(folder / "cmos_div.dat", 3 * len(cases))
+    delays = []
+    for k in range(len(cases)):
+        clock, out, current = columns[3 * k:3 * k + 3]
+        delays.extend(cmos_div.measure(time, clock, out, current, vdd, first_load, period)["delays"])
+    return float(np.mean(delays))
+
+
+def divider_limit(context):
+    """Highest frequency of the sweep up to which the first CML divider divides exactly."""
+    local = dict(context)
+    if not os.environ.get("SIGNOFF_NETLIST"):
+        local["netlist"] = (ROOT / "circuits" / "cml_div2.spice").read_text()
+    passing = None
+    for gigahertz in DIVIDER_SWEEP_GHZ:
+        text, nodes = cml_div2.deck(local, gigahertz * 1e9)
+        folder = context["folder"] / f"model_divider_{gigahertz:.1f}"
+        spice.run(text, folder, "cml_div2")
+        if not cml_div2.measure(folder, gigahertz * 1e9, nodes)["ok"]:
+            break
+        passing = gigahertz
+    if passing is None:
+        raise ValueError(f"the first divider fails at {DIVIDER_SWEEP_GHZ[0]} GHz")
+    return passing * 1e9
+
+
+def fit(context, every_band):
+    """The corner's parameters, each from a block bench run here at this corner. Bands are
+    measured as the searches ask for them unless every_band is set."""
+    vdd = supplies(context)
+    up, down, leakage = pump_currents(context, vdd)
+    timing = run_bench(pfd.main)
+    network = run_bench(loop_filter.main)
+    delay = counter_delay(context, vdd)
+    fmax = divider_limit(context)
+    corner = Corner(
+        name=context["corner"], vdd=vdd, bands={}, icp_up_a=up, icp_down_a=down,
+        leakage_a=leakage, reset_s=timing["reset_ps"] * 1e-12,
+        dead_zone_s=max(timing["deadzone_ps"], 0.0) * 1e-12,
+        r_ohm=network["r_kohm"] * 1e3, c_f=network["c_pf"] * 1e-12, c2_f=network["c2_pf"] * 1e-12,
+        divider_delay_s=delay, divider_fmax_hz=fmax,
+        sources={
+            "bands": "vco.table, the ring with its real loads",
+            "pump": f"charge_pump dc deck at {PUMP_LEVEL} V, every trim; leakage is the off current into vctrl",
+            "pfd": "pfd bench: reset_ps and deadzone_ps",
+            "filter": "loop_filter bench: r, c and c2 fitted to the simulated impedance",
+            "divider_delay": f"cmos_div clock-to-out at {COUNTER_MHZ} MHz, mean of the four moduli, from div4_clk",
+            "divider_fmax": "cml_div2 deck swept from 2.8 GHz in 0.4 GHz steps, last frequency that divides",
+            "preset": "preset_ohm is vref's 500 ohm source and the capacitor switch; not measured",
+        })
+    if every_band:
+        measure_bands(context, corner, range(BAND_COUNT))
+    return corner
+
+
+def rate_figures(context, corner):
+    searches = {rate: with_missing_bands(context, corner, search.search, corner, n) for rate, n in RATES.items()}
+    bands = {rate: found[0] for rate, found in searches.items()}
+    neighbours = {b for found in searches.values() for b in (found[0] - 1, found[0] + 1) if 0 <= b < BAND_COUNT}
+    measure_bands(context, corner, neighbours - set(corner.bands))
+    rows = {}
+    for rate, n in RATES.items():
+        band, count, fail = searches[rate]
+        vctrl = linear.lock_vctrl(corner, band, n)
+        model = linear.loop(corner, rate, band=band, vctrl=vctrl)
+        rows[rate] = {
+            "band": band, "count": count, "fail": fail, "vctrl": vctrl, "kvco": model.kvco_hz,
+            "bandwidth": linear.bandwidth_hz(model.closed_loop),
+            "peaking": linear.peaking_db(model.closed_loop),
+            "margin": linear.phase_margin_deg(model.open_loop),
+            "relock": [], "relock_preset": [],
+        }
+    for start in RATES:
+        for end in (start - 1, start + 1):
+            if end not in RATES or rows[start]["fail"] or rows[end]["fail"]:
+                continue
+            kept, _ = scenarios.relock(corner, start, end, bands, run=RELOCK_RUN_S)
+            preset, _ = scenarios.relock(corner, start, end, bands, preset=True, run=RELOCK_RUN_S)
+            rows[end]["relock"].append((start, kept))
+            rows[end]["relock_preset"].append((start, preset))
+    return rows
+
+
+def report(corner, rows):
+    print(f"# phase-domain model fitted to the block benches at {corner.name}")
+    for rate, row in rows.items():
+        n = RATES[rate]
+        print(f"# rate {rate} (N = {n}): band {row['band']}, count {row['count']}, "
+              f"vctrl {row['vctrl']:.3f} V, kvco {row['kvco'] / 1e6:.1f} MHz/V")
+        print(f"band_rate{rate} = {row['band']}")
+        print(f"kvco_mhz_per_v_rate{rate} = {row['kvco'] / 1e6:.4g}")
+        print(f"kappa_per_v_rate{rate} = {row['kvco'] / (n * corner.fref):.4g}")
+        print(f"vctrl_rate{rate} = {row['vctrl']:.4g}")
+        print(f"cal_miss_counts = {abs(row['count'] - 64)}")
+        print(f"bandwidth_mhz = {row['bandwidth'] / 1e6:.4g}")
+        print(f"peaking_db = {row['peaking']:.4g}")
+        print(f"phase_margin_deg = {row['margin']:.4g}")
+        for name, key in (("relock_us", "relock"), ("relock_preset_us", "relock_preset")):
+            values = []
+            for start, value in row[key]:
+                if math.isinf(value):
+                    print(f"# {name} from rate {start} did not stay under 100 ps within "
+                          f"{RELOCK_RUN_S * 1e6:.0f} us; printed as that length")
+                    value = RELOCK_RUN_S
+                print(f"# {name} from rate {start}: {value * 1e6:.3f}")
+                values.append(value)
+            if values:
+                print(f"{name} = {max(values) * 1e6:.4g}")
+
+
+def cold_lock(context, corner):
+    worst = 0.0
+    for rate in RATES:
+        value, _ = with_missing_bands(context, corner, scenarios.cold_lock, corner, rate)
+        print(f"# cold lock at rate {rate}: {value * 1e6:.3f} us")
+        worst = max(worst, value if math.isfinite(value) else math.inf)
+    if math.isinf(worst):
+        print("# a cold lock did not stay under 100 ps within the run; printed as the run's end")
+        worst = 24 * 72 / corner.fref + RELOCK_RUN_S
+    print(f"cold_lock_us = {worst * 1e6:.4g}")
+
+
+def print_result(result, default_name):
+    if isinstance(result, dict):
+        for name, value in result.items():
+            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    elif result is not None:
+        print(f"{default_name} = {result:.4g}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("part", nargs="?", choices=["loop"])
+    parser.add_argument("--write-case", action="store_true")
+    arguments = parser.parse_args()
+
+    context = spice.context()
+    corner = fit(context, arguments.write_case)
+    print(f"icp_up_ua = {corner.icp_up(3) * 1e6:.4g}")
+    print(f"icp_dn_ua = {corner.icp_down(3) * 1e6:.4g}")
+    print(f"leakage_na = {corner.leakage_a * 1e9:.4g}")
+    print(f"reset_ps = {corner.reset_s * 1e12:.4g}")
+    print(f"r_kohm = {corner.r_ohm / 1e3:.4g}")
+    print(f"c_pf = {corner.c_f * 1e12:.4g}")
+    print(f"c2_pf = {corner.c2_f * 1e12:.4g}")
+    print(f"divider_delay_ps = {corner.divider_delay_s * 1e12:.4g}")
+    print(f"divider_fmax_ghz = {corner.divider_fmax_hz / 1e9:.4g}")
+
+    report(corner, rate_figures(context, corner))
+    print(f"bands_measured = {len(corner.bands)}")
+    corner.to_json(context["folder"] / f"corner_{corner.name}.json", generated_by="python3 benches/model.py")
+
+    # the loop bench needs the fitted corner only; cold lock and jitter are the model bench's rows
+    if arguments.part != "loop":
+        from model import jitter
+        cold_lock(context, corner)
+        print_result(with_missing_bands(context, corner, jitter.estimate, context, corner), "jitter_ps")
+    else:
+        import loop_run
+        print_result(with_missing_bands(context, corner, loop_run.measure, context, corner), "loop")
+
+    if arguments.write_case:
+        if corner.name != "typical":
+            raise ValueError("the stated case is written from the typical corner only")
+        corner.to_json(CASES / "corner_typical.json",
+                       generated_by=f"{CASE_COMMAND} (generated by the model bench at typical; not edited by hand)")
+
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, ValueError, KeyError, RuntimeError, cmos_div.MeasureError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,731 @@
+#!/usr/bin/env python3
+"""Device noise of the loop's blocks in lock and the ring's impulse sensitivity function."""
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
+
+GRID = np.logspace(3, 10, 71)
+NOISE_SWEEP = "dec 5 1e3 1e10"
+
+RING_PORTS = ("tune_p tune_n band4 band3 band2 band1 band0 en i_p i_n q_p q_n vddh vss").split()
+RING_NODES = ("i_p", "i_n", "q_p", "q_n")
+TAILS = {"tail_i": "input", "tail_q": "input", "latch_i": "latch", "latch_q": "latch"}
+TAIL_CHAIN = {"tune_p", "tune_n", "gate_p", "gate_n"}
+VCTRL = 0.6
+IB = 50e-6
+
+# ring transient
+STEPS_PER_CYCLE = 100
+SETTLE_CYCLES = 30
+KICKS = 48
+KICK_CYCLES = 6
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 10e-12
+SKIP_CYCLES = 2
+STEP_CYCLES = 16
+TAIL_STEP = 2e-6
+IB_STEP = 0.5e-6
+HELD_POINTS = 12
+HARMONICS = 3
+
+
+class NoiseError(ValueError):
+    pass
+
+
+# netlist handling
+
+def joined(text):
+    """Netlist lines with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(netlist, name):
+    """Ports and body lines of one subcircuit of the netlist."""
+    body, ports, inside = [], None, False
+    for line in joined(netlist):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            ports, inside = words[2:], True
+            continue
+        if inside and words and words[0].lower() == ".ends":
+            return ports, body
+        if inside:
+            body.append(line.split("$")[0].rstrip())
+    raise NoiseError(f"no subcircuit {name} in the netlist")
+
+
+def devices(body):
+    """Name, nodes, model and parameters of each kit device line of a body."""
+    found = []
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            continue
+        if words[0][0].lower() != "x":
+            raise NoiseError(f"unexpected element {words[0]}")
+        named = [k for k, word in enumerate(words) if "=" in word]
+        model = (named[0] if named else len(words)) - 1
+        found.append((words[0], words[1:model], words[model], words[model + 1:]))
+    return found
+
+
+def flattened(netlist, cell, connections, prefix, drains=None):
+    """A cell's devices at the top level, its ports tied to `connections` and its inner
+    nodes renamed with `prefix`, so that a bench can reach them. `drains` maps an inner
+    node to a sense source put between it and the drain of each device that feeds it."""
+    ports, body = subcircuit(netlist, cell)
+    if len(ports) != len(connections):
+        raise NoiseError(f"{cell} has {len(ports)} ports, {len(connections)} given")
+    outside = dict(zip(ports, connections))
+    rename = lambda node: outside.get(node, prefix + node)  # noqa: E731
+    lines = []
+    for name, nodes, model, parameters in devices(body):
+        mapped = [rename(node) for node in nodes]
+        if drains and nodes[0] in drains and model.startswith("sg13_"):
+            sense = drains[nodes[0]]
+            lines.append(f"{sense} {mapped[0]} {mapped[0]}_{name} 0")
+            mapped[0] = f"{mapped[0]}_{name}"
+        lines.append(" ".join([f"{name}_{prefix.rstrip('_')}", *mapped, model, *parameters]))
+    return "\n".join(lines) + "\n"
+
+
+def tail_chain(netlist):
+    """Devices of ring_vco and vtoi whose noise reaches the ring as tail current."""
+    _, body = subcircuit(netlist, "ring_vco")
+    ring = {f"{name}_ring" for name, nodes, model, _ in devices(body)
+            if model.startswith("sg13_") and TAIL_CHAIN & set(nodes)}
+    return ring | {"xvtoi"}
+
+
+def supplies(header):
+    found = {}
+    for name in ("vdd", "vddh"):
+        match = re.search(rf"^\.param {name}=([-+.\deE]+)", header, flags=re.M)
+        if not match:
+            raise NoiseError(f"no {name} in the corner header")
+        found[name] = float(match.group(1))
+    return found["vdd"], found["vddh"]
+
+
+# .noise output
+
+def read_noise(path):
+    """Frequency and the named densities of an ascii raw file of a noise1 plot."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise NoiseError(f"missing noise output {path.name}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:")
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise NoiseError(f"{path.name} is not a raw file")
+    names = [line.split("\t")[2] for line in lines[start + 1:start + 1 + count]]
+    if not any("Spectral Density" in line for line in lines[:start]) or names[0] != "frequency":
+        raise NoiseError(f"{path.name} holds no noise spectrum")
+    numbers = []
+    for line in lines[values_at + 1:]:
+        words = line.split()
+        if words:
+            numbers.append(words[-1])
+    try:
+        data = np.array(numbers, dtype=float)
+    except ValueError:
+        raise NoiseError(f"{path.name}: garbled values")
+    if data.size != count * points or points < 2:
+        raise NoiseError(f"{path.name}: {data.size} values, expected {count * points}")
+    data = data.reshape(points, count)
+    found = {name: data[:, k] for k, name in enumerate(names)}
+    frequency = found.pop("frequency")
+    for name, density in found.items():
+        if not np.all(np.isfinite(density)):
+            raise NoiseError(f"{path.name}: {name} is not finite")
+        if np.any(density < 0):
+            raise NoiseError(f"{path.name}: {name} is negative")
+    if "onoise_spectrum" not in found:
+        raise NoiseError(f"{path.name} has no onoise_spectrum")
+    return frequency, found
+
+
+def contributions(found):
+    """Output density of each device instance, summed over its own noise sources."""
+    names = [name for name in found if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in names if not any(name != other and name.startswith(other + "_")
+                                               for other in names)]
+    grouped = {}
+    for name in totals:
+        path = name[len("onoise_"):].split(".")
+        instance = path[1] if len(path) > 2 else path[-1]
+        grouped[instance] = grouped.get(instance, 0.0) + found[name]
+    return grouped
+
+
+def on_grid(frequency, density, grid=GRID):
+    """A density moved onto the common grid, log-log between points, held at the ends."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise NoiseError("frequency does not increase")
+    if np.any(~np.isfinite(density)) or np.any(density < 0):
+        raise NoiseError("density is negative or not finite")
+    floor = np.maximum(density, 1e-300)
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(floor)))
+
+
+# ring impulse sensitivity
+
+def rising(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 3:
+        raise NoiseError("time and signal must be equal 1-d arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise NoiseError("waveform is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise NoiseError("time does not increase")
+    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    fraction = -signal[index] / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def kick_response(crossings, kick, before=3, skip=SKIP_CYCLES, after=KICK_CYCLES - SKIP_CYCLES - 1):
+    """Phase of a kick within the cycle (rad from a rising crossing) and the phase shift
+    that it leaves (rad, positive when later edges come early), from rising crossings
+    before the kick and `skip` cycles after it."""
+    crossings = np.asarray(crossings, dtype=float)
+    early = crossings[crossings < kick][-before:]
+    if early.size < before:
+        raise NoiseError(f"fewer than {before} crossings before the kick at {kick:.4g} s")
+    period = float(np.mean(np.diff(early)))
+    late = crossings[crossings > kick + skip * period][:after]
+    if late.size < after:
+        raise NoiseError(f"fewer than {after} crossings after the kick at {kick:.4g} s")
+    cycles_early = np.round((early - early[-1]) / period)
+    cycles_late = np.round((late - early[-1]) / period)
+    if np.any(np.diff(cycles_late) != 1) or np.any(np.diff(cycles_early) != 1):
+        raise NoiseError("crossings skip a cycle")
+    index = np.concatenate([cycles_early, cycles_late])
+    side = np.concatenate([np.zeros(early.size), np.ones(late.size)])
+    design = np.column_stack([np.ones(index.size), side, index])
+    (_, delay, fitted), *_ = np.linalg.lstsq(design, np.concatenate([early, late]), rcond=None)
+    phase = 2 * np.pi * ((kick - early[-1]) / fitted % 1.0)
+    return phase, -2 * np.pi * delay / fitted
+
+
+def fourier_fit(phase, value, harmonics=HARMONICS):
+    """Coefficients (a0, a1, b1, ...) of a Fourier series fitted to samples of one cycle."""
+    phase = np.asarray(phase, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if phase.size < 2 * harmonics + 3:
+        raise NoiseError(f"{phase.size} samples for {harmonics} harmonics")
+    columns = [np.ones_like(phase)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(n * phase), np.sin(n * phase)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), value, rcond=None)
+    return coefficients
+
+
+def fourier(coefficients, phase):
+    phase = np.asarray(phase, dtype=float)
+    value = np.full_like(phase, coefficients[0])
+    for n in range(1, (len(coefficients) - 1) // 2 + 1):
+        value += coefficients[2 * n - 1] * np.cos(n * phase) + coefficients[2 * n] * np.sin(n * phase)
+    return value
+
+
+def kick_schedule(period, start, kicks=KICKS):
+    """Time, node and relative charge of each kick. Each node's kicks step through the
+    cycle by the golden ratio. Two pairs on i_p follow, each a single kick and then a
+    double one at the same point of the cycle, for the linearity check."""
+    schedule = []
+    for k in range(kicks):
+        index = k % len(RING_NODES)
+        fraction = (k // len(RING_NODES) * 0.6180339887 + index / len(RING_NODES)) % 1.0
+        schedule.append((start + (k * KICK_CYCLES + fraction) * period, RING_NODES[index], 1.0))
+    for k, fraction in enumerate((0.25, 0.25, 0.75, 0.75)):
+        at = start + ((kicks + k) * KICK_CYCLES + fraction) * period
+        schedule.append((at, RING_NODES[0], 2.0 if k % 2 else 1.0))
+    return schedule
+
+
+def kick_sources(schedule):
+    """One PWL current source a ring node, each kick a triangle of KICK_WIDTH."""
+    lines = []
+    for node in RING_NODES:
+        points = ["0 0"]
+        for at, target, scale in schedule:
+            if target != node:
+                continue
+            peak = 2 * scale * KICK_CHARGE / KICK_WIDTH
+            points += [f"{at:.6e} 0", f"{at + KICK_WIDTH / 2:.6e} {peak:.6e}",
+                       f"{at + KICK_WIDTH:.6e} 0"]
+        lines.append(f"ikick_{node} 0 {node} pwl({' '.join(points)})")
+    return "\n".join(lines) + "\n"
+
+
+def step_sources(start, period):
+    """Dc steps after the kicks: more current out of both input-pair tails, then out of
+    both cross-pair tails, then into the vtoi bias."""
+    steps = [("itail_in", "ring_tail_i ring_tail_q", TAIL_STEP),
+             ("itail_latch", "ring_latch_i ring_latch_q", TAIL_STEP),
+             ("iib_step", "ib_vco", IB_STEP)]
+    lines, windows = [], {}
+    for k, (name, nodes, size) in enumerate(steps):
+        on = start + 2 * k * STEP_CYCLES * period
+        off = on + STEP_CYCLES * period
+        windows[name] = (on, off, off + STEP_CYCLES * period, size)
+        wave = f"pwl(0 0 {on:.6e} 0 {on + 20e-12:.6e} {size:.4g} {off:.6e} {size:.4g} {off + 20e-12:.6e} 0)"
+        for j, node in enumerate(nodes.split()):
+            # drawn out of a tail node, as the tail device draws; pushed into ib_vco
+            pair = f"{node} 0" if name.startswith("itail") else f"0 {node}"
+            lines.append(f"{name}_{j} {pair} {wave}")
+    return "\n".join(lines) + "\n", windows
+
+
+def step_gain(crossings, window, skip=SKIP_CYCLES):
+    """Change of frequency per ampere of one dc step."""
+    on, off, back, size = window
+    crossings = np.asarray(crossings, dtype=float)
+
+    def frequency(first, last):
+        inside = crossings[(crossings > first) & (crossings < last)]
+        if inside.size < 4:
+            raise NoiseError("too few crossings to read a step")
+        return (inside.size - 1) / (inside[-1] - inside[0])
+
+    period = 1 / frequency(off, back)
+    stepped = frequency(on + skip * period, off)
+    baseline = frequency(off + skip * period, back)
+    return (stepped - baseline) / size
+
+
+def ring_deck(context, band, body, ring_lines, vctrl=VCTRL, title="ring"):
+    """vtoi and the flattened ring with the ring's next stages as the top level has them:
+    four CK buffers into 100 fF, the first divider and its Q-side dummy, and the second
+    divider on the first. Bias currents are ideal here, and the bias block's own noise
+    is taken separately."""
+    bits = "\n".join(f"vband{bit} band{bit} 0 {{{'vddh' if band >> bit & 1 else 0}}}"
+                     for bit in range(5))
+    side = 8.16e-6
+    return f"""* {title} band {band}
+{context['header']}
+{context['netlist']}
+vh vddh 0 {{vddh}}
+vd vdd 0 {{vdd}}
+ven en 0 {{vddh}}
+{bits}
+vctl vctrl 0 dc {vctrl}
+* ib scales as 1/rsh_rppd, as the bias block's V_BG/R does
+iib vddh ib_vco {{{IB}*260/rsh_rppd}}
+iib_buf0 vddh ib_buf0 {IB}
+iib_buf1 vddh ib_buf1 {IB}
+iib_buf2 vddh ib_buf2 {IB}
+iib_buf3 vddh ib_buf3 {IB}
+iib_div1 vddh ib_div1 {IB}
+iib_div2 vddh ib_div2 {IB}
+iib_div3 vddh ib_div3 {IB}
+xvtoi vctrl en ib_vco tune_p tune_n vdd vddh 0 vtoi
+{ring_lines}
+xck0 i_p i_n ib_buf0 en ck0 vddh vdd 0 cml_to_cmos
+xck180 i_n i_p ib_buf1 en ck180 vddh vdd 0 cml_to_cmos
+xck90 q_p q_n ib_buf2 en ck90 vddh vdd 0 cml_to_cmos
+xck270 q_n q_p ib_buf3 en ck270 vddh vdd 0 cml_to_cmos
+xload0 ck0 0 cap_cmim w={side} l={side}
+xload90 ck90 0 cap_cmim w={side} l={side}
+xload180 ck180 0 cap_cmim w={side} l={side}
+xload270 ck270 0 cap_cmim w={side} l={side}
+xdiv1 i_p i_n ib_div1 en d2_p d2_n vddh 0 cml_div2
+xdiv2 d2_p d2_n ib_div2 en d4_p d4_n vddh 0 cml_div2
+xdummy q_p q_n ib_div3 en dummy_p dummy_n vddh 0 cml_div2
+xw_ip i_p 0 cparasitic c=15f
+xw_in i_n 0 cparasitic c=15f
+xw_qp q_p 0 cparasitic c=15f
+xw_qn q_n 0 cparasitic c=15f
+xw_tp tune_p 0 cparasitic c=10f
+xw_tn tune_n 0 cparasitic c=10f
+xw_d2p d2_p 0 cparasitic c=10f
+xw_d2n d2_n 0 cparasitic c=10f
+xw_d4p d4_p 0 cparasitic c=10f
+xw_d4n d4_n 0 cparasitic c=10f
+{body}
+.end
+"""
+
+
+def ring_instance(netlist, drains=None):
+    return flattened(netlist, "ring_vco", [*RING_PORTS[:-1], "0"], "ring_", drains)
+
+
+def isf_run(context, band, frequency, vctrl=VCTRL):
+    """The kick transient. Returns the waveforms, the schedule and the step windows."""
+    period = 1 / frequency
+    start = SETTLE_CYCLES * period
+    schedule = kick_schedule(period, start)
+    steps_at = schedule[-1][0] + KICK_CYCLES * period
+    steps, windows = step_sources(steps_at, period)
+    stop = steps_at + 2 * len(windows) * STEP_CYCLES * period
+    step = period / STEPS_PER_CYCLE
+    body = f"""{kick_sources(schedule)}{steps}
+ikick 0 i_n pulse(0 300u 10p 20p 20p 100p)
+.options method=trap
+.control
+save v(i_p) v(i_n) v(q_p) v(q_n)
+tran {step:.4g} {stop:.4g} 0 {step:.4g}
+wrdata isf.txt v(i_p) v(i_n) v(q_p) v(q_n)
+rusage all
+.endc"""
+    deck = ring_deck(context, band, body, ring_instance(context["netlist"]), vctrl, "ring kicks")
+    log = spice.run(deck, context["folder"], f"ring_isf_{band}")
+    time, waves = spice.read_wrdata(context["folder"] / "isf.txt", 4)
+    return time, dict(zip(RING_NODES, waves)), schedule, windows, spice.stats(log)
+
+
+def isf(time, waves, schedule, charge=KICK_CHARGE):
+    """Impulse sensitivity function of each ring node (rad/C), against the phase of the
+    i_p rising crossing, and the shift of a double kick over twice the fitted function."""
+    crossings = rising(time, waves["i_p"] - waves["i_n"])
+    samples = {node: ([], []) for node in RING_NODES}
+    doubles = []
+    for at, node, scale in schedule:
+        phase, shift = kick_response(crossings, at)
+        if scale != 1.0:
+            doubles.append((phase, shift / (scale * charge)))
+        else:
+            samples[node][0].append(phase)
+            samples[node][1].append(shift / charge)
+    coefficients, residual, peak = {}, 0.0, 0.0
+    for node, (phases, shifts) in samples.items():
+        coefficients[node] = fourier_fit(phases, shifts)
+        error = np.asarray(shifts) - fourier(coefficients[node], phases)
+        residual = max(residual, float(np.sqrt(np.mean(error ** 2))))
+        peak = max(peak, float(np.max(np.abs(shifts))))
+    if not doubles:
+        raise NoiseError("the linearity kicks are missing")
+    # the double kick where the fitted function is largest, so the ratio is well posed
+    expected = [(float(fourier(coefficients[RING_NODES[0]], np.array([phase]))[0]), shift)
+                for phase, shift in doubles]
+    fitted, shift = max(expected, key=lambda pair: abs(pair[0]))
+    return {"coefficients": coefficients, "samples": samples, "residual": residual / peak,
+            "linearity": shift / fitted}
+
+
+def held_states(time, waves, start, points=HELD_POINTS):
+    """Voltages of the four ring nodes at `points` phases of one quiet cycle after start."""
+    crossings = rising(time, waves["i_p"] - waves["i_n"])
+    crossings = crossings[crossings > start]
+    if crossings.size < 2:
+        raise NoiseError("no whole cycle to take bias points from")
+    first, period = crossings[0], crossings[1] - crossings[0]
+    phases = 2 * np.pi * np.arange(points) / points
+    at = first + phases / (2 * np.pi) * period
+    return phases, [{node: float(np.interp(t, time, waves[node])) for node in RING_NODES} for t in at]
+
+
+def noise_commands(runs, sweep=NOISE_SWEEP):
+    """Control lines for several .noise runs, each written to its own raw file.
+    `runs` holds (file name, output node, source and dc settings before the run)."""
+    lines = ["set sqrnoise", "set filetype=ascii"]
+    for k, (name, output, source, settings) in enumerate(runs):
+        lines += [f"alter {element} dc={value:.9g}" for element, value in settings.items()]
+        lines += [f"noise v({output}) {source} {sweep} 1", f"setplot noise{2 * k + 1}",
+                  f"write {name}", "setplot const"]
+    return "\n".join(lines)
+
+
+def ring_held_deck(context, band, states, weights, means, gains, vctrl=VCTRL):
+    """The ring held at each bias point, with three outputs: the node currents weighted by
+    the impulse sensitivity (rad/s), the same weighted by its mean (rad/s), and the tail
+    currents weighted by the frequency gain of each tail (Hz)."""
+    drains = {tail: f"vsense_{tail}" for tail in TAILS}
+    holds = "\n".join(f"vhold_{node} {node} 0 dc {states[0][node]:.6f}"
+                      + (" ac 1" if node == "i_p" else "") for node in RING_NODES)
+    weight_sources = "\n".join(f"vweight_{node} weight_{node} 0 dc 0" for node in RING_NODES)
+    isf_sum = " + ".join(f"v(weight_{node})*i(vhold_{node})" for node in RING_NODES)
+    mean_sum = " + ".join(f"{means[node]:.6e}*i(vhold_{node})" for node in RING_NODES)
+    tail_sum = " + ".join(f"{gains[kind]:.6e}*i(vsense_{tail})" for tail, kind in TAILS.items())
+    runs = []
+    for m, state in enumerate(states):
+        settings = {f"vhold_{node}": state[node] for node in RING_NODES}
+        settings |= {f"vweight_{node}": weights[m][node] for node in RING_NODES}
+        runs += [(f"ring_isf_{m}.raw", "isf", "vhold_i_p", settings),
+                 (f"ring_mean_{m}.raw", "mean", "vhold_i_p", {}),
+                 (f"ring_tail_{m}.raw", "fm", "vhold_i_p", {})]
+    body = f"""{holds}
+{weight_sources}
+bisf isf 0 v = {isf_sum}
+bmean mean 0 v = {mean_sum}
+bfm fm 0 v = {tail_sum}
+.control
+{noise_commands(runs)}
+.endc"""
+    return ring_deck(context, band, body, ring_instance(context["netlist"], drains), vctrl,
+                     "ring held")
+
+
+def mean_density(folder, pattern, count, keep):
+    """Mean over the bias points of the summed density of the devices that keep() accepts."""
+    total = 0.0
+    for m in range(count):
+        frequency, found = read_noise(folder / pattern.format(m))
+        parts = contributions(found)
+        if not parts:
+            raise NoiseError(f"{pattern.format(m)} has no device contributions")
+        total = total + sum(density for name, density in parts.items() if keep(name))
+    return frequency, total / count
+
+
+def ring(context, band, frequency, vctrl=VCTRL):
+    """Free-running phase noise of the ring (rad^2/Hz on GRID) from its impulse sensitivity
+    and the device noise at held bias points, with the figures behind it."""
+    time, waves, schedule, windows, stats = isf_run(context, band, frequency, vctrl)
+    found = isf(time, waves, schedule)
+    crossings = rising(time, waves["i_p"] - waves["i_n"])
+    gains = {"input": step_gain(crossings, windows["itail_in"]) / 2,
+             "latch": step_gain(crossings, windows["itail_latch"]) / 2}
+    ib_gain = step_gain(crossings, windows["iib_step"])
+    quiet = crossings[crossings < schedule[0][0]][-4:]
+    period = float(np.mean(np.diff(quiet)))
+
+    phases, states = held_states(time, waves, quiet[0])
+    weights = [{node: float(fourier(found["coefficients"][node], phase)) for node in RING_NODES}
+               for phase in phases]
+    means = {node: float(found["coefficients"][node][0]) for node in RING_NODES}
+    deck = ring_held_deck(context, band, states, weights, means, gains, vctrl)
+    folder = context["folder"]
+    spice.run(deck, folder, f"ring_held_{band}")
+
+    chain = tail_chain(context["netlist"])
+    outside = lambda name: name not in chain  # noqa: E731
+    inside = lambda name: name in chain  # noqa: E731
+    noise_frequency, isf_density = mean_density(folder, "ring_isf_{}.raw", len(states), outside)
+    _, mean_part = mean_density(folder, "ring_mean_{}.raw", len(states), outside)
+    _, tail_part = mean_density(folder, "ring_tail_{}.raw", len(states), inside)
+
+    carrier = 1 / period
+    white = float(np.exp(np.interp(np.log(carrier), np.log(noise_frequency),
+                                   np.log(np.maximum(isf_density, 1e-300)))))
+    mean_white = float(np.exp(np.interp(np.log(carrier), np.log(noise_frequency),
+                                        np.log(np.maximum(mean_part, 1e-300)))))
+    flicker = np.maximum(on_grid(noise_frequency, mean_part) - mean_white, 0.0)
+    angular = (2 * np.pi * GRID) ** 2
+    parts = {"ring_white": white / angular, "ring_flicker": flicker / angular,
+             "ring_tails": on_grid(noise_frequency, tail_part) / GRID ** 2}
+    quiet_wave = (time > quiet[0]) & (time < quiet[-1])
+    level = waves["i_p"][quiet_wave]
+    return {"parts": parts, "isf": found, "tail_gains": gains, "ib_gain": ib_gain,
+            "common": float(np.mean(level)), "swing": float(np.ptp(level) / 2),
+            "frequency": carrier, "cpu_s": stats.get("total analysis time (seconds)", 0.0)}
+
+
+# other blocks
+
+XO_PEAK = 0.35
+WHITE_FROM = 100e6
+REFERENCE = 50e6
+PFD_LOAD = """xpfd_n {node}_b {node} 0 0 sg13_lv_nmos w=1u l=0.13u
+xpfd_p {node}_b {node} vdd vdd sg13_lv_pmos w=2u l=0.13u
+xw_{node} {node} 0 cparasitic c=20f"""
+
+
+def noise_deck(context, title, body, runs):
+    return (f"* {title}\n{context['header']}\n{context['netlist']}\n{body}\n.control\n"
+            f"{noise_commands(runs)}\n.endc\n.end\n")
+
+
+def level(value):
+    return f"{{vdd}}" if value else "0"
+
+
+def pump(context, reset_s, trim=3, fref=REFERENCE):
+    """Pump output current noise (A^2/Hz) averaged over a reference cycle in lock, where up
+    and down are both on for the reset pulse and both off for the rest."""
+    bits = "\n".join(f"vtrim{bit} trim{bit} 0 {level(trim >> bit & 1)}" for bit in range(3))
+    body = f"""vd vdd 0 {{vdd}}
+iib vdd ib 8u
+{bits}
+vup up 0 dc 0
+vupb upb 0 dc {{vdd}}
+vdn dn 0 dc 0
+vdnb dnb 0 dc {{vdd}}
+vhold vctrl 0 dc {VCTRL} ac 1
+xcp up upb dn dnb trim2 trim1 trim0 ib vctrl vdd 0 charge_pump
+bout out 0 v = i(vhold)"""
+    vdd, _ = supplies(context["header"])
+    on = {"vup": vdd, "vupb": 0.0, "vdn": vdd, "vdnb": 0.0}
+    off = {"vup": 0.0, "vupb": vdd, "vdn": 0.0, "vdnb": vdd}
+    deck = noise_deck(context, "pump noise", body,
+                      [("pump_on.raw", "out", "vhold", on), ("pump_off.raw", "out", "vhold", off)])
+    spice.run(deck, context["folder"], "pump_noise")
+    duty = reset_s * fref
+    if not 0 < duty < 0.5:
+        raise NoiseError(f"reset pulse of {reset_s:.3g} s is not a fraction of the cycle")
+    total = 0.0
+    for name, share in (("pump_on.raw", duty), ("pump_off.raw", 1 - duty)):
+        frequency, found = read_noise(context["folder"] / name)
+        density = on_grid(frequency, found["onoise_spectrum"])
+        white = float(on_grid(frequency, found["onoise_spectrum"], np.array([WHITE_FROM]))[0])
+        # a gated density keeps share^2 of its slow part, and its white part folds back
+        # as share*(1 - share)
+        total = total + share ** 2 * density + share * (1 - share) * white
+    return total
+
+
+def resistor(context):
+    """Open-circuit noise voltage of the filter's zero resistor (V^2/Hz)."""
+    _, body = subcircuit(context["netlist"], "loop_filter")
+    found = [d for d in devices(body) if d[0] == "xr"]
+    if len(found) != 1 or found[0][2] != "rppd":
+        raise NoiseError("loop_filter has no rppd named xr")
+    _, _, model, parameters = found[0]
+    deck = noise_deck(context, "filter resistor noise", f"""vb b 0 dc {VCTRL} ac 1
+xr a b 0 {model} {' '.join(parameters)}""", [("resistor.raw", "a", "vb", {})])
+    spice.run(deck, context["folder"], "resistor_noise")
+    frequency, found = read_noise(context["folder"] / "resistor.raw")
+    return on_grid(frequency, found["onoise_spectrum"])
+
+
+def bias(context, output="ib_vco", held=0.9):
+    """Short-circuit noise current (A^2/Hz) of one bias output, the others into diodes."""
+    outputs = ["ib_vco", "ib_div1", "ib_div2", "ib_div3"] + [f"ib_buf{k}" for k in range(5)]
+    loads = "\n".join(f"xload_{node} {node} {node} 0 0 sg13_hv_nmos w=4u l=1u"
+                      for node in outputs if node != output)
+    body = f"""vd vdd 0 {{vdd}}
+vh vddh 0 {{vddh}}
+ven en 0 {{vddh}}
+xbias en vref ib_cp {' '.join(outputs)} vddh vdd 0 bias
+xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=4u
+{loads}
+vhold {output} 0 dc {held} ac 1
+bout out 0 v = i(vhold)"""
+    deck = noise_deck(context, "bias noise", body, [("bias.raw", "out", "vhold", {})])
+    spice.run(deck, context["folder"], "bias_noise")
+    frequency, found = read_noise(context["folder"] / "bias.raw")
+    return on_grid(frequency, found["onoise_spectrum"])
+
+
+def sampled(frequency, density, slope, rate, limit):
+    """Timing noise (s^2/Hz on GRID, zero above rate/2) of edges taken at `rate`, from the
+    input-referred voltage noise over the input slope. The part from rate/2 to `limit` folds
+    into the band below."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if not slope > 0:
+        raise NoiseError("edge slope must be positive")
+    if np.any(~np.isfinite(density)) or np.any(density < 0):
+        raise NoiseError("density is negative or not finite")
+    band = (frequency >= rate / 2) & (frequency <= limit)
+    folded = 2 / rate * float(np.trapezoid(density[band], frequency[band])) if band.sum() > 1 else 0.0
+    low = np.where(GRID < rate / 2, on_grid(frequency, density) + folded, 0.0)
+    return low / slope ** 2
+
+
+def switching_point(context, name, body, knob, output, span, middle):
+    """Knob current that puts `output` at `middle`, from a coarse and a fine dc sweep."""
+    low, high = span
+    for sweep in ("coarse", "fine"):
+        step = (high - low) / 200
+        deck = (f"* {name} transfer\n{context['header']}\n{context['netlist']}\n{body}\n"
+                f".control\ndc {knob} {low:.6e} {high:.6e} {step:.6e}\n"
+                f"wrdata {name}_{sweep}.txt v({output})\n.endc\n.end\n")
+        spice.run(deck, context["folder"], f"{name}_{sweep}")
+        current, (voltage,) = spice.read_wrdata(context["folder"] / f"{name}_{sweep}.txt", 1)
+        above = voltage > middle
+        flips = np.nonzero(above[:-1] != above[1:])[0]
+        if flips.size == 0:
+            raise NoiseError(f"{name}: {output} never crosses {middle:.3f} V over the knob's span")
+        k = flips[0]
+        low, high = current[max(k - 1, 0)], current[min(k + 2, current.size - 1)]
+    k = flips[0]
+    fraction = (middle - voltage[k]) / (voltage[k + 1] - voltage[k])
+    return current[k] + fraction * (current[k + 1] - current[k])
+
+
+def linear_edge(context, name, body, knob, source, output, frequency, span):
+    """Output noise of a self-biased CMOS stage held at its switching point, referred to
+    its input by the gain from `source` at the clock frequency."""
+    vdd, _ = supplies(context["header"])
+    current = switching_point(context, name, body, knob, output, span, vdd / 2)
+    deck = (f"* {name} noise\n{context['header']}\n{context['netlist']}\n{body}\n"
+            f".control\nalter {knob} dc={current:.9e}\nop\nprint v({output})\n"
+            f"ac lin 1 {frequency:.6e} {frequency:.6e}\nlet gain = mag(v({output}))\n"
+            f"print gain\n{noise_commands([(f'{name}.raw', output, source, {})])}\n.endc\n.end\n")
+    log = spice.run(deck, context["folder"], f"{name}_noise")
+    gain = re.search(r"^gain = ([-+.\deE]+)", log, flags=re.M)
+    point = re.search(rf"^v\({output}\) = ([-+.\deE]+)", log, flags=re.M)
+    if not gain or not point:
+        raise NoiseError(f"{name}: no gain or operating point in the log")
+    if abs(float(point.group(1)) - vdd / 2) > vdd / 4:
+        raise NoiseError(f"{name}: {output} sits at {point.group(1)} V, off its switching point")
+    if not float(gain.group(1)) > 0:
+        raise NoiseError(f"{name}: no gain from {source}")
+    noise_frequency, found = read_noise(context["folder"] / f"{name}.raw")
+    return noise_frequency, found["onoise_spectrum"] / float(gain.group(1)) ** 2
+
+
+def crystal_fixture():
+    return (ROOT / "benches" / "crystal.spice").read_text()
+
+
+def reference(context, fref=REFERENCE):
+    """Timing noise (s^2/Hz) of the reference edge. xin is held, its swing taken as the
+    regulated XO_PEAK, and a knob current into the second inverter's input sets the
+    first inverter at its switching point. The stages after it see edges many times
+    steeper, so their noise is left out."""
+    xo = flattened(context["netlist"], "xtal_osc",
+                   ["xin", "xout", "en", "oe", "ref_loop", "ref_logic", "vddh", "vdd", "0"], "xo_")
+    body = f"""{crystal_fixture()}
+vh vddh 0 {{vddh}}
+vd vdd 0 {{vdd}}
+ven en 0 {{vddh}}
+voe oe 0 {{vddh}}
+{xo}
+xxtal xin xout vddh 0 crystal
+vxin xin 0 dc {{0.64*vddh}} ac 1
+iknob 0 xo_x2 dc 0
+{PFD_LOAD.format(node="ref_loop")}
+xw_logic ref_logic 0 cparasitic c=100f"""
+    frequency, density = linear_edge(context, "reference", body, "iknob", "vxin", "xo_y2",
+                                     fref, (-2e-6, 2e-6))
+    slope = 2 * np.pi * fref * XO_PEAK
+    return sampled(frequency, density, slope, fref, fref), edge_rms(frequency, density, slope, fref)
+
+
+def buffer(context, common, swing, frequency, rate):
+    """Timing noise (s^2/Hz) of a cml_to_cmos output into 100 fF, driven at `frequency` by
+    a sine of the ring's common level and single-ended peak swing, its edges taken at `rate`."""
+    stage = flattened(context["netlist"], "cml_to_cmos",
+                      ["in_p", "in_n", "ib", "en", "out", "vddh", "vdd", "0"], "buf_")
+    body = f"""vh vddh 0 {{vddh}}
+vd vdd 0 {{vdd}}
+ven en 0 {{vddh}}
+iib vddh ib {IB}
+vin_p in_p 0 dc {common:.4f} ac 1
+vin_n in_n 0 dc {common:.4f}
+{stage}
+xload out 0 cap_cmim w=8.16u l=8.16u
+iknob 0 buf_ap dc 0"""
+    found, density = linear_edge(context, "buffer", body, "iknob", "vin_p", "buf_bp", frequency,
+                                 (-2e-6, 2e-6))
+    slope = 2 * np.pi * frequency * swing
+    return sampled(found, density, slope, rate, frequency), edge_rms(found, density, slope, frequency)
+
+
+def edge_rms(frequency, density, slope, limit):
+    """Rms timing noise of one edge (s), input noise up to `limit` over the slope."""
+    band = frequency <= limit
+    return float(np.sqrt(np.trapezoid(density[band], frequency[band])) / slope)

@@ -1,0 +1,62 @@
+import importlib.util
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import search  # noqa: E402
+from model.params import Corner  # noqa: E402
+
+specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(bench)
+
+
+def test_printed_figures_reads_names_and_skips_comments():
+    text = "# rate 3\nreset_ps = 199.1\ndeadzone_ps = -0.5\nnot a figure\n"
+    assert bench.printed_figures(text) == {"reset_ps": 199.1, "deadzone_ps": -0.5}
+
+
+def test_printed_figures_refuses_a_garbled_value():
+    with pytest.raises(ValueError):
+        bench.printed_figures("reset_ps = 1.9e-10 s extra\n")
+
+
+def test_missing_bands_are_measured_on_demand(monkeypatch):
+    plan = Corner.plan()
+    corner = Corner.plan()
+    corner.bands = {}
+    asked = []
+
+    def table(context, bands):
+        asked.extend(bands)
+        return {band: plan.bands[band] for band in bands}
+    monkeypatch.setattr(bench.vco, "table", table)
+    monkeypatch.delattr(bench.vco, "sweep", raising=False)
+    found = bench.with_missing_bands({}, corner, search.search, corner, 32)
+    assert found == search.search(plan, 32)
+    assert len(asked) == len(set(asked)) <= 6
+    assert found[0] in asked
+
+
+def test_vco_start_is_solved_once(monkeypatch, tmp_path):
+    plan = Corner.plan()
+    corner = Corner.plan()
+    corner.bands = {}
+    starts = []
+
+    def starting_point(context):
+        starts.append(context["folder"])
+        return [".nodeset v(i_p)=2.2"]
+
+    def sweep(context, bands, start):
+        assert start == [".nodeset v(i_p)=2.2"]
+        return {band: [{"control": v, "frequency": f} for v, f in plan.bands[band]] for band in bands}
+    monkeypatch.setattr(bench.vco, "starting_point", starting_point, raising=False)
+    monkeypatch.setattr(bench.vco, "sweep", sweep, raising=False)
+    monkeypatch.setattr(bench, "STARTS", {})
+    bench.with_missing_bands({"folder": tmp_path}, corner, search.search, corner, 20)
+    assert starts == [tmp_path]
+    assert corner.bands[16] == plan.bands[16]
