@@ -102,9 +102,31 @@ Icp·R fell 8.6% at slow
    The lv PMOS output mirror went into triode. It was widened for a Vdsat of about 0.1 V.
 
 vref does not settle the preset
-   The preset load (44 pF switched onto vref) leaves vref 10 to 64 mV off after 160 ns, against 10
-   mV. The idle amplifier of the push-pull follower slews from its rail before it takes over. This
-   is open and listed in signoff/pending.
+   The preset load (44 pF switched onto vref) left vref 10 to 64 mV off after 160 ns, against 10
+   mV, because the idle amplifier of the push-pull follower slewed from its rail before it took
+   over. vref is now driven by a pair of source followers that both conduct at idle, at about
+   eight times the current of a replica pair, and a single-stage loop sets the stack's common
+   mode from the replica. The bias bench now loads vref through two real loop_filter instances.
+   The worst error is 2.9 mV (slow, from 0 V).
+
+The replica loop read the wrong node
+   vref sat 5.7 mV above the replica because the loop read the midpoint of a diode stack whose
+   drains sit 0.2 to 0.3 V below the followers'. The loop now reads a replica follower pair
+   with the followers' drain voltages, and vref tracks it within 1 mV.
+
+The replica's sink moved with temperature
+   The replica was 19 mV low to 10 mV high across temperature, because its lv NMOS sink was
+   mirrored from a diode at another drain voltage, and in weak inversion that device moves about
+   5% per 100 mV of drain voltage. An hv NMOS self-cascode sink leaves 1.5 to 3.7 mV.
+
+The followers' gate charge kicked the loop
+   With 1 µm followers the preset from 1.2 V read 9.5 mV, because the output's gate charge kicked
+   the loop's node by 155 mV and vref undershot when the kick reversed. Followers of 0.25 µm and a
+   smaller input pair cut the kick to 45 mV.
+
+An lv gate saw 1.30 V when disabled
+   Pulling the followers' gate node to vdd at disable coupled the midpoint to 1.30 V at slow and
+   -40 °C. The node is now tied to vref when disabled.
 
 Crystal oscillator
 ------------------
@@ -183,3 +205,104 @@ The whole loop in sign-off
    settling before the 20-cycle hold the run ends at 59.7 ps, in 2626 s of CPU for 166,040
    time points (signoff sim, typical, schematic). The loop is slower than the plan's second-order
    loop predicts, which is listed as loop-speed in signoff/pending.
+   The model bench, started from this run's own state (1 ns error with the feedback late and
+   the ring 1.2% slow), settles in 0.82 µs. The slow settling is the combined phase and
+   frequency start, not a slower loop, so loop-speed was taken off the list.
+
+Oscillator bench on real loads
+------------------------------
+
+The vco bench named the wrong band
+   Loaded with three generic differential pairs and an ideal current, the ring's band 20 ran at
+   1.406 GHz at 0.6 V against 1.581 GHz in the whole deck. The bench now loads the ring with both
+   dividers, the div4 buffer, the four CK buffers with 100 fF each and the top level's wire
+   estimates, and takes every tail current from bias. Band 20 now reads 1.583 GHz.
+
+The whole deck found no operating point at slow and fast
+   With bias and the real loads, both gmin and source stepping failed at slow (band 0) and fast
+   (band 6). The bench solves band 16 once a corner in stages (bias as a stand-in, bias alone,
+   then the whole deck) and uses that solution as a .nodeset for every other run.
+
+Steps over 10 ps stall the loaded ring
+   At 15 and 21.5 ps the loaded ring stopped with "timestep too small", so every run keeps its
+   step under 10 ps.
+
+A stepped control settles slowly
+   A vctrl step inside one transient took about 7 ns to settle, because the tail mirror gates are
+   slow. Each control level gets its own operating point and transient.
+
+The divider sweep never failed
+   The first divider divides far above the ring's range (23 GHz at typical), so a sweep to 8 GHz
+   ended at its ceiling. It now climbs in 0.25 GHz steps to 40 GHz, and a sweep that finds no
+   failure fails the bench.
+
+Control logic
+-------------
+
+The search waited for the lock windows' delay
+   The search took its windows from the same two-cycle-late result that guards the lock windows
+   against a loss of reference, so the four searches took 36.5 µs and cold lock 39.4 µs. It now
+   takes each window's own close (35.5 µs and 38.5 µs on the model).
+
+Early bus writes were lost
+   A rate written in the first cycle after reset was dropped while the reset synchroniser still
+   held the registers, so cold starts at rates 1 to 3 locked at rate 0. The first access must
+   come three cycles after reset.
+
+The bench's crossing flop missed a same-step change
+   An input that changed in the same time step as the sampling edge passed straight through,
+   because its change time was stamped by a process that had not run yet. The flop now looks for
+   an unstamped change at its edge.
+
+The real band table breaks two cases
+   On the model's typical corner the logic bench misses two cases. With the ring 35% slow, band
+   31 still reaches the 1.6 GHz rate, so calibration succeeds and cal_fail never rises. With the
+   table 1.25 fast, band 0 (near 0.90 GHz at 0.6 V) can't bring rate 0 within 4 counts, so
+   cal_fail rises. Both stay in as listed misses, and logic_bench is open.
+
+Model and loop bench
+--------------------
+
+The model package was hidden by the model bench
+   benches/ stands first on the path, so benches/model.py hid the model package. Scripts import
+   the package with the project's root first.
+
+The crystal's phase does not shift the reference in time
+   The ten-cycle run first set its starting offset through the crystal's phase, and started
+   1.67 ns from the feedback instead of 50 ps. The xtal_osc output's delay drifts by 1.3 ns over
+   its first 400 ns while its coupling, pin bias and peak detector settle. The ten-cycle run now
+   warms the crystal path for 1 µs and restarts the whole deck from its saved state. The same
+   drift is why the model differs from loop_whole by 42% of the step over its first 460 ns
+   (model_agreement, open).
+
+The first feedback edge after reset is short
+   cmos_div gives a rising edge on the first div4_clk edge after reset (0.16 ns at typical,
+   2.1 ns at slow) and the next one a whole count later. The alignment now aims at the second
+   edge after reset.
+
+Controls through 100 Ohm stalled the first time point
+   At slow, en and preset fed through 100 Ohm stopped the warm-up and the settling run at 0.1 ps
+   steps. Static controls in the loop bench come straight from their sources.
+
+The stop time was written with six digits
+   The slow ten-cycle run finished and its file was then refused, because the stop written with
+   six digits fell short of the one the script asked for. Stops are written with nine digits.
+
+Noise
+-----
+
+The ring's tail mirrors set the jitter
+   The estimate reads 36 to 38 ps against 12 ps. The tail mirror diodes (4 µm by 1 µm) carry
+   flicker noise that is copied 1:8 into the tails, and the ring tunes by about 3e12 Hz/A on each
+   tail, so with a 2 MHz loop the noise between 1 and 25 MHz gives about 36 ps. The ring's white
+   noise alone gives 9 to 10 ps. The tail bias needs larger or degenerated mirrors and a
+   filtered gate. This is open in signoff/pending.
+
+Early kicks read the start-up
+   Kicks within 8 cycles of the start mixed the ring's start-up with the kick. The first kick
+   now follows 30 settling cycles.
+
+One sensitivity function for all four nodes left 15%
+   The Q stage lags by 111 degrees, not 90, so the nodes' functions differ by up to 30%. Each
+   node now gets its own fit, with a 2 to 3% residual.
+

@@ -24,8 +24,8 @@ First review
      - Breaks function
      - Five band bits, 32 bands from 0.78 to 2.2 GHz, no step over 6.5%. The band on the other
        side of 64 counts is also counted and the nearer kept. cal_fail only beyond ±4 counts.
-     - vco bench prints max_step_pct and overlap_pct (exists). Row calibration and the logic
-       bench cases need the model and the logic (not built yet, in signoff/pending).
+     - vco bench prints max_step_pct and overlap_pct (exists). Row calibration (model bench) and
+       the logic bench's cold-start cases (exist).
    * - 2
      - A constant-gm current gives Icp·R proportional to VT, −23% at −40 °C and +33% at 125 °C,
        which breaks the bandwidth and peaking rows at slow and fast.
@@ -33,7 +33,7 @@ First review
      - An npn13G2 bandgap feeds the pump and the ring's tail with V_BG/R over an rppd replica
        of the filter resistor. vtoi's gain is 1/R of the same rppd.
      - bias bench prints icp_r_v at every corner and both temperature ends (exists). Rows
-       bandwidth and peaking need the model (not built yet).
+       bandwidth and peaking on the model bench at every corner (exist).
    * - 3
      - The crystal amplifier was sized without C0, giving 82 to 118 Ω instead of 150 Ω, and
        with no amplitude limit the crystal would dissipate 400 to 600 µW.
@@ -46,26 +46,27 @@ First review
        left 67% of the offset.
      - Degrades relock
      - preset ties the junction of R and C to vref through under 1 kΩ.
-     - loop_filter bench prints preset_error_mv at every corner (exists). Row relock needs the
-       model (not built yet).
+     - loop_filter bench prints preset_error_mv at every corner (exists). Row relock on the model bench
+       at every corner (exists).
    * - 5
      - Lock windows that start and end on ref rising edges see fb_clk inside the crossing
        flop's aperture and count 63, 64 or 65 at random.
      - Breaks the lock flags
      - Windows open and close on the falling edge of ref_logic.
-     - Logic bench skew case (not built yet).
+     - Logic bench case skew_sweep, and the planted fault lock_window_rising_edge (exist).
    * - 6
      - Reference-loss detection clocked by fb_clk samples too slowly during a search and
        raises ref_lost with the reference present.
      - Breaks function
      - Detector clocked by div4_clk, threshold 3N/8 edges, armed only in closed loop.
-     - Logic bench sweep case (not built yet).
+     - Logic bench cases fb_during_search and ring_fast (exist).
    * - 7
      - After the reference stops, the flags can't leave the ref domain, which has no clock.
      - Breaks function
      - ref_lost turns the pump off at once and clears locked without the ref clock, and is a
        pin of its own. The crystal is qualified again on return.
-     - Model holdover run and logic bench case (not built yet).
+     - Logic bench cases reference_stop_n20 and reference_stop_n32 around the event model
+       (exist).
    * - 8
      - A 2.5 µs whole-loop transient needs 25 to 35 minutes on a CI core.
      - Puts three rows at risk
@@ -92,7 +93,7 @@ Second review
      - Breaks the lock flag
      - locked is cleared, without lock_lost, whenever a rate, n, band or trim is loaded or the
        loop is opened. Two complete new windows are needed before it rises again.
-     - Logic bench case (logic not built yet, in signoff/pending).
+     - Logic bench case loads (exists).
    * - 2
      - ref_logic clocks the sequencer with runt pulses while the crystal grows, and 1024 edges
        pass in under half an e-fold of start-up.
@@ -100,14 +101,16 @@ Second review
      - An amplitude-good output from the peak detector, with hysteresis, gates ref_logic
        without glitches, and the 1024-cycle count starts only then.
      - xtal_osc has the gate (a second detector pair, a Schmitt trigger and a latch that
-       changes only in the clock's low phase). No growing-amplitude run has been made yet, and
-       the logic is not written (signoff/pending rows amplitude-good and logic).
+       changes only in the clock's low phase). The logic bench's growing_crystal case starts the
+       count only when ref_logic runs; no transistor run with a growing amplitude has been made
+       (signoff/pending row amplitude-good).
    * - 3
      - No row covers temperature drift after calibration. Bands stored at −40 °C may leave the
        control window at 125 °C.
      - Loses lock in service
      - A row that calibrates at one extreme and locks at the other, both ways.
-     - Not built yet (signoff/pending).
+     - Logic bench cases drift_up and drift_down on a stated 3% drift; the row on the measured
+       drift is not built yet (signoff/pending drift-row).
    * - 4
      - The quadrature row can pass on the schematic ring although it names the extracted one.
      - Ships a miss
@@ -133,46 +136,49 @@ Review of the first loop
      - Three rows unjudged in CI
      - No search or trial run in the bench, a stated preset band, the IP's own 2-cycle preset,
        a stop sized from the settling, and minutes set above the measured time.
-     - loop_whole in signoff at typical, printing cpu_s, points and iterations (exists).
-       model_agreement needs the model (not built yet, in signoff/pending).
+     - loop_whole in signoff at typical, printing cpu_s, points and iterations, with the
+       model's block runs beside the whole deck and model_error_pct (exist; model_agreement
+       open in signoff/pending).
    * - 2
      - The vco bench loads the ring with generic pairs and an ideal current, so its band 20
        runs at 1.406 GHz at 0.6 V against 1.583 GHz in the whole deck.
      - Model and calibration fitted to the wrong ring
      - The ring's real next stages, wire estimates and bias in the vco bench.
-     - loop_whole prints ring_preset_ghz, the open-loop frequency during the preset (exists).
-       The vco bench still has the generic loads (not done yet).
+     - The vco bench loads the ring as the top level does (band 20 at 1.583 GHz). loop_whole
+       prints ring_preset_ghz beside table_preset_ghz and preset_table_error_pct (exist).
    * - 3
      - A loop started with a phase step and a 1% frequency step together differs from a model
        started from an ideal 1 ns step by 28 to 77% of the step.
      - Breaks model_agreement
      - The model starts from the run's own state at enable.
-     - loop_whole prints initial_phase_ps, ring_preset_ghz and vctrl_enable_v (exists). The
-       model is not built yet.
+     - loop_whole starts model.events.step_response from initial_phase_ps, ring_preset_ghz
+       and vctrl_enable_v, and the loop bench does the same on its settling run (exist).
    * - 4
      - A model stepped one reference cycle at a time can't make div4_clk edges once the
        reference stops.
      - Breaks logic_bench
      - An event-driven model on absolute time, with the reference as a stream that can stop.
-     - Not built yet (signoff/pending rows model and logic-bench).
+     - model/events.py; logic bench cases reference_stop_n20 and reference_stop_n32 (exist).
    * - 5
      - A reference-loss threshold of 3N/8 div4_clk edges trips with the reference present when
        vctrl sits at vdd.
      - Breaks function
      - Threshold N/2 edges.
-     - Logic bench case (not built yet).
+     - Logic bench case ring_fast, ring at 1.4 times nominal for 1000 periods at each N (exists).
    * - 6
      - The divider bench stopped at 2.8 GHz, so divider_speed read the sweep's end, and no
        bench shows the ring against the divider at the control-voltage extremes.
      - Unshown margin
      - vco bench points at vctrl = 0 and vdd with the divider counted, divider bench to
        failure, divider_speed at 1.1 times the ring's top.
-     - Not done yet.
+     - vco bench figures divider_count_error (own row divider_count) and ring_fmax_ghz; divider
+       bench swept to failure, divider_speed at least 4.25 GHz; the loop bench's fitted divider
+       stops above the measured limit (exist).
    * - 7
      - vref leaves the 44 pF preset load up to 41 mV off after 160 ns.
      - Degrades relock
      - Both halves of the output stage biased.
-     - Rows vref_preset_high and vref_preset_low (exist, unmet, in signoff/pending).
+     - Rows vref_preset_high and vref_preset_low, printed as magnitudes, at every corner (exist).
    * - 8
      - The seven tests marked spice are deselected by ``make test``.
      - A silent skip

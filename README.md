@@ -5,8 +5,7 @@ charge-pump PLL that makes quadrature CK at 1.0, 1.2, 1.4 and 1.6 GHz from a 50 
 two-stage differential npn13G2 ring gives I and Q directly and is band-switched by cap_cmim loads.
 Two CML dividers by 2 and a CMOS divider by 5 to 8 close the loop, so N runs from 20 to 32. The
 ring tunes by a fixed fraction of its frequency, so Kvco/N and with it the planned 2.2 MHz
-bandwidth are the same at every rate (the phase-domain model that will show this is not built
-yet). The reference is an on-chip Pierce amplifier with
+bandwidth are the same at every rate. The reference is an on-chip Pierce amplifier with
 two weak feedback devices, a deliberately low-gm first inverter, a widened second stage, an
 amplitude regulator and break-before-make output drivers.
 
@@ -21,7 +20,73 @@ amplitude regulator and break-before-make output drivers.
 
 Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, and
 `circuits/easel_strobe.spice` only instantiates them. The crystal, with its pads and ESD diodes,
-is a bench fixture in `benches/crystal.spice`.
+is a bench fixture in `benches/crystal.spice`. The control logic is synthesisable
+SystemVerilog in `rtl/` (top module `easel_logic`), and the phase-domain model is Python in
+`model/`.
+
+## Control logic
+
+The logic runs from ref_logic (50 MHz), counts fb_clk in its own domain and watches for a lost
+reference in the div4_clk domain. After reset it qualifies the crystal for 1024 reference
+cycles, searches a band for each of the four rates (a binary search over the five band bits
+with 64-cycle windows, then the neighbour on the other side of 64 counts, the nearer kept),
+loads the current rate and closes the loop. Lock windows open and close on the falling edge of
+ref_logic, and locked rises after two windows of exactly 64 fb_clk edges. A reference that is
+silent for N/2 div4_clk edges raises ref_lost, which turns the pump off without the reference
+clock. Every signal that enters another domain passes a two-flop synchroniser. The first bus
+access must come three cycles after reset.
+
+| Port | Direction | Width | Clock | Function |
+|---|---|---|---|---|
+| ref_logic | in | 1 | | reference clock of the logic, 50 MHz |
+| fb_clk | in | 1 | | divider output, counted |
+| div4_clk | in | 1 | | ÷4 output, clock of the reference-loss monitor |
+| rst_n | in | 1 | async | reset, active low |
+| address | in | 4 | ref_logic | register address |
+| write_data | in | 6 | ref_logic | write data |
+| write | in | 1 | ref_logic | write strobe, taken on the rising edge |
+| read | in | 1 | ref_logic | read strobe; read_data is valid after that rising edge |
+| read_data | out | 6 | ref_logic | registered read data |
+| band | out | 5 | ref_logic | ring band |
+| sel | out | 2 | ref_logic | cmos_div modulus select, n/4 − 5 |
+| trim | out | 3 | ref_logic | pump trim |
+| div_rst | out | 1 | ref_logic | divider reset, high during cold qualification and standby |
+| preset | out | 1 | ref_logic | filter preset to vref |
+| pfd_en | out | 1 | ref_logic | PFD enable, high only while the loop is closed |
+| pump_off | out | 1 | div4_clk | pump off at once on a loss of reference |
+| pll_en | out | 1 | ref_logic | ring, vtoi, dividers and pump enable, low during cold qualification and standby |
+| xo_oe | out | 1 | ref_logic | ref_loop enable of xtal_osc, low during qualification and standby |
+| ref_lost | out | 1 | div4_clk | reference lost |
+| status | out | 6 | ref_logic | the status register's bits; bit 3 (locked) is also cleared by the monitor without a clock |
+
+xtal_osc en is tied on at the top level, because standby keeps the crystal running.
+
+| Address | Name | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0 | rate | 1:0 | 0 | read, write | current rate; every write is a load |
+| 1 | control | 0 standby, 1 calibrate | 0 | read, write | calibrate reads 1 until the search starts |
+| 2 | status | 0 xtal_ready, 1 cal_done, 2 cal_fail, 3 locked, 4 lock_lost, 5 ref_lost | 0 | read | a read clears bits 4 and 5 on the same edge that captures them |
+| 3 | fail | 3:0 | 0 | read | one bit a rate, set when its best band misses 64 by more than 4 counts |
+| 4 to 7 | n0 to n3 | 5:2 | 20, 24, 28, 32 | read, write | divide ratio; bits 1:0 read 0, and n must be 20, 24, 28 or 32 |
+| 8 to 11 | band0 to band3 | 4:0 | 16 | read, write | written by the search or the bus; a bus write clears that rate's fail bit |
+| 12 to 15 | trim0 to trim3 | 2:0 | 3 | read, write | pump trim |
+
+status bit 2 (cal_fail) is the OR of the fail register. A read of status clears lock_lost and
+ref_lost.
+
+## Model
+
+The phase-domain model in `model/` takes every parameter from block benches that
+`benches/model.py` runs at the same corner: the band table from the vco bench on the ring's real
+loads, the pump currents at every trim and its leakage, the PFD reset pulse and dead zone, R, C
+and C2 fitted to the loop filter's simulated impedance, and the divider's delay and limit. Its
+linear part gives bandwidth, peaking and phase margin at each rate. Its event-driven part runs on
+absolute time, integrates the ring's phase between PFD, pump, filter and divider events, and gives
+relock, the band search, cold lock and the response to a stated start. The same event-driven
+part is the analog side of the logic bench (cocotb on Icarus). Jitter is an estimate from device
+noise: the ring's impulse sensitivity from small charge kicks in one transient, and .noise of
+each block at its bias point, shaped by the model's transfer functions
+(`doc/phase_noise.png`).
 
 ## Results
 
@@ -67,8 +132,9 @@ the same bench took 2882 s of CPU (619,156 iterations, same figures), and the wh
 
 ## Setting up and running
 
-The sign-off command `signoff` must be on the PATH, with ngspice and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Only a final line `SIGNOFF PASS` from `signoff run` means signed off. A line
+The sign-off command `signoff` must be on the PATH, with ngspice, Icarus Verilog (iverilog
+and vvp), Verilator and Yosys, and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python packages,
+cocotb among them, come from PyPI through `requirements.txt`. Only a final line `SIGNOFF PASS` from `signoff run` means signed off. A line
 `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which is
 printed with every test run.
 
@@ -83,6 +149,7 @@ While designing, one bench at one corner is run with, for example,
 `make vco CORNER=slow` or `signoff sim signoff/easel_strobe.toml vco --corner typical`.
 `make loop-behavioural` closes the loop with the behavioural stand-ins of
 `benches/behavioural/blocks.spice`, which exist only to bring the loop up.
+`make logic-skew` runs the logic bench's skew sweep alone.
 
 ## Layout of the repository
 
@@ -90,6 +157,8 @@ While designing, one bench at one corner is run with, for example,
 |---|---|
 | `circuits/` | one subcircuit a block, and the top level |
 | `benches/` | bench scripts and decks, the crystal fixture, measurement code |
-| `tests/` | pytest tests of the measurement code |
+| `rtl/` | control logic, one module a file |
+| `model/` | phase-domain model: parameters, linear loop, event-driven loop, band search, jitter |
+| `tests/` | pytest tests of the measurement code and the model, stated cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and design notes |
