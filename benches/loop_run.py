@@ -146,6 +146,9 @@ def run_settling(context, corner, band):
     stop = FIRST_REF + SETTLE_MARGIN * settled + (HOLD_CYCLES + 1) / corner.fref
     deck, _ = settling_deck(context, corner, band, coefficients, stop)
     folder = context["folder"]
+    # at fast the bias block's enable node stops the first time point, so the deck starts from
+    # an operating point solved in stages, as the whole deck does
+    deck = loop_whole.with_operating_point(context, deck, context["netlist"], folder, "settle", "xbias.")
     log = spice.run(deck, folder, "settle")
     t, (ref, fb, vctrl, freq, vcap) = read_run(folder / "settle.txt", 5, stop)
     vdd, _ = loop_whole.supplies()

@@ -284,6 +284,12 @@ Controls through 100 Ohm stalled the first time point
    At slow, en and preset fed through 100 Ohm stopped the warm-up and the settling run at 0.1 ps
    steps. Static controls in the loop bench come straight from their sources.
 
+The settling run found no operating point at fast
+   In CI the settling run at fast stopped at its first time point on the bias block's enable
+   node, on the corner that the model bench fitted there. It now starts from an operating point
+   solved in stages, as the whole deck does, and settles to 30.7 ps with the model 14.7% off
+   (settling run alone at fast, schematic).
+
 The stop time was written with six digits
    The slow ten-cycle run finished and its file was then refused, because the stop written with
    six digits fell short of the one the script asked for. Stops are written with nine digits.
