@@ -24,8 +24,8 @@ import spice  # noqa: E402
 STEP = 10e-12
 RATE = {"sel1": 1, "sel0": 1, "trim2": 0, "trim1": 1, "trim0": 1}
 
-# band 20 is the typical table's band for 1.6 GHz at 0.6 V (1.583 GHz with the ring's real loads)
-BAND = 20
+# band 25 is the typical table's band for 1.6 GHz at 0.6 V (1.584 GHz with the ring's real loads)
+BAND = 25
 RATE_INDEX = 3
 RESET_AT = 10e-9
 ENABLE_AT = 40e-9

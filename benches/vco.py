@@ -17,7 +17,6 @@ import vco_measure  # noqa: E402
 WINDOW = (0.35, 0.6, 0.85)
 BANDS = range(32)
 TARGET = 1.6e9
-PRESET_BAND = 20
 SKIP = 2
 CYCLES = 6
 STEPS_PER_CYCLE = 50
@@ -71,7 +70,7 @@ xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=4u
 
 def guess(band):
     """Typical mid-control frequency of a band, only to size the first run of a sweep."""
-    return 1 / (0.478e-9 + 0.0249e-9 * (31 - band))
+    return 1 / (0.469e-9 + 0.0275e-9 * (31 - band))
 
 
 def parameter(context, name):
@@ -266,7 +265,7 @@ def summary(results):
         "max_step_pct": vco_measure.max_step_pct(rows),
         "band_1g6": nearest,
         "f_1g6_ghz": rows[nearest][1] / 1e9,
-        "f_band20_ghz": rows[PRESET_BAND][1] / 1e9,
+        "f_preset_ghz": rows[loop_whole.BAND][1] / 1e9,
         "kappa_per_v": kappa,
         "kvco_mhz_per_v": kappa * rows[nearest][1] / 1e6,
         "kappa_min_per_v": min(vco_measure.kappa(row) for row in rows.values()),

@@ -254,6 +254,7 @@ def test_table_is_sorted_by_control(monkeypatch):
 
 
 def test_summary_picks_the_worst_in_either_order():
+    import loop_whole
     import vco
     for errors in ({(3, 0): 1.5, (30, 4): 0.5}, {(3, 0): 0.5, (30, 4): 1.5}):
         figures = vco.summary(synthetic_results(errors))
@@ -264,7 +265,7 @@ def test_summary_picks_the_worst_in_either_order():
     assert figures["ring_fmax_ghz"] == pytest.approx(0.9 * 1.035 ** 31 * 1.24)
     assert figures["fmin_ghz"] == pytest.approx(0.9 * 0.9)
     assert figures["fmax_ghz"] == pytest.approx(0.9 * 1.035 ** 31 * 1.1)
-    assert figures["f_band20_ghz"] == pytest.approx(0.9 * 1.035 ** 20)
+    assert figures["f_preset_ghz"] == pytest.approx(0.9 * 1.035 ** loop_whole.BAND)
     assert figures["overlap_pct"] == pytest.approx(100 * (1.1 / (1.035 * 0.9) - 1))
 
 
