@@ -292,8 +292,11 @@ def main():
         print(f"preset_table_error_pct = {(preset_hz - table_hz) / table_hz * 100:.3f}")
         span = closed[-1] - closed[0] + 20e-9
         try:
+            # the model's reference follows the run's own reference edges, whose spacing moves
+            # while the crystal path's delay settles after the stated start
             model_times, model_errors = events.step_response(
-                corner, RATE_INDEX, BAND, vctrl_enable, errors[0], preset_hz, span)
+                corner, RATE_INDEX, BAND, vctrl_enable, errors[0], preset_hz, span,
+                reference_s=closed)
             difference = loopmeasure.model_error_pct(closed, errors, model_times, model_errors,
                                                      errors[0])
             print(f"model_error_pct = {difference:.2f}")

@@ -144,8 +144,9 @@ Review of the first loop
        runs at 1.406 GHz at 0.6 V against 1.583 GHz in the whole deck.
      - Model and calibration fitted to the wrong ring
      - The ring's real next stages, wire estimates and bias in the vco bench.
-     - The vco bench loads the ring as the top level does (band 20 at 1.583 GHz). loop_whole
-       prints ring_preset_ghz beside table_preset_ghz and preset_table_error_pct (exist).
+     - The vco bench loads the ring as the top level does (band 20 at 1.583 GHz; band 25 at
+       1.584 GHz since the ring was re-centred on the plan's span). loop_whole prints
+       ring_preset_ghz beside table_preset_ghz and preset_table_error_pct (exist).
    * - 3
      - A loop started with a phase step and a 1% frequency step together differs from a model
        started from an ideal 1 ns step by 28 to 77% of the step.

@@ -44,6 +44,7 @@ class Loop:
         self._ref_next = generator.random() * self._period
         self._ref_commands = []
         self._ref_logic_level = 0
+        self._ref_stated = None
 
         # dividers: toggles of div4_clk counted against the ring's phase in cycles
         self._divided = 0.0
@@ -163,6 +164,25 @@ class Loop:
         if phase_s < 0:
             raise ValueError("phase_s must not be negative")
         heapq.heappush(self._ref_commands, (at, self._next_sequence(), bool(running), float(phase_s)))
+        self._version += 1
+
+    def reference_edges(self, rising_s):
+        """Drives the reference from stated rising edges instead of its own period, as a run
+        whose reference was measured had it. Each falling edge lies halfway to the next rising
+        one; after the last stated edge the reference runs on at its own period."""
+        rising = [float(at) for at in rising_s]
+        if not rising or not all(math.isfinite(at) for at in rising):
+            raise ValueError("the stated reference needs finite rising edges")
+        if any(later <= earlier for earlier, later in zip(rising, rising[1:])):
+            raise ValueError("the stated rising edges must increase")
+        if rising[0] < self._time:
+            raise ValueError(f"stated edge at {rising[0]:.6g} s lies before the present {self._time:.6g} s")
+        if self._ref_level:
+            self._ref_level = 0
+            self._update_ref_logic()
+        self._ref_running = True
+        self._ref_next = rising[0]
+        self._ref_stated = rising[1:][::-1]
         self._version += 1
 
     # running
@@ -457,12 +477,18 @@ class Loop:
     def _ref_edge(self):
         self._ref_level = 1 - self._ref_level
         self._ref_next = self._time + 0.5 * self._period
+        if self._ref_stated:
+            if self._ref_level:
+                self._ref_next = 0.5 * (self._time + self._ref_stated[-1])
+            else:
+                self._ref_next = self._ref_stated.pop()
         self._update_ref_logic()
         if self._ref_level and self._xtal_en and not self._standby:
             self._pfd_input("up")
 
     def _ref_command(self):
         _, _, running, phase = heapq.heappop(self._ref_commands)
+        self._ref_stated = None
         if self._ref_level:
             self._ref_level = 0
             self._update_ref_logic()
@@ -520,21 +546,27 @@ class Loop:
         self._version += 1
 
 
-def _started(corner, rate, band, vctrl0, ring0_hz, first_ref, fb_at, trim, seed):
+def _started(corner, rate, band, vctrl0, ring0_hz, first_ref, fb_at, trim, seed, reference_s=None):
     loop = Loop(corner, rate=rate, seed=seed)
     loop.set_inputs(band=band, n=RATES[rate], trim=trim, pfd_en=False)
     loop.ring_scale = ring0_hz / corner.frequency(band, vctrl0)
     loop.reference(False, 0.0)
     loop.reference(True, 0.0, first_ref)
     loop.run_until(0.0)
+    if reference_s is not None:
+        stated = np.asarray(reference_s, dtype=float)
+        loop.reference_edges(first_ref + stated - stated[0])
     loop.place(vctrl0, fb_at)
     loop.set_inputs(pfd_en=True)
     return loop
 
 
-def step_response(corner, rate, band, vctrl0, phase0_s, ring0_hz, stop_s, trim=3, seed=1):
+def step_response(corner, rate, band, vctrl0, phase0_s, ring0_hz, stop_s, trim=3, seed=1,
+                  reference_s=None):
     """Phase error of every edge pair after a stated start: the first pair's phase, the ring's
-    frequency at that moment and vctrl, with the R-C junction at vctrl.
+    frequency at that moment and vctrl, with the R-C junction at vctrl. reference_s, when
+    given, holds the rising reference edges of the run being compared, from its first pair on,
+    and the model's reference follows them instead of its own period.
 
     The pump acts between the first two edges and moves the later one, so the divider is
     placed by a few trial starts until the first pair shows phase0_s."""
@@ -542,7 +574,8 @@ def step_response(corner, rate, band, vctrl0, phase0_s, ring0_hz, stop_s, trim=3
     first_ref = period + abs(phase0_s) + corner.divider_delay_s
     offset = phase0_s
     for _ in range(8):
-        loop = _started(corner, rate, band, vctrl0, ring0_hz, first_ref, first_ref + offset, trim, seed)
+        loop = _started(corner, rate, band, vctrl0, ring0_hz, first_ref, first_ref + offset, trim, seed,
+                        reference_s)
         loop.run_until(first_ref + max(phase0_s, 0.0) + 0.5 * period)
         if not loop.record:
             raise RuntimeError("the first edge pair did not reach the PFD")

@@ -60,3 +60,18 @@ def test_vco_start_is_solved_once(monkeypatch, tmp_path):
     bench.with_missing_bands({"folder": tmp_path}, corner, search.search, corner, 20)
     assert starts == [tmp_path]
     assert corner.bands[16] == plan.bands[16]
+
+
+def test_sweep_in_parts_keeps_every_band_once(monkeypatch):
+    calls = []
+
+    def sweep(context, bands, start):
+        calls.append(list(bands))
+        return {band: [{"control": 0.6, "frequency": 1e9 + band}] for band in bands}
+    monkeypatch.setattr(bench.vco, "sweep", sweep, raising=False)
+    found = bench.sweep_in_parts({}, [5, 0, 3, 1, 2, 4, 6], start=[], parts=4)
+    assert sorted(found) == [0, 1, 2, 3, 4, 5, 6]
+    assert all(found[band][0]["frequency"] == 1e9 + band for band in found)
+    assert sorted(band for chunk in calls for band in chunk) == [0, 1, 2, 3, 4, 5, 6]
+    assert len(calls) == 4
+    assert len(bench.sweep_in_parts({}, [7], start=[], parts=4)) == 1

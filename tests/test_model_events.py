@@ -232,3 +232,41 @@ def test_unknown_input_and_bad_modulus_fail():
         loop.set_inputs(band=40)
     with pytest.raises(ValueError):
         loop.reference(True, -1e-9)
+
+
+def test_stated_reference_at_its_own_period_changes_nothing():
+    corner = Corner.plan()
+    own = events.step_response(corner, 3, BAND, 0.6, 1e-9, 1.59e9, 1e-6)
+    stated = events.step_response(corner, 3, BAND, 0.6, 1e-9, 1.59e9, 1e-6,
+                                  reference_s=5e-6 + np.arange(60) / corner.fref)
+    assert stated[0] == pytest.approx(own[0], abs=1e-15)
+    assert stated[1] == pytest.approx(own[1], abs=1e-14)
+
+
+def test_stated_reference_sets_the_edges_and_the_error_follows():
+    corner = Corner.plan()
+    period = 1 / corner.fref
+    # the reference runs 1 ps a period late against its own rate, so the loop lags it and
+    # the late edges keep their stated spacing
+    drifting = np.arange(40) * (period + 1e-12)
+    times, errors = events.step_response(corner, 3, BAND, 0.6, 1e-9, 1.6e9, 0.75e-6,
+                                         reference_s=drifting)
+    assert np.diff(times[:39]) == pytest.approx(period + 1e-12, abs=1e-15)
+    own_times, own_errors = events.step_response(corner, 3, BAND, 0.6, 1e-9, 1.6e9, 0.75e-6)
+    assert np.diff(own_times[:39]) == pytest.approx(period, abs=1e-15)
+    # a slower reference lets the feedback catch up: errors later in the run are smaller
+    assert np.mean(errors[20:39]) < np.mean(own_errors[20:39])
+
+
+def test_stated_reference_refuses_a_garbled_list():
+    corner = Corner.plan()
+    loop = events.Loop(corner, rate=3)
+    with pytest.raises(ValueError):
+        loop.reference_edges([])
+    with pytest.raises(ValueError):
+        loop.reference_edges([1e-9, 30e-9, 20e-9])
+    with pytest.raises(ValueError):
+        loop.reference_edges([1e-9, float("nan")])
+    loop.run_until(5e-9)
+    with pytest.raises(ValueError):
+        loop.reference_edges([1e-9, 21e-9])
