@@ -65,6 +65,8 @@ def sweep_in_parts(context, bands, start, parts):
     and so its own ngspice process; the results are the same as one sweep's."""
     bands = sorted(bands)
     chunks = [bands[k::parts] for k in range(parts) if bands[k::parts]]
+    if not chunks:
+        return {}
     with concurrent.futures.ThreadPoolExecutor(len(chunks)) as pool:
         done = list(pool.map(lambda chunk: vco.sweep(context, chunk, start=start), chunks))
     return {band: found[band] for found in done for band in found}

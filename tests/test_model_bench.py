@@ -75,3 +75,6 @@ def test_sweep_in_parts_keeps_every_band_once(monkeypatch):
     assert sorted(band for chunk in calls for band in chunk) == [0, 1, 2, 3, 4, 5, 6]
     assert len(calls) == 4
     assert len(bench.sweep_in_parts({}, [7], start=[], parts=4)) == 1
+    calls.clear()
+    assert bench.sweep_in_parts({}, set(), start=[], parts=1) == {}
+    assert calls == []
