@@ -208,6 +208,11 @@ The whole loop in sign-off
    The model bench, started from this run's own state (1 ns error with the feedback late and
    the ring 1.2% slow), settles in 0.82 µs. The slow settling is the combined phase and
    frequency start, not a slower loop, so loop-speed was taken off the list.
+   On the re-centred ring the preset band is 25 (make loop-whole, typical, schematic): the
+   ring ran at 1.5866 GHz during the preset against 1.5864 GHz in the band table, the phase
+   error at enable was 870 ps with the feedback late, the error fell under 100 ps 0.95 µs
+   after enable, and the run ended at 54.7 ps and 16.28 mW, in 4169 s of CPU for 166,037
+   points and 620,026 iterations, beside a CI run on the same machine.
 
 Oscillator bench on real loads
 ------------------------------
@@ -273,6 +278,10 @@ The band span sat 15 to 18% above the plan's
    its start (preset band 1% slow, phase error with the feedback late): its preset band is
    now 25. Band 0 at fast moved from 1.047 to about 0.86 GHz at 0.6 V (bands 0 and 31 at fast
    and slow from the same sweep), which also clears the fast corner's margin at rate 0.
+   With the stated case regenerated from this table (python3 benches/model.py --write-case),
+   the logic bench ran its 18 cases with no failed check (python3 benches/logic.py, 159 s of
+   CPU): the ring 35% slow sets cal_fail at rate 3 (band 31 counts about 55), and the table
+   1.25 fast calibrates rate 0 on band 3.
 
 Model and loop bench
 --------------------
@@ -287,7 +296,20 @@ The crystal's phase does not shift the reference in time
    its first 400 ns while its coupling, pin bias and peak detector settle. The ten-cycle run now
    warms the crystal path for 1 µs and restarts the whole deck from its saved state. The same
    drift is why the model differs from loop_whole by 42% of the step over its first 460 ns
-   (model_agreement, open).
+   (model_agreement, attempt 1).
+
+The model's ideal reference missed the crystal path's drift
+   Cause: the model's reference ticks at exactly 20 ns, while the run's reference edges move
+   by about 1.3 ns over the first 400 ns after the stated start as the crystal path settles,
+   and the loop follows them. Model and run then see different inputs, and the difference
+   reads as a loop error. Fix (attempt 2): the reference is an input of the model, so
+   step_response takes the run's measured rising reference edges from the first pair on, and
+   loop_whole passes them. On the waveforms of the make loop-whole run at typical with the
+   re-centred ring (band 25, 870 ps start, schematic), the same comparison gives 45.0% with
+   the ideal reference and 4.1% with the run's edges; the largest difference moved from
+   101 ns (run 352 ps, model 743 ps) to 40 ns after enable. The loop bench at the other
+   corners drives its settling run from an ideal pulse source, so its comparison is
+   unchanged.
 
 The first feedback edge after reset is short
    cmos_div gives a rising edge on the first div4_clk edge after reset (0.16 ns at typical,

@@ -25,7 +25,8 @@ First review
      - Five band bits, 32 bands from 0.78 to 2.2 GHz, no step over 6.5%. The band on the other
        side of 64 counts is also counted and the nearer kept. cal_fail only beyond ±4 counts.
      - vco bench prints max_step_pct and overlap_pct (exists). Row calibration (model bench) and
-       the logic bench's cold-start cases (exist).
+       the logic bench's cold-start cases, its ring 35% slow and its tables scaled 0.75 and
+       1.25 (exist).
    * - 2
      - A constant-gm current gives Icp·R proportional to VT, −23% at −40 °C and +33% at 125 °C,
        which breaks the bandwidth and peaking rows at slow and fast.
