@@ -24,6 +24,9 @@ STEPS_PER_CYCLE = 50
 # steps above about 12 ps end in "timestep too small" on a ring hbt once the real loads are
 # in, whatever the ring's period, so every run keeps under this one
 LONGEST_STEP = 10e-12
+# and at 10 ps an hbt can still stall at one band and level (band 15 at 0.85 V at fast after
+# the re-centring); such a band runs again at each of these steps in turn
+RETRY_STEPS = (8e-12, 5e-12)
 HYSTERESIS = 0.05
 
 # run length and step are sized from the expected frequency, with room for a ring this much
@@ -128,10 +131,10 @@ def expected(band, previous, levels):
     return [point["frequency"] * guess(band) / guess(last_band) for point in last_points]
 
 
-def band_runs(band, levels, frequencies):
+def band_runs(band, levels, frequencies, longest=LONGEST_STEP):
     runs = []
     for index, (level, frequency) in enumerate(zip(levels, frequencies)):
-        step = min(LONGEST_STEP, 1 / (STEPS_PER_CYCLE * FASTER * frequency))
+        step = min(longest, 1 / (STEPS_PER_CYCLE * FASTER * frequency))
         stop = (SKIP + CYCLES + 1) / (SLOWER * frequency)
         runs.append(f"alter vctl dc={level}\ntran {step:.4g} {stop:.4g}\n"
                     f"wrdata band{band}_{index}.txt {PROBES}")
@@ -168,14 +171,35 @@ def starting_point(context, band=16):
     return [line for line in solved.splitlines() if line.startswith(".nodeset")]
 
 
+def stalled(error, log):
+    """Whether a failed run stopped on its time step, from the error or the run's log."""
+    text = str(error) + (log.read_text() if log.exists() else "")
+    return "timestep too small" in text.lower()
+
+
+def run_band(context, band, levels, frequencies, start):
+    """One ngspice run of the band's levels; a run that stalls on its time step is made
+    again at each of RETRY_STEPS, and any other failure, or a stall at the last, is raised."""
+    steps = (LONGEST_STEP, *RETRY_STEPS)
+    for attempt, longest in enumerate(steps):
+        name = f"vco_band{band}" if attempt == 0 else f"vco_band{band}_retry{attempt}"
+        text = deck(context, band, band_runs(band, levels, frequencies, longest), start=start)
+        try:
+            return spice.run(text, context["folder"], name)
+        except spice.SpiceError as error:
+            if not stalled(error, context["folder"] / f"{name}.log") or attempt == len(steps) - 1:
+                raise
+            print(f"{context['corner']}: band {band} stalled at {longest * 1e12:.0f} ps steps, "
+                  f"run again at {steps[attempt + 1] * 1e12:.0f} ps", file=sys.stderr)
+
+
 def measure_band(context, band, previous=None, start=()):
     """Every control level of one band in one ngspice run, each level from its own
     operating point."""
     folder = context["folder"]
     levels = controls(context)
     frequencies = expected(band, previous, levels)
-    text = deck(context, band, band_runs(band, levels, frequencies), start=start)
-    spice.run(text, folder, f"vco_band{band}")
+    run_band(context, band, levels, frequencies, start)
     vddh = parameter(context, "vddh")
     points = []
     for index, level in enumerate(levels):

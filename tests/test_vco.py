@@ -309,3 +309,51 @@ def test_preset_band_runs_as_in_the_whole_deck(tmp_path, monkeypatch):
     assert all(point["count_error"] == 0 for point in points)
     assert all(point["vce"] < 1.6 for point in points)
     assert all(0.3 < point["swing"] < 0.45 for point in points)
+
+
+def retry_context(tmp_path):
+    return {"corner": "fast", "folder": tmp_path, "header": ".param vdd=1.26\n.param vddh=2.625\n",
+            "netlist": ""}
+
+
+def test_a_stalled_band_runs_again_at_shorter_steps(monkeypatch, tmp_path):
+    import spice
+    import vco
+    decks = []
+
+    def run(text, folder, name):
+        decks.append((name, text))
+        if len(decks) < 3:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.37e-10\n")
+            raise spice.SpiceError(f"{name}: ngspice failed (0)")
+        return "ok"
+    monkeypatch.setattr(spice, "run", run)
+    vco.run_band(retry_context(tmp_path), 15, (0.6,), (1.0e9,), ())
+    assert [name for name, _ in decks] == ["vco_band15", "vco_band15_retry1", "vco_band15_retry2"]
+    assert "tran 1e-11 " in decks[0][1]
+    assert "tran 8e-12 " in decks[1][1]
+    assert "tran 5e-12 " in decks[2][1]
+
+
+def test_a_band_that_stalls_at_every_step_or_fails_otherwise_fails(monkeypatch, tmp_path):
+    import spice
+    import vco
+    names = []
+
+    def stalls(text, folder, name):
+        names.append(name)
+        raise spice.SpiceError(f"{name}: ngspice failed (0): doAnalyses: TRAN:  Timestep too small")
+    monkeypatch.setattr(spice, "run", stalls)
+    with pytest.raises(spice.SpiceError):
+        vco.run_band(retry_context(tmp_path), 15, (0.6,), (1.0e9,), ())
+    assert len(names) == 3
+
+    names.clear()
+
+    def broken(text, folder, name):
+        names.append(name)
+        raise spice.SpiceError(f"{name}: ngspice failed (1): error: unknown subckt")
+    monkeypatch.setattr(spice, "run", broken)
+    with pytest.raises(spice.SpiceError):
+        vco.run_band(retry_context(tmp_path), 15, (0.6,), (1.0e9,), ())
+    assert names == ["vco_band15"]
