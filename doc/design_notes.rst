@@ -232,6 +232,13 @@ Steps over 10 ps stall the loaded ring
    At 15 and 21.5 ps the loaded ring stopped with "timestep too small", so every run keeps its
    step under 10 ps.
 
+One band stalled at 10 ps after the re-centring
+   Cause: at fast, band 15 at 0.85 V stopped with "timestep too small" in the ring's first
+   HBT 137 ps into its run, which failed the vco bench and, through the same sweep, the model
+   and loop benches at fast (clean-clone CI run of the re-centred ring). The same deck ran to
+   its end at 9, 8 and 5 ps. Fix: a band whose run stalls on its time step runs again at
+   8 ps and then at 5 ps; any other failure, or a stall at 5 ps, still fails the bench.
+
 A stepped control settles slowly
    A vctrl step inside one transient took about 7 ns to settle, because the tail mirror gates are
    slow. Each control level gets its own operating point and transient.

@@ -90,45 +90,66 @@ each block at its bias point, shaped by the model's transfer functions
 
 ## Results
 
-Figures come from the schematic (junction areas and estimated wire loads, no extraction).
-The block rows come from `signoff run signoff/easel_strobe.toml` (the spec
-group) at the typical, slow and fast corners, and each entry gives the worst corner.
+Every figure below comes from the clean-clone `.ci/run` of commit 6187953 (`signoff run
+signoff/easel_strobe.toml`, 8 cores), unless its row says otherwise, and gives the worst of
+the typical, slow and fast corners. Block and loop figures come from the schematic (junction
+areas and estimated wire loads, no extraction); model figures come from the phase-domain
+model fitted at that corner to block benches of the same run. Nothing has been extracted
+from a layout yet.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| range_low | at most 1.0 GHz | 0.861 GHz | fast | vco bench, schematic |
-| range_high | at least 1.6 GHz | 1.979 GHz | slow | vco bench, schematic |
-| band_overlap | at least 2% | 12.7% | slow | vco bench, schematic |
+| range_low | at most 1.0 GHz | 0.746 GHz | fast | vco bench, schematic |
+| range_high | at least 1.6 GHz | 1.997 GHz | slow | vco bench, schematic |
+| band_overlap | at least 2% | 12.1% | slow | vco bench, schematic |
 | xo_negative_resistance | at least 150 Ω | 174.8 Ω | slow, 125 °C | xo bench, schematic |
 | xo_drive (stretch) | at most 100 µW | 65.9 µW | fast | xo bench, schematic |
-| icp_r (own) | 72 mV ± 5% | 73.1 mV | slow, 125 °C | bias bench, schematic |
+| bandwidth | 1.5 to 3.0 MHz | 2.12 to 2.60 MHz | slow and fast | model |
+| peaking | at most 2 dB | 1.50 dB | fast | model |
+| relock | at most 3 µs | 1.50 µs | slow | model, event-driven |
+| calibration | at most 4 counts | 1 count | every corner | model, band search on the corner's table |
+| cold_lock (stretch) | at most 40 µs | 36.4 µs | slow | model, event-driven |
+| jitter | at most 12 ps | 36.1 ps, unmet | slow | model, estimate from device noise |
+| lock_typical | at most 100 ps | 54.7 ps | typical | loop_whole bench, schematic |
+| power | at most 25 mW | 16.28 mW | typical | loop_whole bench, schematic |
+| model_agreement | at most 20% | 4.1% | typical | loop_whole bench against the model |
+| lock_settle | at most 100 ps | 55.3 ps | slow | loop bench settling run (ring and dividers behavioural, fitted at the corner) |
+| lock_count | 0 cycles | 0 | every corner | loop bench, ten cycles on transistors |
+| lock_sign | correction opposes the offset | yes | every corner | loop bench, ten cycles on transistors |
+| reference_spur | at most −35 dBc | −60.6 dBc | fast | loop bench, ten cycles on transistors |
+| model_agreement_corners | at most 20% | 12.6% | slow | loop bench settling run against the model |
+| logic_bench, logic_cases | no failure, at least 8 cases | 0 failures in 18 cases | | logic bench, cocotb on Icarus |
+| logic_reset, logic_reset_checked | no unknown output | 0 of 29 | | reset test, Icarus |
+| icp_r (own) | 72 mV ± 5% | 73.1 mV | slow | bias bench, schematic |
+| vref_preset_high, vref_preset_low (own) | at most 10 mV | 2.5 and 2.9 mV | slow | bias bench, schematic |
 | filter_preset (own) | at most 10 mV | 7.5 mV | slow | loop_filter bench, schematic |
-| vref_preset_high, vref_preset_low (own) | at most 10 mV | 40.7 mV and 35.2 mV | fast and typical | bias bench, schematic, unmet |
 | pump_match (own, trims 0, 3, 7) | at most 5% | 3.8% | slow | charge_pump bench, schematic |
 | pfd_reset (own) | 150 to 250 ps | 159 to 244 ps | fast and slow | pfd bench, schematic |
-| divider_speed (own) | at least 2.8 GHz | 2.8 GHz | every corner | cml_div2 bench, schematic |
+| divider_speed (own) | at least 4.25 GHz | 16.1 GHz | slow | cml_div2 bench, schematic |
+| divider_count (own) | 0 cycles | 0 | every corner | vco bench, the real divider at every point |
 | counter_count, counter_switch (own) | 0 cycles | 0 | every corner | cmos_div bench, schematic |
 | shifter_delay (own) | at most 2 ns | 1.32 ns | slow | level_up bench, schematic |
-| lock_typical | at most 100 ps | 59.7 ps | typical | loop_whole bench, schematic |
-| power | at most 25 mW | 16.3 mW | typical | loop_whole bench, schematic |
+
+Not measured yet, and listed with their reasons in `signoff/pending`: quadrature and duty
+(they need the drawn ring and a clocks bench), and the flow's rows flow_routing, flow_setup and
+flow_hold. jitter is listed with its best figure: 99.8% of it is the ring's, mostly flicker
+noise of its tail mirrors. The three planted faults (`tests/faults/`) are each caught by the
+same run: a filter resistor a quarter long by the peaking row, the pump's up gates swapped by
+pump_match, and a lock window on the rising edge of ref_logic by the logic bench's skew sweep.
 
 The tuning curves of every band at the three corners are in `doc/tuning_curves.png`, which
-`doc/plots.py` draws from the vco bench's tables of a sign-off run.
-
-Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
+`doc/plots.py` draws from the vco bench's tables of that run, and the phase noise by source at
+the worst corner is in `doc/phase_noise.png`, which `python3 -m model.jitter --plot` draws
+from the model bench's run folder.
 
 The loop_whole bench runs the whole transistor deck at 1.6 GHz (N = 32) inside `signoff run`
-at the typical corner. It starts from the IP's own preset in band 20 (1.581 GHz at vref in the
-whole deck), releases the preset and enables the PFD after two reference cycles, and sets the
-phase error at enable (1.05 ns, feedback late) through the crystal's initial conditions. The
-error fell under 100 ps 1.01 µs after enable, and the largest error over the last 20 reference
-cycles was 59.7 ps. The run is 1.66 µs at 10 ps steps and took 2626 s of CPU for 166,040 time
-points and 619,160 iterations (`signoff sim signoff/easel_strobe.toml loop_whole --corner
-typical`). That is well past the plan's 20 minutes, because the deck costs 16 to 17 ms a time
-point and the loop needs over 1 µs to settle from this start. In the `.ci/run` of a clean clone
-the same bench took 2882 s of CPU (619,156 iterations, same figures), and the whole CI run took
-3001 s of wall time, most of it this bench. Its minutes are set to 100
-(6000 s), so the bench still fits on a machine twice as slow.
+at the typical corner. It starts from the IP's own preset in band 25, the band that the typical
+table gives for 1.6 GHz at 0.6 V, releases the preset and enables the PFD after two reference
+cycles, and sets the phase error at enable through the crystal's initial conditions. The ring ran at 1.5866 GHz during the preset against 1.5864 GHz in the model's band table, the phase error at enable was 870 ps with the feedback late, the error fell under 100 ps 0.95 µs after enable, and the largest error over the last 20 reference cycles was 54.7 ps. The run took 3285 s of CPU for 166,037 time points and 620,026 iterations. That is well past the plan's 20 minutes, because the deck costs about 20 ms a time point and the loop needs about 1 µs to settle from this start.
+The model is started from the run's own state at enable and driven by the run's own reference
+edges, and model_agreement is the largest difference between the two phase errors over the
+run, in percent of the starting error. The run's length is set by its stop time (1.66 µs at
+10 ps steps); the bench's minutes (100) are its only limit on the wall clock.
 
 ## Setting up and running
 
