@@ -270,7 +270,8 @@ The real band table breaks two cases
    On the model's typical corner the logic bench misses two cases. With the ring 35% slow, band
    31 still reaches the 1.6 GHz rate, so calibration succeeds and cal_fail never rises. With the
    table 1.25 fast, band 0 (near 0.90 GHz at 0.6 V) can't bring rate 0 within 4 counts, so
-   cal_fail rises. Both stay in as listed misses, and logic_bench is open.
+   cal_fail rises. Both stayed in as listed misses, and logic_bench stayed open until the fix
+   in the next entry.
 
 The band span sat 15 to 18% above the plan's
    Cause: on its real loads the ring ran band 0 at 0.930 GHz and band 31 at 2.558 GHz at

@@ -139,7 +139,7 @@ Review of the first loop
        a stop sized from the settling, and minutes set above the measured time.
      - loop_whole in signoff at typical, printing cpu_s, points and iterations, with the
        model's block runs beside the whole deck and model_error_pct (exist; model_agreement
-       open in signoff/pending).
+       met at 4.1% in the clean-clone CI run of 6187953).
    * - 2
      - The vco bench loads the ring with generic pairs and an ideal current, so its band 20
        runs at 1.406 GHz at 0.6 V against 1.583 GHz in the whole deck.
@@ -152,9 +152,13 @@ Review of the first loop
      - A loop started with a phase step and a 1% frequency step together differs from a model
        started from an ideal 1 ns step by 28 to 77% of the step.
      - Breaks model_agreement
-     - The model starts from the run's own state at enable.
+     - The model starts from the run's own state at enable, and in loop_whole follows the
+       run's measured reference edges, which drift by about 1.3 ns while the crystal path
+       settles.
      - loop_whole starts model.events.step_response from initial_phase_ps, ring_preset_ghz
-       and vctrl_enable_v, and the loop bench does the same on its settling run (exist).
+       and vctrl_enable_v with the run's reference edges, and the loop bench does the same on
+       its settling run from an ideal reference source (exist; tests of the stated reference
+       in tests/test_model_events.py).
    * - 4
      - A model stepped one reference cycle at a time can't make div4_clk edges once the
        reference stops.
