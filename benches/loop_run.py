@@ -184,28 +184,9 @@ def run_settling(context, corner, band):
     return figures
 
 
-def crystal_fixture(vcs0, is0):
-    """The crystal fixture of the whole-loop bench, its motional branch started with cs
-    charged vcs0 (V) beyond its dc state and is0 (A) through ls."""
-    text = (ROOT / "benches" / "crystal.spice").read_text()
-    settings = {
-        ".param xtal_vcs0=0": f".param xtal_vcs0={vcs0}",
-        ".param xtal_is0=0": f".param xtal_is0={is0:.9g}",
-        ".param xtal_rise=1p": ".param xtal_rise=20p",
-    }
-    for line, replacement in settings.items():
-        if line not in text:
-            raise spice.SpiceError(f"crystal fixture has no line {line}")
-        text = text.replace(line, replacement)
-    return text
-
-
 def crystal_at(phase_deg):
-    """The fixture at the whole-loop bench's amplitude, motional current at phase_deg."""
-    phase = np.radians(phase_deg)
-    peak = loop_whole.MOTIONAL_PEAK
-    return crystal_fixture(f"{{{peak * np.cos(phase):.6g}/(6.283185307*xtal_f*xtal_cs)}}",
-                           peak * np.sin(phase))
+    """The whole-loop bench's crystal, motional current at phase_deg."""
+    return loop_whole.crystal_at(phase_deg, digits=9)
 
 
 def read_raw(path):
@@ -305,7 +286,7 @@ def transistor_deck(context, band, vctrl, state, enable_at, stop):
     side = 8.16e-6
     deck = [f"ten cycles in lock at band {band}", context["header"], context["netlist"],
             (ROOT / "circuits" / "easel_strobe.spice").read_text(),
-            crystal_fixture(f"{state['vcs0']:.9g}", state["is0"]),
+            loop_whole.crystal_fixture(f"{state['vcs0']:.9g}", f"{state['is0']:.9g}"),
             "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", loop_whole.control_sources(levels, vdd),
             f"xdut {ports} easel_strobe", "xcrystal xin xout vddh 0 crystal"]
     deck += [f"xload_{node} {node} 0 cap_cmim w={side} l={side}" for node in ("ck0", "ck90", "ck180", "ck270")]

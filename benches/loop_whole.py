@@ -158,7 +158,7 @@ def whole_deck(ctx, netlist, stop):
     vdd, _ = supplies()
     deck = [f"whole loop at band {BAND}", ctx["header"], netlist,
             (ROOT / "circuits" / "easel_strobe.spice").read_text(),
-            crystal_fixture(),
+            crystal_at(MOTIONAL_PHASE_DEG),
             "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", control_sources(levels, vdd),
             f"xdut {ports} easel_strobe", "xcrystal xin xout vddh 0 crystal"]
     for node in ("ck0", "ck90", "ck180", "ck270"):
@@ -176,16 +176,13 @@ def whole_deck(ctx, netlist, stop):
     return "\n".join(deck) + "\n"
 
 
-def crystal_fixture():
-    """The crystal starts at its steady amplitude, the motional current's peak taken from
-    the xo bench at typical and its phase set by MOTIONAL_PHASE_DEG: at 0 degrees cs holds
-    the whole swing and the current is zero."""
+def crystal_fixture(vcs0, is0):
+    """The crystal with its motional branch started with cs charged vcs0 (V, a number or an
+    expression) beyond its dc state and is0 (A, as text) through ls."""
     text = (ROOT / "benches" / "crystal.spice").read_text()
-    phase = np.radians(MOTIONAL_PHASE_DEG)
     settings = {
-        ".param xtal_vcs0=0": f".param xtal_vcs0={{{MOTIONAL_PEAK * np.cos(phase):.6g}"
-                              f"/(6.283185307*xtal_f*xtal_cs)}}",
-        ".param xtal_is0=0": f".param xtal_is0={MOTIONAL_PEAK * np.sin(phase):.6g}",
+        ".param xtal_vcs0=0": f".param xtal_vcs0={vcs0}",
+        ".param xtal_is0=0": f".param xtal_is0={is0}",
         # a 1 ps step of kilovolts stalls the first time points of this deck
         ".param xtal_rise=1p": ".param xtal_rise=20p",
     }
@@ -194,6 +191,15 @@ def crystal_fixture():
             raise spice.SpiceError(f"crystal fixture has no line {line}")
         text = text.replace(line, replacement)
     return text
+
+
+def crystal_at(phase_deg, digits=6):
+    """The crystal at its steady amplitude, the motional current's peak taken from the xo
+    bench at typical and its phase given: at 0 degrees cs holds the whole swing and the
+    current is zero."""
+    phase = np.radians(phase_deg)
+    return crystal_fixture(f"{{{MOTIONAL_PEAK * np.cos(phase):.6g}/(6.283185307*xtal_f*xtal_cs)}}",
+                           f"{MOTIONAL_PEAK * np.sin(phase):.{digits}g}")
 
 
 def run_whole(ctx, netlist, folder, stop, name):

@@ -30,6 +30,7 @@ import vco  # noqa: E402
 
 CASE_COMMAND = "python3 benches/model.py --write-case"
 CASE_PARTS = 4
+SEARCH_PARTS = 2
 DIVIDER_SWEEP_GHZ = (2.8, 3.2, 3.6, 4.0, 4.4, 4.8, 5.2)
 COUNTER_MHZ = 400
 PUMP_LEVEL = 0.6
@@ -95,6 +96,24 @@ def with_missing_bands(context, corner, function, *arguments):
             return function(*arguments)
         except MissingBand as missing:
             measure_bands(context, corner, [missing.band])
+
+
+def all_with_missing_bands(context, corner, jobs):
+    """Runs every job (a function and its arguments) to the end, measuring the bands that
+    they ask for together, so that each round of misses runs in SEARCH_PARTS processes."""
+    done = {}
+    while len(done) < len(jobs):
+        missing = set()
+        for key, (function, *arguments) in jobs.items():
+            if key in done:
+                continue
+            try:
+                done[key] = function(*arguments)
+            except MissingBand as miss:
+                missing.add(miss.band)
+        if missing:
+            measure_bands(context, corner, missing, parts=min(len(missing), SEARCH_PARTS))
+    return {key: done[key] for key in jobs}
 
 
 def pump_currents(context, vdd):
@@ -185,10 +204,11 @@ def fit(context, every_band):
 
 
 def rate_figures(context, corner):
-    searches = {rate: with_missing_bands(context, corner, search.search, corner, n) for rate, n in RATES.items()}
+    searches = all_with_missing_bands(
+        context, corner, {rate: (search.search, corner, n) for rate, n in RATES.items()})
     bands = {rate: found[0] for rate, found in searches.items()}
     neighbours = {b for found in searches.values() for b in (found[0] - 1, found[0] + 1) if 0 <= b < BAND_COUNT}
-    measure_bands(context, corner, neighbours - set(corner.bands))
+    measure_bands(context, corner, neighbours - set(corner.bands), parts=SEARCH_PARTS)
     rows = {}
     for rate, n in RATES.items():
         band, count, fail = searches[rate]

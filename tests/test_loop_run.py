@@ -235,7 +235,7 @@ def test_crystal_fixture_needs_its_start_lines(tmp_path, monkeypatch):
     assert ".param xtal_rise=20p" in text
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "crystal.spice").write_text("* crystal without start lines\n")
-    monkeypatch.setattr(loop_run, "ROOT", tmp_path)
+    monkeypatch.setattr(loop_run.loop_whole, "ROOT", tmp_path)
     with pytest.raises(spice.SpiceError):
         loop_run.crystal_at(-75.0)
 

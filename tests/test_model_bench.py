@@ -78,3 +78,34 @@ def test_sweep_in_parts_keeps_every_band_once(monkeypatch):
     calls.clear()
     assert bench.sweep_in_parts({}, set(), start=[], parts=1) == {}
     assert calls == []
+
+
+def test_searches_together_ask_each_band_once_and_find_the_same(monkeypatch):
+    plan = Corner.plan()
+    corner = Corner.plan()
+    corner.bands = {}
+    rounds = []
+
+    def measure_bands(context, corner, bands, parts=1):
+        rounds.append((sorted(bands), parts))
+        for band in bands:
+            corner.bands[band] = plan.bands[band]
+    monkeypatch.setattr(bench, "measure_bands", measure_bands)
+    jobs = {rate: (search.search, corner, n) for rate, n in ((0, 20), (3, 32))}
+    found = bench.all_with_missing_bands({}, corner, jobs)
+    assert found == {0: search.search(plan, 20), 3: search.search(plan, 32)}
+    asked = [band for bands, _ in rounds for band in bands]
+    assert len(asked) == len(set(asked))
+    # both searches start on band 16, so the first round measures it alone
+    assert rounds[0] == ([16], 1)
+    assert all(parts == min(len(bands), bench.SEARCH_PARTS) for bands, parts in rounds)
+    assert len(rounds) < 12
+
+
+def test_searches_together_pass_on_a_failure_other_than_a_missing_band():
+    corner = Corner.plan()
+
+    def broken(corner):
+        raise ValueError("no table")
+    with pytest.raises(ValueError):
+        bench.all_with_missing_bands({}, corner, {0: (broken, corner)})
