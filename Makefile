@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= typical
 
-.PHONY: all deps lock pytest signoff test pending vco loop-whole xo-startup loop-behavioural blocks logic-skew clean
+.PHONY: all deps lock gds layout pytest signoff test pending vco loop-whole xo-startup loop-behavioural blocks logic-skew clean
 
 all: signoff
 
@@ -13,14 +13,33 @@ deps:
 lock:
 	signoff lock
 
-pytest: deps
+pytest: deps layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
-	@status=0; for config in $(CONFIGS); do \
+# the drawn ring, and its netlist for simulation from magic's extraction
+gds: build/gds/ring_vco.gds
+
+layout: build/extracted/own/ring_vco.spice
+
+build/gds/ring_vco.gds: layout/ring_vco.py
+	@mkdir -p build/gds
+	$(PYTHON) layout/ring_vco.py $@
+
+build/extracted/magic/ring_vco.spice: build/gds/ring_vco.gds circuits/ring_vco.spice
+	signoff extract -D own= --out build/runs/magic-extract --to build/extracted/magic signoff/ring_vco.toml ring_vco
+
+build/extracted/own/ring_vco.spice: build/extracted/magic/ring_vco.spice layout/extracted.py
+	$(PYTHON) layout/extracted.py $< $@
+
+# the configurations run side by side, and each log is printed whole when all are done
+signoff: deps layout
+	@rm -f build/signoff-*.log.rc; for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
-	  signoff run $$config > $$log 2>&1; result=$$?; cat $$log; \
-	  [ $$result -eq 0 ] || status=1; \
+	  { signoff run $$config > $$log 2>&1; echo $$? > $$log.rc; } & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; cat $$log; \
+	  [ "$$(cat $$log.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:

@@ -20,6 +20,10 @@ LIBRARIES = {
 }
 
 
+# cells that benches simulate from their extraction (make layout writes it)
+DRAWN = {"ring_vco": ROOT / "build" / "extracted" / "own" / "ring_vco.spice"}
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -51,8 +55,24 @@ def header(name, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def context():
-    """Header and cell netlist of this run: signoff's when it runs us, else typical."""
+def cell_netlist(path):
+    """A cell's netlist for runs outside signoff: the extraction of a drawn cell, as signoff
+    simulates it, else the schematic."""
+    drawn = DRAWN.get(path.stem)
+    if drawn is None:
+        return path.read_text()
+    if not drawn.exists():
+        raise SpiceError(f"{path.stem} is drawn and {drawn} is missing: make layout")
+    return drawn.read_text()
+
+
+def context(fixtures=()):
+    """Header and cell netlist of this run: signoff's when it runs us, else typical, with
+    drawn cells extracted.
+
+    fixtures names circuits/ files whose subcircuits a bench needs around its own cells.
+    Only subcircuits that the netlist does not define already are added, so that an
+    extracted cell is never replaced by its schematic."""
     if os.environ.get("SIGNOFF_HEADER"):
         header_text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -61,11 +81,54 @@ def context():
     else:
         name = os.environ.get("CORNER", "typical")
         header_text = header(name)
-        netlist = "\n".join(p.read_text() for p in sorted((ROOT / "circuits").glob("*.spice"))
+        netlist = "\n".join(cell_netlist(p) for p in sorted((ROOT / "circuits").glob("*.spice"))
                             if p.name != "easel_strobe.spice")
         folder = pathlib.Path(os.environ.get("RUN_DIR", ROOT / "build" / "runs" / name))
     folder.mkdir(parents=True, exist_ok=True)
+    netlist = with_fixtures(netlist, fixtures)
     return {"corner": name, "header": header_text, "netlist": netlist, "folder": folder}
+
+
+def subcircuits(text, source="netlist"):
+    """Each .subckt block of a netlist text, {lower-case name: block}."""
+    found, block = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if block is not None or len(words) < 2:
+                raise SpiceError(f"{source}: a .subckt inside another or without a name")
+            name, block = words[1].lower(), [line]
+        elif block is not None:
+            block.append(line)
+            if keyword == ".ends":
+                found[name] = "\n".join(block)
+                block = None
+    if block is not None:
+        raise SpiceError(f"{source}: .subckt {name} has no .ends")
+    return found
+
+
+def with_fixtures(netlist, fixtures):
+    """The netlist with the subcircuits of circuits/NAME.spice for each fixture name that it
+    does not define yet."""
+    if not fixtures:
+        return netlist
+    defined = {words[1] for words in map(str.split, netlist.lower().splitlines())
+               if len(words) > 1 and words[0] == ".subckt"}
+    added = []
+    for fixture in fixtures:
+        path = ROOT / "circuits" / f"{fixture}.spice"
+        if not path.exists():
+            raise SpiceError(f"missing fixture circuit {path}")
+        blocks = subcircuits(path.read_text(), path.name)
+        if not blocks:
+            raise SpiceError(f"{path.name} defines no subcircuit")
+        for name, block in blocks.items():
+            if name not in defined:
+                added.append(block)
+                defined.add(name)
+    return "\n".join([netlist, *added]) if added else netlist
 
 
 def run(deck, folder, name="run"):
