@@ -68,13 +68,14 @@ def subcircuit(netlist, name):
 
 
 def devices(body):
-    """Name, nodes, model and parameters of each kit device line of a body."""
+    """Name, nodes, model (a capacitor's or resistor's value) and parameters of each device line."""
     found = []
     for line in body:
         words = line.split()
         if not words or words[0].startswith("*") or words[0].startswith("."):
             continue
-        if words[0][0].lower() != "x":
+        # an extraction adds wiring capacitors and ties for floating nets
+        if words[0][0].lower() not in "xcr":
             raise NoiseError(f"unexpected element {words[0]}")
         named = [k for k, word in enumerate(words) if "=" in word]
         model = (named[0] if named else len(words)) - 1
@@ -90,7 +91,7 @@ def flattened(netlist, cell, connections, prefix, drains=None):
     if len(ports) != len(connections):
         raise NoiseError(f"{cell} has {len(ports)} ports, {len(connections)} given")
     outside = dict(zip(ports, connections))
-    rename = lambda node: outside.get(node, prefix + node)  # noqa: E731
+    rename = lambda node: node if node == "0" else outside.get(node, prefix + node)  # noqa: E731
     lines = []
     for name, nodes, model, parameters in devices(body):
         mapped = [rename(node) for node in nodes]
@@ -105,7 +106,8 @@ def flattened(netlist, cell, connections, prefix, drains=None):
 def tail_chain(netlist):
     """Devices of ring_vco and vtoi whose noise reaches the ring as tail current."""
     _, body = subcircuit(netlist, "ring_vco")
-    ring = {f"{name}_ring" for name, nodes, model, _ in devices(body)
+    # ngspice reports instances in lower case, and an extraction names them in upper case
+    ring = {f"{name}_ring".lower() for name, nodes, model, _ in devices(body)
             if model.startswith("sg13_") and TAIL_CHAIN & set(nodes)}
     return ring | {"xvtoi"}
 

@@ -248,6 +248,51 @@ The divider sweep never failed
    ended at its ceiling. It now climbs in 0.25 GHz steps to 40 GHz, and a sweep that finds no
    failure fails the bench.
 
+Drawn ring
+----------
+
+The extracted ring ran 17% slow at the top band
+   The first drawing of ring_vco (layout/ring_vco.py, DRC and LVS clean) was extracted and run
+   on the ring bench of signoff/ring_vco.toml with the schematic's capacitors. At typical band
+   31 fell from 2.133 to 1.766 GHz at 0.6 V, band 25 from 1.584 to 1.388 GHz and band 0 from
+   0.756 to 0.731 GHz, so 1.6 GHz at slow was left to band 31 alone. The extraction adds about
+   10 fF of wiring on each output and about 11 fF more through the switched capacitors' bottom
+   plates, which count most when every switch is off. Fix: the fixed capacitor was cut from
+   57 to 37 fF (6.1 to 4.91 µm) and the band unit raised from 5.9 to 6.33 fF, in six attempts
+   on the extraction at typical. Band 31 now reads 2.147 GHz, band 25 1.588 GHz and band 0
+   0.754 GHz at 0.6 V, within 0.7% of the schematic's plan, and the gain of band 25 is
+   685 MHz/V against 664 MHz/V before.
+
+The capacitor's top plate moved off its MIM between 4.92 and 5.00 µm
+   The cap_cmim PCell places its TopMetal1 plate on its own via grid, so for a side of 4.92 to
+   5.00 µm the plate's edge lies up to 0.06 µm outside the MIM, and the bus over the plates
+   left a notch that failed TM1.b. The fixed capacitor is drawn at 4.91 µm, which is clean.
+
+Magic's netlist splits every finger and drops selft
+   Magic writes each MOS finger as its own device (290 hv nmos in place of 40) and the HBTs
+   without selft=0, which brings back the self-heating that stalls the loop transients. The
+   benches simulate build/extracted/own/ring_vco.spice instead, which layout/extracted.py
+   writes from Magic's netlist with parallel fingers merged (their junction areas summed on
+   the right nodes) and selft=0 on each HBT, and which keeps every capacitor. A scratch run
+   with selft=0 put back moved the ring's highest frequency by under 0.1%.
+
+The noise estimate read the extraction's tail devices as ring devices
+   Cause: the extracted ring names its devices in upper case (X21), ngspice reports them in
+   lower case, and the jitter estimate picks the tail chain's devices by name, so on the first
+   run of the extraction their flicker noise was weighted by the impulse sensitivity in place of
+   the tail's frequency gain, and the estimate at typical fell from 35.2 to 21.1 ps. The
+   estimate's netlist reader also stopped on the extraction's wiring capacitors. Fix: the tail
+   chain's names are compared in lower case, and the reader takes capacitors and resistors and
+   keeps node 0.
+
+Quadrature misses under mismatch
+   The clocks deck on the extracted ring gives 0.68 deg of quadrature error at typical without
+   mismatch, and 1.5 to 10.7 deg over 20 mismatch samples, 15 of them over 4 deg (signoff sim
+   at typical). The four cml_to_cmos delays scatter by 5.3 ps sigma, about 4.3 deg between
+   adjacent outputs at 1.59 GHz, and the ring's own I-to-Q lag moves by up to 10.1 deg. This is
+   the first of three attempts (single-ended buffers, untrimmed). A differential input stage in
+   cml_to_cmos and larger ring devices for matching are the next.
+
 Control logic
 -------------
 

@@ -31,7 +31,7 @@ def main(folder, output):
     axes.axhspan(1.0, 1.6, color="0.9", zorder=0)
     axes.set_xlabel("Vctrl (V)")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.set_title("ring_vco bands 0 to 31, schematic")
+    axes.set_title("ring_vco bands 0 to 31, extracted ring")
     axes.legend(loc="upper left")
     figure.tight_layout()
     figure.savefig(output)

@@ -142,3 +142,34 @@ def test_sampled_edge_noise_folds_white_noise_into_half_the_rate():
     assert np.all(timing[~below] == 0)
     assert math.isclose(noise.sampled(frequency, 4 * density, slope, 50e6, 1e9)[0],
                         4 * timing[0], rel_tol=1e-9)
+
+
+def test_flattened_cell_keeps_wiring_capacitors_and_ground():
+    netlist = """.subckt cell a b vss
+X0 a g vss vss sg13_hv_nmos w=1u l=0.45u
+Cw0 a g 1.5e-18
+Rfloat0 g 0 1e15
+.ends
+"""
+    text = noise.flattened(netlist, "cell", ["top_a", "top_b", "0"], "c_")
+    lines = text.splitlines()
+    assert lines[0] == "X0_c top_a c_g 0 0 sg13_hv_nmos w=1u l=0.45u"
+    assert lines[1] == "Cw0_c top_a c_g 1.5e-18"
+    assert lines[2] == "Rfloat0_c c_g 0 1e15"
+
+
+def test_flattened_cell_refuses_an_unknown_element():
+    netlist = ".subckt cell a vss\nV1 a vss 1\n.ends\n"
+    with pytest.raises(noise.NoiseError):
+        noise.flattened(netlist, "cell", ["a", "0"], "c_")
+
+
+def test_tail_chain_names_match_the_noise_output_in_either_case():
+    netlist = """.subckt ring_vco tune_p tune_n i_p vss
+X21 latch_i gate_n vss vss sg13_hv_nmos w=32u l=1u ng=8
+xmgp gate_p gate_p vss vss sg13_hv_nmos w=4u l=1u
+X7 i_p q_p tail_i vss npn13g2 nx=1 selft=0
+Cw3 gate_n vss 1e-17
+.ends
+"""
+    assert noise.tail_chain(netlist) == {"x21_ring", "xmgp_ring", "xvtoi"}

@@ -88,6 +88,26 @@ noise: the ring's impulse sensitivity from small charge kicks in one transient, 
 each block at its bias point, shaped by the model's transfer functions
 (`doc/phase_noise.png`).
 
+## Drawn ring
+
+ring_vco is the one block drawn so far. `layout/ring_vco.py` is a short KLayout script that
+places the kit's PCells and the npn13G2 cells of `sg13g2_pr.gds` and draws its own wires. The
+Q stage mirrors the I stage, each differential pair is mirrored left to right, all four
+outputs carry the same capacitor bank (one cell placed with mirroring), and the tail and
+tuning mirrors are interleaved. `make layout` writes `build/gds/ring_vco.gds`, extracts it
+with `signoff extract` and writes `build/extracted/own/ring_vco.spice` through
+`layout/extracted.py`: Magic's netlist with the parallel MOS fingers merged into one device
+each and selft=0 on the HBTs, as in the schematic, with every wiring capacitor kept. Every
+bench that uses the ring simulates that netlist, inside and outside `signoff run`.
+`signoff/ring_vco.toml` signs the ring off as an analog block of its own: DRC, LVS,
+capacitance-only extraction, the ring_top row on the ring bench (the extracted ring with its
+real next stages, vtoi and bias from `circuits/`), and a planted layout fault.
+
+The capacitors were re-sized on the extraction, because the layout's wiring made the ring 17%
+slower at band 31 (see `doc/design_notes.rst`). The fixed capacitor is 37 fF and the band
+unit 6.33 fF. The plan view is in `doc/ring_vco_layout.png`, which
+`python3 doc/layout_plot.py build/gds/ring_vco.gds doc/ring_vco_layout.png` draws.
+
 ## Results
 
 Every figure below comes from the clean-clone `.ci/run` of commit 6187953 (`signoff run
@@ -163,7 +183,7 @@ On a fresh machine these two commands install the Python packages and do everyth
 
 | Command | What it does |
 |---|---|
-| `make signoff` | runs `signoff run` on each configuration in `signoff/` (the main job) |
+| `make signoff` | draws and extracts the ring, then runs `signoff run` on each configuration in `signoff/`, side by side (the main job) |
 | `make test` | runs the pytest tests, prints `signoff/pending` and runs the sign-off |
 
 While designing, one bench at one corner is run with, for example,
@@ -180,6 +200,7 @@ While designing, one bench at one corner is run with, for example,
 | `benches/` | bench scripts and decks, the crystal fixture, measurement code |
 | `rtl/` | control logic, one module a file |
 | `model/` | phase-domain model: parameters, linear loop, event-driven loop, band search, jitter |
+| `layout/` | the ring's layout script and the netlist writer for its extraction |
 | `tests/` | pytest tests of the measurement code and the model, stated cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | the sign-off configurations (the IP and the drawn ring), the locked limits and the pending list |
+| `doc/` | design review, design notes, plots and their scripts |
