@@ -30,7 +30,7 @@ import vco  # noqa: E402
 
 CASE_COMMAND = "python3 benches/model.py --write-case"
 CASE_PARTS = 4
-SEARCH_PARTS = 2
+SEARCH_PARTS = 4
 DIVIDER_SWEEP_GHZ = (2.8, 3.2, 3.6, 4.0, 4.4, 4.8, 5.2)
 COUNTER_MHZ = 400
 PUMP_LEVEL = 0.6
@@ -73,14 +73,34 @@ def sweep_in_parts(context, bands, start, parts):
     return {band: found[band] for found in done for band in found}
 
 
-def measure_bands(context, corner, bands, parts=1):
+def idle_cores(limit=SEARCH_PARTS):
+    """Cores that stand idle now, from 1 to limit. The searches' bands are measured one band
+    to a process, so their figures do not depend on this."""
+    idle = (os.cpu_count() or 1) - os.getloadavg()[0]
+    return max(1, min(limit, int(idle)))
+
+
+def measure_each(context, bands, start, workers):
+    """vco.sweep of each band alone, in up to `workers` threads and so ngspice processes."""
+    bands = sorted(bands)
+    if not bands:
+        return {}
+    with concurrent.futures.ThreadPoolExecutor(max(1, min(workers, len(bands)))) as pool:
+        done = list(pool.map(lambda band: vco.sweep(context, [band], start=start), bands))
+    return {band: found[band] for found in done for band in found}
+
+
+def measure_bands(context, corner, bands, parts=1, each=False):
     # the vco sweep solves its starting point in stages (about 20 s), so it is solved once
     # here and reused for every band that the searches ask for
     if hasattr(vco, "starting_point") and hasattr(vco, "sweep"):
         key = str(context["folder"])
         if key not in STARTS:
             STARTS[key] = vco.starting_point(context)
-        found = sweep_in_parts(context, bands, STARTS[key], parts)
+        if each:
+            found = measure_each(context, bands, STARTS[key], parts)
+        else:
+            found = sweep_in_parts(context, bands, STARTS[key], parts)
         table = {band: [(point["control"], point["frequency"]) for point in points]
                  for band, points in found.items()}
     else:
@@ -100,7 +120,8 @@ def with_missing_bands(context, corner, function, *arguments):
 
 def all_with_missing_bands(context, corner, jobs):
     """Runs every job (a function and its arguments) to the end, measuring the bands that
-    they ask for together, so that each round of misses runs in SEARCH_PARTS processes."""
+    they ask for together, each round's bands in as many processes as there are idle cores,
+    up to SEARCH_PARTS."""
     done = {}
     while len(done) < len(jobs):
         missing = set()
@@ -112,7 +133,7 @@ def all_with_missing_bands(context, corner, jobs):
             except MissingBand as miss:
                 missing.add(miss.band)
         if missing:
-            measure_bands(context, corner, missing, parts=min(len(missing), SEARCH_PARTS))
+            measure_bands(context, corner, missing, parts=idle_cores(), each=True)
     return {key: done[key] for key in jobs}
 
 
@@ -208,7 +229,7 @@ def rate_figures(context, corner):
         context, corner, {rate: (search.search, corner, n) for rate, n in RATES.items()})
     bands = {rate: found[0] for rate, found in searches.items()}
     neighbours = {b for found in searches.values() for b in (found[0] - 1, found[0] + 1) if 0 <= b < BAND_COUNT}
-    measure_bands(context, corner, neighbours - set(corner.bands), parts=SEARCH_PARTS)
+    measure_bands(context, corner, neighbours - set(corner.bands), parts=idle_cores(), each=True)
     rows = {}
     for rate, n in RATES.items():
         band, count, fail = searches[rate]

@@ -86,20 +86,44 @@ def test_searches_together_ask_each_band_once_and_find_the_same(monkeypatch):
     corner.bands = {}
     rounds = []
 
-    def measure_bands(context, corner, bands, parts=1):
-        rounds.append((sorted(bands), parts))
+    def measure_bands(context, corner, bands, parts=1, each=False):
+        rounds.append((sorted(bands), parts, each))
         for band in bands:
             corner.bands[band] = plan.bands[band]
     monkeypatch.setattr(bench, "measure_bands", measure_bands)
+    monkeypatch.setattr(bench, "idle_cores", lambda: 3)
     jobs = {rate: (search.search, corner, n) for rate, n in ((0, 20), (3, 32))}
     found = bench.all_with_missing_bands({}, corner, jobs)
     assert found == {0: search.search(plan, 20), 3: search.search(plan, 32)}
-    asked = [band for bands, _ in rounds for band in bands]
+    asked = [band for bands, _, _ in rounds for band in bands]
     assert len(asked) == len(set(asked))
     # both searches start on band 16, so the first round measures it alone
-    assert rounds[0] == ([16], 1)
-    assert all(parts == min(len(bands), bench.SEARCH_PARTS) for bands, parts in rounds)
+    assert rounds[0] == ([16], 3, True)
+    assert all(parts == 3 and each for _, parts, each in rounds)
     assert len(rounds) < 12
+
+
+def test_idle_cores_stay_between_one_and_the_limit(monkeypatch):
+    monkeypatch.setattr(bench.os, "cpu_count", lambda: 8)
+    for load, expected in ((0.2, 4), (5.5, 2), (6.5, 1), (11.0, 1)):
+        monkeypatch.setattr(bench.os, "getloadavg", lambda load=load: (load, load, load))
+        assert bench.idle_cores() == expected
+    monkeypatch.setattr(bench.os, "getloadavg", lambda: (0.0, 0.0, 0.0))
+    assert bench.idle_cores(limit=2) == 2
+
+
+def test_each_band_is_swept_alone(monkeypatch):
+    calls = []
+
+    def sweep(context, bands, start):
+        calls.append(list(bands))
+        return {band: [{"control": 0.6, "frequency": 1e9 + band}] for band in bands}
+    monkeypatch.setattr(bench.vco, "sweep", sweep, raising=False)
+    found = bench.measure_each({}, {9, 2, 5}, start=[], workers=2)
+    assert sorted(calls) == [[2], [5], [9]]
+    assert all(found[band][0]["frequency"] == 1e9 + band for band in (2, 5, 9))
+    calls.clear()
+    assert bench.measure_each({}, set(), start=[], workers=4) == {} and calls == []
 
 
 def test_searches_together_pass_on_a_failure_other_than_a_missing_band():
