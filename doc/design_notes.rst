@@ -276,6 +276,15 @@ Magic's netlist splits every finger and drops selft
    the right nodes) and selft=0 on each HBT, and which keeps every capacitor. A scratch run
    with selft=0 put back moved the ring's highest frequency by under 0.1%.
 
+The band steps are uneven on the extraction
+   With the capacitors re-sized on the extraction, the step between adjacent bands at 0.6 V
+   reached 6.8% at typical (band 27 to 28) and 7.1% at fast, against the plan's 6.5%, while the
+   calibration row still holds. Each switched capacitor's bottom plate carries its own wiring
+   (8.8, 5.7, 4.2, 3.4 and 3.1 fF for bits 4 to 0), which is far from binary, so a switch that
+   is off still leaves more of a small capacitor on the output than of a large one. The next
+   step is to size each band capacitor for its switched-out capacitance, or to shorten the
+   small bits' bottom-plate wiring.
+
 The noise estimate read the extraction's tail devices as ring devices
    Cause: the extracted ring names its devices in upper case (X21), ngspice reports them in
    lower case, and the jitter estimate picks the tail chain's devices by name, so on the first

@@ -117,7 +117,9 @@ Second review
      - Ships a miss
      - quadrature stays pending until the drawn ring is extracted and returned to the clocks
        bench.
-     - signoff/pending row quadrature.
+     - The ring is drawn and every bench that holds it simulates its extraction. quadrature is
+       judged on the extracted ring with 20 mismatch samples and misses (10.7 deg worst against
+       4 deg), so it stays in signoff/pending with that figure.
 
 Review of the first loop
 ------------------------
@@ -194,7 +196,10 @@ Review of the first loop
      - cml_to_cmos reads in_p alone, so duty and quadrature rest on single-ended crossings.
      - Risk to quadrature, duty and jitter
      - Judged by the clocks bench with a stated vddh ripple case.
-     - Not built yet (signoff/pending rows clocks-bench and buffer-common-mode).
+     - The clocks deck judges duty (met, 50.5 to 51.2% nominal) and quadrature (unmet under
+       mismatch). The ripple deck, run with signoff sim, shows 60.9 ps of ck0 edge shift at
+       typical and dropped edges at slow for 20 mV at 50 MHz on vddh (signoff/pending row
+       buffer-common-mode).
    * - 10
      - Every HBT runs with selft=0, so the ring's frequency at 125 °C leaves out its own
        heating.

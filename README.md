@@ -110,34 +110,38 @@ unit 6.33 fF. The plan view is in `doc/ring_vco_layout.png`, which
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 6187953 (`signoff run
-signoff/easel_strobe.toml`, 8 cores), unless its row says otherwise, and gives the worst of
-the typical, slow and fast corners. Block and loop figures come from the schematic (junction
-areas and estimated wire loads, no extraction); model figures come from the phase-domain
-model fitted at that corner to block benches of the same run. Nothing has been extracted
-from a layout yet.
+Every figure below comes from the clean-clone `.ci/run` of commit 30b0bc8 (`signoff run
+signoff/easel_strobe.toml` and `signoff run signoff/ring_vco.toml` side by side, 8 cores),
+unless its row says otherwise, and gives the worst of the typical, slow and fast corners.
+Every bench that holds the ring simulates its extraction (the project's netlist from Magic's,
+see above); the other blocks are schematics with junction areas and estimated wire loads.
+Model figures come from the phase-domain model fitted at that corner to block benches of the
+same run.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| range_low | at most 1.0 GHz | 0.746 GHz | fast | vco bench, schematic |
-| range_high | at least 1.6 GHz | 1.997 GHz | slow | vco bench, schematic |
-| band_overlap | at least 2% | 12.1% | slow | vco bench, schematic |
+| range_low | at most 1.0 GHz | 0.739 GHz | fast | vco bench, extracted ring |
+| range_high | at least 1.6 GHz | 2.024 GHz | slow | vco bench, extracted ring |
+| band_overlap | at least 2% | 12.2% | slow | vco bench, extracted ring |
 | xo_negative_resistance | at least 150 Ω | 174.8 Ω | slow, 125 °C | xo bench, schematic |
 | xo_drive (stretch) | at most 100 µW | 65.9 µW | fast | xo bench, schematic |
-| bandwidth | 1.5 to 3.0 MHz | 2.12 to 2.60 MHz | slow and fast | model |
-| peaking | at most 2 dB | 1.50 dB | fast | model |
-| relock | at most 3 µs | 1.50 µs | slow | model, event-driven |
-| calibration | at most 4 counts | 1 count | every corner | model, band search on the corner's table |
-| cold_lock (stretch) | at most 40 µs | 36.4 µs | slow | model, event-driven |
-| jitter | at most 12 ps | 36.1 ps, unmet | slow | model, estimate from device noise |
-| lock_typical | at most 100 ps | 54.7 ps | typical | loop_whole bench, schematic |
-| power | at most 25 mW | 16.28 mW | typical | loop_whole bench, schematic |
-| model_agreement | at most 20% | 4.1% | typical | loop_whole bench against the model |
-| lock_settle | at most 100 ps | 55.3 ps | slow | loop bench settling run (ring and dividers behavioural, fitted at the corner) |
+| bandwidth | 1.5 to 3.0 MHz | 2.27 to 2.60 MHz | slow and fast | model |
+| peaking | at most 2 dB | 1.49 dB | fast | model |
+| relock | at most 3 µs | 1.54 µs | slow | model, event-driven |
+| calibration | at most 4 counts | 1 count | slow and fast | model, band search on the corner's table |
+| cold_lock (stretch) | at most 40 µs | 36.3 µs | slow | model, event-driven |
+| jitter | at most 12 ps | 37.6 ps, unmet | slow | model, estimate from device noise |
+| quadrature | at most 4 deg, 20 mismatch samples | 10.68 deg, unmet (0.68 deg without mismatch) | typical, sample 19 | clocks deck, extracted ring |
+| duty (stretch) | 47 to 53% | 51.2% (48.4 to 52.9% under mismatch) | slow | clocks deck, extracted ring |
+| ring_top (ring_vco) | at least 1.6 GHz | 2.024 GHz | slow | ring bench of signoff/ring_vco.toml, extracted ring |
+| lock_typical | at most 100 ps | 51.2 ps | typical | loop_whole bench, extracted ring |
+| power | at most 25 mW | 16.28 mW | typical | loop_whole bench, extracted ring |
+| model_agreement | at most 20% | 4.0% | typical | loop_whole bench against the model |
+| lock_settle | at most 100 ps | 58.3 ps | slow | loop bench settling run (ring and dividers behavioural, fitted at the corner) |
 | lock_count | 0 cycles | 0 | every corner | loop bench, ten cycles on transistors |
 | lock_sign | correction opposes the offset | yes | every corner | loop bench, ten cycles on transistors |
-| reference_spur | at most −35 dBc | −60.6 dBc | fast | loop bench, ten cycles on transistors |
-| model_agreement_corners | at most 20% | 12.6% | slow | loop bench settling run against the model |
+| reference_spur | at most −35 dBc | −58.4 dBc | fast | loop bench, ten cycles on transistors |
+| model_agreement_corners | at most 20% | 19.7% | slow | loop bench settling run against the model |
 | logic_bench, logic_cases | no failure, at least 8 cases | 0 failures in 18 cases | | logic bench, cocotb on Icarus |
 | logic_reset, logic_reset_checked | no unknown output | 0 of 29 | | reset test, Icarus |
 | icp_r (own) | 72 mV ± 5% | 73.1 mV | slow | bias bench, schematic |
@@ -150,12 +154,21 @@ from a layout yet.
 | counter_count, counter_switch (own) | 0 cycles | 0 | every corner | cmos_div bench, schematic |
 | shifter_delay (own) | at most 2 ns | 1.32 ns | slow | level_up bench, schematic |
 
-Not measured yet, and listed with their reasons in `signoff/pending`: quadrature and duty
-(they need the drawn ring and a clocks bench), and the flow's rows flow_routing, flow_setup and
-flow_hold. jitter is listed with its best figure: 99.8% of it is the ring's, mostly flicker
-noise of its tail mirrors. The three planted faults (`tests/faults/`) are each caught by the
-same run: a filter resistor a quarter long by the peaking row, the pump's up gates swapped by
-pump_match, and a lock window on the rising edge of ref_logic by the logic bench's skew sweep.
+Not measured yet, and listed with their reasons in `signoff/pending`: the flow's rows
+flow_routing, flow_setup and flow_hold. Two rows are measured and unmet, and listed with their
+best figures. Over 99% of jitter is the ring's, mostly flicker noise of its tail mirrors. quadrature
+meets 4 deg without mismatch but not under it, because the four single-ended CK buffers'
+delays scatter by 5.3 ps sigma and the ring's own I-to-Q lag moves by up to 10 deg. The four
+planted faults (`tests/faults/`) are each caught by the same run: a filter resistor a quarter
+long by the peaking row, the pump's up gates swapped by pump_match, a lock window on the rising
+edge of ref_logic by the logic bench's skew sweep, and band 0's switch drains left off their
+capacitors in the ring's layout by LVS.
+
+The drawn ring passes DRC, LVS and its capacitance-only extraction, and covers 11,029 µm²
+(105.5 µm by 104.5 µm, from `signoff run signoff/ring_vco.toml`), which signs it off
+(SIGNOFF PASS). With a 20 mV ripple at 50 MHz on vddh the ck0 edge moves by 60.9 ps peak to
+peak at typical, and at slow ck0 drops edges (`signoff sim signoff/easel_strobe.toml ripple`
+at each corner, not part of `signoff run`), because the buffers follow in_p alone.
 
 The tuning curves of every band at the three corners are in `doc/tuning_curves.png`, which
 `doc/plots.py` draws from the vco bench's tables of that run, and the phase noise by source at
@@ -165,7 +178,7 @@ from the model bench's run folder.
 The loop_whole bench runs the whole transistor deck at 1.6 GHz (N = 32) inside `signoff run`
 at the typical corner. It starts from the IP's own preset in band 25, the band that the typical
 table gives for 1.6 GHz at 0.6 V, releases the preset and enables the PFD after two reference
-cycles, and sets the phase error at enable through the crystal's initial conditions. The ring ran at 1.5866 GHz during the preset against 1.5864 GHz in the model's band table, the phase error at enable was 870 ps with the feedback late, the error fell under 100 ps 0.95 µs after enable, and the largest error over the last 20 reference cycles was 54.7 ps. The run took 3285 s of CPU for 166,037 time points and 620,026 iterations. That is well past the plan's 20 minutes, because the deck costs about 20 ms a time point and the loop needs about 1 µs to settle from this start.
+cycles, and sets the phase error at enable through the crystal's initial conditions. The ring ran at 1.5904 GHz during the preset against 1.5899 GHz in the model's band table, the phase error at enable was 752 ps with the feedback late, the error fell under 100 ps 0.89 µs after enable, and the largest error over the last 20 reference cycles was 51.2 ps. The run took 4289 s of CPU for 166,037 time points and 616,497 iterations, 30% more than the 3285 s of the schematic ring in the run of 6187953. That is well past the plan's 20 minutes, because the deck costs about 26 ms a time point and the loop needs about 1 µs to settle from this start.
 The model is started from the run's own state at enable and driven by the run's own reference
 edges, and model_agreement is the largest difference between the two phase errors over the
 run, in percent of the starting error. The run's length is set by its stop time (1.66 µs at
