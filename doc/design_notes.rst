@@ -276,6 +276,15 @@ Magic's netlist splits every finger and drops selft
    the right nodes) and selft=0 on each HBT, and which keeps every capacitor. A scratch run
    with selft=0 put back moved the ring's highest frequency by under 0.1%.
 
+The clocks deck found no operating point at 125 °C
+   Source stepping failed on the clocks deck at slow and 125 °C, with or without gmin stepping,
+   first at the ring's xq1, and guesses on the dividers' inner nodes alone did not help at
+   typical. The deck carries a .nodeset on every inner node, rounded from the deck's own
+   operating point at typical, with nodes above 1.25 V written against {vddh} so that they
+   follow the corner. Typical then converges at once and slow by source stepping, but fast
+   still converges only through ngspice's transient fallback, which signoff notes. The guesses
+   must be taken again from an op run when a block's bias moves.
+
 The band steps are uneven on the extraction
    With the capacitors re-sized on the extraction, the step between adjacent bands at 0.6 V
    reached 6.8% at typical (band 27 to 28) and 7.1% at fast, against the plan's 6.5%, while the

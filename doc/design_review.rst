@@ -118,8 +118,9 @@ Second review
      - quadrature stays pending until the drawn ring is extracted and returned to the clocks
        bench.
      - The ring is drawn and every bench that holds it simulates its extraction. quadrature is
-       judged on the extracted ring with 20 mismatch samples and misses (10.7 deg worst against
-       4 deg), so it stays in signoff/pending with that figure.
+       judged on the extracted ring with 20 mismatch samples (clocks deck, clean-clone CI run of
+       30b0bc8) and misses (10.7 deg worst against 4 deg), so it stays in signoff/pending with
+       that figure.
 
 Review of the first loop
 ------------------------
@@ -197,7 +198,7 @@ Review of the first loop
      - Risk to quadrature, duty and jitter
      - Judged by the clocks bench with a stated vddh ripple case.
      - The clocks deck judges duty (met, 50.5 to 51.2% nominal) and quadrature (unmet under
-       mismatch). The ripple deck, run with signoff sim, shows 60.9 ps of ck0 edge shift at
+       mismatch) in the clean-clone CI run of 30b0bc8. The ripple deck, run with signoff sim, shows 60.9 ps of ck0 edge shift at
        typical and dropped edges at slow for 20 mV at 50 MHz on vddh (signoff/pending row
        buffer-common-mode).
    * - 10
