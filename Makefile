@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= typical
 
-.PHONY: all deps lock gds layout pytest signoff test pending vco loop-whole xo-startup loop-behavioural blocks logic-skew clean
+.PHONY: all deps lock gds layout pytest signoff test pending flow vco loop-whole xo-startup xo-startup-noise ring-selfheat loop-behavioural blocks crossings logic-skew clean
 
 all: signoff
 
@@ -47,12 +47,24 @@ pending:
 
 test: pytest pending signoff
 
+# the control logic through the stock OpenROAD flow
+flow:
+	sh flow/run.sh
+
 # one bench at one corner while designing
 vco loop-whole:
 	CORNER=$(CORNER) RUN_DIR=build/runs/$@-$(CORNER) $(PYTHON) benches/$(subst -,_,$@).py
 
 xo-startup:
 	RUN_DIR=build/runs/xo-startup $(PYTHON) benches/xo_startup.py
+
+# the ring's frequency with hbt self-heating at the slow corner
+ring-selfheat:
+	CORNER=slow RUN_DIR=build/runs/ring-selfheat $(PYTHON) benches/ring_selfheat.py
+
+# the noise-level start, which reads the 30 % run of xo-startup for its last part
+xo-startup-noise:
+	RUN_DIR=build/runs/xo-startup-noise $(PYTHON) benches/xo_startup.py --case noise
 
 loop-behavioural:
 	RUN_DIR=build/runs/loop-behavioural $(PYTHON) benches/loop_whole.py \
@@ -62,6 +74,11 @@ blocks:
 	for bench in xo bias pfd charge_pump loop_filter level_up cml_div2 cml_to_cmos cmos_div; do \
 	  CORNER=$(CORNER) RUN_DIR=build/runs/$$bench-$(CORNER) $(PYTHON) benches/$$bench.py || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, one bench at a time; every
+# bench runs even after a failure, and the status is set at the end
+crossings: layout
+	$(PYTHON) benches/crossings.py
 
 # the skew sweep alone, which the lock-window fault must fail
 logic-skew:

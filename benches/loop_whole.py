@@ -24,17 +24,18 @@ import spice  # noqa: E402
 STEP = 10e-12
 RATE = {"sel1": 1, "sel0": 1, "trim2": 0, "trim1": 1, "trim0": 1}
 
-# band 25 is the typical table's band for 1.6 GHz at 0.6 V (1.584 GHz with the ring's real loads)
+# band 25 is the typical table's band for 1.6 GHz at 0.6 V (about 0.4% fast with the ring's real loads)
 BAND = 25
 RATE_INDEX = 3
 RESET_AT = 10e-9
 ENABLE_AT = 40e-9
 
 # The crystal's phase puts the first reference edge after enable about 1 ns ahead of
-# its feedback edge, so the pump starts upward, as the slow preset band needs. From
-# that start the error stays near 600 ps for 300 ns while C charges, then falls under
-# 100 ps about 1.0 us after enable; a start 1.16 ns the other way took 1.05 us. The
-# stop leaves 1.2 us for settling before the 20-cycle hold.
+# its feedback edge, so the pump starts upward. With the band table before the binary
+# re-sizing the preset band ran slow, and the error fell under 100 ps about 1.0 us after
+# enable; a start whose phase and frequency errors added took 1.05 us. Band 25 now runs
+# slightly fast, so the two errors add, and the stop leaves 1.2 us for settling before
+# the 20-cycle hold.
 MOTIONAL_PEAK = 2.1e-3
 MOTIONAL_PHASE_DEG = -75.0
 SETTLE = 1.2e-6

@@ -28,8 +28,35 @@ class SpiceError(RuntimeError):
     pass
 
 
+# crossings of the ranges, each a locked corner with some of its entries taken from another
+# corner or set outright; they run outside signoff (make crossings)
+CROSSINGS = {
+    "slow_cold": ("slow", {"temp": -40}),
+    "fast_hot": ("fast", {"temp": 125, "supplies": "slow"}),
+    "slow_passives_fast": ("slow", {"passives": "fast"}),
+    "fast_passives_slow": ("fast", {"passives": "slow"}),
+}
+
+
+def crossing(name):
+    """A crossing of CROSSINGS, built from the locked corners."""
+    base, changes = CROSSINGS[name]
+    found = corner(base) | {"name": name}
+    if "supplies" in changes:
+        other = corner(changes["supplies"])
+        found |= {"vdd": other["vdd"], "vddh": other["vddh"], "params": other["params"]}
+    if "passives" in changes:
+        other = corner(changes["passives"])
+        found |= {"res": other["res"], "cap": other["cap"]}
+    if "temp" in changes:
+        found["temp"] = changes["temp"]
+    return found
+
+
 def corner(name):
-    """The corner of the locked limits file, with its supplies and temperature."""
+    """The corner of the locked limits file, with its supplies and temperature, or a crossing."""
+    if name in CROSSINGS:
+        return crossing(name)
     table = tomllib.loads(LIMITS.read_text())
     for entry in table["corner"]:
         if entry["name"] == name:

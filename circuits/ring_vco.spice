@@ -53,55 +53,55 @@ xmbp0 sel0 band0 vddh vddh sg13_hv_pmos w=1u l=0.45u
 xmbn0 sel0 band0 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * band caps on i_p
-xcfip i_p vss cap_cmim w=4.91u l=4.91u  $ 37 fF fixed, the layout's wiring adds the rest: band 31 at 2.15 GHz and band 25 at 1.59 GHz at 0.6 V at typical, extracted
-xcip_b4 i_p ip_b4 cap_cmim w=8.16u l=8.16u  $ 16 x 6.33 fF, so that band 0 sits at 0.75 GHz extracted, step under 6.5 %
+xcfip i_p vss cap_cmim w=4.91u l=4.91u  $ 37 fF fixed, the layout's wiring adds the rest
+xcip_b4 i_p ip_b4 cap_cmim w=7.81u l=7.81u  $ 16 x 5.0 fF switched with its bottom-plate wiring and switch, extracted
 xmsip_b4 ip_b4 sel4 vss vss sg13_hv_nmos w=12.8u l=0.45u ng=32  $ 0.4 um fingers in proportion, so ron*c and the off capacitance scale with the cap
-xcip_b3 i_p ip_b3 cap_cmim w=5.76u l=5.76u  $ 8 x 6.33 fF, so that band 0 sits at 0.75 GHz extracted, step under 6.5 %
+xcip_b3 i_p ip_b3 cap_cmim w=5.55u l=5.55u  $ 8 x 5.0 fF switched with its bottom-plate wiring and switch, extracted
 xmsip_b3 ip_b3 sel3 vss vss sg13_hv_nmos w=6.4u l=0.45u ng=16  $ same fingers
-xcip_b2 i_p ip_b2 cap_cmim w=4.06u l=4.06u  $ 4 x 6.33 fF, so that band 0 sits at 0.75 GHz extracted, step under 6.5 %
+xcip_b2 i_p ip_b2 cap_cmim w=3.97u l=3.97u  $ 4 x 5.0 fF switched with its bottom-plate wiring and switch, extracted
 xmsip_b2 ip_b2 sel2 vss vss sg13_hv_nmos w=3.2u l=0.45u ng=8  $ same fingers
-xcip_b1 i_p ip_b1 cap_cmim w=2.85u l=2.85u  $ 2 x 6.33 fF, so that band 0 sits at 0.75 GHz extracted, step under 6.5 %
+xcip_b1 i_p ip_b1 cap_cmim w=2.83u l=2.83u  $ 2 x 5.0 fF switched with its bottom-plate wiring and switch, extracted
 xmsip_b1 ip_b1 sel1 vss vss sg13_hv_nmos w=1.6u l=0.45u ng=4  $ same fingers
-xcip_b0 i_p ip_b0 cap_cmim w=2.00u l=2.00u  $ 1 x 6.33 fF, so that band 0 sits at 0.75 GHz extracted, step under 6.5 %
+xcip_b0 i_p ip_b0 cap_cmim w=2.10u l=2.10u  $ 1 x 5.0 fF switched with its bottom-plate wiring and switch, extracted
 xmsip_b0 ip_b0 sel0 vss vss sg13_hv_nmos w=0.8u l=0.45u ng=2  $ same fingers
 
 * band caps on i_n, as on i_p
 xcfin i_n vss cap_cmim w=4.91u l=4.91u
-xcin_b4 i_n in_b4 cap_cmim w=8.16u l=8.16u
+xcin_b4 i_n in_b4 cap_cmim w=7.81u l=7.81u
 xmsin_b4 in_b4 sel4 vss vss sg13_hv_nmos w=12.8u l=0.45u ng=32
-xcin_b3 i_n in_b3 cap_cmim w=5.76u l=5.76u
+xcin_b3 i_n in_b3 cap_cmim w=5.55u l=5.55u
 xmsin_b3 in_b3 sel3 vss vss sg13_hv_nmos w=6.4u l=0.45u ng=16
-xcin_b2 i_n in_b2 cap_cmim w=4.06u l=4.06u
+xcin_b2 i_n in_b2 cap_cmim w=3.97u l=3.97u
 xmsin_b2 in_b2 sel2 vss vss sg13_hv_nmos w=3.2u l=0.45u ng=8
-xcin_b1 i_n in_b1 cap_cmim w=2.85u l=2.85u
+xcin_b1 i_n in_b1 cap_cmim w=2.83u l=2.83u
 xmsin_b1 in_b1 sel1 vss vss sg13_hv_nmos w=1.6u l=0.45u ng=4
-xcin_b0 i_n in_b0 cap_cmim w=2.00u l=2.00u
+xcin_b0 i_n in_b0 cap_cmim w=2.10u l=2.10u
 xmsin_b0 in_b0 sel0 vss vss sg13_hv_nmos w=0.8u l=0.45u ng=2
 
 * band caps on q_p, as on i_p
 xcfqp q_p vss cap_cmim w=4.91u l=4.91u
-xcqp_b4 q_p qp_b4 cap_cmim w=8.16u l=8.16u
+xcqp_b4 q_p qp_b4 cap_cmim w=7.81u l=7.81u
 xmsqp_b4 qp_b4 sel4 vss vss sg13_hv_nmos w=12.8u l=0.45u ng=32
-xcqp_b3 q_p qp_b3 cap_cmim w=5.76u l=5.76u
+xcqp_b3 q_p qp_b3 cap_cmim w=5.55u l=5.55u
 xmsqp_b3 qp_b3 sel3 vss vss sg13_hv_nmos w=6.4u l=0.45u ng=16
-xcqp_b2 q_p qp_b2 cap_cmim w=4.06u l=4.06u
+xcqp_b2 q_p qp_b2 cap_cmim w=3.97u l=3.97u
 xmsqp_b2 qp_b2 sel2 vss vss sg13_hv_nmos w=3.2u l=0.45u ng=8
-xcqp_b1 q_p qp_b1 cap_cmim w=2.85u l=2.85u
+xcqp_b1 q_p qp_b1 cap_cmim w=2.83u l=2.83u
 xmsqp_b1 qp_b1 sel1 vss vss sg13_hv_nmos w=1.6u l=0.45u ng=4
-xcqp_b0 q_p qp_b0 cap_cmim w=2.00u l=2.00u
+xcqp_b0 q_p qp_b0 cap_cmim w=2.10u l=2.10u
 xmsqp_b0 qp_b0 sel0 vss vss sg13_hv_nmos w=0.8u l=0.45u ng=2
 
 * band caps on q_n, as on i_p
 xcfqn q_n vss cap_cmim w=4.91u l=4.91u
-xcqn_b4 q_n qn_b4 cap_cmim w=8.16u l=8.16u
+xcqn_b4 q_n qn_b4 cap_cmim w=7.81u l=7.81u
 xmsqn_b4 qn_b4 sel4 vss vss sg13_hv_nmos w=12.8u l=0.45u ng=32
-xcqn_b3 q_n qn_b3 cap_cmim w=5.76u l=5.76u
+xcqn_b3 q_n qn_b3 cap_cmim w=5.55u l=5.55u
 xmsqn_b3 qn_b3 sel3 vss vss sg13_hv_nmos w=6.4u l=0.45u ng=16
-xcqn_b2 q_n qn_b2 cap_cmim w=4.06u l=4.06u
+xcqn_b2 q_n qn_b2 cap_cmim w=3.97u l=3.97u
 xmsqn_b2 qn_b2 sel2 vss vss sg13_hv_nmos w=3.2u l=0.45u ng=8
-xcqn_b1 q_n qn_b1 cap_cmim w=2.85u l=2.85u
+xcqn_b1 q_n qn_b1 cap_cmim w=2.83u l=2.83u
 xmsqn_b1 qn_b1 sel1 vss vss sg13_hv_nmos w=1.6u l=0.45u ng=4
-xcqn_b0 q_n qn_b0 cap_cmim w=2.00u l=2.00u
+xcqn_b0 q_n qn_b0 cap_cmim w=2.10u l=2.10u
 xmsqn_b0 qn_b0 sel0 vss vss sg13_hv_nmos w=0.8u l=0.45u ng=2
 
 .ends ring_vco

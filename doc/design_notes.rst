@@ -13,6 +13,10 @@ HBT self-heating stalls transients
    it. Every HBT now runs with ``selft=0``. The largest self-heating found in the latches is under
    4 K.
 
+   The ring alone was run with selft=1 on its eight HBTs at slow and 125 °C on the extraction
+   (make ring-selfheat). Band 31, 25 and 0 moved by +0.025%, +0.060% and +0.057%, with the
+   hottest device 1.37 K above ambient, so the range margins need not carry self-heating.
+
 A parameter expression on an .ic line drops every .ic
    With ``.ic v(i_p)={vddh-0.05}`` in a deck, ngspice ignored all .ic lines, so the control voltage
    started at 0.35 V instead of its preset. Bench scripts write numbers on .ic lines.
@@ -77,8 +81,24 @@ A slow sine makes the divider toggle more than once
 
 Cross-coupling in the buffer held its output
    Weak inverters between the p and n chains of cml_to_cmos held the output stuck for 12 cycles at
-   slow and 2.2 GHz. The n side is now a matched dummy load, so the buffer follows in_p alone and
-   does not reject common-mode noise.
+   slow and 2.2 GHz, when both chains were driven single-ended. The n side became a matched dummy
+   load, so the buffer followed in_p alone and did not reject common-mode noise. The buffer now
+   reads in_p - in_n through a pair ahead of one chain (next entry).
+
+The single-ended buffer followed the ring's common mode
+   On the extracted ring the single-ended buffers gave 1.5 to 10.7 deg of quadrature error over
+   20 mismatch samples (15 over 4 deg), and 20 mV of 50 MHz ripple on vddh moved ck0 by 60.9 ps
+   at typical and lost 18 of about 58 edges at slow (clocks and ripple decks, signoff sim). Fix:
+   the followers now drive a degenerated HBT pair (1.5 kohm between the emitters, rhigh tails of
+   21 kohm switched by en, 6 kohm loads), whose collector is ac coupled into the self-biased
+   chain, so the ring's and the pair's offsets are removed and the common mode is partly
+   rejected. The followers are unchanged, so the ring's load and band table did not move. At
+   1.6 GHz the buffer draws 1.06 mW at typical. A version with two chains joined by a
+   cross-coupled pair and HBT tails gave 6.72 deg worst of 20, but drew 1.37 mW with 11 HBTs and
+   27 MOS a buffer, which the power test and the whole-loop bench's run time could not carry.
+   With the resistor tails the ripple shift is 46.8 ps at typical, 56.7 ps at slow and 29.8 ps
+   at fast with no edge lost, because the tails cancel only about a quarter of the ripple on
+   the collector.
 
 The CMOS divider's first cut was slow
    278 ps from clk to out at typical. Wider clock inverters, output pass gate and output inverter
@@ -142,12 +162,28 @@ The regulator held too large a swing
 The bias point drifted for 10 µs
    A 1 MOhm feedback pair against 10 pF pins. The feedback is now near 100 kOhm.
 
+The start-up run stalls near full swing
+   make xo-startup starts the crystal at 30% of its swing and stops with "timestep too small"
+   at xosc.enb once the motional current passes about 1.3 to 1.5 mA (32.97 µs from 30%, 13.2 µs
+   from 65%), at 50 steps a cycle and with looser tolerances alike. Very tight tolerances stall
+   at t = 0 in an ESD diode instead. At 100 steps a cycle a start from 65% ran 25 µs without a
+   stall, at about 19 s of CPU a simulated µs. The cause was not found. The noise-level run
+   (make xo-startup-noise) grows at 31.7 /ms, which agrees with the 31.4 µs e-fold that -R
+   gives at the typical board, and the time from 1 nA to 30% swing is computed from it.
+
 Closing the loop
 ----------------
 
 The loop was first closed with every block behavioural, then the blocks were swapped for
 transistors one group at a time. The behavioural stand-ins are in
 ``benches/behavioural/blocks.spice``.
+
+Pump follower offset left as drawn
+   The pump's dummy follower reads up to 28 mV low at 0.85 V at slow. That mismatches the up and
+   down charge by about 4.5 fC a cycle, so the loop settles with a static phase offset near 80 ps.
+   The reference spur that it drives reads −58.4 dBc in the loop bench (clean-clone CI run of
+   30b0bc8, extracted ring), 23 dB under the −35 dBc row, so the follower was not changed. It
+   would be trimmed if the spur came within 6 dB of its row.
 
 All stand-ins
    With every block behavioural the loop locked, with 18 ps of phase error left from the
@@ -290,9 +326,16 @@ The band steps are uneven on the extraction
    reached 6.8% at typical (band 27 to 28) and 7.1% at fast, against the plan's 6.5%, while the
    calibration row still holds. Each switched capacitor's bottom plate carries its own wiring
    (8.8, 5.7, 4.2, 3.4 and 3.1 fF for bits 4 to 0), which is far from binary, so a switch that
-   is off still leaves more of a small capacitor on the output than of a large one. The next
-   step is to size each band capacitor for its switched-out capacitance, or to shorten the
-   small bits' bottom-plate wiring.
+   is off still leaves more of a small capacitor on the output than of a large one. Fix: each bit's
+   switched capacitance (on minus off, with its bottom-plate wiring and switch) was measured on
+   the extraction by an ac probe of i_p, and the sides were set from it (7.81, 5.55, 3.97, 2.83
+   and 2.10 um for bits 4 to 0, switching 80.4, 40.2, 20.1, 9.7 and 4.8 fF). Bits 0 and 1 sit a
+   little under binary, because adjacent bottom plates couple by about 0.58 fF and bit 0
+   switches 0.6 fF more while bit 1 is out, which would otherwise set the top step (exactly
+   binary sides gave 6.54% at fast from band 30 to 31). A scan at 0.6 V then gave at most
+   5.80% at typical and 6.18% at fast. The span lost about 7% at its slow end (band 0 at
+   0.79 GHz at typical) and band 31 did not move. A wider gap between the plates cut the
+   coupling to 0.38 fF but moved every bit and was not kept.
 
 The noise estimate read the extraction's tail devices as ring devices
    Cause: the extracted ring names its devices in upper case (X21), ngspice reports them in
@@ -308,11 +351,29 @@ Quadrature misses under mismatch
    mismatch, and 1.5 to 10.7 deg over 20 mismatch samples, 15 of them over 4 deg (signoff sim
    at typical). The four cml_to_cmos delays scatter by 5.3 ps sigma, about 4.3 deg between
    adjacent outputs at 1.59 GHz, and the ring's own I-to-Q lag moves by up to 10.1 deg. This is
-   the first of three attempts (single-ended buffers, untrimmed). A differential input stage in
-   cml_to_cmos and larger ring devices for matching are the next.
+   the first of three attempts (single-ended buffers, untrimmed). The second is the
+   differential input stage: the clocks deck gives 0.54 deg nominal and 1.08 to 11.06 deg over
+   the 20 samples, 11 of them over 4 deg. The collector that feeds the chain is slew limited by
+   its 35 uA tail, so each buffer's delay follows its own tail current and the amplitude of the
+   ring output that it reads, and the four delays spread by 8.0 ps sigma in the deck against
+   3.0 ps for one buffer in its own bench. More tail current within the buffer's power and
+   larger ring devices for matching are the next.
 
 Control logic
 -------------
+
+The reference-loss compare missed setup at the divider's rate
+   In the OpenROAD flow the div4_clk domain (700 MHz at the top of the band search) missed
+   setup at the slow Liberty corner by 0.17 ns, because ref_monitor compared count + 1 with the
+   limit. The limit now holds half_n - 1 (reset value 9) and the compare is count == limit,
+   which trips at the same count for every modulus from 5 to 8. The logic bench gave 0
+   failures in 18 cases after the change.
+
+The flow's corner report read a vertex's slack
+   The first corner report printed -1.357 ns of setup and 10.79 ns of hold at slow, taken from
+   a vertex rather than from the path ends. It now takes the worst slack over the path ends of
+   each corner, which a separate OpenSTA session confirmed (+0.144 ns setup, +0.253 ns hold at
+   slow).
 
 The search waited for the lock windows' delay
    The search took its windows from the same two-cycle-late result that guards the lock windows
@@ -419,3 +480,18 @@ One sensitivity function for all four nodes left 15%
    The Q stage lags by 111 degrees, not 90, so the nodes' functions differ by up to 30%. Each
    node now gets its own fit, with a 2 to 3% residual.
 
+
+Crossings
+---------
+
+Blocks that stop working at the crossings of the ranges
+   make crossings runs each block's shortest bench at slow and -40 °C, at fast and 125 °C with
+   the low supply, and with rppd and cap_cmim at the opposite corner to the devices, one bench
+   at a time in about 75 minutes. Of 40 runs, the filter and bias presets (31.5 mV and 25.4 mV
+   at slow and cold, lv switches with 0.55 V of gate drive), the PFD reset pulse (289 ps at
+   slow and cold, where rhigh's temperature coefficient adds to the gates' spread), the pump
+   match (8.95% at fast and hot, where the NMOS reference cascode leaves saturation) and
+   cml_to_cmos at slow and cold missed or stopped working. The crystal bench and band 31 of the
+   ring bench stopped on the simulator at fast and hot. Mends were tried on copies (four times
+   the preset switch widths gave 7.0 mV, 3 um by 2 um pump sink cells gave 3.29%) but are not
+   in the circuits, so each case stays on signoff/pending.

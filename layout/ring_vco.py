@@ -9,13 +9,15 @@ import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # band capacitors and their switches, re-sized after extraction
+# each side is set so that on minus off, with the bottom-plate wiring and switch, is 5.0 fF per unit
+# at typical, because the wiring is not binary and plain binary areas left bit 0 short by a fifth
 # bit: (cap side um, switch w um, switch fingers)
 BANDS = {
-    4: (8.16, 12.8, 32),
-    3: (5.76, 6.4, 16),
-    2: (4.06, 3.2, 8),
-    1: (2.85, 1.6, 4),
-    0: (2.00, 0.8, 2),
+    4: (7.81, 12.8, 32),
+    3: (5.55, 6.4, 16),
+    2: (3.97, 3.2, 8),
+    1: (2.83, 1.6, 4),
+    0: (2.10, 0.8, 2),
 }
 FIXED_CAP = 4.91
 SWITCH_L = 0.45

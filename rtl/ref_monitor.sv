@@ -22,24 +22,25 @@ module ref_monitor (
     );
 
     // the limit is taken only while disarmed, and the reference domain holds
-    // half_n still for several cycles before it arms the monitor
+    // half_n still for several cycles before it arms the monitor. limit holds
+    // half_n - 1, so the compare needs no adder at the div4_clk rate
     always_ff @(posedge div4_clk or negedge reset_n)
         if (!reset_n) begin
             toggle_last <= 1'b0;
-            limit <= 5'd10;
+            limit <= 5'd9;
             count <= '0;
             lost <= 1'b0;
         end else begin
             toggle_last <= toggle_seen;
             if (!armed) begin
-                limit <= half_n_seen;
+                limit <= half_n_seen - 1'b1;
                 count <= '0;
                 lost <= 1'b0;
             end else if (toggle_seen != toggle_last) begin
                 count <= 5'd1;
             end else if (!lost) begin
                 count <= count + 1'b1;
-                if (count + 1'b1 == limit)
+                if (count == limit)
                     lost <= 1'b1;
             end
         end

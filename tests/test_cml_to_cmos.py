@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import pytest
@@ -21,3 +22,15 @@ def test_duty_at_typical(tmp_path):
     found = cml_to_cmos.measure(tmp_path, 1.6e9, 1.2, 2.5)
     assert 47 <= found["duty_pct"] <= 53
     assert found["power_mw"] < 1.2
+
+
+@pytest.mark.spice
+def test_follows_in_n_alone(tmp_path):
+    context = {"header": spice.header("typical"),
+               "netlist": (ROOT / "circuits" / "cml_to_cmos.spice").read_text()}
+    deck = cml_to_cmos.deck(context, 1.0e9)
+    held = re.sub(r"(vsp src_p 0 )sin\((\{[^}]+\}) [^\n]*", r"\1\2", deck)
+    assert held != deck
+    spice.run(held, tmp_path, "cml_to_cmos")
+    found = cml_to_cmos.measure(tmp_path, 1.0e9, 1.2, 2.5)
+    assert 45 <= found["duty_pct"] <= 55

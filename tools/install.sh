@@ -15,6 +15,10 @@ fi
 for tool in ngspice signoff iverilog vvp verilator yosys; do
   command -v "$tool" >/dev/null || { echo "install: $tool is not on PATH" >&2; exit 1; }
 done
+for tool in openroad klayout; do
+  command -v "$tool" >/dev/null || { echo "install: $tool is not on PATH (the OpenROAD flow needs it)" >&2; exit 1; }
+done
+[ -f "${FLOW_HOME:-}/Makefile" ] || { echo "install: FLOW_HOME does not hold the OpenROAD flow" >&2; exit 1; }
 [ -d "${PDK_ROOT:-}/ihp-sg13g2" ] || { echo "install: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
 
 python3 -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt

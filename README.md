@@ -22,7 +22,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file,
 `circuits/easel_strobe.spice` only instantiates them. The crystal, with its pads and ESD diodes,
 is a bench fixture in `benches/crystal.spice`. The control logic is synthesisable
 SystemVerilog in `rtl/` (top module `easel_logic`), and the phase-domain model is Python in
-`model/`.
+`model/`. The datasheet is `doc/datasheet.rst`.
 
 ## Control logic
 
@@ -104,8 +104,9 @@ capacitance-only extraction, the ring_top row on the ring bench (the extracted r
 real next stages, vtoi and bias from `circuits/`), and a planted layout fault.
 
 The capacitors were re-sized on the extraction, because the layout's wiring made the ring 17%
-slower at band 31 (see `doc/design_notes.rst`). The fixed capacitor is 37 fF and the band
-unit 6.33 fF. The plan view is in `doc/ring_vco_layout.png`, which
+slower at band 31 (see `doc/design_notes.rst`). The fixed capacitor is 37 fF, and each band
+capacitor is sized from the extraction so that what it switches, with its bottom-plate wiring
+and switch, is binary at about 5 fF a unit. The plan view is in `doc/ring_vco_layout.png`, which
 `python3 doc/layout_plot.py build/gds/ring_vco.gds doc/ring_vco_layout.png` draws.
 
 ## Results
@@ -187,7 +188,8 @@ run, in percent of the starting error. The run's length is set by its stop time 
 ## Setting up and running
 
 The sign-off command `signoff` must be on the PATH, with ngspice, Icarus Verilog (iverilog
-and vvp), Verilator and Yosys, and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python packages,
+and vvp), Verilator and Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`, and the OpenROAD flow under `$FLOW_HOME` with
+openroad and KLayout. The Python packages,
 cocotb among them, come from PyPI through `requirements.txt`. Only a final line `SIGNOFF PASS` from `signoff run` means signed off. A line
 `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which is
 printed with every test run.
@@ -203,7 +205,14 @@ While designing, one bench at one corner is run with, for example,
 `make vco CORNER=slow` or `signoff sim signoff/easel_strobe.toml vco --corner typical`.
 `make loop-behavioural` closes the loop with the behavioural stand-ins of
 `benches/behavioural/blocks.spice`, which exist only to bring the loop up.
-`make logic-skew` runs the logic bench's skew sweep alone.
+`make logic-skew` runs the logic bench's skew sweep alone, and `make flow` runs the control
+logic through the OpenROAD flow alone (`flow/run.sh`, into `build/flow`).
+
+Longer runs are make targets outside CI, whose results are recorded in `doc/design_notes.rst`
+and `signoff/pending`, failures included: `make crossings` (each block's shortest bench at the
+crossings of the ranges, about 75 minutes, summary in `build/crossings.txt`), `make xo-startup`
+and `make xo-startup-noise` (the crystal's start-up from 30% of its swing and from noise level),
+and `make ring-selfheat` (the ring with HBT self-heating at slow and 125 °C).
 
 ## Layout of the repository
 
@@ -212,8 +221,9 @@ While designing, one bench at one corner is run with, for example,
 | `circuits/` | one subcircuit a block, and the top level |
 | `benches/` | bench scripts and decks, the crystal fixture, measurement code |
 | `rtl/` | control logic, one module a file |
+| `flow/` | the OpenROAD flow script for the control logic, its configuration, SDC and report reader |
 | `model/` | phase-domain model: parameters, linear loop, event-driven loop, band search, jitter |
 | `layout/` | the ring's layout script and the netlist writer for its extraction |
 | `tests/` | pytest tests of the measurement code and the model, stated cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the IP and the drawn ring), the locked limits and the pending list |
-| `doc/` | design review, design notes, plots and their scripts |
+| `doc/` | datasheet, design review, design notes, plots and their scripts |
