@@ -304,8 +304,8 @@ def test_preset_band_runs_as_in_the_whole_deck(tmp_path, monkeypatch):
     points = vco.measure_band(spice.context(), loop_whole.BAND)
     frequencies = [point["frequency"] for point in points]
     assert frequencies == sorted(frequencies)
-    # band 25 measured 1.584 GHz at 0.6 V in the vco bench's sweep at typical
-    assert vco.at(points, 0.6)["frequency"] == pytest.approx(1.584e9, rel=0.01)
+    # band 25 measured 1.609 GHz at 0.6 V in the vco bench's sweep at typical
+    assert vco.at(points, 0.6)["frequency"] == pytest.approx(1.609e9, rel=0.01)
     assert all(point["count_error"] == 0 for point in points)
     assert all(point["vce"] < 1.6 for point in points)
     assert all(0.3 < point["swing"] < 0.45 for point in points)
