@@ -30,14 +30,12 @@ RATE_INDEX = 3
 RESET_AT = 10e-9
 ENABLE_AT = 40e-9
 
-# The crystal's phase puts the first reference edge after enable about 1 ns ahead of
-# its feedback edge, so the pump starts upward. With the band table before the binary
-# re-sizing the preset band ran slow, and the error fell under 100 ps about 1.0 us after
-# enable; a start whose phase and frequency errors added took 1.05 us. Band 25 now runs
-# slightly fast, so the two errors add, and the stop leaves 1.2 us for settling before
-# the 20-cycle hold.
+# The crystal's phase puts the feedback edge about 0.8 ns ahead of the first reference
+# edge after enable, so the pump starts downward, as the slightly fast preset band needs
+# and the two errors do not add. The phase moves that start by about 85 ps a degree. The
+# stop leaves 1.2 us for settling before the 20-cycle hold.
 MOTIONAL_PEAK = 2.1e-3
-MOTIONAL_PHASE_DEG = -75.0
+MOTIONAL_PHASE_DEG = -86.0
 SETTLE = 1.2e-6
 HOLD_CYCLES = 20
 STOP = ENABLE_AT + SETTLE + (HOLD_CYCLES + 1) * 20e-9

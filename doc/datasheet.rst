@@ -24,8 +24,8 @@ for each of the four rates by counting the divider output against the reference,
 loop at the selected rate. It also flags lock, loss of lock and loss of reference, and holds the
 standby state.
 
-The IP is not signed off. Two binding rows (jitter and quadrature) are unmet, and the logic's
-place-and-route rows are not measured yet (see `Unmet rows and open items`_).
+The IP is not signed off. Two binding rows (jitter and quadrature) are measured and unmet (see
+`Unmet rows and open items`_).
 
 Block diagram
 -------------
@@ -488,9 +488,12 @@ section III.B is negligible against 56 µA.
 Results
 -------
 
-Unless a row says otherwise, every figure comes from the clean-clone CI run of commit 30b0bc8
-(``signoff run`` on ``signoff/easel_strobe.toml`` and ``signoff/ring_vco.toml``), called the CI
-run below, and is the worst of the typical, slow and fast corners. Every bench that holds the
+Unless a row says otherwise, every figure in the tables of this section comes from the
+clean-clone CI run of commit 7de3788 (``signoff run`` on ``signoff/easel_strobe.toml`` and
+``signoff/ring_vco.toml``), and is the worst of the typical, slow and fast corners. Elsewhere in
+this datasheet "the CI run" is the clean-clone CI run of commit 30b0bc8, made before the band
+capacitors were sized for binary steps and before cml_to_cmos had its differential input
+stage. Every bench that holds the
 ring simulates its extracted layout. The other blocks are schematics with junction areas and
 estimated wire loads. Model figures come from the phase-domain model fitted at each corner to
 the block benches of the same run. The sign-off tables of that run label every analog figure
@@ -508,17 +511,17 @@ ring themselves.
      - Source
    * - range_low
      - at most 1.0 GHz
-     - 0.739 GHz
+     - 0.777 GHz
      - fast
      - vco bench, extracted ring
    * - range_high
      - at least 1.6 GHz
-     - 2.024 GHz
+     - 2.033 GHz
      - slow
      - vco bench, extracted ring
    * - band_overlap
      - at least 2%
-     - 12.2%
+     - 12.6%
      - slow
      - vco bench, extracted ring
    * - xo_negative_resistance
@@ -533,23 +536,23 @@ ring themselves.
      - xo bench, schematic
    * - bandwidth
      - 1.5 to 3.0 MHz
-     - 2.27 to 2.63 MHz
+     - 2.27 to 2.58 MHz
      - slow and fast
      - model
    * - peaking
      - at most 2 dB
-     - 1.49 dB
+     - 1.50 dB
      - fast
      - model
    * - relock
      - at most 3 µs
-     - 1.54 µs
+     - 1.52 µs
      - slow
      - model, event-driven
    * - calibration
      - at most 4 counts
      - 1 count
-     - every corner
+     - typical
      - model, band search on the corner's table
    * - cold_lock (stretch)
      - at most 40 µs
@@ -558,42 +561,42 @@ ring themselves.
      - model, event-driven
    * - jitter
      - at most 12 ps rms
-     - 37.6 ps, unmet
+     - 37.2 ps, unmet
      - slow
      - model, estimate from device noise
    * - quadrature
      - at most 4°, 20 mismatch samples
-     - 10.68°, unmet (0.68° without mismatch)
-     - typical, sample 19
+     - 11.17°, unmet (0.54° without mismatch)
+     - typical, sample 4
      - clocks deck, extracted ring
    * - duty (stretch)
      - 47 to 53%
-     - 51.2% (48.4 to 52.9% under mismatch)
+     - 51.7% (49.0 to 52.2% under mismatch)
      - slow
      - clocks deck, extracted ring
    * - ring_top (ring_vco)
      - at least 1.6 GHz
-     - 2.024 GHz
+     - 2.033 GHz
      - slow
      - ring bench of signoff/ring_vco.toml, extracted ring
    * - lock_typical
      - at most 100 ps
-     - 51.2 ps
+     - 34.1 ps
      - typical
-     - loop_whole, whole loop on transistors, extracted ring
+     - loop_whole, whole loop on transistors, extracted ring, make loop-whole at typical outside CI, with the crystal phase of the landed bench
    * - power
      - at most 25 mW
-     - 16.28 mW
+     - 17.15 mW
      - typical
-     - loop_whole, whole loop on transistors, extracted ring
+     - loop_whole, whole loop on transistors, extracted ring, make loop-whole at typical outside CI, with the crystal phase of the landed bench
    * - model_agreement
      - at most 20%
-     - 4.0%
+     - 13.1%
      - typical
-     - loop_whole against the model
+     - loop_whole against the model, make loop-whole at typical outside CI, with the crystal phase of the landed bench
    * - lock_settle
      - at most 100 ps
-     - 58.3 ps
+     - 57.1 ps
      - slow
      - loop bench settling run, ring and dividers behavioural, fitted at the corner
    * - lock_count
@@ -608,13 +611,13 @@ ring themselves.
      - loop bench, ten cycles on transistors, extracted ring
    * - reference_spur
      - at most −35 dBc
-     - −58.4 dBc
+     - −57.8 dBc
      - fast
      - loop bench, ten cycles on transistors, extracted ring
    * - model_agreement_corners
      - at most 20%
-     - 19.7%
-     - slow
+     - 12.4%
+     - typical
      - loop bench settling run against the model
    * - logic_bench, logic_cases
      - no failure, at least 8 cases
@@ -628,9 +631,9 @@ ring themselves.
      - reset test, Icarus
    * - flow_routing, flow_setup, flow_hold
      - no violation, no negative slack
-     - not measured
-     -
-     - OpenROAD flow, not written yet
+     - 0 violations, +0.144 ns setup, +0.104 ns hold
+     - setup at slow, hold at fast Liberty
+     - flow bench, OpenROAD flow on the control logic
 
 The project's own rows, from the same run:
 
@@ -670,7 +673,7 @@ The project's own rows, from the same run:
      - pfd bench, schematic
    * - divider_speed
      - at least 4.25 GHz
-     - 16.1 GHz
+     - 16.05 GHz
      - slow
      - cml_div2 bench, schematic
    * - divider_count
@@ -690,12 +693,14 @@ The project's own rows, from the same run:
      - level_up bench, schematic
 
 Power is taken over the last 20 reference cycles of the loop_whole run, at 1.6 GHz in lock, from
-both supplies of the analog top level. It leaves out the logic, whose power is planned at
-0.5 mW and has not been estimated. Power in standby has not been simulated.
+both supplies of the analog top level. It leaves out the logic, which the OpenROAD flow puts
+at 1.82 mW with the slow Liberty and 2.76 mW with the fast one, in lock at 1.6 GHz (ref_logic
+and fb_clk at 50 MHz, div4_clk at 400 MHz, input activity 0.1). With the logic the IP stays
+under the 25 mW row. Power in standby has not been simulated.
 
-In the loop_whole run the ring ran at 1.5904 GHz during the preset against 1.5899 GHz in the
-model's band table. The phase error at enable was 752 ps with the feedback late, and it fell
-under 100 ps 0.89 µs after enable. The loop then holds fb about 40 to 50 ps late, a static
+In the loop_whole run (make loop-whole, typical, outside CI) the ring ran at 1.6108 GHz during
+the preset against 1.6105 GHz in the model's band table. The phase error at enable was 786 ps
+with the feedback early, and it fell under 100 ps 0.39 µs after enable. The loop then holds fb about 40 to 50 ps late, a static
 offset that the model does not show (see `Unmet rows and open items`_).
 
 Timing
@@ -880,10 +885,16 @@ the 50 Ω maximum ESR at slow takes 54 µs an e-fold and 0.79 ms. The −R figur
 values at the operating point, and the regulator lowers the gain as the swing nears its final
 value, so the last e-fold is slower.
 
-The long start-up run (make xo-startup) has not completed on the final xtal_osc, so no recorded
-start-up time is given yet. The run starts the crystal at 30% of its steady swing, fits the
-growth over 2 to 12 µs, counts runt pulses on ref_logic and reports when the swing reaches 90% of
-its final value.
+The long start-up run (make xo-startup, typical, schematic) starts the crystal at 30% of its
+steady swing (0.60 mA of a 2.04 mA steady peak). Its swing grew at 29.7 /ms over 2 to 12 µs (an
+e-fold of 33.7 µs), ref_logic gave its first edge at 18.8 µs and 709 edges without a runt, and the
+run stopped on its time step at 33.0 µs with the swing at 1.33 mA, so no single run reaches 90% of
+the final swing. A start from 65% at half the time step ran 25 µs without a stall and grew from
+1.30 to 1.67 mA. The noise-level run (make xo-startup-noise) simulated 150 µs from 1 nA and grew at
+31.7 /ms (an e-fold of 31.5 µs), which agrees with the 31.4 µs that −R gives at the typical board
+(245 Ω), and from that rate 1 nA takes 419 to 448 µs to reach 30% of the swing. Start-up from
+noise at typical is therefore about 0.5 ms, joined from these part runs and the computed growth.
+The e-fold figures above are for the slow and worst-case boards.
 
 Benches that need the reference start the crystal at its steady amplitude from stated initial
 conditions (the motional current's phase and magnitude), so they do not spend a millisecond on
@@ -900,9 +911,9 @@ Area
      - Area (µm²)
      - Basis
    * - ring_vco
-     - 11,029
-     - Drawn, 105.5 µm by 104.54 µm, DRC and LVS clean (signoff run of signoff/ring_vco.toml in
-       the CI run).
+     - 10,955
+     - Drawn, DRC and LVS clean (signoff run of signoff/ring_vco.toml in the clean-clone CI run
+       of 7de3788).
    * - xtal_osc
      - 41,456
      - Capacitors and resistors of the schematic, of which 26,912 µm² is the 40 pF bypass of
@@ -917,13 +928,13 @@ Area
      - 4,079
      - Capacitors and resistors of the schematics.
    * - easel_logic
-     - about 19,500
-     - Estimate, cell area of a Yosys synthesis onto sg13g2_stdcell at typical before
-       placement, made outside CI. The OpenROAD flow's figure will replace it.
+     - 23,732
+     - Standard-cell area after routing in the OpenROAD flow (1,339 cells without fillers, core
+       54,232 µm²), flow bench of the clean-clone CI run of 7de3788.
 
 The undrawn blocks' figures count their capacitors and resistors as drawn devices (w·l) and
 leave out transistors, wiring and spacing. The whole IP therefore needs more than the
-114,000 µm² that the table sums to. The top level's wire loads were estimated for a 300 µm by
+118,000 µm² that the table sums to. The top level's wire loads were estimated for a 300 µm by
 200 µm floorplan, which is smaller than the capacitors alone, so they may be low.
 
 The ring's DRC ran without antenna rules and without density rules.
@@ -933,18 +944,18 @@ Figures
 
 .. figure:: tuning_curves.png
 
-   Tuning curves of every band at the three corners (vco bench tables of the CI run, extracted
+   Tuning curves of every band at the three corners (vco bench tables of the clean-clone CI run of 7de3788, extracted
    ring). The grey band is the CK range. Drawn by ``doc/plots.py``.
 
 .. figure:: phase_noise.png
 
    Output phase noise by source at the worst corner (slow, 1.6 GHz), an estimate from device
-   noise by the model bench of the CI run. Drawn by ``python3 -m model.jitter --plot``.
+   noise by the model bench of the clean-clone CI run of 7de3788. Drawn by ``python3 -m model.jitter --plot``.
 
 .. figure:: lock_transient.png
 
    Lock of the whole transistor loop at 1.6 GHz from the IP's own preset in band 25, with the
-   extracted ring (loop_whole at typical, CI run). Phase error of fb_clk against ref at each
+   extracted ring (make loop-whole at typical, outside CI). Phase error of fb_clk against ref at each
    reference edge, and vctrl. Drawn by ``python3 doc/lock_plot.py`` from the run folder.
 
 .. figure:: ring_vco_layout.png
@@ -966,43 +977,49 @@ Two binding rows are measured and unmet. Each is printed with its best figure an
      - Best figure
      - Reason
    * - jitter
-     - 37.6 ps at slow, 35.3 ps at typical, 33.0 ps at fast, against 12 ps (model, estimate
-       from device noise, CI run)
+     - 37.2 ps at slow, 35.5 ps at typical, 32.8 ps at fast, against 12 ps (model, estimate
+       from device noise, clean-clone CI run of 7de3788)
      - Over 99% comes from the ring, mostly flicker noise of the tail mirror diodes, which is
        copied 1:8 into the ring's tails. The ring's white noise alone gives 9 to 10 ps. This is
        attempt 1 of 3. The tail bias needs larger or degenerated mirrors and a filtered gate.
    * - quadrature
-     - 10.68° in the worst of 20 mismatch samples at typical, 15 of 20 over 4° (clocks deck,
-       extracted ring, CI run)
-     - Without mismatch the error is 0.68°. The four cml_to_cmos delays scatter by 5.3 ps
-       sigma, about 4.3° between adjacent outputs, and the ring's own I-to-Q lag moves by up to
-       10.1°. This is attempt 1 of 3 (single-ended buffers, untrimmed). A differential input
-       stage in cml_to_cmos and larger ring devices for matching are next.
+     - 11.17° in the worst of 20 mismatch samples at typical, 10 of 20 over 4° (clocks deck,
+       extracted ring, clean-clone CI run of 7de3788)
+     - Without mismatch the error is 0.54°. The differential buffers' delays spread by 8.0 ps
+       sigma in the deck against 3.0 ps for one buffer alone, because the pair's collector is
+       slew limited by its 35 µA tails, and the ring's own mismatch adds to it. This is attempt 2
+       of 3 (attempt 1, single-ended buffers, gave 10.68° with 15 over). More tail current
+       within the buffer's power and larger ring devices for matching are next.
 
-The rows flow_routing, flow_setup and flow_hold are not measured, because the OpenROAD flow
-script for the logic is not written yet.
-
-The following are known and not yet closed:
+The following are known and not yet closed. Each stands in ``signoff/pending``.
 
 - The analog top level has no input for the logic's pump_off. On a loss of reference the pump
   is not stopped at once, as the model and the logic bench assume, and pfd_en stays high
   because the ref domain has no clock.
-- cml_to_cmos follows in_p alone, so it does not reject the ring's common mode. 20 mV peak at
-  50 MHz on vddh moves the ck0 edge by 60.9 ps peak to peak at typical and 26.4 ps at fast, and
-  at slow ck0 loses 18 of about 58 edges (ripple deck, signoff sim at each corner, extracted
-  ring, not part of ``signoff run``).
+- cml_to_cmos reads in_p − in_n through a degenerated pair with resistor tails, which cancel
+  only about a quarter of the supply ripple. 20 mV peak at 50 MHz on vddh moves the ck0 edge by
+  46.8 ps at typical, 56.7 ps at slow and 29.8 ps at fast, with no edge lost (ripple deck,
+  signoff sim at each corner, extracted ring, not part of ``signoff run``).
 - The transistor loop locks with fb 30 to 54 ps late where the model gives about 3 ps. Pump
   switching is not in the model, and the pump's dummy follower reads up to 28 mV low at 0.85 V
-  at slow.
-- The band steps are uneven on the extracted ring, up to 6.8% at typical and 7.1% at fast
-  against the planned 6.5%, and κ spreads from −28% to +17% of typical against the planned −15%
-  to +25%. Bandwidth, peaking and calibration hold at every corner.
-- The PFD reset pulse is 244 ps at slow against its 250 ps limit.
-- Every HBT runs with selft=0, in the schematic and in the ring's extraction. No run with
-  self-heating at slow and 125 °C has been made.
-- No block has been run at the crossings of the ranges (slow and cold, fast and hot at low
-  supply). No row yet calibrates at one temperature and supply extreme and locks at the other.
-- The amplitude-good gate on ref_logic has no transistor run with a growing amplitude.
+  at slow. The reference spur is 23 dB under its row, so the follower was not trimmed.
+- κ spreads from −28% to +17% of typical against the planned −15% to +25%. Bandwidth, peaking
+  and calibration hold at every corner.
+- At the crossings of the ranges (make crossings, schematic blocks, extracted ring) the filter
+  and bias presets miss by up to 31.5 mV at slow and −40 °C, the PFD reset pulse is 289 ps
+  there, the pump mismatch is 8.95% at fast, 125 °C and low supply, cml_to_cmos loses edges at
+  slow and −40 °C, and the crystal bench and band 31 of the ring bench stop on the simulator at
+  fast, 125 °C and low supply. No row yet calibrates at one temperature and supply extreme and
+  locks at the other.
+- No single start-up run of the crystal reaches 90% of its final swing (see `Start-up time`_).
+- The amplitude-good gate on ref_logic is exercised only by the start-up run, whose growing
+  swing gave ref_logic's first edge at 18.8 µs and no runt.
 - Jitter leaves out PFD edge noise, the CML dividers and the crystal amplifier's own noise.
-- The crystal's motional capacitance and the model's preset resistances are assumed, not
-  measured.
+- The crystal's motional capacitance (3 fF) and the model's preset resistances are assumed, not
+  measured. No maker's data sheet found gives C1 for a 50 MHz fundamental SMD crystal, and
+  start-up time scales as 1/C1.
+- The top level's wire loads assume a 300 µm by 200 µm floorplan, which may be small.
+
+HBT self-heating is left out of every run (selft=0). The ring alone with self-heating at slow and
+125 °C (make ring-selfheat, extraction) moved by at most +0.06%, so the range margins need not
+carry it.

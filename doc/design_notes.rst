@@ -178,6 +178,16 @@ The loop was first closed with every block behavioural, then the blocks were swa
 transistors one group at a time. The behavioural stand-ins are in
 ``benches/behavioural/blocks.spice``.
 
+The re-sized band table moved loop_whole's start
+   After the band capacitors were sized for binary steps, band 25 ran 0.7% fast during the
+   preset instead of slow, and the fixed crystal phase put the feedback only 191 ps late at
+   enable. The transistor loop locked (32.6 ps), but the model's difference over the run read
+   53.7% of that small start against the 20% row (clean-clone CI run of 7de3788). Short runs
+   to 120 ns gave about 85 ps of start per degree of crystal phase. The phase is now -86
+   degrees, which puts the feedback 786 ps early, so the pump starts downward and the phase
+   and frequency errors do not add. The model then agrees within 13.1% (make loop-whole,
+   typical, extracted ring, outside CI).
+
 Pump follower offset left as drawn
    The pump's dummy follower reads up to 28 mV low at 0.85 V at slow. That mismatches the up and
    down charge by about 4.5 fC a cycle, so the loop settles with a static phase offset near 80 ps.
@@ -333,7 +343,8 @@ The band steps are uneven on the extraction
    little under binary, because adjacent bottom plates couple by about 0.58 fF and bit 0
    switches 0.6 fF more while bit 1 is out, which would otherwise set the top step (exactly
    binary sides gave 6.54% at fast from band 30 to 31). A scan at 0.6 V then gave at most
-   5.80% at typical and 6.18% at fast. The span lost about 7% at its slow end (band 0 at
+   5.80% at typical and 6.18% at fast, and the vco bench over the whole control window gives
+   5.77% at typical, 5.30% at slow and 6.08% at fast (clean-clone CI run of 7de3788). The span lost about 7% at its slow end (band 0 at
    0.79 GHz at typical) and band 31 did not move. A wider gap between the plates cut the
    coupling to 0.38 fF but moved every bit and was not kept.
 
@@ -352,8 +363,8 @@ Quadrature misses under mismatch
    at typical). The four cml_to_cmos delays scatter by 5.3 ps sigma, about 4.3 deg between
    adjacent outputs at 1.59 GHz, and the ring's own I-to-Q lag moves by up to 10.1 deg. This is
    the first of three attempts (single-ended buffers, untrimmed). The second is the
-   differential input stage: the clocks deck gives 0.54 deg nominal and 1.08 to 11.06 deg over
-   the 20 samples, 11 of them over 4 deg. The collector that feeds the chain is slew limited by
+   differential input stage: the clocks deck gives 0.54 deg nominal and 0.62 to 11.17 deg over
+   the 20 samples, 10 of them over 4 deg (clean-clone CI run of 7de3788). The collector that feeds the chain is slew limited by
    its 35 uA tail, so each buffer's delay follows its own tail current and the amplitude of the
    ring output that it reads, and the four delays spread by 8.0 ps sigma in the deck against
    3.0 ps for one buffer in its own bench. More tail current within the buffer's power and

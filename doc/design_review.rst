@@ -103,8 +103,9 @@ Second review
        without glitches, and the 1024-cycle count starts only then.
      - xtal_osc has the gate (a second detector pair, a Schmitt trigger and a latch that
        changes only in the clock's low phase). The logic bench's growing_crystal case starts the
-       count only when ref_logic runs; no transistor run with a growing amplitude has been made
-       (signoff/pending row amplitude-good).
+       count only when ref_logic runs. The start-up run (make xo-startup, schematic, from 30% of
+       the swing) gave ref_logic's first edge at 18.8 µs and 709 edges without a runt; the gate
+       has no row yet (signoff/pending row amplitude-good).
    * - 3
      - No row covers temperature drift after calibration. Bands stored at −40 °C may leave the
        control window at 125 °C.
@@ -119,7 +120,7 @@ Second review
        bench.
      - The ring is drawn and every bench that holds it simulates its extraction. quadrature is
        judged on the extracted ring with 20 mismatch samples (clocks deck, clean-clone CI run of
-       30b0bc8) and misses (10.7 deg worst against 4 deg), so it stays in signoff/pending with
+       7de3788) and misses (11.17 deg worst against 4 deg), so it stays in signoff/pending with
        that figure.
 
 Review of the first loop
@@ -194,19 +195,22 @@ Review of the first loop
      - Run them in CI or remove those that a sign-off bench holds.
      - ``make pytest`` runs every test. The counter test was removed because the counter bench holds its figures (count_error, switch_error); the other six take about 18 s together.
    * - 9
-     - cml_to_cmos reads in_p alone, so duty and quadrature rest on single-ended crossings.
+     - cml_to_cmos reads in_p alone, so duty and quadrature rest on single-ended crossings
+       (the buffer now reads in_p − in_n through a degenerated pair).
      - Risk to quadrature, duty and jitter
      - Judged by the clocks bench with a stated vddh ripple case.
-     - The clocks deck judges duty (met, 50.5 to 51.2% nominal) and quadrature (unmet under
-       mismatch) in the clean-clone CI run of 30b0bc8. The ripple deck, run with signoff sim, shows 60.9 ps of ck0 edge shift at
-       typical and dropped edges at slow for 20 mV at 50 MHz on vddh (signoff/pending row
+     - The clocks deck judges duty (met, 49.9 to 51.7% nominal) and quadrature (unmet under
+       mismatch) in the clean-clone CI run of 7de3788. With the differential input stage the
+       ripple deck, run with signoff sim, shows 46.8 ps of ck0 edge shift at typical and no
+       dropped edge at any corner for 20 mV at 50 MHz on vddh (signoff/pending row
        buffer-common-mode).
    * - 10
      - Every HBT runs with selft=0, so the ring's frequency at 125 °C leaves out its own
        heating.
      - Unknown margin on range at slow
      - One recorded run with self-heating on at slow and 125 °C.
-     - Not run yet.
+     - make ring-selfheat (extraction, slow, 125 °C, selft=1 on the ring's HBTs) moved bands
+       31, 25 and 0 by at most +0.06%, so the range margins need not carry it.
    * - 11
      - loop_whole ran under a 3600 s wall-clock time-out of its own, which killed a rerun of
        the recorded deck on another machine.

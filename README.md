@@ -111,7 +111,7 @@ and switch, is binary at about 5 fF a unit. The plan view is in `doc/ring_vco_la
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 30b0bc8 (`signoff run
+Every figure below comes from the clean-clone `.ci/run` of commit 7de3788 (`signoff run
 signoff/easel_strobe.toml` and `signoff run signoff/ring_vco.toml` side by side, 8 cores),
 unless its row says otherwise, and gives the worst of the typical, slow and fast corners.
 Every bench that holds the ring simulates its extraction (the project's netlist from Magic's,
@@ -121,65 +121,83 @@ same run.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| range_low | at most 1.0 GHz | 0.739 GHz | fast | vco bench, extracted ring |
-| range_high | at least 1.6 GHz | 2.024 GHz | slow | vco bench, extracted ring |
-| band_overlap | at least 2% | 12.2% | slow | vco bench, extracted ring |
+| range_low | at most 1.0 GHz | 0.777 GHz | fast | vco bench, extracted ring |
+| range_high | at least 1.6 GHz | 2.033 GHz | slow | vco bench, extracted ring |
+| band_overlap | at least 2% | 12.6% | slow | vco bench, extracted ring |
 | xo_negative_resistance | at least 150 Ω | 174.8 Ω | slow, 125 °C | xo bench, schematic |
 | xo_drive (stretch) | at most 100 µW | 65.9 µW | fast | xo bench, schematic |
-| bandwidth | 1.5 to 3.0 MHz | 2.27 to 2.60 MHz | slow and fast | model |
-| peaking | at most 2 dB | 1.49 dB | fast | model |
-| relock | at most 3 µs | 1.54 µs | slow | model, event-driven |
-| calibration | at most 4 counts | 1 count | slow and fast | model, band search on the corner's table |
+| bandwidth | 1.5 to 3.0 MHz | 2.27 to 2.58 MHz | slow and fast | model |
+| peaking | at most 2 dB | 1.50 dB | fast | model |
+| relock | at most 3 µs | 1.52 µs | slow | model, event-driven |
+| calibration | at most 4 counts | 1 count | typical | model, band search on the corner's table |
 | cold_lock (stretch) | at most 40 µs | 36.3 µs | slow | model, event-driven |
-| jitter | at most 12 ps | 37.6 ps, unmet | slow | model, estimate from device noise |
-| quadrature | at most 4 deg, 20 mismatch samples | 10.68 deg, unmet (0.68 deg without mismatch) | typical, sample 19 | clocks deck, extracted ring |
-| duty (stretch) | 47 to 53% | 51.2% (48.4 to 52.9% under mismatch) | slow | clocks deck, extracted ring |
-| ring_top (ring_vco) | at least 1.6 GHz | 2.024 GHz | slow | ring bench of signoff/ring_vco.toml, extracted ring |
-| lock_typical | at most 100 ps | 51.2 ps | typical | loop_whole bench, extracted ring |
-| power | at most 25 mW | 16.28 mW | typical | loop_whole bench, extracted ring |
-| model_agreement | at most 20% | 4.0% | typical | loop_whole bench against the model |
-| lock_settle | at most 100 ps | 58.3 ps | slow | loop bench settling run (ring and dividers behavioural, fitted at the corner) |
+| jitter | at most 12 ps | 37.2 ps, unmet | slow | model, estimate from device noise |
+| quadrature | at most 4 deg, 20 mismatch samples | 11.17 deg, unmet (0.54 deg without mismatch) | typical, sample 4 | clocks deck, extracted ring |
+| duty (stretch) | 47 to 53% | 51.7% (49.0 to 52.2% under mismatch) | slow | clocks deck, extracted ring |
+| ring_top (ring_vco) | at least 1.6 GHz | 2.033 GHz | slow | ring bench of signoff/ring_vco.toml, extracted ring |
+| lock_typical | at most 100 ps | 34.1 ps | typical | loop_whole bench, extracted ring, make loop-whole at typical outside CI, with the crystal phase of the landed bench |
+| power | at most 25 mW | 17.15 mW | typical | loop_whole bench, extracted ring, make loop-whole at typical outside CI, with the crystal phase of the landed bench |
+| model_agreement | at most 20% | 13.1% | typical | loop_whole bench against the model, make loop-whole at typical outside CI, with the crystal phase of the landed bench |
+| lock_settle | at most 100 ps | 57.1 ps | slow | loop bench settling run (ring and dividers behavioural, fitted at the corner) |
 | lock_count | 0 cycles | 0 | every corner | loop bench, ten cycles on transistors |
 | lock_sign | correction opposes the offset | yes | every corner | loop bench, ten cycles on transistors |
-| reference_spur | at most −35 dBc | −58.4 dBc | fast | loop bench, ten cycles on transistors |
-| model_agreement_corners | at most 20% | 19.7% | slow | loop bench settling run against the model |
+| reference_spur | at most −35 dBc | −57.8 dBc | fast | loop bench, ten cycles on transistors |
+| model_agreement_corners | at most 20% | 12.4% | typical | loop bench settling run against the model |
 | logic_bench, logic_cases | no failure, at least 8 cases | 0 failures in 18 cases | | logic bench, cocotb on Icarus |
 | logic_reset, logic_reset_checked | no unknown output | 0 of 29 | | reset test, Icarus |
+| flow_routing, flow_setup, flow_hold | no violation, no negative slack | 0 violations, +0.144 ns setup, +0.104 ns hold | setup at slow, hold at fast Liberty | flow bench, OpenROAD flow on the control logic |
 | icp_r (own) | 72 mV ± 5% | 73.1 mV | slow | bias bench, schematic |
 | vref_preset_high, vref_preset_low (own) | at most 10 mV | 2.5 and 2.9 mV | slow | bias bench, schematic |
 | filter_preset (own) | at most 10 mV | 7.5 mV | slow | loop_filter bench, schematic |
 | pump_match (own, trims 0, 3, 7) | at most 5% | 3.8% | slow | charge_pump bench, schematic |
 | pfd_reset (own) | 150 to 250 ps | 159 to 244 ps | fast and slow | pfd bench, schematic |
-| divider_speed (own) | at least 4.25 GHz | 16.1 GHz | slow | cml_div2 bench, schematic |
+| divider_speed (own) | at least 4.25 GHz | 16.05 GHz | slow | cml_div2 bench, schematic |
 | divider_count (own) | 0 cycles | 0 | every corner | vco bench, the real divider at every point |
 | counter_count, counter_switch (own) | 0 cycles | 0 | every corner | cmos_div bench, schematic |
 | shifter_delay (own) | at most 2 ns | 1.32 ns | slow | level_up bench, schematic |
 
-Not measured yet, and listed with their reasons in `signoff/pending`: the flow's rows
-flow_routing, flow_setup and flow_hold. Two rows are measured and unmet, and listed with their
-best figures. Over 99% of jitter is the ring's, mostly flicker noise of its tail mirrors. quadrature
-meets 4 deg without mismatch but not under it, because the four single-ended CK buffers'
-delays scatter by 5.3 ps sigma and the ring's own I-to-Q lag moves by up to 10 deg. The four
-planted faults (`tests/faults/`) are each caught by the same run: a filter resistor a quarter
-long by the peaking row, the pump's up gates swapped by pump_match, a lock window on the rising
-edge of ref_logic by the logic bench's skew sweep, and band 0's switch drains left off their
-capacitors in the ring's layout by LVS.
+Two rows are measured and unmet, and listed with their best figures in `signoff/pending`.
+Over 99% of jitter is the ring's, mostly flicker noise of its tail mirrors. quadrature meets
+4 deg without mismatch but not under it, because the four CK buffers' delays spread by 8 ps
+sigma in the deck and the ring's own mismatch adds to it. The four planted faults
+(`tests/faults/`) are each caught by the same run: a filter resistor a quarter long by the
+peaking row, the pump's up gates swapped by pump_match, a lock window on the rising edge of
+ref_logic by the logic bench's skew sweep, and band 0's switch drains left off their capacitors
+in the ring's layout by LVS.
 
-The drawn ring passes DRC, LVS and its capacitance-only extraction, and covers 11,029 µm²
-(105.5 µm by 104.5 µm, from `signoff run signoff/ring_vco.toml`), which signs it off
-(SIGNOFF PASS). With a 20 mV ripple at 50 MHz on vddh the ck0 edge moves by 60.9 ps peak to
-peak at typical, and at slow ck0 drops edges (`signoff sim signoff/easel_strobe.toml ripple`
-at each corner, not part of `signoff run`), because the buffers follow in_p alone.
+The drawn ring passes DRC (without antenna and density rules), LVS and its capacitance-only
+extraction, and covers 10,955 µm² (from `signoff run signoff/ring_vco.toml`), which signs it
+off (SIGNOFF PASS). The largest step between adjacent bands is 5.77% at typical, 5.30% at slow
+and 6.08% at fast. With a 20 mV ripple at 50 MHz on vddh the ck0 edge moves by 46.8 ps at
+typical, 56.7 ps at slow and 29.8 ps at fast, with no edge lost (`signoff sim
+signoff/easel_strobe.toml ripple` at each corner, buffers before the last band re-sizing, not
+part of `signoff run`).
+
+The control logic goes through the stock OpenROAD flow in the flow bench in about 3 minutes on
+two threads: 1,339 cells, 23,732 µm² of standard cells, and 1.82 mW with the slow Liberty and
+2.76 mW with the fast one in lock at 1.6 GHz. That replaces the plan's 0.5 mW for the logic, and
+the IP with its logic stays under the 25 mW row. The datasheet gives the rest of the area.
 
 The tuning curves of every band at the three corners are in `doc/tuning_curves.png`, which
 `doc/plots.py` draws from the vco bench's tables of that run, and the phase noise by source at
 the worst corner is in `doc/phase_noise.png`, which `python3 -m model.jitter --plot` draws
-from the model bench's run folder.
+from the model bench's run folder. The lock transient of loop_whole is in
+`doc/lock_transient.png`, which `python3 doc/lock_plot.py RUN_FOLDER doc/lock_transient.png`
+draws from a loop_whole run folder (loop.txt, loop.sp and command.log).
 
 The loop_whole bench runs the whole transistor deck at 1.6 GHz (N = 32) inside `signoff run`
 at the typical corner. It starts from the IP's own preset in band 25, the band that the typical
 table gives for 1.6 GHz at 0.6 V, releases the preset and enables the PFD after two reference
-cycles, and sets the phase error at enable through the crystal's initial conditions. The ring ran at 1.5904 GHz during the preset against 1.5899 GHz in the model's band table, the phase error at enable was 752 ps with the feedback late, the error fell under 100 ps 0.89 µs after enable, and the largest error over the last 20 reference cycles was 51.2 ps. The run took 4289 s of CPU for 166,037 time points and 616,497 iterations, 30% more than the 3285 s of the schematic ring in the run of 6187953. That is well past the plan's 20 minutes, because the deck costs about 26 ms a time point and the loop needs about 1 µs to settle from this start.
+cycles, and sets the phase error at enable through the crystal's initial conditions. In the
+clean-clone CI run of 7de3788 the crystal's phase still put the feedback 191 ps late, because
+the re-sized band 25 runs 0.7% fast (1.6108 GHz during the preset against 1.6105 GHz in the
+model's band table), and model_agreement read 53.7% of that small start (lock 32.6 ps, 17.15 mW).
+The phase now puts the feedback 786 ps early, so the pump starts downward as the fast band needs.
+In that run (make loop-whole, typical, extracted ring, outside CI) the error fell under 100 ps
+0.39 µs after enable, the largest error over the last 20 reference cycles was 34.1 ps, and the
+model agreed within 13.1%. It took 2786 s of CPU for 166,037 time points and 618,030
+iterations. That is well past the plan's 20 minutes, because the deck costs about 17 ms a time
+point and the loop needs up to 1 µs to settle.
 The model is started from the run's own state at enable and driven by the run's own reference
 edges, and model_agreement is the largest difference between the two phase errors over the
 run, in percent of the starting error. The run's length is set by its stop time (1.66 µs at
