@@ -383,7 +383,7 @@ The reference-loss compare missed setup at the divider's rate
 The flow's corner report read a vertex's slack
    The first corner report printed -1.357 ns of setup and 10.79 ns of hold at slow, taken from
    a vertex rather than from the path ends. It now takes the worst slack over the path ends of
-   each corner, which a separate OpenSTA session confirmed (+0.144 ns setup, +0.253 ns hold at
+   each corner, which a separate OpenSTA run confirmed (+0.144 ns setup, +0.253 ns hold at
    slow).
 
 The search waited for the lock windows' delay
