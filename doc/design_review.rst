@@ -218,3 +218,12 @@ Review of the first loop
      - No time-out by seconds inside a bench. The stop time sets the run's length and
        signoff's minutes are the only limit.
      - benches/spice.py has no time-out (exists).
+   * - 12
+     - The logic's pump_off (asserted by the reference-loss monitor) reaches no pin of the
+       analog top level, and pfd_en stays high without a reference, so on a loss of reference
+       the PFD keeps dn asserted and drives vctrl to the rail.
+     - Loses the stored control voltage on a reference loss
+     - A pump_off input on easel_strobe that gates the pump's switches without a clock, and a
+       loop bench case that stops the reference.
+     - Not built. The model and the logic bench take pump_off as an input, and no transistor
+       run shows the loss (signoff/pending row pump-off-pin).
