@@ -193,11 +193,11 @@ def run_band(context, band, levels, frequencies, start):
                   f"run again at {steps[attempt + 1] * 1e12:.0f} ps", file=sys.stderr)
 
 
-def measure_band(context, band, previous=None, start=()):
-    """Every control level of one band in one ngspice run, each level from its own
-    operating point."""
+def measure_band(context, band, previous=None, start=(), levels=None):
+    """Every control level of one band (or the given levels) in one ngspice run, each level
+    from its own operating point."""
     folder = context["folder"]
-    levels = controls(context)
+    levels = controls(context) if levels is None else tuple(levels)
     frequencies = expected(band, previous, levels)
     run_band(context, band, levels, frequencies, start)
     vddh = parameter(context, "vddh")
@@ -209,12 +209,12 @@ def measure_band(context, band, previous=None, start=()):
     return points
 
 
-def sweep(context, bands=BANDS, start=None):
+def sweep(context, bands=BANDS, start=None, levels=None):
     if start is None:
         start = starting_point(context)
     results, previous = {}, None
     for band in bands:
-        results[band] = measure_band(context, band, previous, start)
+        results[band] = measure_band(context, band, previous, start, levels)
         previous = (band, results[band])
     return results
 
