@@ -248,4 +248,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
+    sys.exit(status)

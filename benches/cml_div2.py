@@ -180,6 +180,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {spice.cpu_seconds():.0f}")
     except (spice.SpiceError, clock_measure.MeasureError) as error:
         print(f"cml_div2 bench failed: {error}", file=sys.stderr)
         sys.exit(1)

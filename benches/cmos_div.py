@@ -249,7 +249,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
+        print(f"cpu_s = {spice.cpu_seconds():.0f}")
+        sys.exit(status)
     except (spice.SpiceError, MeasureError) as error:
         print(f"cmos_div: {error}", file=sys.stderr)
         sys.exit(1)

@@ -99,6 +99,7 @@ def main(ctx=None):
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {spice.cpu_seconds():.0f}")
     except (spice.SpiceError, xo.MeasureError) as error:
         print(f"level_up: {error}", file=sys.stderr)
         sys.exit(1)

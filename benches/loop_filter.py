@@ -150,6 +150,7 @@ def read_complex(path):
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {spice.cpu_seconds():.0f}")
     except (spice.SpiceError, ValueError) as error:
         print(f"loop_filter bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -32,13 +32,21 @@ ENABLE_AT = 40e-9
 
 # The crystal's phase puts the feedback edge about 0.8 ns ahead of the first reference
 # edge after enable, so the pump starts downward, as the slightly fast preset band needs
-# and the two errors do not add. The phase moves that start by about 85 ps a degree. The
-# stop leaves 1.2 us for settling before the 20-cycle hold.
+# and the two errors do not add. The phase moves that start by about 85 ps a degree.
 MOTIONAL_PEAK = 2.1e-3
 MOTIONAL_PHASE_DEG = -86.0
-SETTLE = 1.2e-6
+START_PHASE_MIN = 0.5e-9
+
+# The stop is fixed at 1.0 us (100,000 points at STEP), which leaves 0.54 us of SETTLE
+# before the 20-cycle hold. From this start (-786 ps) the fitted model settles under BOUND
+# in 0.461 us and the transistor loop in 0.390 us (make loop-whole, typical), so SETTLE is
+# 1.17 times the model's figure and 1.38 times the loop's. A longer stop would pass the
+# 100,000 points that the bench may take.
+STOP = 1.0e-6
 HOLD_CYCLES = 20
-STOP = ENABLE_AT + SETTLE + (HOLD_CYCLES + 1) * 20e-9
+SETTLE = STOP - ENABLE_AT - (HOLD_CYCLES + 1) * 20e-9
+MODEL_SETTLE = 0.461e-6
+assert SETTLE > MODEL_SETTLE
 BOUND = 100e-12
 BAND_BITS = 5
 
@@ -219,10 +227,12 @@ def model_bench():
 
 
 def fitted_corner(ctx):
-    """The model's corner from the block benches, run here while the whole deck runs."""
+    """The model's corner from the block benches, run here while the whole deck runs. The
+    comparison reads band BAND alone, so the divider runs once, above that band's top."""
     bench = model_bench()
-    corner = bench.fit(ctx, False)
+    corner = bench.fit(ctx, False, divider_ghz=bench.LOOP_DIVIDER_GHZ)
     bench.measure_bands(ctx, corner, [BAND])
+    bench.divider_above_band(ctx, corner, BAND)
     return corner
 
 
@@ -282,6 +292,9 @@ def main():
     preset_hz = loopmeasure.frequency(ring, ENABLE_AT / 2, ENABLE_AT)
     stats = spice.stats(run["log"])
 
+    if abs(errors[0]) < START_PHASE_MIN:
+        raise loopmeasure.MeasureError(f"the run starts at {errors[0] * 1e12:.0f} ps, under the "
+                                       f"stated {START_PHASE_MIN * 1e12:.0f} ps")
     vctrl_enable = float(np.interp(ENABLE_AT, run["t"], run["vctrl"]))
     print(f"band = {BAND}")
     print(f"ring_preset_ghz = {preset_hz / 1e9:.4f}")
@@ -305,14 +318,17 @@ def main():
             difference = loopmeasure.model_error_pct(closed, errors, model_times, model_errors,
                                                      errors[0])
             print(f"model_error_pct = {difference:.2f}")
+            model_settle = loopmeasure.settle_time(model_times, model_times + model_errors, BOUND)
+            print(f"model_settle_us = {(model_settle - model_times[0]) * 1e6:.3f}")
         except (ValueError, RuntimeError) as error:
             model_failure = f"model comparison failed: {error}"
-    for key, label in (("transient analysis time", "cpu_s"), ("accepted timepoints", "points"),
+    for key, label in (("transient analysis time", "transient_cpu_s"), ("accepted timepoints", "points"),
                        ("rejected timepoints", "rejected_points"),
                        ("transient iterations", "iterations")):
         if key not in stats:
             raise spice.SpiceError(f"ngspice did not report {key}")
         print(f"{label} = {stats[key]:.0f}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
     print(f"wall_s = {time.time() - wall:.0f}")
     print(f"blocks_behavioural = {len(swapped)}")
     if model_failure:

@@ -151,6 +151,7 @@ def crossing_level(time, true, complement):
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {spice.cpu_seconds():.0f}")
     except (spice.SpiceError, ValueError) as error:
         print(f"pfd bench failed: {error}", file=sys.stderr)
         sys.exit(1)

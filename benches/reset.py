@@ -2,6 +2,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -89,6 +90,8 @@ def main():
         return 1
     print(f"unknown_outputs = {unknown}")
     print(f"outputs_checked = {checked}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(used.ru_utime + used.ru_stime for used in usage):.0f}")
     return 0
 
 

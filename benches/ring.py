@@ -2,7 +2,6 @@
 """Top of band 31 of ring_vco and the bands that place its range, with vtoi, bias and the
 ring's next stages from circuits/ around the cell that signoff gives."""
 import pathlib
-import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -72,8 +71,7 @@ def main():
     check_probes(context["netlist"])
     start = vco.starting_point(context)
     found = figures(sweep(context, start))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found["cpu_s"] = used.ru_utime + used.ru_stime
+    found["cpu_s"] = spice.cpu_seconds()
     for name, value in found.items():
         print(f"{name} = {value:.4g}")
 

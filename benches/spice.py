@@ -1,6 +1,7 @@
 """Runs ngspice decks for the command benches and reads their wrdata output."""
 import os
 import pathlib
+import resource
 import shutil
 import subprocess
 import tomllib
@@ -177,6 +178,15 @@ def run(deck, folder, name="run"):
     if done.returncode != 0 or bad:
         raise SpiceError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}")
     return log
+
+
+def cpu_seconds():
+    """User and system time of this process and of its children that have ended."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def read_wrdata(path, columns):

@@ -289,6 +289,7 @@ def spice_vdd(ctx):
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {spice.cpu_seconds():.0f}")
     except (spice.SpiceError, MeasureError) as error:
         print(f"xo: {error}", file=sys.stderr)
         sys.exit(1)

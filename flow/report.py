@@ -2,6 +2,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -106,6 +107,8 @@ def main():
     print(f"power_slow_mw = {found['power_slow_mw']:.4f}")
     print(f"power_fast_mw = {found['power_fast_mw']:.4f}")
     print(f"wall_s = {found['wall_s']}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(used.ru_utime + used.ru_stime for used in usage):.0f}")
     return 0
 
 

@@ -1,4 +1,6 @@
+import subprocess
 import sys
+import time
 import pathlib
 
 import pytest
@@ -62,3 +64,23 @@ def test_run_gives_the_log(tmp_path):
     log = spice.run("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n",
                     tmp_path)
     assert "v(b) = 7.500000e-01" in log
+
+
+def test_cpu_seconds_counts_a_finished_child():
+    burn = ("import time\nstart = time.process_time()\n"
+            "while time.process_time() - start < 0.4:\n    pass\nprint(time.process_time())")
+    before = spice.cpu_seconds()
+    done = subprocess.run([sys.executable, "-c", burn], capture_output=True, text=True, check=True)
+    spent = float(done.stdout)
+    added = spice.cpu_seconds() - before
+    assert 0.9 * spent <= added <= 1.5 * spent + 0.2
+
+
+def test_cpu_seconds_counts_this_process():
+    before = spice.cpu_seconds()
+    start = time.process_time()
+    while time.process_time() - start < 0.3:
+        pass
+    spent = time.process_time() - start
+    added = spice.cpu_seconds() - before
+    assert 0.9 * spent <= added <= 1.5 * spent
