@@ -51,7 +51,7 @@ WIRES = {"ref_loop": "20f", "fb_clk": "20f", "up": "5f", "dn": "5f", "vctrl": "3
 def tuning_fit(corner, band, degree=4):
     """Polynomial in vctrl, GHz, through the band's table points, of the highest degree up to
     `degree` that rises over the whole table. Returns five coefficients from the constant up."""
-    points = corner.points(band)
+    points = corner.table(band)
     voltages = np.array([v for v, _ in points])
     frequencies = np.array([f for _, f in points]) / 1e9
     grid = np.linspace(voltages[0], voltages[-1], 200)
@@ -297,6 +297,11 @@ def transistor_deck(context, band, vctrl, state, enable_at, stop):
              ".options method=trap vntol=1e-5 abstol=1e-10",
              ".control",
              "save v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) v(xdut.xlf.vcap) v(xdut.i_p) v(xdut.i_n)",
+             # gmin stepping fails on the whole deck before source stepping finds its point,
+             # so the transient goes straight to source stepping. The option is set here and
+             # not in .options, because the first deck of the staged operating point needs
+             # gmin stepping.
+             "option gminsteps=0",
              f"tran {loop_whole.STEP} {stop:.9g} 0 {loop_whole.STEP}",
              "wrdata cycles.txt v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) v(xdut.xlf.vcap) "
              "v(xdut.i_p) v(xdut.i_n)",

@@ -230,9 +230,10 @@ def fitted_corner(ctx):
     """The model's corner from the block benches, run here while the whole deck runs. The
     comparison reads band BAND alone, so the divider runs once, above that band's top."""
     bench = model_bench()
-    corner = bench.fit(ctx, False, divider_ghz=bench.LOOP_DIVIDER_GHZ)
-    bench.measure_bands(ctx, corner, [BAND])
-    bench.divider_above_band(ctx, corner, BAND)
+    local = bench.own_folder(ctx, "fit")
+    corner = bench.fit(local, False, divider_ghz=bench.LOOP_DIVIDER_GHZ)
+    bench.measure_bands(local, corner, [BAND])
+    bench.divider_above_band(local, corner, BAND)
     return corner
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Phase-domain model fitted to the block benches at one corner: bandwidth, peaking, relock,
-calibration and cold lock."""
+calibration, cold lock and jitter. With `loop`, the loop bench on the rate-3 band instead."""
 import argparse
 import concurrent.futures
 import contextlib
@@ -8,7 +8,6 @@ import io
 import math
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -17,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 # the package is imported before the benches, which put benches/ (and this file) first on the path
 from model import linear, scenarios, search  # noqa: E402
-from model.params import BAND_COUNT, CASES, RATES, TRIMS, Corner, MissingBand  # noqa: E402
+from model.params import BAND_COUNT, CASES, KAPPA_PLAN, RATES, TRIMS, Corner, MissingBand, MissingLevel  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import charge_pump  # noqa: E402
@@ -32,6 +31,13 @@ CASE_COMMAND = "python3 benches/model.py --write-case"
 CASE_PARTS = 4
 SEARCH_PARTS = 4
 DIVIDER_SWEEP_GHZ = (2.8, 3.2, 3.6, 4.0, 4.4, 4.8, 5.2)
+LOOP_DIVIDER_GHZ = DIVIDER_SWEEP_GHZ[0]
+
+# A run that reads one band runs the divider once, above that band's top by this margin, the
+# first divider's own design margin. The fitted ring's divider starts to fail a few percent
+# under its fmax, so a closer limit would move the run.
+DIVIDER_MARGIN = 1.1
+
 COUNTER_MHZ = 400
 PUMP_LEVEL = 0.6
 RELOCK_RUN_S = 10e-6
@@ -61,7 +67,14 @@ def supplies(context):
     return float(spice.corner(context["corner"])["vdd"])
 
 
-def sweep_in_parts(context, bands, start, parts):
+def own_folder(context, name):
+    """The context with a folder of its own for one thread. spice.run writes .spiceinit into
+    its folder before every run, and an ngspice that starts in the same folder meanwhile can
+    read it empty and run without the kit's device models."""
+    return dict(context, folder=context["folder"] / name)
+
+
+def sweep_in_parts(context, bands, start, parts, levels=None):
     """vco.sweep over the bands split into interleaved parts, each part in its own thread
     and so its own ngspice process; the results are the same as one sweep's."""
     bands = sorted(bands)
@@ -69,7 +82,8 @@ def sweep_in_parts(context, bands, start, parts):
     if not chunks:
         return {}
     with concurrent.futures.ThreadPoolExecutor(len(chunks)) as pool:
-        done = list(pool.map(lambda chunk: vco.sweep(context, chunk, start=start), chunks))
+        done = list(pool.map(lambda chunk: vco.sweep(own_folder(context, f"vco_part{chunk[0]}"), chunk,
+                                                     start=start, levels=levels), chunks))
     return {band: found[band] for found in done for band in found}
 
 
@@ -80,33 +94,79 @@ def idle_cores(limit=SEARCH_PARTS):
     return max(1, min(limit, int(idle)))
 
 
-def measure_each(context, bands, start, workers):
-    """vco.sweep of each band alone, in up to `workers` threads and so ngspice processes."""
-    bands = sorted(bands)
+def sized_from(corner, band, levels):
+    """The previous band that vco.measure_band sizes a run from: the band nearest to this one
+    that is measured at vref, with the plan's tuning slope at the other levels. None while
+    no band is measured at vref."""
+    at_vref = {other: frequency for other, points in corner.bands.items()
+               for level, frequency in points if level == corner.vref}
+    if not at_vref:
+        return None
+    nearest = min(at_vref, key=lambda other: (abs(other - band), other))
+    return nearest, [{"frequency": at_vref[nearest] * max(0.6, 1 + KAPPA_PLAN * (level - corner.vref))}
+                     for level in levels]
+
+
+def measure_each(context, wanted, start, workers, corner=None):
+    """Each band alone at its own levels ({band: levels}), in up to `workers` threads and so
+    ngspice processes.
+
+    Without a previous band, vco sizes a run from a wide guess, so a lone band's run is about
+    a fifth longer than a run of the vco sweep at slow, and more at typical. Each run is sized
+    instead from the nearest band that the corner holds at vref, as the sweep sizes a band
+    from the one before it."""
+    bands = sorted(wanted)
     if not bands:
         return {}
+    previous = {band: None if corner is None else sized_from(corner, band, wanted[band]) for band in bands}
     with concurrent.futures.ThreadPoolExecutor(max(1, min(workers, len(bands)))) as pool:
-        done = list(pool.map(lambda band: vco.sweep(context, [band], start=start), bands))
-    return {band: found[band] for found in done for band in found}
+        done = list(pool.map(lambda band: vco.measure_band(own_folder(context, f"vco_band{band}"), band,
+                                                           previous[band], start, wanted[band]), bands))
+    return dict(zip(bands, done))
 
 
-def measure_bands(context, corner, bands, parts=1, each=False):
+def measure_levels(context, corner, asked, parts=1, each=True):
+    """Measures each band of `asked` ({band: levels}) at the levels that its table lacks and
+    returns how many points were added."""
+    wanted = {}
+    for band, levels in asked.items():
+        held = {v for v, _ in corner.bands.get(band, [])}
+        missing = tuple(level for level in levels if level not in held)
+        if missing:
+            wanted[band] = missing
+    if not wanted:
+        return 0
+
     # the vco sweep solves its starting point in stages (about 20 s), so it is solved once
-    # here and reused for every band that the searches ask for
-    if hasattr(vco, "starting_point") and hasattr(vco, "sweep"):
-        key = str(context["folder"])
-        if key not in STARTS:
-            STARTS[key] = vco.starting_point(context)
-        if each:
-            found = measure_each(context, bands, STARTS[key], parts)
-        else:
-            found = sweep_in_parts(context, bands, STARTS[key], parts)
-        table = {band: [(point["control"], point["frequency"]) for point in points]
-                 for band, points in found.items()}
+    # here and reused for every band
+    key = str(context["folder"])
+    if key not in STARTS:
+        STARTS[key] = vco.starting_point(context)
+    if each:
+        found = measure_each(context, wanted, STARTS[key], parts, corner)
     else:
-        table = vco.table(context, bands=sorted(bands))
-    for band, points in table.items():
-        corner.bands[band] = sorted((float(v), float(f)) for v, f in points)
+        found = {}
+        for levels in set(wanted.values()):
+            group = [band for band in wanted if wanted[band] == levels]
+            found |= sweep_in_parts(context, group, STARTS[key], parts, levels)
+
+    for band, points in found.items():
+        table = dict(corner.bands.get(band, []))
+        table.update((float(point["control"]), float(point["frequency"])) for point in points)
+        corner.bands[band] = sorted(table.items())
+    return sum(len(levels) for levels in wanted.values())
+
+
+def measure_bands(context, corner, bands, parts=1, each=False, levels=None):
+    """The bands at the given control levels, or at every level of the vco bench."""
+    levels = vco.controls(context) if levels is None else tuple(levels)
+    return measure_levels(context, corner, {band: levels for band in bands}, parts, each)
+
+
+def levels_for(context, corner, missing):
+    """A band that a search counts is measured at vref, where the preset holds vctrl. One
+    whose curve is needed is measured at every level that it lacks."""
+    return vco.controls(context) if isinstance(missing, MissingLevel) else (corner.vref,)
 
 
 def with_missing_bands(context, corner, function, *arguments):
@@ -115,7 +175,8 @@ def with_missing_bands(context, corner, function, *arguments):
         try:
             return function(*arguments)
         except MissingBand as missing:
-            measure_bands(context, corner, [missing.band])
+            if not measure_levels(context, corner, {missing.band: levels_for(context, corner, missing)}):
+                raise
 
 
 def all_with_missing_bands(context, corner, jobs):
@@ -124,16 +185,18 @@ def all_with_missing_bands(context, corner, jobs):
     up to SEARCH_PARTS."""
     done = {}
     while len(done) < len(jobs):
-        missing = set()
+        asked, misses = {}, []
         for key, (function, *arguments) in jobs.items():
             if key in done:
                 continue
             try:
                 done[key] = function(*arguments)
             except MissingBand as miss:
-                missing.add(miss.band)
-        if missing:
-            measure_bands(context, corner, missing, parts=idle_cores(), each=True)
+                levels = levels_for(context, corner, miss)
+                asked[miss.band] = tuple(sorted(set(asked.get(miss.band, ())) | set(levels)))
+                misses.append(miss)
+        if misses and not measure_levels(context, corner, asked, parts=idle_cores()):
+            raise misses[0]
     return {key: done[key] for key in jobs}
 
 
@@ -175,17 +238,28 @@ def counter_delay(context, vdd):
     return float(np.mean(delays))
 
 
-def divider_limit(context):
-    """Highest frequency of the sweep up to which the first CML divider divides exactly."""
+def divides(context, gigahertz):
+    """Whether the first CML divider divides exactly at this input frequency."""
     local = dict(context)
     if not os.environ.get("SIGNOFF_NETLIST"):
         local["netlist"] = (ROOT / "circuits" / "cml_div2.spice").read_text()
+    text, nodes = cml_div2.deck(local, gigahertz * 1e9)
+    folder = context["folder"] / f"model_divider_{gigahertz:.1f}"
+    spice.run(text, folder, "cml_div2")
+    return cml_div2.measure(folder, gigahertz * 1e9, nodes)["ok"]
+
+
+def one_divider_run(gigahertz):
+    return (f"cml_div2 deck at {gigahertz} GHz only, which divides; the real limit lies higher "
+            f"and is not sought, because the run reads one band, whose table ends below "
+            f"{gigahertz / DIVIDER_MARGIN:.3g} GHz")
+
+
+def divider_limit(context):
+    """Highest frequency of the sweep up to which the first CML divider divides exactly."""
     passing = None
     for gigahertz in DIVIDER_SWEEP_GHZ:
-        text, nodes = cml_div2.deck(local, gigahertz * 1e9)
-        folder = context["folder"] / f"model_divider_{gigahertz:.1f}"
-        spice.run(text, folder, "cml_div2")
-        if not cml_div2.measure(folder, gigahertz * 1e9, nodes)["ok"]:
+        if not divides(context, gigahertz):
             break
         passing = gigahertz
     if passing is None:
@@ -193,15 +267,31 @@ def divider_limit(context):
     return passing * 1e9
 
 
-def fit(context, every_band):
+def fit(context, every_band, divider_ghz=None):
     """The corner's parameters, each from a block bench run here at this corner. Bands are
-    measured as the searches ask for them unless every_band is set."""
+    measured as the searches ask for them unless every_band is set. With divider_ghz the
+    divider is run at that frequency alone instead of swept, and its limit is set there."""
     vdd = supplies(context)
-    up, down, leakage = pump_currents(context, vdd)
-    timing = run_bench(pfd.main)
-    network = run_bench(loop_filter.main)
-    delay = counter_delay(context, vdd)
-    fmax = divider_limit(context)
+
+    def dividers():
+        if divider_ghz is None:
+            return divider_limit(context), ("cml_div2 deck swept from 2.8 GHz in 0.4 GHz steps, "
+                                            "last frequency that divides")
+        if not divides(context, divider_ghz):
+            raise ValueError(f"the first divider fails at {divider_ghz} GHz")
+        return divider_ghz * 1e9, one_divider_run(divider_ghz)
+
+    # The counter and divider runs go on beside the pfd bench, the longest run of the fit.
+    # Nothing that they call may print, because the benches' printed figures are captured
+    # meanwhile.
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        counter = pool.submit(counter_delay, context, vdd)
+        divider_run = pool.submit(dividers)
+        up, down, leakage = pump_currents(context, vdd)
+        timing = run_bench(pfd.main)
+        network = run_bench(loop_filter.main)
+        delay = counter.result()
+        fmax, divider = divider_run.result()
     corner = Corner(
         name=context["corner"], vdd=vdd, bands={}, icp_up_a=up, icp_down_a=down,
         leakage_a=leakage, reset_s=timing["reset_ps"] * 1e-12,
@@ -209,12 +299,15 @@ def fit(context, every_band):
         r_ohm=network["r_kohm"] * 1e3, c_f=network["c_pf"] * 1e-12, c2_f=network["c2_pf"] * 1e-12,
         divider_delay_s=delay, divider_fmax_hz=fmax,
         sources={
-            "bands": "vco.table, the ring with its real loads",
+            "bands": ("vco.sweep, the ring with its real loads, every band at every level" if every_band
+                      else "vco.measure_band, the ring with its real loads; a band that a search only "
+                           "counts at vref, where the preset holds vctrl, and any other band from 0 V "
+                           "to the window's top, and at vdd where a run reaches above it"),
             "pump": f"charge_pump dc deck at {PUMP_LEVEL} V, every trim; leakage is the off current into vctrl",
             "pfd": "pfd bench: reset_ps and deadzone_ps",
             "filter": "loop_filter bench: r, c and c2 fitted to the simulated impedance",
             "divider_delay": f"cmos_div clock-to-out at {COUNTER_MHZ} MHz, mean of the four moduli, from div4_clk",
-            "divider_fmax": "cml_div2 deck swept from 2.8 GHz in 0.4 GHz steps, last frequency that divides",
+            "divider_fmax": divider,
             "preset": "preset_ohm is vref's 500 ohm source and the capacitor switch; not measured",
         })
     if every_band:
@@ -224,12 +317,20 @@ def fit(context, every_band):
     return corner
 
 
-def rate_figures(context, corner):
+def searched_bands(context, corner):
+    """The four band searches, each visited band measured at vref only, then each stored band
+    from 0 V to the window's top. Lock and gain read the window, and relock pulls vctrl
+    under 0.35 V at every corner. vdd is measured later for a band whose run reaches it."""
     searches = all_with_missing_bands(
         context, corner, {rate: (search.search, corner, n) for rate, n in RATES.items()})
+    stored = {found[0] for found in searches.values()}
+    levels = [level for level in vco.controls(context) if level <= vco.WINDOW[-1]]
+    measure_bands(context, corner, stored, parts=idle_cores(), each=True, levels=levels)
+    return searches
+
+
+def rate_figures(corner, searches):
     bands = {rate: found[0] for rate, found in searches.items()}
-    neighbours = {b for found in searches.values() for b in (found[0] - 1, found[0] + 1) if 0 <= b < BAND_COUNT}
-    measure_bands(context, corner, neighbours - set(corner.bands), parts=idle_cores(), each=True)
     rows = {}
     for rate, n in RATES.items():
         band, count, fail = searches[rate]
@@ -300,20 +401,7 @@ def print_result(result, default_name):
         print(f"{default_name} = {result:.4g}")
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("part", nargs="?", choices=["loop"])
-    parser.add_argument("--write-case", action="store_true")
-    arguments = parser.parse_args()
-
-    context = spice.context()
-    corner = fit(context, arguments.write_case)
-    # the case holds the fitted corner with every band, which the later runs don't change
-    if arguments.write_case:
-        if corner.name != "typical":
-            raise ValueError("the stated case is written from the typical corner only")
-        corner.to_json(CASES / "corner_typical.json",
-                       generated_by=f"{CASE_COMMAND} (generated by the model bench at typical; not edited by hand)")
+def print_corner(corner):
     print(f"icp_up_ua = {corner.icp_up(3) * 1e6:.4g}")
     print(f"icp_dn_ua = {corner.icp_down(3) * 1e6:.4g}")
     print(f"leakage_na = {corner.leakage_a * 1e9:.4g}")
@@ -324,22 +412,102 @@ def main():
     print(f"divider_delay_ps = {corner.divider_delay_s * 1e12:.4g}")
     print(f"divider_fmax_ghz = {corner.divider_fmax_hz / 1e9:.4g}")
 
-    report(corner, rate_figures(context, corner))
+
+def print_bands(corner):
     print(f"bands_measured = {len(corner.bands)}")
+    print(f"bands_tabled = {sum(len(points) > 1 for points in corner.bands.values())}")
+
+
+def model_bench(context, write_case):
+    used = spice.cpu_seconds()
+    corner = fit(context, write_case)
+    # the case holds the fitted corner with every band, which the later runs don't change
+    if write_case:
+        if corner.name != "typical":
+            raise ValueError("the stated case is written from the typical corner only")
+        corner.to_json(CASES / "corner_typical.json",
+                       generated_by=f"{CASE_COMMAND} (generated by the model bench at typical; not edited by hand)")
+    print_corner(corner)
+    stages = {"fit": spice.cpu_seconds() - used}
+
+    used = spice.cpu_seconds()
+    searches = searched_bands(context, corner)
+    stages["bands"] = spice.cpu_seconds() - used
+    print_bands(corner)
+
+    used = spice.cpu_seconds()
+    report(corner, with_missing_bands(context, corner, rate_figures, corner, searches))
     corner.to_json(context["folder"] / f"corner_{corner.name}.json", generated_by="python3 benches/model.py")
+    cold_lock(context, corner)
+    stages["scenarios"] = spice.cpu_seconds() - used
 
-    # the loop bench needs the fitted corner only; cold lock and jitter are the model bench's rows
-    if arguments.part != "loop":
-        from model import jitter
-        cold_lock(context, corner)
-        print_result(with_missing_bands(context, corner, jitter.estimate, context, corner), "jitter_ps")
+    from model import jitter
+    used = spice.cpu_seconds()
+    print_result(with_missing_bands(context, corner, jitter.estimate, context, corner), "jitter_ps")
+    stages["jitter"] = spice.cpu_seconds() - used
+    return stages
+
+
+def divider_above_band(context, corner, band):
+    """Top of the band's table, which the divider must clear by DIVIDER_MARGIN. When the limit
+    set so far lies lower, the first sweep frequency that clears it is run instead."""
+    top = max(frequency for _, frequency in corner.table(band))
+    if DIVIDER_MARGIN * top <= corner.divider_fmax_hz:
+        return top
+    higher = [gigahertz for gigahertz in DIVIDER_SWEEP_GHZ if gigahertz * 1e9 >= DIVIDER_MARGIN * top]
+    if not higher or not divides(context, higher[0]):
+        raise ValueError(f"band {band} reaches {top / 1e9:.3f} GHz, and the first divider does not "
+                         f"divide at {DIVIDER_MARGIN} times that")
+    corner.divider_fmax_hz = higher[0] * 1e9
+    corner.sources["divider_fmax"] = one_divider_run(higher[0])
+    return top
+
+
+def loop_bench(context):
+    """The loop bench's runs read the pump, PFD, filter and counter, and the rate-3 band with
+    its search; the other rates and the scenarios are the model bench's."""
+    import loop_run
+
+    used = spice.cpu_seconds()
+    corner = fit(context, False, divider_ghz=LOOP_DIVIDER_GHZ)
+    print_corner(corner)
+    stages = {"fit": spice.cpu_seconds() - used}
+
+    used = spice.cpu_seconds()
+    band, count, _ = all_with_missing_bands(
+        context, corner, {loop_run.RATE: (search.search, corner, loop_run.N)})[loop_run.RATE]
+    measure_bands(context, corner, [band], parts=idle_cores(), each=True)
+    top = divider_above_band(context, corner, band)
+    stages["bands"] = spice.cpu_seconds() - used
+    print(f"band_rate{loop_run.RATE} = {band}")
+    print(f"count_rate{loop_run.RATE} = {count}")
+    print(f"band_top_ghz = {top / 1e9:.4g}")
+    print_bands(corner)
+    corner.to_json(context["folder"] / f"corner_{corner.name}.json",
+                   generated_by="python3 benches/model.py loop")
+
+    used = spice.cpu_seconds()
+    print_result(with_missing_bands(context, corner, loop_run.measure, context, corner), "loop")
+    stages["loop"] = spice.cpu_seconds() - used
+    return stages
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("part", nargs="?", choices=["loop"])
+    parser.add_argument("--write-case", action="store_true")
+    arguments = parser.parse_args()
+    if arguments.part == "loop" and arguments.write_case:
+        parser.error("the case is written by the model bench")
+
+    context = spice.context()
+    if arguments.part == "loop":
+        stages = loop_bench(context)
     else:
-        import loop_run
-        print_result(with_missing_bands(context, corner, loop_run.measure, context, corner), "loop")
-
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime:.4g}")
+        stages = model_bench(context, arguments.write_case)
+    for name, value in stages.items():
+        print(f"{name}_cpu_s = {value:.4g}")
+    print(f"cpu_s = {spice.cpu_seconds():.4g}")
 
 
 if __name__ == "__main__":

@@ -167,8 +167,11 @@ def read_noise(path):
 def contributions(found):
     """Output density of each device instance, summed over its own noise sources."""
     names = [name for name in found if name.startswith("onoise_") and name != "onoise_spectrum"]
-    totals = [name for name in names if not any(name != other and name.startswith(other + "_")
-                                               for other in names)]
+    # a source's name is its device's name and a suffix, so a name is a device total unless
+    # a shorter name ends where one of its underscores begins
+    known = set(names)
+    totals = [name for name in names
+              if not any(name[:k] in known for k, letter in enumerate(name) if letter == "_")]
     grouped = {}
     for name in totals:
         path = name[len("onoise_"):].split(".")

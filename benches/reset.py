@@ -91,7 +91,7 @@ def main():
     print(f"unknown_outputs = {unknown}")
     print(f"outputs_checked = {checked}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(used.ru_utime + used.ru_stime for used in usage):.0f}")
+    print(f"cpu_s = {sum(used.ru_utime + used.ru_stime for used in usage):.2f}")
     return 0
 
 

@@ -3,7 +3,6 @@
 as in the top level."""
 import csv
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -17,8 +16,11 @@ import vco_measure  # noqa: E402
 WINDOW = (0.35, 0.6, 0.85)
 BANDS = range(32)
 TARGET = 1.6e9
-SKIP = 2
-CYCLES = 6
+# one skipped and four measured cycles a level, four being the least that the divider count
+# takes (five ring edges after the start). Against two skipped and six measured, bands 0, 8,
+# 16, 24 and 31 moved by at most 0.088% at any level (fast, band 31 at vdd).
+SKIP = 1
+CYCLES = 4
 STEPS_PER_CYCLE = 50
 
 # steps above about 12 ps end in "timestep too small" on a ring hbt once the real loads are
@@ -28,6 +30,11 @@ LONGEST_STEP = 10e-12
 # the re-centring); such a band runs again at each of these steps in turn
 RETRY_STEPS = (8e-12, 5e-12)
 HYSTERESIS = 0.05
+
+# at slow the direct solve of every operating point fails after 100 iterations that cost as
+# much as the source stepping which then finds it, so where the starting band's does, the
+# sweep's runs go straight to source stepping
+NO_DIRECT = ".options noopiter"
 
 # run length and step are sized from the expected frequency, with room for a ring this much
 # slower or faster than expected
@@ -144,7 +151,9 @@ def band_runs(band, levels, frequencies, longest=LONGEST_STEP):
 def measure_point(path, vddh):
     time, columns = spice.read_wrdata(path, 4 + len(HBT_NODES))
     ring, divided, supply_current, output = columns[:4]
-    edges = vco_measure.rising_crossings(time, ring)
+    # the kick can leave a rising crossing or two within a few ps of zero at fast, so the
+    # skipped cycles are counted on edges with hysteresis
+    edges = vco_measure.counted_edges(time, ring, HYSTERESIS)
     if edges.size <= SKIP:
         raise ValueError(f"{path.name}: {edges.size} ring edges, the ring does not run")
     start = edges[SKIP]
@@ -160,7 +169,8 @@ def measure_point(path, vddh):
 
 
 def starting_point(context, band=16):
-    """Node voltages of one band at 0.6 V, as .nodeset lines for every run of the sweep.
+    """Node voltages of one band at 0.6 V, as .nodeset lines for every run of the sweep,
+    followed by NO_DIRECT where the direct solve fails from them.
 
     Source stepping alone fails on this deck at slow and at some bands at fast, so the point
     is solved once in stages (bias as a stand-in, then bias alone, then the whole deck, with
@@ -168,18 +178,33 @@ def starting_point(context, band=16):
     text = deck(context, band, "op").replace(" gminsteps=0", "")
     solved = loop_whole.with_operating_point(context, text, context["netlist"], context["folder"],
                                              "vco_start", "xbias.")
-    return [line for line in solved.splitlines() if line.startswith(".nodeset")]
+    nodeset = [line for line in solved.splitlines() if line.startswith(".nodeset")]
+
+    log = spice.run(deck(context, band, "op", start=nodeset), context["folder"], "vco_start_direct")
+    if "source stepping" in log.lower():
+        return nodeset + [NO_DIRECT]
+    return nodeset
+
+
+def unsolved(error, log):
+    """Whether a failed run found no operating point, from the error or the run's log."""
+    text = (str(error) + (log.read_text() if log.exists() else "")).lower()
+    return "source stepping failed" in text or "operating point could not" in text
 
 
 def stalled(error, log):
-    """Whether a failed run stopped on its time step, from the error or the run's log."""
+    """Whether a failed run stopped on its time step, from the error or the run's log.
+
+    A run that found no operating point also reports a time step too small, from the
+    transient that ngspice tries last for the point, and a shorter step does not help it."""
     text = str(error) + (log.read_text() if log.exists() else "")
-    return "timestep too small" in text.lower()
+    return "timestep too small" in text.lower() and not unsolved(error, log)
 
 
 def run_band(context, band, levels, frequencies, start):
     """One ngspice run of the band's levels; a run that stalls on its time step is made
-    again at each of RETRY_STEPS, and any other failure, or a stall at the last, is raised."""
+    again at each of RETRY_STEPS, a run without the direct solve that finds no operating
+    point is made again with it, and any other failure, or a stall at the last, is raised."""
     steps = (LONGEST_STEP, *RETRY_STEPS)
     for attempt, longest in enumerate(steps):
         name = f"vco_band{band}" if attempt == 0 else f"vco_band{band}_retry{attempt}"
@@ -187,7 +212,13 @@ def run_band(context, band, levels, frequencies, start):
         try:
             return spice.run(text, context["folder"], name)
         except spice.SpiceError as error:
-            if not stalled(error, context["folder"] / f"{name}.log") or attempt == len(steps) - 1:
+            log = context["folder"] / f"{name}.log"
+            if NO_DIRECT in start and unsolved(error, log):
+                print(f"{context['corner']}: band {band} found no operating point by source "
+                      "stepping alone, run again with the direct solve first", file=sys.stderr)
+                direct = [line for line in start if line != NO_DIRECT]
+                return run_band(context, band, levels, frequencies, direct)
+            if not stalled(error, log) or attempt == len(steps) - 1:
                 raise
             print(f"{context['corner']}: band {band} stalled at {longest * 1e12:.0f} ps steps, "
                   f"run again at {steps[attempt + 1] * 1e12:.0f} ps", file=sys.stderr)
@@ -314,8 +345,7 @@ def main():
 
     figures = summary(results)
     figures |= measure_enable(context, figures["band_1g6"], start=start)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = used.ru_utime + used.ru_stime
+    figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"{context['corner']}: table in {path}", file=sys.stderr)

@@ -6,7 +6,7 @@ import random
 
 import numpy as np
 
-from .params import RATES
+from .params import LEVEL_TOLERANCE, RATES
 
 INPUTS = ("band", "n", "trim", "preset", "pfd_en", "pump_off", "standby", "xtal_en")
 PHASE_TOLERANCE = 1e-9
@@ -272,9 +272,13 @@ class Loop:
 
     def _segment(self, vctrl):
         """Frequency line (v0, f0, slope) of the table piece that holds vctrl, scaled."""
-        points = self.corner.bands[self._band]
-        voltages = [v for v, _ in points]
+        # a band measured over part of the range holds only while vctrl stays inside it
+        points = self.corner.table(self._band, vctrl)
         scale = self._ring_scale
+        if len(points) == 1:
+            (level, frequency), = points
+            return level, scale * frequency, 0.0, (level - LEVEL_TOLERANCE, level + LEVEL_TOLERANCE)
+        voltages = [v for v, _ in points]
         if vctrl <= voltages[0]:
             return voltages[0], scale * points[0][1], 0.0, (-math.inf, voltages[0])
         if vctrl >= voltages[-1]:

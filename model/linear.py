@@ -40,7 +40,10 @@ def lock_vctrl(corner, band, n):
     points = corner.points(band)
     for (v0, f0), (v1, f1) in zip(points, points[1:]):
         if min(f0, f1) <= target <= max(f0, f1) and f1 != f0:
-            return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+            vctrl = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+            corner.table(band, vctrl)
+            return vctrl
+    points = corner.table(band)
     return points[0][0] if target < points[0][1] else points[-1][0]
 
 

@@ -13,11 +13,26 @@ BAND_COUNT = 32
 TRIMS = range(8)
 KAPPA_PLAN = 0.4
 
+# A band measured at one level answers only this close to it. The preset holds vctrl at
+# vref within a few microvolts while a search counts, and 0.1 mV moves a count by under 0.01.
+LEVEL_TOLERANCE = 1e-4
+
 
 class MissingBand(KeyError):
     def __init__(self, band, corner):
         super().__init__(f"band {band} is not in the {corner} table")
         self.band = band
+
+
+class MissingLevel(MissingBand):
+    """A band of the table is measured at one level only and is asked about another."""
+
+    def __init__(self, band, corner, level=None):
+        wanted = "its whole table" if level is None else f"{level:.6g} V"
+        KeyError.__init__(self, f"band {band} of the {corner} table is measured at one level "
+                                f"only, and {wanted} is needed")
+        self.band = band
+        self.level = level
 
 
 @dataclasses.dataclass
@@ -46,8 +61,8 @@ class Corner:
         self.bands = {int(band): sorted((float(v), float(f)) for v, f in points)
                       for band, points in self.bands.items()}
         for band, points in self.bands.items():
-            if len(points) < 2:
-                raise ValueError(f"band {band} has fewer than two points")
+            if not points:
+                raise ValueError(f"band {band} has no points")
             voltages = [v for v, _ in points]
             if len(set(voltages)) != len(voltages):
                 raise ValueError(f"band {band} repeats a control voltage")
@@ -75,8 +90,28 @@ class Corner:
             raise MissingBand(band, self.name)
         return self.bands[band]
 
-    def frequency(self, band, vctrl):
+    def table(self, band, vctrl=None):
+        """The band's points. Without vctrl the whole curve from 0 to vdd is needed. With
+        vctrl only the piece that holds it is, so a band measured over part of that range
+        is refused from its open end on, and one measured at one level is refused beyond
+        LEVEL_TOLERANCE of it."""
         points = self.points(band)
+        low, high = points[0][0], points[-1][0]
+        if len(points) == 1:
+            if vctrl is None or abs(vctrl - low) > LEVEL_TOLERANCE:
+                raise MissingLevel(band, self.name, vctrl)
+            return points
+        open_low = low > LEVEL_TOLERANCE
+        open_high = high < self.vdd - LEVEL_TOLERANCE
+        if vctrl is None:
+            if open_low or open_high:
+                raise MissingLevel(band, self.name)
+        elif (open_low and vctrl <= low) or (open_high and vctrl >= high):
+            raise MissingLevel(band, self.name, vctrl)
+        return points
+
+    def frequency(self, band, vctrl):
+        points = self.table(band, vctrl)
         voltages = [v for v, _ in points]
         if vctrl <= voltages[0]:
             return points[0][1]
@@ -88,7 +123,9 @@ class Corner:
 
     def kvco(self, band, vctrl):
         """Slope of the table at vctrl in Hz/V; at a table point, the mean of both sides."""
-        points = self.points(band)
+        points = self.table(band, vctrl)
+        if len(points) == 1:
+            raise MissingLevel(band, self.name)
         slopes = [(f1 - f0) / (v1 - v0) for (v0, f0), (v1, f1) in zip(points, points[1:])]
         voltages = [v for v, _ in points]
         if vctrl < voltages[0] or vctrl > voltages[-1]:

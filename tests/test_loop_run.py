@@ -199,6 +199,11 @@ def test_fit_fails_on_a_falling_band():
         loop_run.tuning_fit(corner(points), 20)
 
 
+def test_fit_refuses_a_band_counted_at_vref_alone():
+    with pytest.raises(params.MissingLevel):
+        loop_run.tuning_fit(corner([(0.6, 1.6e9)]), 20)
+
+
 def test_settling_deck_carries_the_fit_and_the_divider_limit():
     found = corner()
     coefficients = loop_run.tuning_fit(found, 20)
@@ -350,3 +355,13 @@ def test_alignment_corrects_vctrl_and_aims_at_the_first_whole_cycle():
     after = (warm["edges"] - plan["restart"]) % warm["period"]
     wanted = (plan["aim"] + 50e-12 - plan["lag"]) % warm["period"]
     assert np.min(np.abs(after - wanted)) < 1e-15
+
+
+def test_transistor_deck_skips_gmin_stepping_in_its_transient_alone():
+    context = {"header": "* header", "netlist": "* cells"}
+    state = {"vcs0": 1.0, "is0": 1e-3, "nodes": {"xin": 1.4}}
+    lines = loop_run.transistor_deck(context, 25, 0.6, state, 20e-9, 60e-9).splitlines()
+    control = lines.index(".control")
+    assert not any("gminsteps" in line for line in lines[:control])
+    option = lines.index("option gminsteps=0")
+    assert control < option < next(k for k, line in enumerate(lines) if line.startswith("tran "))

@@ -7,8 +7,8 @@ import pytest
 from scipy.integrate import solve_ivp
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from model import events, scenarios  # noqa: E402
-from model.params import Corner  # noqa: E402
+from model import events, scenarios, search  # noqa: E402
+from model.params import LEVEL_TOLERANCE, Corner, MissingBand, MissingLevel  # noqa: E402
 
 BAND = 21
 
@@ -270,3 +270,63 @@ def test_stated_reference_refuses_a_garbled_list():
     loop.run_until(5e-9)
     with pytest.raises(ValueError):
         loop.reference_edges([1e-9, 21e-9])
+
+
+def counted_at_vref(corner, keep=()):
+    """The corner with every band but `keep` measured at vref alone."""
+    bands = {band: (points if band in keep else [(0.6, corner.frequency(band, 0.6))])
+             for band, points in corner.bands.items()}
+    return Corner(**{**corner.__dict__, "bands": bands})
+
+
+def test_searches_on_bands_counted_at_vref_find_the_same():
+    corner = Corner.plan()
+    counted = counted_at_vref(corner)
+    for n in (20, 24, 28, 32):
+        assert search.search(counted, n) == search.search(corner, n)
+    slow = Corner.plan(scale=0.8)
+    for n in (20, 32):
+        assert search.search(counted_at_vref(slow), n) == search.search(slow, n)
+
+
+def test_ring_on_a_band_counted_at_vref_runs_at_its_point_under_preset():
+    corner = counted_at_vref(Corner.plan())
+    loop = events.Loop(corner, rate=3)
+    loop.set_inputs(band=BAND, preset=True, pfd_en=False, pump_off=True)
+    loop.run_until(2e-6)
+    assert abs(loop.vctrl - 0.6) < LEVEL_TOLERANCE
+    assert loop.ring_hz == corner.frequency(BAND, 0.6)
+
+
+def test_lock_on_a_band_counted_at_vref_fails_when_vctrl_moves():
+    corner = counted_at_vref(Corner.plan(), keep=(BAND + 1,))
+    with pytest.raises(MissingLevel) as raised:
+        scenarios.locked_loop(corner, 3, BAND)
+    assert raised.value.band == BAND
+    loop = events.Loop(corner, rate=3)
+    loop.set_inputs(band=BAND, n=32)
+    loop.reference(False, 0.0)
+    loop.reference(True, 0.0, 5e-9)
+    loop.set_inputs(pfd_en=True)
+    with pytest.raises(MissingLevel):
+        loop.run_until(2e-6)
+
+
+def test_cold_lock_on_bands_counted_at_vref_needs_the_stored_band_whole():
+    corner = Corner.plan()
+    stored = search.search(corner, 32)[0]
+    whole = scenarios.cold_lock(corner, 3)
+    assert scenarios.cold_lock(counted_at_vref(corner, keep=(stored,)), 3)[0] == whole[0]
+    with pytest.raises(MissingLevel) as raised:
+        scenarios.cold_lock(counted_at_vref(corner), 3)
+    assert raised.value.band == stored
+
+
+def test_a_loop_on_an_unmeasured_band_asks_for_it():
+    corner = Corner.plan()
+    del corner.bands[16]
+    loop = events.Loop(corner, rate=3)
+    loop.set_inputs(preset=True, pfd_en=False, pump_off=True)
+    with pytest.raises(MissingBand) as raised:
+        loop.run_until(1e-6)
+    assert raised.value.band == 16

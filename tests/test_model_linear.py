@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from model import linear  # noqa: E402
-from model.params import Corner  # noqa: E402
+from model.params import Corner, MissingLevel  # noqa: E402
 
 BAND = 21
 
@@ -95,6 +95,15 @@ def test_lock_vctrl_solves_the_table():
     assert linear.lock_vctrl(corner, 0, 32) == 1.2
 
 
+def test_lock_and_gain_refuse_a_band_counted_at_vref_alone():
+    corner = Corner.plan()
+    corner.bands[BAND] = [(0.6, corner.frequency(BAND, 0.6))]
+    with pytest.raises(MissingLevel):
+        linear.lock_vctrl(corner, BAND, 32)
+    with pytest.raises(MissingLevel):
+        linear.loop(corner, 3, band=BAND)
+
+
 def test_noise_transfers_at_their_limits():
     corner = Corner.plan()
     transfers = linear.noise_transfer(corner, 3, band=BAND)
@@ -118,3 +127,17 @@ def test_no_tuning_gain_fails():
     corner = Corner.plan()
     with pytest.raises(ValueError):
         linear.loop(corner, 3, band=BAND, vctrl=1.5)
+
+
+def test_lock_inside_a_band_measured_to_the_window_top():
+    whole = Corner.plan()
+    corner = Corner.plan()
+    corner.bands[BAND] = [point for point in whole.bands[BAND] if point[0] <= 0.85]
+    n = 32
+    assert 0.6 < linear.lock_vctrl(whole, BAND, n) < 0.85
+    assert linear.lock_vctrl(corner, BAND, n) == linear.lock_vctrl(whole, BAND, n)
+    assert linear.loop(corner, 3, band=BAND, vctrl=0.6).kvco_hz == whole.kvco(BAND, 0.6)
+    # a target above the band's frequency at its highest level needs vdd to be measured
+    corner.bands[BAND] = [point for point in whole.bands[BAND] if point[0] <= 0.35]
+    with pytest.raises(MissingLevel):
+        linear.lock_vctrl(corner, BAND, n)

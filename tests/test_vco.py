@@ -357,3 +357,93 @@ def test_a_band_that_stalls_at_every_step_or_fails_otherwise_fails(monkeypatch, 
     with pytest.raises(spice.SpiceError):
         vco.run_band(retry_context(tmp_path), 15, (0.6,), (1.0e9,), ())
     assert names == ["vco_band15"]
+
+
+def sized_run(ratio, divide=2, expected=1.2e9, first_edge=0.95):
+    """A ring at ratio times the expected frequency, its first rising edge first_edge periods
+    in, sampled over the run that band_runs sizes for it, and its output divided by divide."""
+    import re
+    import vco
+    step, stop = map(float, re.search(r"tran (\S+) (\S+)", vco.band_runs(0, (0.6,), (expected,))).groups())
+    time = np.arange(0, stop, step / 2)
+    cycles = ratio * expected * time - first_edge
+    clock = 0.35 * np.sin(2 * np.pi * cycles)
+    divided = 0.3 * np.tanh(8 * np.sin(2 * np.pi * cycles / divide - 0.7))
+    return time, point_columns(time, clock, divided)
+
+
+def test_a_run_holds_the_measured_cycles_at_the_slowest_allowance(tmp_path):
+    import vco
+    time, columns = sized_run(1.001 * vco.SLOWER)
+    write_point(tmp_path / "slowest.txt", time, columns)
+    point = vco.measure_point(tmp_path / "slowest.txt", 2.5)
+    assert point["frequency"] == pytest.approx(1.001 * vco.SLOWER * 1.2e9, rel=1e-4)
+    assert point["count_error"] == 0
+
+    time, columns = sized_run(1.001 * vco.SLOWER, divide=3)
+    write_point(tmp_path / "three.txt", time, columns)
+    assert vco.measure_point(tmp_path / "three.txt", 2.5)["count_error"] > 0
+
+
+def test_a_ring_slower_than_the_allowance_is_refused(tmp_path):
+    import vco
+    time, columns = sized_run(0.95 * vco.SLOWER)
+    write_point(tmp_path / "slower.txt", time, columns)
+    with pytest.raises(ValueError):
+        vco.measure_point(tmp_path / "slower.txt", 2.5)
+
+
+def test_a_band_without_the_direct_solve_runs_again_with_it(monkeypatch, tmp_path):
+    import spice
+    import vco
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) == 1:
+            (folder / f"{name}.log").write_text("Warning: source stepping failed\n"
+                                                "doAnalyses: OP:  Timestep too small\n")
+            raise spice.SpiceError(f"{name}: ngspice failed (1)")
+        return "ok"
+    monkeypatch.setattr(spice, "run", run)
+    start = [".nodeset v(i_p)=2.1", vco.NO_DIRECT]
+    vco.run_band(retry_context(tmp_path), 3, (0.6,), (1.0e9,), start)
+    assert len(decks) == 2
+    assert vco.NO_DIRECT in decks[0] and vco.NO_DIRECT not in decks[1]
+    assert "tran 1e-11 " in decks[1]
+
+    decks.clear()
+    with pytest.raises(spice.SpiceError):
+        vco.run_band(retry_context(tmp_path), 3, (0.6,), (1.0e9,), start[:1])
+    assert len(decks) == 1
+
+
+def test_the_direct_solve_is_skipped_only_where_it_fails(monkeypatch, tmp_path):
+    import loop_whole
+    import spice
+    import vco
+    solved = ".nodeset v(i_p)=2.1\n.nodeset v(i_n)=2.1\n.control\n"
+    monkeypatch.setattr(loop_whole, "with_operating_point", lambda *args: solved)
+    for log, skipped in (("Note: Starting source stepping\nNote: Source stepping completed\n", True),
+                         ("No. of Data Rows : 1\n", False)):
+        monkeypatch.setattr(spice, "run", lambda text, folder, name: log)
+        start = vco.starting_point(retry_context(tmp_path))
+        assert start[:2] == [".nodeset v(i_p)=2.1", ".nodeset v(i_n)=2.1"]
+        assert (vco.NO_DIRECT in start) == skipped
+
+
+def test_rising_crossings_left_by_the_kick_are_not_counted(tmp_path):
+    import re
+    import vco
+    step, stop = map(float, re.search(r"tran (\S+) (\S+)", vco.band_runs(0, (0.6,), (1.2e9,))).groups())
+    time = np.arange(0, stop, step / 2)
+    # a 10 mV wiggle crosses zero upwards twice before the ring swings
+    wiggle = 0.01 * np.sin(2 * np.pi * time / 10e-12)
+    ring = -0.35 * np.sin(2 * np.pi * 1.2e9 * (time - 30e-12))
+    clock = np.where(time < 30e-12, wiggle, ring)
+    divided = 0.3 * np.tanh(8 * np.sin(np.pi * 1.2e9 * (time - 30e-12) - 0.7))
+    assert vco_measure.rising_crossings(time, clock)[1] < 30e-12
+    write_point(tmp_path / "kicked.txt", time, point_columns(time, clock, divided))
+    point = vco.measure_point(tmp_path / "kicked.txt", 2.5)
+    assert point["frequency"] == pytest.approx(1.2e9, rel=1e-4)
+    assert point["count_error"] == 0
