@@ -294,6 +294,25 @@ The divider sweep never failed
    ended at its ceiling. It now climbs in 0.25 GHz steps to 40 GHz, and a sweep that finds no
    failure fails the bench.
 
+The shortened run read a +3% glitch at fast
+   Cause: with one skipped cycle instead of two, the kick left a rising crossing or two within
+   a few ps of zero at fast, so the skipped cycle ended on a false edge and one level read 3%
+   high. Fix: the skipped cycles are counted on edges with a 50 mV hysteresis. With one skipped
+   and four measured cycles, bands 0, 8, 16, 24 and 31 moved by at most 0.088% against two
+   skipped and six measured, at any level (fast, band 31 at vdd, runs by hand).
+
+The direct operating point cost as much as the stepping
+   At slow, every run's direct solve failed after 100 iterations that cost as much as the
+   source stepping that then found the point. Where the starting band's direct solve fails,
+   the sweep's runs set .options noopiter and go straight to source stepping; where it
+   succeeds, they keep it. The enable run (measure_enable) has no such fallback. The
+   self-heating run (make ring-selfheat) now takes the same option and was not run again.
+
+The frequency at high bands depends on the step by 0.3 to 0.5%
+   At fast, band 24 at vdd reads 2.3197 GHz at a 10 ps step and 2.3129 GHz at 7.5 ps. This is
+   inside the range rows' margin and is left open; the bench keeps its step under 10 ps and
+   at 50 points a cycle.
+
 Drawn ring
 ----------
 
@@ -472,6 +491,26 @@ The settling run found no operating point at fast
 The stop time was written with six digits
    The slow ten-cycle run finished and its file was then refused, because the stop written with
    six digits fell short of the one the script asked for. Stops are written with nine digits.
+
+The loop bench repeated the model bench's searches
+   The loop bench re-ran the four band searches, the relock scenarios and the divider sweep,
+   650 to 1525 s of CPU a corner that none of its rows read. It now measures the rate-3 band
+   search and that band's table, with the divider checked at 2.8 GHz, and the pump, PFD,
+   filter and counter; the other searches and scenarios stay in the model bench.
+
+Gmin stepping failed on the whole deck
+   The ten-cycle run's transient spent its first time point in gmin stepping, which fails on
+   the whole transistor deck before source stepping finds the point. The transient sets
+   option gminsteps=0 in its control block, and the staged operating point before it keeps
+   gmin stepping for its first deck.
+
+loop_whole's stop is sized from the model
+   A 1.66 us stop left 1.2 us for a loop that settles in 0.39 us, for 166,037 points. The stop
+   is 1.0 us, which leaves 0.54 us of settling, 1.17 times the model's 0.461 us for the
+   bench's start and 1.38 times the loop's 0.390 us (make loop-whole at typical, extracted
+   ring). That run gave 100,037 points, 1787 s of CPU, lock 31.95 ps, 17.140 mW and a model
+   error of 13.14%, against 34.1 ps, 17.15 mW and 13.1% at the longer stop. If the loop has
+   not settled by the hold, lock_typical fails.
 
 Noise
 -----
