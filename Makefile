@@ -45,7 +45,14 @@ signoff: deps layout
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: pytest pending signoff
+# the tests run beside the sign-off, so that their minute and a half is not added to the wall
+# time; their output is printed first, so that the sign-off's verdicts stay last
+test: deps layout pending
+	@mkdir -p build; rm -f build/pytest.log.rc; \
+	{ $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.log.rc; } & \
+	$(MAKE) --no-print-directory signoff > build/signoff.log 2>&1; status=$$?; wait; \
+	echo "pytest:"; cat build/pytest.log; cat build/signoff.log; \
+	[ "$$(cat build/pytest.log.rc 2>/dev/null)" = 0 ] || status=1; exit $$status
 
 # the control logic through the stock OpenROAD flow
 flow:

@@ -27,7 +27,11 @@ START_PHASE = 1e-9
 ENABLE_AT = 3e-9
 FIRST_REF = 5e-9
 REF_EDGE = 50e-12
-SETTLE_STEP = 20e-12
+# The fitted ring's feedback edge lasts about 30 ps, which a 40 ps step follows through the
+# deck's truncation-error control. The settling run at slow (band 27, 2.6 us) at 20 and at
+# 40 ps: every phase error within 5.3 ps of the other, the last 20 cycles' 57.19 against
+# 57.79 ps, and 438 against 232 s of analysis.
+SETTLE_STEP = 40e-12
 SETTLED = 10e-12
 SETTLE_MARGIN = 1.25
 BOUND = 100e-12

@@ -39,6 +39,10 @@ LOOP_DIVIDER_GHZ = DIVIDER_SWEEP_GHZ[0]
 DIVIDER_MARGIN = 1.1
 
 COUNTER_MHZ = 400
+# output periods of the slowest modulus that the counter's delay is averaged over; its
+# bench runs seven, for the counts. At slow the mean over two came to 308.35 ps against
+# 308.4 over seven, for 35 against about 85 s of CPU.
+COUNTER_PERIODS = 2
 PUMP_LEVEL = 0.6
 RELOCK_RUN_S = 10e-6
 STARTS = {}
@@ -225,8 +229,9 @@ def counter_delay(context, vdd):
     """Mean clock-to-out delay of cmos_div at 400 MHz over the four moduli."""
     rst_end = 3e-9
     period = 1e-6 / COUNTER_MHZ
-    cases, first_load, stop = cmos_div.build_cases(COUNTER_MHZ, vdd, rst_end)
+    cases, first_load, _ = cmos_div.build_cases(COUNTER_MHZ, vdd, rst_end)
     cases = [case for case in cases if case["change"] is None]
+    stop = first_load + (max(cmos_div.MODULI) * (COUNTER_PERIODS + 1) + 2) * period
     folder = context["folder"] / "model_counter"
     text = cmos_div.deck(context["header"], context["netlist"], COUNTER_MHZ, cases, stop, rst_end)
     spice.run(text, folder, "counter")

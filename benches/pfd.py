@@ -14,7 +14,10 @@ PERIOD = 20e-9
 EDGE = 50e-12
 START = 5e-9
 OFFSETS_PS = (-2000, -1000, -500, -200, -100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100, 200, 500, 1000, 2000)
-CYCLES_EACH = 2
+# Every cycle ends in a reset, so one cycle an offset stands for itself. At slow, one cycle
+# an offset against two: reset 243.9 ps both, dead zone 2.187 against 2.113 ps, gain and
+# crossings the same to 0.1%, and 67 against 132 s of CPU.
+CYCLES_EACH = 1
 SMALL_PS = 100
 
 
