@@ -512,6 +512,43 @@ loop_whole's stop is sized from the model
    error of 13.14%, against 34.1 ps, 17.15 mW and 13.1% at the longer stop. If the loop has
    not settled by the hold, lock_typical fails.
 
+The fit ran the PFD bench's whole sweep at two cycles an offset
+   The model and loop benches take reset_ps and deadzone_ps from the PFD bench's sweep, 160 s
+   of the fit at slow, and its counter delay from seven output periods of each modulus, 80 s
+   beside it. Every PFD cycle ends in a reset, so one cycle an offset stands for itself: at
+   slow, reset 243.9 ps both ways and dead zone 2.187 against 2.113 ps, for 67 against 132 s.
+   The counter's mean delay over two periods came to 308.35 ps against 308.4 ps over seven,
+   for 35 against about 85 s. Both benches now run so.
+
+The settling run's 20 ps step
+   The loop bench's settling run holds no transistor ring, yet stepped at 20 ps for 2.6 us at
+   slow (133,104 points, 438 s), the longest part of the bench. The fitted ring's feedback
+   edge lasts about 30 ps, and the deck's truncation-error control follows it at a 40 ps
+   step: every phase error came within 5.3 ps of the 20 ps run and the last 20 cycles' error
+   read 57.79 against 57.19 ps, for 68,273 points and 232 s.
+
+Half of each oscillator level is its operating point
+   At slow every level of a vco run starts from its own operating point, which the direct
+   solve misses and source stepping finds in about 413 iterations: 5.8 s of a 13.5 s level
+   on band 5 (deck of the vco bench run by hand). Tried and dropped: the direct solve from a
+   nodeset of that level's own solution (564 iterations, as it still fell back to source
+   stepping), gmin stepping (3259 iterations), fixed source steps of 5 and 10 (no solution),
+   and a transient operating point in place of source stepping (time step too small). The
+   operating point is left as it is, which is why the vco bench at slow stays above the
+   24-minute budget (see the README's CI section).
+
+CPU time grows under load
+   The same decks take more CPU time when eight run at once than alone: loop_whole took
+   2604 s of CPU for 100,037 points in the clean-clone CI run of 5b5cc9f against 1787 s alone,
+   about 1.46 times, and the loop and vco benches grew by a similar share. A bench's minutes
+   are therefore set at about twice its wall time inside CI, not alone.
+
+The ring bench ran out its minutes in CI
+   signoff/ring_vco.toml gave the ring bench 5 minutes from its 106 s alone at slow. Beside
+   the other configuration's benches in the CI run of 5b5cc9f it had not finished at slow
+   after 5 minutes and failed by its time-out, with typical at about 3 and fast at about 4
+   minutes. Its minutes are 12.
+
 Noise
 -----
 
