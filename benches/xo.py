@@ -234,11 +234,8 @@ def steady_run(ctx):
     """
     points = []
     for k in range(SEARCH_RUNS):
-        # the steady current lay between 1.98 and 2.11 mA at every corner of the CI run of
-        # 7e04c2b, all above the first guess, so the second guess lies above it too; at 0.8
-        # times it moved away and cost a run at each corner
         if k < 2:
-            peak = START_CURRENT * (1, 1.1)[k]
+            peak = START_CURRENT * (1, 0.8)[k]
         else:
             (a, rate_a), (b, rate_b) = points[-2][:2], points[-1][:2]
             peak = b - rate_b * (b - a) / (rate_b - rate_a) if rate_b != rate_a else b

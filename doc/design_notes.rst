@@ -549,6 +549,13 @@ The ring bench ran out its minutes in CI
    after 5 minutes and failed by its time-out, with typical at about 3 and fast at about 4
    minutes. Its minutes are 12.
 
+The crystal bench's second guess
+   The steady motional current's secant search starts at 1.8 mA and then tries 0.8 times that,
+   although the answer lay between 1.98 and 2.11 mA at every corner of the CI run of 7e04c2b,
+   so one run a corner goes the wrong way. A second guess of 1.1 times was tried: typical
+   found 2.029 mA in three runs instead of four, but at fast the run from 1.98 mA stopped on
+   its time step at 2.63 us (node xosc.oeb). The search keeps 0.8 times.
+
 Noise
 -----
 
