@@ -537,17 +537,35 @@ Half of each oscillator level is its operating point
    operating point is left as it is, which is why the vco bench at slow stays above the
    24-minute budget (see the README's CI section).
 
-CPU time grows under load
-   The same decks take more CPU time when eight run at once than alone: loop_whole took
-   2604 s of CPU for 100,037 points in the clean-clone CI run of 5b5cc9f against 1787 s alone,
-   about 1.46 times, and the loop and vco benches grew by a similar share. A bench's minutes
-   are therefore set at about twice its wall time inside CI, not alone.
+CPU time moves with the machine's load
+   The same decks took more CPU time in CI than alone, and more in one CI run than in
+   another: loop_whole took 1787 s of CPU for 100,037 points alone, 2604 s in the
+   clean-clone CI run of 5b5cc9f, 3100 s in that of 7e04c2b and 2388 s in that of c6c62bc,
+   the same points each time. The whole of CI took 394.5 minutes of CPU in the run of
+   7e04c2b and 314.8 in that of c6c62bc a few hours later, on nearly the same benches. It is
+   not the benches crowding each other: eight copies of a 10 ns run of the whole transistor
+   deck at once took 23 to 29 s of CPU each, against 30 s for one alone at the same hour.
+   A bench's minutes are set at about twice its wall time inside CI, not alone.
 
 The ring bench ran out its minutes in CI
    signoff/ring_vco.toml gave the ring bench 5 minutes from its 106 s alone at slow. Beside
    the other configuration's benches in the CI run of 5b5cc9f it had not finished at slow
    after 5 minutes and failed by its time-out, with typical at about 3 and fast at about 4
    minutes. Its minutes are 12.
+
+The logic bench ran out its minutes in CI
+   In the clean-clone CI run of 7e04c2b the logic bench had not finished after its 4 minutes
+   (patience 3 did not apply to it), where it takes about 2 minutes with the machine quiet,
+   so logic_bench and logic_cases gave no value and that sign-off failed. Its minutes are 8;
+   it took 171 s of wall in the run of c6c62bc.
+
+The faults stage is two model runs long
+   signoff re-runs the filter fault's model bench at the three corners two at a time, so the
+   faults stage takes two model runs back to back: 828 s in the clean-clone CI run of
+   c6c62bc, where the model runs took 6.2 minutes of wall at typical and 7.6 at slow and at
+   fast, typical and slow side by side and fast after typical. The stage meets its 13
+   minutes only if a model run takes under about 6.5 minutes; the noise estimate took 201
+   to 284 s of CPU of each, most of it one impulse-sensitivity run.
 
 The crystal bench's second guess
    The steady motional current's secant search starts at 1.8 mA and then tries 0.8 times that,

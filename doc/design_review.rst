@@ -227,3 +227,72 @@ Review of the first loop
        loop bench case that stops the reference.
      - Not built. The model and the logic bench take pump_off as an input, and no transistor
        run shows the loss (signoff/pending row pump-off-pin).
+
+Review of CI's length
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CI took 88 to 112 minutes, about 350 minutes of CPU in the spec stage and 60 in the
+       faults. loop_whole started 8 minutes late, because runs start in the order of the rows,
+       and ran for 3351 s on 166,037 points, 1.2 µs of settling being allowed for 0.39 µs.
+     - Blocks every landing
+     - The rows read from loop_whole and the loop bench come first in the locked limits;
+       loop_whole stops at 1.0 µs; a budget of 55 minutes of wall and 300 of CPU on 8 cores,
+       which .ci/run prints.
+     - The clean-clone CI run of c6c62bc: loop_whole started first and ended at minute 39
+       (100,037 points, 2388 s of CPU); .ci/run printed 53.1 minutes of wall and 314.8 of CPU,
+       so the CPU is unmet and listed (signoff/pending row ci-cpu). The README gives the
+       per-bench table.
+   * - 2
+     - The faults start only when the spec stage ends, so the wall time is the setup plus the
+       longest spec run plus the longest fault run.
+     - Budget that cannot be met
+     - The wall budget is set from that path, and the model bench, which the filter fault
+       re-runs, gets the tightest cap after loop_whole.
+     - In the run of c6c62bc the setup took under a minute (the tests run beside the
+       sign-off), the spec stage 2349 s and the faults stage 828 s, over its 13 minutes:
+       signoff runs the filter fault's three model runs two at a time, so the stage is two
+       model runs long (6.2 to 7.6 minutes of wall each).
+   * - 3
+     - A stop taken from the model at run time needs the fit before the transient starts,
+       and a 1.5 margin on 0.39 µs at 10 ps steps gives 104,500 points, over the 100,000 cap.
+     - Longest run late and over its cap
+     - The stop is fixed in the bench at 1.0 µs, sized once from the model for the stated
+       start (0.54 µs of settling, 1.17 times the model's 0.461 µs); the fit stays in the
+       background.
+     - loop_whole in the run of c6c62bc: settled in 0.390 µs, model 0.461 µs, lock 31.95 ps,
+       100,037 points.
+   * - 4
+     - A CPU cap of 220 minutes could not hold, because the capped benches alone add to 147
+       and those left as they are to 69, with ring_vco's configuration, the background fit and
+       the filter fault more.
+     - Budget that cannot be met
+     - 300 minutes, the sum of the caps.
+     - .ci/run printed 314.8 minutes in the run of c6c62bc and 394.5 in that of 7e04c2b,
+       hours apart on nearly the same benches; unmet, listed as ci-cpu.
+   * - 5
+     - The slow vco bench has no retry: its time is spread over five levels, each of which a
+       row reads, and a 10-minute cap could only be met by dropping levels, which eases a row.
+     - A cut that would weaken a row
+     - Every level stays; each level runs one skipped and four measured cycles (the least
+       that the divider count takes), within 0.088% of two and six; caps of 12 minutes, 24 at
+       slow.
+     - cpu_s of the vco bench in the run of c6c62bc: 895, 1699 and 992 s at typical, slow and
+       fast, over the caps. Half of a level at slow is its operating point, which the tries in
+       the design notes did not cut.
+   * - 6
+     - A noise bench of its own would repeat the fits and the four band searches, about 6.5
+       minutes a corner, to save 1.5 minutes of the filter fault's re-run.
+     - More CPU, not less
+     - The jitter estimate stays in the model bench.
+     - cpu_s of the model bench in the run of c6c62bc: 523, 741 and 627 s, of which the noise
+       estimate took 214, 247 and 273 s.

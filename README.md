@@ -111,7 +111,7 @@ and switch, is binary at about 5 fF a unit. The plan view is in `doc/ring_vco_la
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 7de3788 (`signoff run
+Every figure below comes from the clean-clone `.ci/run` of commit c6c62bc (`signoff run
 signoff/easel_strobe.toml` and `signoff run signoff/ring_vco.toml` side by side, 8 cores),
 unless its row says otherwise, and gives the worst of the typical, slow and fast corners.
 Every bench that holds the ring simulates its extraction (the project's netlist from Magic's,
@@ -122,27 +122,27 @@ same run.
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | range_low | at most 1.0 GHz | 0.777 GHz | fast | vco bench, extracted ring |
-| range_high | at least 1.6 GHz | 2.033 GHz | slow | vco bench, extracted ring |
+| range_high | at least 1.6 GHz | 2.032 GHz | slow | vco bench, extracted ring |
 | band_overlap | at least 2% | 12.6% | slow | vco bench, extracted ring |
 | xo_negative_resistance | at least 150 Ω | 174.8 Ω | slow, 125 °C | xo bench, schematic |
 | xo_drive (stretch) | at most 100 µW | 65.9 µW | fast | xo bench, schematic |
-| bandwidth | 1.5 to 3.0 MHz | 2.27 to 2.58 MHz | slow and fast | model |
+| bandwidth | 1.5 to 3.0 MHz | 2.27 to 2.62 MHz | slow and fast | model |
 | peaking | at most 2 dB | 1.50 dB | fast | model |
 | relock | at most 3 µs | 1.52 µs | slow | model, event-driven |
 | calibration | at most 4 counts | 1 count | typical | model, band search on the corner's table |
-| cold_lock (stretch) | at most 40 µs | 36.3 µs | slow | model, event-driven |
+| cold_lock (stretch) | at most 40 µs | 36.4 µs | slow | model, event-driven |
 | jitter | at most 12 ps | 37.2 ps, unmet | slow | model, estimate from device noise |
 | quadrature | at most 4 deg, 20 mismatch samples | 11.17 deg, unmet (0.54 deg without mismatch) | typical, sample 4 | clocks deck, extracted ring |
 | duty (stretch) | 47 to 53% | 51.7% (49.0 to 52.2% under mismatch) | slow | clocks deck, extracted ring |
-| ring_top (ring_vco) | at least 1.6 GHz | 2.033 GHz | slow | ring bench of signoff/ring_vco.toml, extracted ring |
-| lock_typical | at most 100 ps | 34.1 ps | typical | loop_whole bench, extracted ring, make loop-whole at typical outside CI, with the crystal phase of the landed bench |
-| power | at most 25 mW | 17.15 mW | typical | loop_whole bench, extracted ring, make loop-whole at typical outside CI, with the crystal phase of the landed bench |
-| model_agreement | at most 20% | 13.1% | typical | loop_whole bench against the model, make loop-whole at typical outside CI, with the crystal phase of the landed bench |
-| lock_settle | at most 100 ps | 57.1 ps | slow | loop bench settling run (ring and dividers behavioural, fitted at the corner) |
+| ring_top (ring_vco) | at least 1.6 GHz | 2.032 GHz | slow | ring bench of signoff/ring_vco.toml, extracted ring |
+| lock_typical | at most 100 ps | 31.95 ps | typical | loop_whole bench, extracted ring |
+| power | at most 25 mW | 17.14 mW | typical | loop_whole bench, extracted ring |
+| model_agreement | at most 20% | 13.22% | typical | loop_whole bench against the model |
+| lock_settle | at most 100 ps | 57.8 ps | slow | loop bench settling run (ring and dividers behavioural, fitted at the corner) |
 | lock_count | 0 cycles | 0 | every corner | loop bench, ten cycles on transistors |
 | lock_sign | correction opposes the offset | yes | every corner | loop bench, ten cycles on transistors |
-| reference_spur | at most −35 dBc | −57.8 dBc | fast | loop bench, ten cycles on transistors |
-| model_agreement_corners | at most 20% | 12.4% | typical | loop bench settling run against the model |
+| reference_spur | at most −35 dBc | −58.0 dBc | fast | loop bench, ten cycles on transistors |
+| model_agreement_corners | at most 20% | 13.45% | typical | loop bench settling run against the model |
 | logic_bench, logic_cases | no failure, at least 8 cases | 0 failures in 18 cases | | logic bench, cocotb on Icarus |
 | logic_reset, logic_reset_checked | no unknown output | 0 of 29 | | reset test, Icarus |
 | flow_routing, flow_setup, flow_hold | no violation, no negative slack | 0 violations, +0.144 ns setup, +0.104 ns hold | setup at slow, hold at fast Liberty | flow bench, OpenROAD flow on the control logic |
@@ -188,20 +188,61 @@ draws from a loop_whole run folder (loop.txt, loop.sp and command.log).
 The loop_whole bench runs the whole transistor deck at 1.6 GHz (N = 32) inside `signoff run`
 at the typical corner. It starts from the IP's own preset in band 25, the band that the typical
 table gives for 1.6 GHz at 0.6 V, releases the preset and enables the PFD after two reference
-cycles, and sets the phase error at enable through the crystal's initial conditions. In the
-clean-clone CI run of 7de3788 the crystal's phase still put the feedback 191 ps late, because
-the re-sized band 25 runs 0.7% fast (1.6108 GHz during the preset against 1.6105 GHz in the
-model's band table), and model_agreement read 53.7% of that small start (lock 32.6 ps, 17.15 mW).
-The phase now puts the feedback 786 ps early, so the pump starts downward as the fast band needs.
-In that run (make loop-whole, typical, extracted ring, outside CI) the error fell under 100 ps
-0.39 µs after enable, the largest error over the last 20 reference cycles was 34.1 ps, and the
-model agreed within 13.1%. It took 2786 s of CPU for 166,037 time points and 618,030
-iterations. That is well past the plan's 20 minutes, because the deck costs about 17 ms a time
-point and the loop needs up to 1 µs to settle.
-The model is started from the run's own state at enable and driven by the run's own reference
+cycles, and sets the phase error at enable through the crystal's initial conditions, which put
+the feedback 786 ps early, so the pump starts downward as the re-sized band 25 (0.7% fast)
+needs. In the clean-clone CI run of c6c62bc (extracted ring) the error fell under 100 ps
+0.390 µs after enable, the largest error over the last 20 reference cycles was 31.95 ps, and
+the model, whose own settling from the same start takes 0.461 µs, agreed within 13.22%. The
+model is started from the run's own state at enable and driven by the run's own reference
 edges, and model_agreement is the largest difference between the two phase errors over the
-run, in percent of the starting error. The run's length is set by its stop time (1.66 µs at
-10 ps steps); the bench's minutes (100) are its only limit on the wall clock.
+run, in percent of the starting error. The stop is 1.0 µs at 10 ps steps, which leaves
+0.54 µs of settling, 1.17 times the model's settling, before the 20-cycle hold: 100,037 time
+points for 2290 s of transient CPU (2388 s for the bench) in that run. If the loop has not
+settled by the hold, lock_typical fails. The bench's minutes (80) are its only limit on the
+wall clock.
+
+## CI
+
+The clean-clone `.ci/run` of commit c6c62bc, in a fresh folder with an empty HOME on this
+machine's 8 cores, passed (SIGNOFF OPEN for `signoff/easel_strobe.toml`, whose open rows are
+all in `signoff/pending`, and SIGNOFF PASS for `signoff/ring_vco.toml`) and printed 3186 s
+(53.1 minutes) of wall and 18,887 s (314.8 minutes) of CPU. The project's budget is 55 minutes
+of wall and 300 of CPU, with an aim of 45 minutes: the wall is met and the CPU is not, by 5%
+(row ci-cpu in `signoff/pending`). The wall is the setup (installs and the ring's layout, under
+a minute, with the tests beside the sign-off), the spec stage (2349 s, set by loop_whole, the
+first run to start, which ended at minute 39) and the faults stage (828 s, two runs of the
+model bench back to back under the filter fault; see `doc/design_notes.rst`). The same
+measurement moves with the machine's load: the run of 7e04c2b a few hours earlier, on nearly
+the same benches, took 68.0 minutes of wall and 394.5 of CPU.
+
+CPU of each bench in seconds in that run (cpu_s as printed by the bench, or ngspice's analysis
+time for a deck), against the project's budget a corner (7 minutes for every bench that the
+budget does not name):
+
+| Bench | Typical | Slow | Fast | Budget a corner |
+|---|---|---|---|---|
+| loop_whole | 2388 | | | 2040 |
+| loop | 1174 | 1424 | 1305 | 1320 |
+| vco | 895 | 1699 | 992 | 720, 1440 at slow |
+| model | 523 | 741 | 627 | 720 |
+| xo | 318 | 293, 101 at −40 °C, 305 at 125 °C | 457 | 420 |
+| clocks (20 samples and three corners) | 41 a run | 42 | 62 | 420 |
+| counter | 230 | 216 | 231 | 420 |
+| divider | 164 | 113 | 245 | 420 |
+| ring (signoff/ring_vco.toml) | 96 | 205 | 110 | 420 |
+| pfd | 80 | 81 | 79 | 420 |
+| pump | 28 | 28 | 27 | 420 |
+| bias (three temperatures a corner) | 12 to 13 | 12 to 14 | 12 to 14 | 420 |
+| filter, shifter | 2 | 2 | 2 | 420 |
+| flow | 282 | | | 420 |
+| logic, reset | 160, 0.25 | | | 420 |
+
+The 20 clocks samples took 991 s together. The faults stage's three model runs under the
+filter fault took 505, 658 and 606 s at typical, slow and fast. Over their budgets are
+loop_whole, the loop bench at slow, the vco bench at every corner, the model bench at slow, the
+crystal bench at fast and the faults stage (828 s against 780). Half of each vco level at slow is its operating point,
+which the direct solve misses and source stepping finds in about 413 iterations; what was
+tried there, and the other cuts, are in `doc/design_notes.rst`.
 
 ## Setting up and running
 
@@ -217,7 +258,7 @@ On a fresh machine these two commands install the Python packages and do everyth
 | Command | What it does |
 |---|---|
 | `make signoff` | draws and extracts the ring, then runs `signoff run` on each configuration in `signoff/`, side by side (the main job) |
-| `make test` | runs the pytest tests, prints `signoff/pending` and runs the sign-off |
+| `make test` | prints `signoff/pending`, runs the pytest tests beside the sign-off, and prints the tests' output and then the sign-off's |
 
 While designing, one bench at one corner is run with, for example,
 `make vco CORNER=slow` or `signoff sim signoff/easel_strobe.toml vco --corner typical`.
