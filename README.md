@@ -226,7 +226,7 @@ budget does not name):
 | vco | 895 | 1699 | 992 | 720, 1440 at slow |
 | model | 523 | 741 | 627 | 720 |
 | xo | 318 | 293, 101 at −40 °C, 305 at 125 °C | 457 | 420 |
-| clocks (20 samples and three corners) | 41 a run | 42 | 62 | 420 |
+| clocks (three corners, and 20 samples at typical) | 41, and 991 for the 20 samples together | 42 | 62 | 420 a run |
 | counter | 230 | 216 | 231 | 420 |
 | divider | 164 | 113 | 245 | 420 |
 | ring (signoff/ring_vco.toml) | 96 | 205 | 110 | 420 |
@@ -237,7 +237,7 @@ budget does not name):
 | flow | 282 | | | 420 |
 | logic, reset | 160, 0.25 | | | 420 |
 
-The 20 clocks samples took 991 s together. The faults stage's three model runs under the
+The faults stage's three model runs under the
 filter fault took 505, 658 and 606 s at typical, slow and fast. Over their budgets are
 loop_whole, the loop bench at slow, the vco bench at every corner, the model bench at slow, the
 crystal bench at fast and the faults stage (828 s against 780). Half of each vco level at slow is its operating point,
