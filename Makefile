@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= typical
 
-.PHONY: all deps lock gds layout pytest signoff test pending flow vco loop-whole xo-startup xo-startup-noise ring-selfheat loop-behavioural blocks crossings logic-skew clean
+.PHONY: all deps lock gds layout pytest signoff test pending flow vco loop-whole noise-check drift ring-ends xo-startup xo-startup-noise ring-selfheat loop-behavioural blocks crossings clocks-mismatch logic-skew clean
 
 all: signoff
 
@@ -21,7 +21,7 @@ gds: build/gds/ring_vco.gds
 
 layout: build/extracted/own/ring_vco.spice
 
-build/gds/ring_vco.gds: layout/ring_vco.py
+build/gds/ring_vco.gds: layout/ring_vco.py layout/schematic.py circuits/ring_vco.spice
 	@mkdir -p build/gds
 	$(PYTHON) layout/ring_vco.py $@
 
@@ -31,14 +31,16 @@ build/extracted/magic/ring_vco.spice: build/gds/ring_vco.gds circuits/ring_vco.s
 build/extracted/own/ring_vco.spice: build/extracted/magic/ring_vco.spice layout/extracted.py
 	$(PYTHON) layout/extracted.py $< $@
 
-# the configurations run side by side, and each log is printed whole when all are done
+# the configurations run side by side, and each log is printed whole, after its wall time,
+# when all are done
 signoff: deps layout
-	@rm -f build/signoff-*.log.rc; for config in $(CONFIGS); do \
+	@rm -f build/signoff-*.log.rc build/signoff-*.log.time; for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
-	  { signoff run $$config > $$log 2>&1; echo $$? > $$log.rc; } & \
+	  { start=$$(date +%s); signoff run $$config > $$log 2>&1; echo $$? > $$log.rc; \
+	    echo "$$config: $$(( $$(date +%s) - start )) s of wall time" > $$log.time; } & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
-	  log=build/signoff-$$(basename $$config .toml).log; cat $$log; \
+	  log=build/signoff-$$(basename $$config .toml).log; cat $$log.time $$log; \
 	  [ "$$(cat $$log.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
@@ -52,8 +54,15 @@ flow:
 	sh flow/run.sh
 
 # one bench at one corner while designing
-vco loop-whole:
+vco loop-whole noise-check drift:
 	CORNER=$(CORNER) RUN_DIR=build/runs/$@-$(CORNER) $(PYTHON) benches/$(subst -,_,$@).py
+
+# the ring bench at the temperature ends that its corners do not reach, one run at a time
+ring-ends: layout
+	signoff sim signoff/ring_vco.toml ring --corner typical --at temp=125
+	signoff sim signoff/ring_vco.toml ring --corner fast --at temp=125
+	signoff sim signoff/ring_vco.toml ring --corner slow --at temp=-40
+	CORNER=fast_hot RUN_DIR=build/runs/ring-fast_hot $(PYTHON) benches/ring.py
 
 xo-startup:
 	RUN_DIR=build/runs/xo-startup $(PYTHON) benches/xo_startup.py
@@ -79,6 +88,13 @@ blocks:
 # bench runs even after a failure, and the status is set at the end
 crossings: layout
 	$(PYTHON) benches/crossings.py
+
+# the clocks deck at typical over 20 mismatch samples of one device class at a time, two
+# runs at once, about 30 minutes; summary in build/clocks-mismatch.txt
+clocks-mismatch:
+	@mkdir -p build; RUN_DIR=build/runs/clocks-mismatch $(PYTHON) benches/clocks_mismatch.py \
+	  --classes hbt mos passives all > build/clocks-mismatch.txt; status=$$?; \
+	  cat build/clocks-mismatch.txt; exit $$status
 
 # the skew sweep alone, which the lock-window fault must fail
 logic-skew:

@@ -29,7 +29,7 @@ EDGE = 50e-12
 DISABLE = 23e-6
 STOP = 25e-6
 
-VECTORS = ["v(x1.nbg)", "v(vref)", "v(ib_cp)-v(cp_load)", "i(vs_cp)", "i(vs_vco)"] + \
+VECTORS = ["v(x1.nbg)", "v(vref)", "v(ib_cp)-v(cp_load)", "i(vs_cp)", "i(vs_vco)", "i(vs_tail)"] + \
     [f"i(vs_{name})" for name in CGM_OUTPUTS] + \
     ["i(v_vddh)", "i(v_vdd)", "i(vs_load)", "v(xlf_high.vcap)", "v(xlf_low.vcap)"]
 
@@ -58,7 +58,7 @@ v_vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
 v_en en_drive 0 pwl(0 0 {RAMP} {{vddh}} {DISABLE} {{vddh}} {DISABLE + 2e-9} 0)
 r_en en_drive en 1k
 
-x1 en vref ib_cp ib_vco ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 vddh vdd 0 bias
+x1 en vref ib_cp ib_vco ib_tail ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 vddh vdd 0 bias
 
 * pump input behind the filter resistor replica
 xr_filter ib_cp cp_sense 0 rppd w=2u l={FILTER_LENGTH}
@@ -67,6 +67,11 @@ xl_cp cp_load cp_load 0 0 sg13_lv_nmos w=1u l=4u
 
 vs_vco ib_vco vco_load 0
 xl_vco vco_load vco_load 0 0 sg13_hv_nmos w=20u l=2u
+
+* ring tail reference into a unit of the ring's reference diode
+vs_tail ib_tail tail_load 0
+xl_tail tail_load tail_load tail_source 0 sg13_hv_nmos w=16u l=1u ng=2
+xr_tail tail_source 0 0 rppd w=1u l=38.4u
 {loads}
 
 * vref load steps of about 100 uA, out then in
@@ -153,10 +158,10 @@ def measure(time, columns, vdd, vddh):
         raise ValueError("missing vectors")
     idle = lambda vector: window_mean(time, named[vector], *IDLE)  # noqa: E731
     # ammeters sit from the bias output to the load, so delivered current is positive
-    icp, ivco = idle("i(vs_cp)"), idle("i(vs_vco)")
+    icp, ivco, itail = idle("i(vs_cp)"), idle("i(vs_vco)"), idle("i(vs_tail)")
     cgm = [idle(f"i(vs_{name})") for name in CGM_OUTPUTS]
     supply = -vddh * idle("i(v_vddh)") - vdd * idle("i(v_vdd)")
-    delivered = vdd * icp + vddh * (ivco + sum(cgm))
+    delivered = vdd * icp + vddh * (ivco + itail + sum(cgm))
     vref = idle("v(vref)")
 
     def settled(vector, start, stop):
@@ -167,13 +172,14 @@ def measure(time, columns, vdd, vddh):
     rout_sink = resistance(vref, settled("v(vref)", *SINK_STEP), i_idle, settled("i(vs_load)", *SINK_STEP))
     startup = max(settle_time(time, named[vector], idle(vector), tolerance, IDLE[1])
                   for vector, tolerance in [("v(x1.nbg)", 0.01), ("i(vs_cp)", 0.02), ("i(vs_div1)", 0.02),
-                                            ("i(vs_vco)", 0.02)])
+                                            ("i(vs_vco)", 0.02), ("i(vs_tail)", 0.02)])
     off = window_mean(time, -vddh * named["i(v_vddh)"] - vdd * named["i(v_vdd)"], STOP - 0.5e-6, STOP)
     return {
         "vbg_v": idle("v(x1.nbg)"),
         "vref_v": vref,
         "ib_cp_ua": icp * 1e6,
         "ib_vco_ua": ivco * 1e6,
+        "ib_tail_ua": itail * 1e6,
         "ib_div1_ua": cgm[0] * 1e6,
         "ib_buf0_ua": cgm[3] * 1e6,
         "ib_cgm_min_ua": min(cgm) * 1e6,

@@ -26,7 +26,7 @@ rband0 band0_source band0 1k
 
 * oscillator
 xvtoi vctrl en ib_vco tune_p tune_n vdd vddh 0 vtoi
-xring tune_p tune_n band4 band3 band2 band1 band0 en i_p i_n q_p q_n vddh 0 ring_vco
+xring tune_p tune_n ib_tail band4 band3 band2 band1 band0 en i_p i_n q_p q_n vddh 0 ring_vco
 
 * ck buffers and their loads
 xck0 i_p i_n ib_buf0 en ck0 vddh vdd 0 cml_to_cmos
@@ -45,7 +45,7 @@ xdiv4buf d4_p d4_n ib_buf4 en div4_clk vddh vdd 0 cml_to_cmos
 xdummy q_p q_n ib_div3 en dummy_p dummy_n vddh 0 cml_div2
 
 * bias, with the pump input as a diode
-xbias bias_en vref ib_cp ib_vco ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4
+xbias bias_en vref ib_cp ib_vco ib_tail ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4
 + vddh vdd 0 bias
 xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=4u
 
@@ -53,6 +53,7 @@ xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=4u
 xw_vctrl vctrl 0 cparasitic c=30f
 xw_tp tune_p 0 cparasitic c=10f
 xw_tn tune_n 0 cparasitic c=10f
+xw_tail ib_tail 0 cparasitic c=10f
 xw_ip i_p 0 cparasitic c=15f
 xw_in i_n 0 cparasitic c=15f
 xw_qp q_p 0 cparasitic c=15f
@@ -113,7 +114,7 @@ ikick i_n 0 pulse(0 300u 10p 20p 20p 100p)
 .nodeset v(xdummy.em)=0.194 v(xdummy.en_b)=3.8e-10 v(xdummy.es)=0.194 v(xdummy.esn)=0.194 v(xdummy.esp)=0.194 v(xdummy.hm)={vddh-0.951}
 .nodeset v(xdummy.hs)={vddh-0.951} v(xdummy.m_n)={vddh-0.169} v(xdummy.m_p)={vddh-0.169} v(xdummy.sn)={vddh-1.22} v(xdummy.sp)={vddh-1.22} v(xdummy.tm)={vddh-0.951}
 .nodeset v(xdummy.ts)={vddh-0.951}
-.nodeset v(xring.enb)=3.1e-10 v(xring.gate_n)=1.12 v(xring.gate_p)=1.1 v(xring.in_b0)=0 v(xring.in_b1)=0 v(xring.in_b2)=0
+.nodeset v(xring.in_b0)=0 v(xring.in_b1)=0 v(xring.in_b2)=0
 .nodeset v(xring.in_b3)=0 v(xring.in_b4)=0 v(xring.ip_b0)=0 v(xring.ip_b1)=0 v(xring.ip_b2)=0 v(xring.ip_b3)=0
 .nodeset v(xring.ip_b4)=0 v(xring.latch_i)={vddh-1.05} v(xring.latch_q)={vddh-1.05} v(xring.qn_b0)=0 v(xring.qn_b1)=0 v(xring.qn_b2)=0
 .nodeset v(xring.qn_b3)=0 v(xring.qn_b4)=0 v(xring.qp_b0)=0 v(xring.qp_b1)=0 v(xring.qp_b2)=0 v(xring.qp_b3)=0

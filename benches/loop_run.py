@@ -22,7 +22,9 @@ N = params.RATES[RATE]
 TRIM = 3
 HOLD_CYCLES = 20
 
-# settling run
+# settling run; its ring follows the band table's five points (0 V, the window's three
+# levels and vdd), as the model does
+TABLE_POINTS = 5
 START_PHASE = 1e-9
 ENABLE_AT = 3e-9
 FIRST_REF = 5e-9
@@ -43,31 +45,21 @@ WARM_STEP = 20e-12
 WARM_NAMES = {"xin": "xin", "xout": "xout", "ref_loop": "xdut.ref_loop", "ref_logic": "ref_logic"}
 SPUR_CYCLES = 5
 
-BIAS_OUTPUTS = ("ib_div1", "ib_div2", "ib_div3", "ib_buf0", "ib_buf1", "ib_buf2", "ib_buf3", "ib_buf4")
+BIAS_OUTPUTS = ("ib_tail", "ib_div1", "ib_div2", "ib_div3", "ib_buf0", "ib_buf1", "ib_buf2", "ib_buf3", "ib_buf4")
 WIRES = {"ref_loop": "20f", "fb_clk": "20f", "up": "5f", "dn": "5f", "vctrl": "30f",
          "tune_p": "10f", "tune_n": "10f", "vref": "20f"}
 
 
-def tuning_fit(corner, band, degree=4):
-    """Polynomial in vctrl, GHz, through the band's table points, of the highest degree up to
-    `degree` that rises over the whole table. Returns five coefficients from the constant up."""
+def table_ring(corner, band):
+    """Parameters of the fitted ring that put the band's table in it, point for point."""
     points = corner.points(band)
-    voltages = np.array([v for v, _ in points])
-    frequencies = np.array([f for _, f in points]) / 1e9
-    grid = np.linspace(voltages[0], voltages[-1], 200)
-    for order in range(min(degree, voltages.size - 1), 0, -1):
-        fit = np.polynomial.polynomial.polyfit(voltages, frequencies, order)
-        if np.all(np.polynomial.polynomial.polyval(grid, np.polynomial.polynomial.polyder(fit)) > 0):
-            return np.pad(fit, (0, 5 - fit.size))
-    raise loopmeasure.MeasureError(f"band {band} does not rise with vctrl")
-
-
-def fit_error_pct(corner, band, coefficients, low=0.35, high=0.85):
-    """Largest difference of the fit from the table's straight pieces across the window."""
-    grid = np.linspace(low, high, 101)
-    table = np.array([corner.frequency(band, v) for v in grid])
-    fitted = np.polynomial.polynomial.polyval(grid, coefficients) * 1e9
-    return float(np.max(np.abs(fitted / table - 1)) * 100)
+    if len(points) != TABLE_POINTS:
+        raise loopmeasure.MeasureError(f"band {band} has {len(points)} table points, not {TABLE_POINTS}")
+    voltages = [v for v, _ in points]
+    if any(b <= a for a, b in zip(voltages, voltages[1:])):
+        raise loopmeasure.MeasureError(f"band {band}'s table points do not rise in vctrl")
+    return " ".join([f"v{k}={v:.10g}" for k, (v, _) in enumerate(points)]
+                    + [f"f{k}={f / 1e9:.10g}" for k, (_, f) in enumerate(points)])
 
 
 def model_start(corner, band, f0):
@@ -77,12 +69,12 @@ def model_start(corner, band, f0):
     return loopmeasure.settle_time(model_ref, model_ref + model_errors, SETTLED)
 
 
-def settling_deck(context, corner, band, coefficients, stop):
-    f0 = np.polynomial.polynomial.polyval(corner.vref, coefficients) * 1e9
+def settling_deck(context, corner, band, stop):
+    f0 = corner.frequency(band, corner.vref)
     first_fb = FIRST_REF + START_PHASE
     phase0 = 1 - corner.fref * first_fb - (f0 / N - corner.fref) * first_fb \
         + corner.divider_delay_s * f0 / N
-    ring = " ".join(f"c{k}={c:.10g}" for k, c in enumerate(coefficients))
+    ring = table_ring(corner, band)
     ring += (f" n={N} fref={corner.fref:.10g} fmax={corner.divider_fmax_hz:.6g} "
              f"delay={corner.divider_delay_s:.6g} phase0={phase0:.10g}")
     period = 1 / corner.fref
@@ -138,13 +130,12 @@ def cpu_figures(log, prefix):
 
 
 def run_settling(context, corner, band):
-    coefficients = tuning_fit(corner, band)
-    f0 = np.polynomial.polynomial.polyval(corner.vref, coefficients) * 1e9
+    f0 = corner.frequency(band, corner.vref)
     settled = model_start(corner, band, f0)
     if not np.isfinite(settled):
         raise loopmeasure.MeasureError("the model does not settle from the planned start")
     stop = FIRST_REF + SETTLE_MARGIN * settled + (HOLD_CYCLES + 1) / corner.fref
-    deck, _ = settling_deck(context, corner, band, coefficients, stop)
+    deck, _ = settling_deck(context, corner, band, stop)
     folder = context["folder"]
     # at fast the bias block's enable node stops the first time point, so the deck starts from
     # an operating point solved in stages, as the whole deck does
@@ -167,7 +158,6 @@ def run_settling(context, corner, band):
 
     figures = {
         "band": band,
-        "fit_error_pct": fit_error_pct(corner, band, coefficients),
         "start_phase_ps": errors[0] * 1e12,
         "ring_start_ghz": ring0 / 1e9,
         "vctrl_start_v": vctrl0,

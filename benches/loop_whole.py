@@ -3,9 +3,11 @@
 error, until lock; prints lock_phase_ps and power_mw."""
 import argparse
 import importlib.util
+import math
 import os
 import pathlib
 import re
+import resource
 import sys
 import threading
 import time
@@ -18,29 +20,48 @@ from model import events  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import loopmeasure  # noqa: E402
+import run_label  # noqa: E402
 import spice  # noqa: E402
 
 # 12.5 ps steps stall this deck (design notes); 10 ps costs the same per nanosecond
 STEP = 10e-12
 RATE = {"sel1": 1, "sel0": 1, "trim2": 0, "trim1": 1, "trim0": 1}
 
-# band 25 is the typical table's band for 1.6 GHz at 0.6 V (about 0.4% fast with the ring's real loads)
-BAND = 25
+# band 24 is the typical table's band for 1.6 GHz at 0.6 V (1.590 GHz during the preset on the extraction)
+BAND = 24
 RATE_INDEX = 3
 RESET_AT = 10e-9
 ENABLE_AT = 40e-9
 
-# The crystal's phase puts the feedback edge about 0.8 ns ahead of the first reference
-# edge after enable, so the pump starts downward, as the slightly fast preset band needs
-# and the two errors do not add. The phase moves that start by about 85 ps a degree. The
-# stop leaves 1.2 us for settling before the 20-cycle hold.
+# The crystal's phase puts the feedback edge about 1.6 ns behind the first reference edge
+# after enable, so the pump starts upward, as the preset band (0.6% slow at typical) needs,
+# and the two errors do not add. The phase moves that start by about 89 ps a degree (0.73 ns
+# at -86 degrees, 2.33 ns at -68, first part of the run at typical, extracted ring).
 MOTIONAL_PEAK = 2.1e-3
-MOTIONAL_PHASE_DEG = -86.0
-SETTLE = 1.2e-6
+MOTIONAL_PHASE_DEG = -76.2
+FREF = 50e6
 HOLD_CYCLES = 20
-STOP = ENABLE_AT + SETTLE + (HOLD_CYCLES + 1) * 20e-9
 BOUND = 100e-12
+# The model's settling is taken to BOUND less the lock offset that the transistor pump and
+# PFD leave and the model lacks (30 to 54 ps late in the loop bench's settling runs, 50 ps
+# in this run at typical), so that the hold starts where the run itself is under BOUND
+LOCK_OFFSET = 55e-12
+MODEL_BOUND = BOUND - LOCK_OFFSET
 BAND_BITS = 5
+
+# The stop comes from the model started in the run's own state, which a first run measures
+# up to the first reference edge after enable and its feedback edge. The whole run then
+# repeats that part and ends after the model's settling under MODEL_BOUND, stretched by the
+# margin, and the hold. The transistor loop's slow tail, as vctrl makes up the preset band's
+# frequency error, took 1.65 times the model's settling to MODEL_BOUND (0.79 us to stay
+# under BOUND against 0.48 us, make loop-whole at typical from a 1.6 ns start), so the
+# margin is 1.75.
+START_STOP = ENABLE_AT + 1.5 / FREF
+SETTLE_MARGIN = 1.75
+MODEL_SPAN = 4e-6
+
+# settling allowed where no model gives the stop (stand-in blocks, or a fit that failed)
+UNMODELLED_SETTLE = 1.2e-6
 
 
 def supplies():
@@ -51,11 +72,15 @@ def supplies():
 
 
 def without_subcircuits(netlist, names):
+    """The netlist without the named subcircuits and the comment line just above each, which
+    for an extracted cell is the header that names it so."""
     kept, skipping = [], False
     for line in netlist.splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt" and words[1].lower() in names:
             skipping = True
+            if kept and kept[-1].startswith("*"):
+                kept.pop()
         if not skipping:
             kept.append(line)
         if words and words[0].lower() == ".ends" and skipping:
@@ -101,15 +126,15 @@ def node_voltages(log):
     return found
 
 
-def bias_alone(ctx, netlist, folder):
+def bias_alone(ctx, netlist, folder, name="bias_alone"):
     """Node voltages of bias by itself, with diode loads like its consumers'."""
-    outputs = ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_b0", "ib_b1", "ib_b2", "ib_b3", "ib_b4")
+    outputs = ("ib_vco", "ib_tail", "ib_div1", "ib_div2", "ib_div3", "ib_b0", "ib_b1", "ib_b2", "ib_b3", "ib_b4")
     loads = [f"xm{index} {node} {node} 0 0 sg13_hv_nmos w=4u l=1u" for index, node in enumerate(outputs)]
     deck = ["bias alone", ctx["header"], netlist, "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}",
             "ven en 0 {vddh}", f"xbias en vref ib_cp {' '.join(outputs)} vddh vdd 0 bias",
             "xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=4u", *loads,
             ".control", "op", "print all", ".endc", ".end"]
-    found = node_voltages(spice.run("\n".join(deck) + "\n", folder, "bias_alone"))
+    found = node_voltages(spice.run("\n".join(deck) + "\n", folder, name))
     inner = {node[len("xbias."):]: value for node, value in found.items() if node.startswith("xbias.")}
     if not inner:
         raise spice.SpiceError("the bias operating point gave no node voltages")
@@ -133,7 +158,8 @@ def with_operating_point(ctx, deck, netlist, folder, name, bias_prefix):
     stand_in = without_subcircuits("\n".join(body), {"bias"}) + behavioural({"bias"})
     guess = node_voltages(spice.run(stand_in + "\n".join(solve) + "\n", folder, f"{name}_guess"))
     guess = {node: value for node, value in guess.items() if not node.startswith(bias_prefix)}
-    guess |= {bias_prefix + node: value for node, value in bias_alone(ctx, netlist, folder).items()}
+    alone = bias_alone(ctx, netlist, folder, f"{name}_bias")
+    guess |= {bias_prefix + node: value for node, value in alone.items()}
     start_lines = [f".nodeset v({node})={value:.9g}" for node, value in guess.items()]
 
     solved = node_voltages(spice.run("\n".join(body + start_lines + solve) + "\n", folder, f"{name}_op"))
@@ -144,7 +170,7 @@ def with_operating_point(ctx, deck, netlist, folder, name, bias_prefix):
     return "\n".join(lines[:start] + nodeset + lines[start:]) + "\n"
 
 
-def whole_deck(ctx, netlist, stop):
+def whole_deck(ctx, netlist, stop, data="loop.txt"):
     """The IP at band BAND and rate 3, preset held from the operating point until
     ENABLE_AT, when the PFD is enabled."""
     levels = {"xo_en": 1, "xo_oe": 1, "bias_en": 1, "pll_en": 1,
@@ -168,8 +194,8 @@ def whole_deck(ctx, netlist, stop):
              ".options method=trap vntol=1e-5 abstol=1e-10",
              ".control",
              "save v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) i(vvdd) i(vvddh) v(xdut.i_p) v(xdut.i_n)",
-             f"tran {STEP} {stop} 0 {STEP}",
-             "wrdata loop.txt v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) i(vvdd) i(vvddh) "
+             f"tran {STEP} {stop:.9g} 0 {STEP}",
+             f"wrdata {data} v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) i(vvdd) i(vvddh) "
              "v(xdut.i_p) v(xdut.i_n)",
              "rusage all", ".endc", ".end"]
     return "\n".join(deck) + "\n"
@@ -202,12 +228,47 @@ def crystal_at(phase_deg, digits=6):
 
 
 def run_whole(ctx, netlist, folder, stop, name):
-    deck = with_operating_point(ctx, whole_deck(ctx, netlist, stop), netlist, folder, name,
+    data = f"{name}.txt"
+    deck = with_operating_point(ctx, whole_deck(ctx, netlist, stop, data), netlist, folder, name,
                                 "xdut.xbias.")
     log = spice.run(deck, folder, name)
-    t, (ref, fb, vc, i_vdd, i_vddh, i_p, i_n) = spice.read_wrdata(folder / "loop.txt", 7)
+    t, (ref, fb, vc, i_vdd, i_vddh, i_p, i_n) = spice.read_wrdata(folder / data, 7)
+    if t[-1] < stop * (1 - 1e-6):
+        raise spice.SpiceError(f"{data} ends at {t[-1]:.4g} s, before {stop:.4g} s")
     return {"t": t, "ref": ref, "fb": fb, "vctrl": vc, "i_vdd": i_vdd, "i_vddh": i_vddh,
             "i_p": i_p, "i_n": i_n, "log": log}
+
+
+def start_state(run, vdd):
+    """The run's state at enable: the first reference edge after it, the feedback's phase
+    error there, the ring's frequency over the second half of the preset and vctrl."""
+    ref = loopmeasure.edges(run["t"], run["ref"], vdd / 2)
+    fb = loopmeasure.edges(run["t"], run["fb"], vdd / 2)
+    ring = loopmeasure.edges(run["t"], run["i_p"] - run["i_n"], 0.0)
+    closed = ref[ref > ENABLE_AT]
+    if closed.size == 0:
+        raise loopmeasure.MeasureError("no reference edge after enable")
+    return {"edge": float(closed[0]), "phase": float(loopmeasure.phase_errors(closed[:1], fb)[0]),
+            "ring_hz": loopmeasure.frequency(ring, ENABLE_AT / 2, ENABLE_AT),
+            "vctrl": float(np.interp(ENABLE_AT, run["t"], run["vctrl"]))}
+
+
+def model_settling(corner, start, span=MODEL_SPAN):
+    """Time from the first edge pair until the model's phase error stays under MODEL_BOUND, with
+    the model started in the run's state; inf if it never does within span."""
+    times, errors = events.step_response(corner, RATE_INDEX, BAND, start["vctrl"], start["phase"],
+                                         start["ring_hz"], span)
+    return loopmeasure.settle_time(times, times + errors, MODEL_BOUND) - times[0]
+
+
+def stop_time(edge, settle, margin=SETTLE_MARGIN, hold=HOLD_CYCLES, fref=FREF):
+    """End of the whole run: the first reference edge after enable, the settling stretched by
+    the margin, and the hold with one cycle more, so that it holds hold + 1 edges."""
+    if not (math.isfinite(settle) and settle >= 0):
+        raise ValueError(f"settling of {settle} s gives no stop")
+    if margin < 1:
+        raise ValueError("the margin must stretch the settling")
+    return edge + margin * settle + (hold + 1) / fref
 
 
 def model_bench():
@@ -219,11 +280,9 @@ def model_bench():
 
 
 def fitted_corner(ctx):
-    """The model's corner from the block benches, run here while the whole deck runs."""
-    bench = model_bench()
-    corner = bench.fit(ctx, False)
-    bench.measure_bands(ctx, corner, [BAND])
-    return corner
+    """The model's corner from the block benches and the preset band, run here while the
+    first part of the deck runs."""
+    return model_bench().fit(ctx, False, bands=[BAND])
 
 
 def in_background(function, *arguments):
@@ -246,32 +305,52 @@ def in_background(function, *arguments):
     return result
 
 
+def chosen_stop(corner, first, vdd):
+    """The stop from the model started in the first run's state, and that settling time;
+    None where there is no model or it does not settle."""
+    if corner is None or first is None:
+        return None, None
+    start = start_state(first, vdd)
+    settle = model_settling(corner, start)
+    if not math.isfinite(settle):
+        return None, settle
+    return stop_time(start["edge"], settle), settle
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="blocks to replace by stand-ins")
-    parser.add_argument("--stop", type=float, default=STOP)
+    parser.add_argument("--stop", type=float, default=None, help="stop time (s) in place of the model's")
     args = parser.parse_args()
 
     ctx = spice.context()
     folder = ctx["folder"]
     swapped = {name for name in args.behavioural.split(",") if name}
     netlist = without_subcircuits(ctx["netlist"], swapped) + behavioural(swapped)
+    run_label.write(folder, "loop_whole", ctx["corner"], netlist)
     vdd, vddh = supplies()
     wall = time.time()
 
-    whole = in_background(run_whole, ctx, netlist, folder, args.stop, "loop")
+    # the model is fitted while the first part runs; a model that can't be fitted leaves
+    # model_error_pct unprinted, so its row fails, while the transistor run's own rows are
+    # still judged on the unmodelled stop
+    fitted = None if swapped else in_background(fitted_corner, ctx)
+    first = None if swapped or args.stop else run_whole(ctx, netlist, folder, START_STOP, "start")
     corner, model_failure = None, None
-    if not swapped:
-        # a model that can't be fitted leaves model_error_pct unprinted, so its row fails,
-        # while the transistor run's own rows are still judged
+    if fitted is not None:
         try:
-            corner = fitted_corner(ctx)
+            corner = fitted()
         except (spice.SpiceError, ValueError, RuntimeError, KeyError) as error:
             model_failure = f"model not fitted: {error}"
-    run = whole()
+
+    stop, model_settle = chosen_stop(corner, first, vdd)
+    if model_settle is not None and not math.isfinite(model_settle):
+        model_failure = f"the model does not settle within {MODEL_SPAN * 1e6:g} us of the run's start"
+    stop = args.stop or stop or ENABLE_AT + UNMODELLED_SETTLE + (HOLD_CYCLES + 1) / FREF
+
+    run = run_whole(ctx, netlist, folder, stop, "loop")
     ref = loopmeasure.edges(run["t"], run["ref"], vdd / 2)
     fb = loopmeasure.edges(run["t"], run["fb"], vdd / 2)
-    ring = loopmeasure.edges(run["t"], run["i_p"] - run["i_n"], 0.0)
     closed = ref[ref > ENABLE_AT]
     errors = loopmeasure.phase_errors(closed, fb)
     lock = loopmeasure.lock_phase(closed, fb, HOLD_CYCLES)
@@ -279,10 +358,9 @@ def main():
     window = (closed[-HOLD_CYCLES - 1], closed[-1])
     power = -loopmeasure.average_power(run["t"], [(vdd, run["i_vdd"]), (vddh, run["i_vddh"])],
                                        *window)
-    preset_hz = loopmeasure.frequency(ring, ENABLE_AT / 2, ENABLE_AT)
-    stats = spice.stats(run["log"])
+    start = start_state(run, vdd)
+    preset_hz, vctrl_enable = start["ring_hz"], start["vctrl"]
 
-    vctrl_enable = float(np.interp(ENABLE_AT, run["t"], run["vctrl"]))
     print(f"band = {BAND}")
     print(f"ring_preset_ghz = {preset_hz / 1e9:.4f}")
     print(f"vctrl_enable_v = {vctrl_enable:.4f}")
@@ -291,6 +369,11 @@ def main():
     print(f"vctrl_final_v = {np.interp(window[1], run['t'], run['vctrl']):.4f}")
     print(f"lock_phase_ps = {lock * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"stop_us = {stop * 1e6:.4f}")
+    if model_settle is not None and math.isfinite(model_settle):
+        print(f"model_settle_us = {model_settle * 1e6:.3f}")
+        # the first part and the whole run's start must be the same run
+        print(f"start_repeat_ps = {abs(start_state(first, vdd)['phase'] - start['phase']) * 1e12:.3f}")
     if corner is not None:
         table_hz = corner.frequency(BAND, vctrl_enable)
         print(f"table_preset_ghz = {table_hz / 1e9:.4f}")
@@ -307,12 +390,18 @@ def main():
             print(f"model_error_pct = {difference:.2f}")
         except (ValueError, RuntimeError) as error:
             model_failure = f"model comparison failed: {error}"
-    for key, label in (("transient analysis time", "cpu_s"), ("accepted timepoints", "points"),
-                       ("rejected timepoints", "rejected_points"),
-                       ("transient iterations", "iterations")):
-        if key not in stats:
-            raise spice.SpiceError(f"ngspice did not report {key}")
-        print(f"{label} = {stats[key]:.0f}")
+
+    runs = [("", run)] + ([("start_", first)] if first is not None else [])
+    for prefix, part in runs:
+        stats = spice.stats(part["log"])
+        for key, label in (("transient analysis time", "cpu_s"), ("accepted timepoints", "points"),
+                           ("rejected timepoints", "rejected_points"),
+                           ("transient iterations", "iterations")):
+            if key not in stats:
+                raise spice.SpiceError(f"ngspice did not report {key}")
+            print(f"{prefix}{label} = {stats[key]:.0f}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"bench_cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.0f}")
     print(f"wall_s = {time.time() - wall:.0f}")
     print(f"blocks_behavioural = {len(swapped)}")
     if model_failure:

@@ -10,6 +10,8 @@ import os
 import pathlib
 import resource
 import sys
+import threading
+import time
 
 import numpy as np
 
@@ -24,7 +26,9 @@ import charge_pump  # noqa: E402
 import cml_div2  # noqa: E402
 import cmos_div  # noqa: E402
 import loop_filter  # noqa: E402
+import loop_whole  # noqa: E402
 import pfd  # noqa: E402
+import run_label  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 
@@ -35,7 +39,16 @@ DIVIDER_SWEEP_GHZ = (2.8, 3.2, 3.6, 4.0, 4.4, 4.8, 5.2)
 COUNTER_MHZ = 400
 PUMP_LEVEL = 0.6
 RELOCK_RUN_S = 10e-6
+FIT_PARTS = 4
 STARTS = {}
+PRINTING = threading.Lock()
+
+# the linear loop as loop_whole starts it: preset band, vref, N = 32, trim 3
+PRESET_RATE = 3
+PRESET_TRIM = 3
+
+# every search's first trial is the middle band, which is measured while the blocks are fitted
+FIRST_TRIAL = 1 << (search.BITS - 1)
 
 
 def printed_figures(text):
@@ -48,11 +61,40 @@ def printed_figures(text):
 
 
 def run_bench(main):
-    """Runs another bench's main and returns the figures that it prints."""
+    """Runs another bench's main and returns the figures that it prints.
+
+    Taking stdout is global to the process, so only one bench runs this way at a time."""
     captured = io.StringIO()
-    with contextlib.redirect_stdout(captured):
+    with PRINTING, contextlib.redirect_stdout(captured):
         main()
     return printed_figures(captured.getvalue())
+
+
+def side_by_side(jobs, workers):
+    """Each job (a function and its arguments) in up to `workers` threads, and so ngspice
+    processes; the results by key. A failed job raises once all have ended."""
+    with concurrent.futures.ThreadPoolExecutor(max(1, min(workers, len(jobs)))) as pool:
+        futures = {key: pool.submit(function, *arguments) for key, (function, *arguments) in jobs.items()}
+    return {key: future.result() for key, future in futures.items()}
+
+
+class Clock:
+    """CPU time of this process and its finished children, and wall time, since the last lap."""
+
+    def __init__(self):
+        self.wall, self.cpu = self.now()
+
+    @staticmethod
+    def now():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return time.time(), own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def lap(self, name):
+        wall, cpu = self.now()
+        print(f"{name}_cpu_s = {cpu - self.cpu:.4g}")
+        print(f"{name}_wall_s = {wall - self.wall:.4g}")
+        self.wall, self.cpu = wall, cpu
 
 
 def supplies(context):
@@ -193,15 +235,33 @@ def divider_limit(context):
     return passing * 1e9
 
 
-def fit(context, every_band):
-    """The corner's parameters, each from a block bench run here at this corner. Bands are
-    measured as the searches ask for them unless every_band is set."""
+def band_table(context, bands):
+    """{band: [(vctrl_v, frequency_hz)]} of the bands, measured one after another."""
+    key = str(context["folder"])
+    if key not in STARTS:
+        STARTS[key] = vco.starting_point(context)
+    found = vco.sweep(context, sorted(bands), start=STARTS[key])
+    return {band: [(point["control"], point["frequency"]) for point in points]
+            for band, points in found.items()}
+
+
+def pfd_and_filter():
+    return run_bench(pfd.main), run_bench(loop_filter.main)
+
+
+def fit(context, every_band, bands=()):
+    """The corner's parameters, each from a block bench run here at this corner, with the
+    block benches and the given bands side by side on the cores that stand idle. Other
+    bands are measured as the searches ask for them unless every_band is set."""
     vdd = supplies(context)
-    up, down, leakage = pump_currents(context, vdd)
-    timing = run_bench(pfd.main)
-    network = run_bench(loop_filter.main)
-    delay = counter_delay(context, vdd)
-    fmax = divider_limit(context)
+    jobs = {"timing": (pfd_and_filter,), "delay": (counter_delay, context, vdd),
+            "pump": (pump_currents, context, vdd), "fmax": (divider_limit, context)}
+    if bands:
+        jobs["bands"] = (band_table, context, bands)
+    found = side_by_side(jobs, idle_cores(FIT_PARTS))
+    up, down, leakage = found["pump"]
+    timing, network = found["timing"]
+    delay, fmax = found["delay"], found["fmax"]
     corner = Corner(
         name=context["corner"], vdd=vdd, bands={}, icp_up_a=up, icp_down_a=down,
         leakage_a=leakage, reset_s=timing["reset_ps"] * 1e-12,
@@ -217,6 +277,8 @@ def fit(context, every_band):
             "divider_fmax": "cml_div2 deck swept from 2.8 GHz in 0.4 GHz steps, last frequency that divides",
             "preset": "preset_ohm is vref's 500 ohm source and the capacitor switch; not measured",
         })
+    for band, points in found.get("bands", {}).items():
+        corner.bands[band] = sorted((float(v), float(f)) for v, f in points)
     if every_band:
         # the whole table is for the stated case only, outside the sign-off run, so its
         # sweep runs in four processes
@@ -300,20 +362,42 @@ def print_result(result, default_name):
         print(f"{default_name} = {result:.4g}")
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("part", nargs="?", choices=["loop"])
-    parser.add_argument("--write-case", action="store_true")
-    arguments = parser.parse_args()
+class PresetLoop:
+    """What the linear loop reads of a corner (pump currents, filter and band table), for a
+    bench that measures only those."""
+    icp_up, icp_down, icp = Corner.icp_up, Corner.icp_down, Corner.icp
+    points, frequency, kvco = Corner.points, Corner.frequency, Corner.kvco
 
-    context = spice.context()
-    corner = fit(context, arguments.write_case)
-    # the case holds the fitted corner with every band, which the later runs don't change
-    if arguments.write_case:
-        if corner.name != "typical":
-            raise ValueError("the stated case is written from the typical corner only")
-        corner.to_json(CASES / "corner_typical.json",
-                       generated_by=f"{CASE_COMMAND} (generated by the model bench at typical; not edited by hand)")
+    def __init__(self, name, pump, network, bands):
+        self.name = name
+        self.icp_up_a, self.icp_down_a, _ = pump
+        self.r_ohm, self.c_f, self.c2_f = (network["r_kohm"] * 1e3, network["c_pf"] * 1e-12,
+                                           network["c2_pf"] * 1e-12)
+        self.bands = {band: sorted((float(v), float(f)) for v, f in points) for band, points in bands.items()}
+
+
+def preset_loop(context):
+    """The linear loop at loop_whole's preset state, from the pump, the filter and the preset
+    band measured here side by side."""
+    vdd = supplies(context)
+    found = side_by_side({"pump": (pump_currents, context, vdd), "network": (run_bench, loop_filter.main),
+                          "bands": (band_table, context, [loop_whole.BAND])}, idle_cores(3))
+    preset = PresetLoop(context["corner"], found["pump"], found["network"], found["bands"])
+    model = linear.loop(preset, PRESET_RATE, band=loop_whole.BAND, vctrl=Corner.vref, trim=PRESET_TRIM)
+    return {
+        "icp_ua": model.icp_a * 1e6,
+        "r_kohm": preset.r_ohm / 1e3,
+        "c_pf": preset.c_f * 1e12,
+        "c2_pf": preset.c2_f * 1e12,
+        "band_ghz": preset.frequency(loop_whole.BAND, Corner.vref) / 1e9,
+        "kvco_mhz_per_v": model.kvco_hz / 1e6,
+        "bandwidth_mhz": linear.bandwidth_hz(model.closed_loop) / 1e6,
+        "peaking_db": linear.peaking_db(model.closed_loop),
+        "phase_margin_deg": linear.phase_margin_deg(model.open_loop),
+    }
+
+
+def print_fit(corner):
     print(f"icp_up_ua = {corner.icp_up(3) * 1e6:.4g}")
     print(f"icp_dn_ua = {corner.icp_down(3) * 1e6:.4g}")
     print(f"leakage_na = {corner.leakage_a * 1e9:.4g}")
@@ -324,18 +408,46 @@ def main():
     print(f"divider_delay_ps = {corner.divider_delay_s * 1e12:.4g}")
     print(f"divider_fmax_ghz = {corner.divider_fmax_hz / 1e9:.4g}")
 
-    report(corner, rate_figures(context, corner))
-    print(f"bands_measured = {len(corner.bands)}")
-    corner.to_json(context["folder"] / f"corner_{corner.name}.json", generated_by="python3 benches/model.py")
 
-    # the loop bench needs the fitted corner only; cold lock and jitter are the model bench's rows
-    if arguments.part != "loop":
-        from model import jitter
-        cold_lock(context, corner)
-        print_result(with_missing_bands(context, corner, jitter.estimate, context, corner), "jitter_ps")
-    else:
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("part", nargs="?", choices=["loop", "linear"])
+    parser.add_argument("--write-case", action="store_true")
+    arguments = parser.parse_args()
+
+    context = spice.context()
+    run_label.write(context["folder"], arguments.part or "model", context["corner"], context["netlist"])
+    clock = Clock()
+    if arguments.part == "linear":
+        print_result(preset_loop(context), "linear")
+        clock.lap("linear")
+        return
+
+    corner = fit(context, arguments.write_case, bands=() if arguments.write_case else (FIRST_TRIAL,))
+    # the case holds the fitted corner with every band, which the later runs don't change
+    if arguments.write_case:
+        if corner.name != "typical":
+            raise ValueError("the stated case is written from the typical corner only")
+        corner.to_json(CASES / "corner_typical.json",
+                       generated_by=f"{CASE_COMMAND} (generated by the model bench at typical; not edited by hand)")
+    print_fit(corner)
+    clock.lap("fit")
+
+    # the loop bench needs the fitted corner and the bands of its own search only
+    if arguments.part == "loop":
         import loop_run
         print_result(with_missing_bands(context, corner, loop_run.measure, context, corner), "loop")
+        clock.lap("loop")
+    else:
+        report(corner, rate_figures(context, corner))
+        clock.lap("rates")
+        cold_lock(context, corner)
+        clock.lap("cold_lock")
+        from model import jitter
+        print_result(with_missing_bands(context, corner, jitter.estimate, context, corner), "jitter_ps")
+        clock.lap("noise")
+    print(f"bands_measured = {len(corner.bands)}")
+    corner.to_json(context["folder"] / f"corner_{corner.name}.json", generated_by="python3 benches/model.py")
 
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -13,10 +13,8 @@ import spice  # noqa: E402
 GRID = np.logspace(3, 10, 71)
 NOISE_SWEEP = "dec 5 1e3 1e10"
 
-RING_PORTS = ("tune_p tune_n band4 band3 band2 band1 band0 en i_p i_n q_p q_n vddh vss").split()
 RING_NODES = ("i_p", "i_n", "q_p", "q_n")
 TAILS = {"tail_i": "input", "tail_q": "input", "latch_i": "latch", "latch_q": "latch"}
-TAIL_CHAIN = {"tune_p", "tune_n", "gate_p", "gate_n"}
 VCTRL = 0.6
 IB = 50e-6
 
@@ -26,6 +24,8 @@ SETTLE_CYCLES = 30
 KICKS = 48
 KICK_CYCLES = 6
 KICK_CHARGE = 1e-15
+# least differential swing (V, peak) of a ring that oscillates; the ring gives 0.36 V at typical
+MIN_SWING = 0.1
 KICK_WIDTH = 10e-12
 SKIP_CYCLES = 2
 STEP_CYCLES = 16
@@ -83,33 +83,82 @@ def devices(body):
     return found
 
 
-def flattened(netlist, cell, connections, prefix, drains=None):
+def capacitor(name, model):
+    return name[0].lower() == "c" or model.lower() in ("cap_cmim", "cparasitic")
+
+
+def flattened(netlist, cell, connections, prefix, senses=None, chain=None):
     """A cell's devices at the top level, its ports tied to `connections` and its inner
-    nodes renamed with `prefix`, so that a bench can reach them. `drains` maps an inner
-    node to a sense source put between it and the drain of each device that feeds it."""
+    nodes renamed with `prefix`, so that a bench can reach them. `senses` maps an inner node
+    to a sense source, put between that node and the terminals on it of every element that
+    chain(nodes) accepts (every element without chain), capacitors left out."""
     ports, body = subcircuit(netlist, cell)
     if len(ports) != len(connections):
         raise NoiseError(f"{cell} has {len(ports)} ports, {len(connections)} given")
     outside = dict(zip(ports, connections))
     rename = lambda node: node if node == "0" else outside.get(node, prefix + node)  # noqa: E731
+    senses = senses or {}
     lines = []
     for name, nodes, model, parameters in devices(body):
         mapped = [rename(node) for node in nodes]
-        if drains and nodes[0] in drains and model.startswith("sg13_"):
-            sense = drains[nodes[0]]
-            lines.append(f"{sense} {mapped[0]} {mapped[0]}_{name} 0")
-            mapped[0] = f"{mapped[0]}_{name}"
+        if (senses and not capacitor(name, model)
+                and (chain is None or chain(nodes))):
+            mapped = [f"{new}_sensed" if node in senses else new for node, new in zip(nodes, mapped)]
         lines.append(" ".join([f"{name}_{prefix.rstrip('_')}", *mapped, model, *parameters]))
+    for node, source in senses.items():
+        lines.append(f"{source} {rename(node)} {rename(node)}_sensed 0")
     return "\n".join(lines) + "\n"
 
 
+def ring_core(netlist):
+    """Nodes of ring_vco whose elements are the ring's own: the four outputs and the inner
+    plates of the capacitors on them (the band switches' drains)."""
+    ports, body = subcircuit(netlist, "ring_vco")
+    core = set(RING_NODES)
+    for name, nodes, model, _ in devices(body):
+        if model.lower() == "cap_cmim" and core & set(nodes):
+            core |= {node for node in nodes if node not in ports}
+    return core
+
+
 def tail_chain(netlist):
-    """Devices of ring_vco and vtoi whose noise reaches the ring as tail current."""
+    """Instances of ring_vco and vtoi whose noise reaches the ring as tail current: vtoi and
+    every element of ring_vco off the ring's own nodes, resistors included."""
     _, body = subcircuit(netlist, "ring_vco")
+    core = ring_core(netlist)
     # ngspice reports instances in lower case, and an extraction names them in upper case
-    ring = {f"{name}_ring".lower() for name, nodes, model, _ in devices(body)
-            if model.startswith("sg13_") and TAIL_CHAIN & set(nodes)}
-    return ring | {"xvtoi"}
+    ring = {f"{name}_ring".lower() for name, nodes, _, _ in devices(body) if not core & set(nodes)}
+    return ring | {"xvtoi"} | ({"xbias"} if ring_bias_ports(netlist) else set())
+
+
+def ring_bias_ports(netlist):
+    """Ports of ring_vco that take their current straight from the bias block."""
+    ports, _ = subcircuit(netlist, "ring_vco")
+    return [port.lower() for port in ports if port.lower().startswith("ib_")]
+
+
+def bias_feed(netlist):
+    """The bias block feeding the ring's own bias ports, its other outputs into diodes as
+    their consumers have them, or nothing for a ring without such ports."""
+    consumed = ring_bias_ports(netlist)
+    if not consumed:
+        return ""
+    ports, _ = subcircuit(netlist, "bias")
+    nodes, loads = [], []
+    for port in (port.lower() for port in ports):
+        if port == "vss":
+            nodes.append("0")
+        elif port in consumed or port in ("en", "vdd", "vddh"):
+            nodes.append(port)
+        else:
+            node = f"bias_{port}"
+            nodes.append(node)
+            if port == "ib_cp":
+                loads.append(f"xload_{node} {node} {node} 0 0 sg13_lv_nmos w=1u l=4u")
+            elif port.startswith("ib_"):
+                loads.append(f"xload_{node} {node} {node} 0 0 sg13_hv_nmos w=4u l=1u")
+    wires = [f"xw_{port} {port} 0 cparasitic c=10f" for port in consumed]
+    return "\n".join([f"xbias {' '.join(nodes)} bias", *loads, *wires])
 
 
 def supplies(header):
@@ -127,31 +176,15 @@ def supplies(header):
 def read_noise(path):
     """Frequency and the named densities of an ascii raw file of a noise1 plot."""
     path = pathlib.Path(path)
-    if not path.exists():
-        raise NoiseError(f"missing noise output {path.name}")
-    lines = path.read_text().splitlines()
     try:
-        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:")
-        values_at = lines.index("Values:")
-    except (StopIteration, ValueError, IndexError):
-        raise NoiseError(f"{path.name} is not a raw file")
-    names = [line.split("\t")[2] for line in lines[start + 1:start + 1 + count]]
-    if not any("Spectral Density" in line for line in lines[:start]) or names[0] != "frequency":
+        names, data = spice.read_ascii_raw(path)
+    except spice.SpiceError as error:
+        raise NoiseError(str(error))
+    header = path.read_text().split("\nVariables:")[0]
+    if "Spectral Density" not in header or names[0] != "frequency":
         raise NoiseError(f"{path.name} holds no noise spectrum")
-    numbers = []
-    for line in lines[values_at + 1:]:
-        words = line.split()
-        if words:
-            numbers.append(words[-1])
-    try:
-        data = np.array(numbers, dtype=float)
-    except ValueError:
-        raise NoiseError(f"{path.name}: garbled values")
-    if data.size != count * points or points < 2:
-        raise NoiseError(f"{path.name}: {data.size} values, expected {count * points}")
-    data = data.reshape(points, count)
+    if data.shape[0] < 2:
+        raise NoiseError(f"{path.name}: a single frequency")
     found = {name: data[:, k] for k, name in enumerate(names)}
     frequency = found.pop("frequency")
     for name, density in found.items():
@@ -319,8 +352,10 @@ def step_gain(crossings, window, skip=SKIP_CYCLES):
 def ring_deck(context, band, body, ring_lines, vctrl=VCTRL, title="ring"):
     """vtoi and the flattened ring with the ring's next stages as the top level has them:
     four CK buffers into 100 fF, the first divider and its Q-side dummy, and the second
-    divider on the first. Bias currents are ideal here, and the bias block's own noise
-    is taken separately."""
+    divider on the first. Bias currents into vtoi and the next stages are ideal here, and
+    the bias block's own noise on ib_vco is taken separately. A ring port that takes its
+    current from the bias block directly gets the bias block itself, whose noise then
+    counts with the tail chain."""
     bits = "\n".join(f"vband{bit} band{bit} 0 {{{'vddh' if band >> bit & 1 else 0}}}"
                      for bit in range(5))
     side = 8.16e-6
@@ -343,6 +378,7 @@ iib_div2 vddh ib_div2 {IB}
 iib_div3 vddh ib_div3 {IB}
 xvtoi vctrl en ib_vco tune_p tune_n vdd vddh 0 vtoi
 {ring_lines}
+{bias_feed(context['netlist'])}
 xck0 i_p i_n ib_buf0 en ck0 vddh vdd 0 cml_to_cmos
 xck180 i_n i_p ib_buf1 en ck180 vddh vdd 0 cml_to_cmos
 xck90 q_p q_n ib_buf2 en ck90 vddh vdd 0 cml_to_cmos
@@ -369,12 +405,72 @@ xw_d4n d4_n 0 cparasitic c=10f
 """
 
 
-def ring_instance(netlist, drains=None):
-    return flattened(netlist, "ring_vco", [*RING_PORTS[:-1], "0"], "ring_", drains)
+def ring_instance(netlist, senses=None):
+    """The flattened ring, each port on the top-level node of its name and vss on ground.
+    The tail chain's elements reach the nodes in `senses` through their sense sources."""
+    ports, _ = subcircuit(netlist, "ring_vco")
+    core = ring_core(netlist)
+    return flattened(netlist, "ring_vco", ["0" if port.lower() == "vss" else port for port in ports],
+                     "ring_", senses, lambda nodes: not core & set(nodes))
 
 
-def isf_run(context, band, frequency, vctrl=VCTRL):
-    """The kick transient. Returns the waveforms, the schedule and the step windows."""
+def staged_start(context, band, vctrl=VCTRL):
+    """.nodeset lines of the ring deck at its own temperature, solved in stages as the whole
+    loop's point is (bias as a stand-in, bias alone, then the whole deck): ngspice's own
+    stepping fails on this deck at slow even at 27 C, and at fast and -40 C it settles on
+    the bias block's zero-current state, which leaves the ring still."""
+    import loop_whole
+    body = "ikick 0 i_n 0\n.control\nop\n.endc"
+    deck = ring_deck(context, band, body, ring_instance(context["netlist"]), vctrl, "ring start")
+    solved = loop_whole.with_operating_point(context, deck, context["netlist"], context["folder"],
+                                             f"ring_isf_{band}_start", "xbias.")
+    return [line for line in solved.splitlines() if line.startswith(".nodeset")]
+
+
+def swept_start(context, band, vctrl=VCTRL):
+    """.ic lines of the ring deck at its temperature, swept up from the 27 C solution, for a
+    deck above vco.HOT, whose own operating point is not found; none for a cooler deck."""
+    import vco
+    if not vco.hot(context):
+        return []
+    target = vco.temperature(context["header"])
+    low, high, step = vco.temperature_sweep(target)
+    name = f"ring_isf_{band}_sweep"
+    start = "\n".join(staged_start(vco.at_temperature(context, vco.ROOM), band, vctrl))
+    body = f"""ikick 0 i_n 0
+{start}
+.control
+set filetype=ascii
+dc temp {low:g} {high:.9g} {step:.9g}
+write {name}.raw all
+.endc"""
+    spice.run(ring_deck(context, band, body, ring_instance(context["netlist"]), vctrl, "ring sweep"),
+              context["folder"], name)
+    point = vco.last_point(context["folder"] / f"{name}.raw", target)
+    return [f".ic v({node})={value:.9g}" for node, value in point.items()]
+
+
+def start_lines(context, band, vctrl=VCTRL):
+    """The free ring's starting point at the deck's temperature: .ic lines swept up from
+    27 C for a hot deck, else .nodeset lines solved in stages."""
+    return swept_start(context, band, vctrl) or staged_start(context, band, vctrl)
+
+
+def start_point(lines):
+    """{node: volts} of .ic or .nodeset lines."""
+    found = {}
+    for line in lines:
+        match = re.fullmatch(r"\.(?:ic|nodeset) v\(([^)]+)\)=([-+.\deE]+)", line.strip())
+        if not match:
+            raise NoiseError(f"not a starting line: {line}")
+        found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def isf_run(context, band, frequency, vctrl=VCTRL, initial=None):
+    """The kick transient, from the given starting lines or its own. Returns the waveforms,
+    the schedule and the step windows."""
+    initial = "\n".join(start_lines(context, band, vctrl) if initial is None else initial)
     period = 1 / frequency
     start = SETTLE_CYCLES * period
     schedule = kick_schedule(period, start)
@@ -384,6 +480,7 @@ def isf_run(context, band, frequency, vctrl=VCTRL):
     step = period / STEPS_PER_CYCLE
     body = f"""{kick_sources(schedule)}{steps}
 ikick 0 i_n pulse(0 300u 10p 20p 20p 100p)
+{initial}
 .options method=trap
 .control
 save v(i_p) v(i_n) v(q_p) v(q_n)
@@ -449,11 +546,11 @@ def noise_commands(runs, sweep=NOISE_SWEEP):
     return "\n".join(lines)
 
 
-def ring_held_deck(context, band, states, weights, means, gains, vctrl=VCTRL):
+def ring_held_deck(context, band, states, weights, means, gains, vctrl=VCTRL, first=0):
     """The ring held at each bias point, with three outputs: the node currents weighted by
     the impulse sensitivity (rad/s), the same weighted by its mean (rad/s), and the tail
     currents weighted by the frequency gain of each tail (Hz)."""
-    drains = {tail: f"vsense_{tail}" for tail in TAILS}
+    senses = {tail: f"vsense_{tail}" for tail in TAILS}
     holds = "\n".join(f"vhold_{node} {node} 0 dc {states[0][node]:.6f}"
                       + (" ac 1" if node == "i_p" else "") for node in RING_NODES)
     weight_sources = "\n".join(f"vweight_{node} weight_{node} 0 dc 0" for node in RING_NODES)
@@ -461,9 +558,9 @@ def ring_held_deck(context, band, states, weights, means, gains, vctrl=VCTRL):
     mean_sum = " + ".join(f"{means[node]:.6e}*i(vhold_{node})" for node in RING_NODES)
     tail_sum = " + ".join(f"{gains[kind]:.6e}*i(vsense_{tail})" for tail, kind in TAILS.items())
     runs = []
-    for m, state in enumerate(states):
+    for m, state in enumerate(states, first):
         settings = {f"vhold_{node}": state[node] for node in RING_NODES}
-        settings |= {f"vweight_{node}": weights[m][node] for node in RING_NODES}
+        settings |= {f"vweight_{node}": weights[m - first][node] for node in RING_NODES}
         runs += [(f"ring_isf_{m}.raw", "isf", "vhold_i_p", settings),
                  (f"ring_mean_{m}.raw", "mean", "vhold_i_p", {}),
                  (f"ring_tail_{m}.raw", "fm", "vhold_i_p", {})]
@@ -475,8 +572,34 @@ bfm fm 0 v = {tail_sum}
 .control
 {noise_commands(runs)}
 .endc"""
-    return ring_deck(context, band, body, ring_instance(context["netlist"], drains), vctrl,
+    return ring_deck(context, band, body, ring_instance(context["netlist"], senses), vctrl,
                      "ring held")
+
+
+def writing_point(deck, name):
+    """The deck with its operating point solved and written to name.raw ahead of its runs."""
+    control = deck.index(".control\n") + len(".control\n")
+    return deck[:control] + f"set filetype=ascii\nop\nwrite {name}.raw all\n" + deck[control:]
+
+
+def operating_point(path):
+    """{node: volts} from an ascii raw file of one operating point."""
+    try:
+        names, data = spice.read_ascii_raw(path)
+    except spice.SpiceError as error:
+        raise NoiseError(str(error))
+    values = data[0]
+    if data.shape[0] != 1 or not np.all(np.isfinite(values)):
+        raise NoiseError(f"{path.name}: not one finite operating point")
+    return {name[2:-1]: value for name, value in zip(names, values)
+            if name.startswith("v(") and "#" not in name}
+
+
+def with_nodesets(deck, point):
+    """The deck with a .nodeset of every node in point ahead of its control section."""
+    lines = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in point.items())
+    control = deck.index(".control")
+    return deck[:control] + lines + "\n" + deck[control:]
 
 
 def mean_density(folder, pattern, count, keep):
@@ -491,10 +614,39 @@ def mean_density(folder, pattern, count, keep):
     return frequency, total / count
 
 
+def run_from(place, deck, starts, folder, name):
+    """Runs the deck from each starting point in turn, as placed by place(deck, point), until
+    one run succeeds; the last failure is raised."""
+    if not starts:
+        raise NoiseError(f"{name}: no starting point to run from")
+    for index, point in enumerate(starts):
+        try:
+            return spice.run(place(deck, point), folder, name)
+        except spice.SpiceError:
+            if index == len(starts) - 1:
+                raise
+
+
+def check_oscillating(time, waves, until, least=MIN_SWING):
+    """Raises NoiseError unless i_p - i_n swings by at least `least` (V, peak) over the last
+    half of the time before `until`, the first kick."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= until / 2) & (time < until)
+    if not np.any(inside):
+        raise NoiseError(f"no time point before the first kick at {until:.4g} s")
+    swing = float(np.ptp(np.asarray(waves["i_p"])[inside] - np.asarray(waves["i_n"])[inside])) / 2
+    if swing < least:
+        raise NoiseError(f"the ring does not oscillate before the first kick: "
+                         f"{swing * 1e3:.3g} mV of differential swing")
+    return swing
+
+
 def ring(context, band, frequency, vctrl=VCTRL):
     """Free-running phase noise of the ring (rad^2/Hz on GRID) from its impulse sensitivity
     and the device noise at held bias points, with the figures behind it."""
-    time, waves, schedule, windows, stats = isf_run(context, band, frequency, vctrl)
+    start = start_lines(context, band, vctrl)
+    time, waves, schedule, windows, stats = isf_run(context, band, frequency, vctrl, start)
+    check_oscillating(time, waves, schedule[0][0])
     found = isf(time, waves, schedule)
     crossings = rising(time, waves["i_p"] - waves["i_n"])
     gains = {"input": step_gain(crossings, windows["itail_in"]) / 2,
@@ -507,9 +659,19 @@ def ring(context, band, frequency, vctrl=VCTRL):
     weights = [{node: float(fourier(found["coefficients"][node], phase)) for node in RING_NODES}
                for phase in phases]
     means = {node: float(found["coefficients"][node][0]) for node in RING_NODES}
-    deck = ring_held_deck(context, band, states, weights, means, gains, vctrl)
+    # one deck a bias point, each solved from the point before it, because each .noise run
+    # solves its operating point again: 10 s from scratch at typical and about 80 s at slow
+    # on the held ring, under 2 s from a neighbouring point's voltages as .nodeset. The
+    # first is solved from scratch, and again from the free ring's point where that fails,
+    # as it does at fast and -40 C; the free ring's point fails in turn at typical and slow.
     folder = context["folder"]
-    spice.run(deck, folder, f"ring_held_{band}")
+    point = {}
+    for m in range(len(states)):
+        deck = ring_held_deck(context, band, states[m:m + 1], weights[m:m + 1], means, gains, vctrl, first=m)
+        name = f"ring_held_{band}_{m}"
+        starts = [point] if m else [{}, start_point(start)]
+        run_from(with_nodesets, writing_point(deck, f"{name}_op"), starts, folder, name)
+        point = operating_point(folder / f"{name}_op.raw")
 
     chain = tail_chain(context["netlist"])
     outside = lambda name: name not in chain  # noqa: E731
@@ -603,7 +765,7 @@ xr a b 0 {model} {' '.join(parameters)}""", [("resistor.raw", "a", "vb", {})])
 
 def bias(context, output="ib_vco", held=0.9):
     """Short-circuit noise current (A^2/Hz) of one bias output, the others into diodes."""
-    outputs = ["ib_vco", "ib_div1", "ib_div2", "ib_div3"] + [f"ib_buf{k}" for k in range(5)]
+    outputs = ["ib_vco", "ib_tail", "ib_div1", "ib_div2", "ib_div3"] + [f"ib_buf{k}" for k in range(5)]
     loads = "\n".join(f"xload_{node} {node} {node} 0 0 sg13_hv_nmos w=4u l=1u"
                       for node in outputs if node != output)
     body = f"""vd vdd 0 {{vdd}}

@@ -3,6 +3,7 @@ import os
 import pathlib
 import shutil
 import subprocess
+import threading
 import tomllib
 
 import numpy as np
@@ -84,8 +85,11 @@ def header(name, temp=None):
 
 def cell_netlist(path):
     """A cell's netlist for runs outside signoff: the extraction of a drawn cell, as signoff
-    simulates it, else the schematic."""
+    simulates it, else the schematic. SCHEMATIC (drawn cells, comma separated) takes those
+    cells from their schematic while a change is designed ahead of its layout."""
     drawn = DRAWN.get(path.stem)
+    if path.stem in os.environ.get("SCHEMATIC", "").split(","):
+        drawn = None
     if drawn is None:
         return path.read_text()
     if not drawn.exists():
@@ -165,7 +169,11 @@ def run(deck, folder, name="run"):
     minutes for the bench are the only limit on the wall clock."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(ROOT / "benches" / "spiceinit", folder / ".spiceinit")
+    # runs side by side share a folder, so the file is swapped in whole, never rewritten in
+    # place while another ngspice reads it
+    staged = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    shutil.copy(ROOT / "benches" / "spiceinit", staged)
+    os.replace(staged, folder / ".spiceinit")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
@@ -177,6 +185,27 @@ def run(deck, folder, name="run"):
     if done.returncode != 0 or bad:
         raise SpiceError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}")
     return log
+
+
+def read_ascii_raw(path):
+    """Names and values (points by names) of a real ascii raw file that ngspice wrote."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SpiceError(f"missing raw file {path.name}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:")
+        values_at = lines.index("Values:")
+        names = [line.split()[1] for line in lines[start + 1:start + 1 + count]]
+        data = np.array([line.split()[-1] for line in lines[values_at + 1:] if line.strip()],
+                        dtype=float)
+    except (StopIteration, ValueError, IndexError):
+        raise SpiceError(f"{path.name} is not an ascii raw file")
+    if points < 1 or len(names) != count or data.size != count * points:
+        raise SpiceError(f"{path.name}: not {points} whole points of {count} variables")
+    return names, data.reshape(points, count)
 
 
 def read_wrdata(path, columns):

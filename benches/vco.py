@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Band table, range, tuning gain and divider count of vtoi with ring_vco, loaded and biased
 as in the top level."""
+import concurrent.futures
 import csv
+import math
 import pathlib
+import re
 import resource
 import sys
 
@@ -18,6 +21,9 @@ WINDOW = (0.35, 0.6, 0.85)
 BANDS = range(32)
 TARGET = 1.6e9
 SKIP = 2
+# bands interleaved over this many ngspice processes, a fixed count so that every run
+# splits the same way
+PARTS = 4
 CYCLES = 6
 STEPS_PER_CYCLE = 50
 
@@ -28,6 +34,14 @@ LONGEST_STEP = 10e-12
 # the re-centring); such a band runs again at each of these steps in turn
 RETRY_STEPS = (8e-12, 5e-12)
 HYSTERESIS = 0.05
+
+# Decks above HOT find no operating point of their own (typical at 125 C, and fast at 125 C
+# with the low supply), not even from their own solution as a nodeset. Each of their runs is
+# started from the 27 C solution swept up in temperature by a dc sweep, whose last point is
+# given as .ic, and its operating point is then found with gmin stepping.
+ROOM = 27.0
+HOT = 60.0
+TEMPERATURE_STEP = 7.0
 
 # run length and step are sized from the expected frequency, with room for a ring this much
 # slower or faster than expected
@@ -43,7 +57,7 @@ SAVED = " ".join(f"v({node})" for node in ["i_p", "i_n", "q_p", "q_n", "d2_p", "
                  + sorted({f"xring.{e}" for _, e in HBT_NODES}))
 
 # top level's wire estimates on the nets that this bench contains
-WIRES = {"vctrl": "30f", "tune_p": "10f", "tune_n": "10f", "i_p": "15f", "i_n": "15f",
+WIRES = {"vctrl": "30f", "tune_p": "10f", "tune_n": "10f", "ib_tail": "10f", "i_p": "15f", "i_n": "15f",
          "q_p": "15f", "q_n": "15f", "d2_p": "10f", "d2_n": "10f", "d4_p": "10f", "d4_n": "10f",
          "div4_clk": "15f", "vref": "20f"}
 
@@ -65,7 +79,7 @@ xdiv4buf d4_p d4_n ib_buf4 en div4_clk vddh_load vdd 0 cml_to_cmos
 xdummy q_p q_n ib_div3 en dummy_p dummy_n vddh_load 0 cml_div2
 
 * bias, with the pump's input as a diode
-xbias bias_en vref ib_cp ib_vco ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4
+xbias bias_en vref ib_cp ib_vco ib_tail ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4
 + vddh_load vdd 0 bias
 xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=4u
 """
@@ -88,7 +102,7 @@ def controls(context):
     return (0.0, *WINDOW, parameter(context, "vdd"))
 
 
-def deck(context, band, runs, enable="{vddh}", start=()):
+def deck(context, band, runs, enable="{vddh}", start=(), saved=True, gmin_steps=False):
     # band bits and enables are static 2.5 V levels, as level_up gives them, through 1 kOhm;
     # level_up itself is left out because it adds a fifth to the cost of every point
     levels = {f"band{bit}": "{vddh}" if band >> bit & 1 else "0" for bit in range(5)}
@@ -108,14 +122,14 @@ vd vdd 0 {{vdd}}
 vctl control_source 0 dc 0.6
 rctl control_source vctrl 1k
 xvtoi vctrl en ib_vco tune_p tune_n vdd vddh 0 vtoi
-xring tune_p tune_n band4 band3 band2 band1 band0 en i_p i_n q_p q_n vddh 0 ring_vco
+xring tune_p tune_n ib_tail band4 band3 band2 band1 band0 en i_p i_n q_p q_n vddh 0 ring_vco
 {LOADS}
 {wires}
 ikick i_n 0 pulse(0 300u 10p 20p 20p 100p)
-.options method=trap gminsteps=0
+.options method=trap{'' if gmin_steps else ' gminsteps=0'}
 {chr(10).join(start)}
 .control
-save {SAVED} i(vh) i(vctl)
+{f'save {SAVED} i(vh) i(vctl)' if saved else ''}
 {runs}
 .endc
 .end
@@ -131,9 +145,10 @@ def expected(band, previous, levels):
     return [point["frequency"] * guess(band) / guess(last_band) for point in last_points]
 
 
-def band_runs(band, levels, frequencies, longest=LONGEST_STEP):
+def band_runs(band, levels, frequencies, longest=LONGEST_STEP, indices=None):
     runs = []
-    for index, (level, frequency) in enumerate(zip(levels, frequencies)):
+    indices = range(len(levels)) if indices is None else indices
+    for index, level, frequency in zip(indices, levels, frequencies):
         step = min(longest, 1 / (STEPS_PER_CYCLE * FASTER * frequency))
         stop = (SKIP + CYCLES + 1) / (SLOWER * frequency)
         runs.append(f"alter vctl dc={level}\ntran {step:.4g} {stop:.4g}\n"
@@ -144,7 +159,7 @@ def band_runs(band, levels, frequencies, longest=LONGEST_STEP):
 def measure_point(path, vddh):
     time, columns = spice.read_wrdata(path, 4 + len(HBT_NODES))
     ring, divided, supply_current, output = columns[:4]
-    edges = vco_measure.rising_crossings(time, ring)
+    edges = vco_measure.whole_cycles(vco_measure.rising_crossings(time, ring))
     if edges.size <= SKIP:
         raise ValueError(f"{path.name}: {edges.size} ring edges, the ring does not run")
     start = edges[SKIP]
@@ -159,16 +174,82 @@ def measure_point(path, vddh):
     }
 
 
+def temperature(header):
+    """Temperature of a corner header in C; ngspice runs at 27 C without a .temp line."""
+    found = re.findall(r"^\.temp\s+([-+.\deE]+)\s*$", header, flags=re.M | re.I)
+    if len(found) > 1:
+        raise spice.SpiceError("the corner header sets its temperature twice")
+    return float(found[0]) if found else ROOM
+
+
+def at_temperature(context, degrees):
+    """The context with its header's temperature set to degrees."""
+    line = f".temp {degrees:g}"
+    header = context["header"]
+    if re.search(r"^\.temp\s", header, flags=re.M | re.I):
+        header = re.sub(r"^\.temp\s.*$", line, header, flags=re.M | re.I)
+    else:
+        header = header.rstrip("\n") + "\n" + line + "\n"
+    return dict(context, header=header)
+
+
+def hot(context):
+    return temperature(context["header"]) > HOT
+
+
 def starting_point(context, band=16):
-    """Node voltages of one band at 0.6 V, as .nodeset lines for every run of the sweep.
+    """Node voltages of one band at 0.6 V, as .nodeset lines for every run of the sweep, or
+    at 27 C for a deck above HOT, whose runs sweep them up in temperature.
 
     Source stepping alone fails on this deck at slow and at some bands at fast, so the point
     is solved once in stages (bias as a stand-in, then bias alone, then the whole deck, with
     gmin stepping allowed) and every later operating point starts from it."""
-    text = deck(context, band, "op").replace(" gminsteps=0", "")
-    solved = loop_whole.with_operating_point(context, text, context["netlist"], context["folder"],
-                                             "vco_start", "xbias.")
+    solved_at = at_temperature(context, ROOM) if hot(context) else context
+    text = deck(solved_at, band, "op").replace(" gminsteps=0", "")
+    solved = loop_whole.with_operating_point(solved_at, text, context["netlist"],
+                                             context["folder"], "vco_start", "xbias.")
     return [line for line in solved.splitlines() if line.startswith(".nodeset")]
+
+
+def temperature_sweep(target):
+    """Start, stop and step of a dc sweep of temperature from ROOM to target."""
+    steps = max(1, math.ceil(abs(target - ROOM) / TEMPERATURE_STEP))
+    return ROOM, target, (target - ROOM) / steps
+
+
+def last_point(path, target):
+    """Node voltages at the last point of an ascii raw file of a temperature sweep, which
+    must have reached target."""
+    path = pathlib.Path(path)
+    names, data = spice.read_ascii_raw(path)
+    if names[0] != "temp-sweep":
+        raise spice.SpiceError(f"{path.name}: not a sweep of temperature")
+    last = data[-1]
+    if abs(last[0] - target) > 1e-6 * max(1.0, abs(target)):
+        raise spice.SpiceError(f"{path.name}: the sweep stopped at {last[0]:g} C, not {target:g} C")
+    if not np.all(np.isfinite(last)):
+        raise spice.SpiceError(f"{path.name}: the last point is not finite")
+    return {name[2:-1]: float(value) for name, value in zip(names, last)
+            if name.startswith("v(") and "#" not in name}
+
+
+def swept_points(context, band, levels, start, enable="{vddh}", name=None):
+    """Node voltages of the band at each control level at the deck's temperature, each swept
+    up from the 27 C solution, as .ic lines for each level's own run."""
+    name = name or f"vco_band{band}_sweep"
+    target = temperature(context["header"])
+    low, high, step = temperature_sweep(target)
+    commands = ["set filetype=ascii"]
+    for index, level in enumerate(levels):
+        commands += [f"alter vctl dc={level}", f"dc temp {low:g} {high:.9g} {step:.9g}",
+                     f"write {name}_{index}.raw all"]
+    text = deck(context, band, "\n".join(commands), enable, start, saved=False, gmin_steps=True)
+    spice.run(text, context["folder"], name)
+    found = []
+    for index in range(len(levels)):
+        point = last_point(context["folder"] / f"{name}_{index}.raw", target)
+        found.append([f".ic v({node})={value:.9g}" for node, value in point.items()])
+    return found
 
 
 def stalled(error, log):
@@ -177,20 +258,41 @@ def stalled(error, log):
     return "timestep too small" in text.lower()
 
 
-def run_band(context, band, levels, frequencies, start):
-    """One ngspice run of the band's levels; a run that stalls on its time step is made
-    again at each of RETRY_STEPS, and any other failure, or a stall at the last, is raised."""
+def run_with_retries(context, band, make, name):
+    """Runs the deck that make(longest step) gives; a run that stalls on its time step is
+    made again at each of RETRY_STEPS, and any other failure, or a stall at the last, is
+    raised."""
     steps = (LONGEST_STEP, *RETRY_STEPS)
     for attempt, longest in enumerate(steps):
-        name = f"vco_band{band}" if attempt == 0 else f"vco_band{band}_retry{attempt}"
-        text = deck(context, band, band_runs(band, levels, frequencies, longest), start=start)
+        run_name = name if attempt == 0 else f"{name}_retry{attempt}"
         try:
-            return spice.run(text, context["folder"], name)
+            return spice.run(make(longest), context["folder"], run_name)
         except spice.SpiceError as error:
-            if not stalled(error, context["folder"] / f"{name}.log") or attempt == len(steps) - 1:
+            if not stalled(error, context["folder"] / f"{run_name}.log") or attempt == len(steps) - 1:
                 raise
             print(f"{context['corner']}: band {band} stalled at {longest * 1e12:.0f} ps steps, "
                   f"run again at {steps[attempt + 1] * 1e12:.0f} ps", file=sys.stderr)
+
+
+def run_band(context, band, levels, frequencies, start):
+    """The band's levels in one ngspice run, or above HOT one run a level, each from its own
+    point swept up in temperature."""
+    if not hot(context):
+        return run_with_retries(
+            context, band,
+            lambda longest: deck(context, band, band_runs(band, levels, frequencies, longest),
+                                 start=start),
+            f"vco_band{band}")
+    logs = []
+    for index, (level, frequency, initial) in enumerate(
+            zip(levels, frequencies, swept_points(context, band, levels, start))):
+        logs.append(run_with_retries(
+            context, band,
+            lambda longest: deck(context, band,
+                                 band_runs(band, [level], [frequency], longest, [index]),
+                                 start=initial, gmin_steps=True),
+            f"vco_band{band}_{index}"))
+    return "\n".join(logs)
 
 
 def measure_band(context, band, previous=None, start=()):
@@ -217,6 +319,17 @@ def sweep(context, bands=BANDS, start=None):
         results[band] = measure_band(context, band, previous, start)
         previous = (band, results[band])
     return results
+
+
+def sweep_in_parts(context, bands=BANDS, start=None, parts=PARTS):
+    """sweep over the bands dealt round `parts` threads, each its own ngspice process."""
+    if start is None:
+        start = starting_point(context)
+    bands = sorted(bands)
+    chunks = [bands[k::parts] for k in range(parts) if bands[k::parts]]
+    with concurrent.futures.ThreadPoolExecutor(len(chunks)) as pool:
+        done = list(pool.map(lambda chunk: sweep(context, chunk, start=start), chunks))
+    return {band: found[band] for band in bands for found in done if band in found}
 
 
 def table(context, bands=BANDS):
@@ -246,7 +359,11 @@ def measure_enable(context, band, off=8e-9, stop=11e-9, start=()):
     runs = (f"tran {LONGEST_STEP:.4g} {stop:.4g}\n"
             f"wrdata enable.txt v(i_p)-v(i_n) v(q_p)-v(q_n) i(vh) i(vctl) {VCE}")
     enable = f"pwl(0 {{vddh}} {off:.4g} {{vddh}} {off + 100e-12:.4g} 0)"
-    spice.run(deck(context, band, runs, enable, start), folder, "vco_enable")
+    if hot(context):
+        (initial,) = swept_points(context, band, [0.6], start, enable, "vco_enable_sweep")
+        spice.run(deck(context, band, runs, enable, initial, gmin_steps=True), folder, "vco_enable")
+    else:
+        spice.run(deck(context, band, runs, enable, start), folder, "vco_enable")
     time, columns = spice.read_wrdata(folder / "enable.txt", 4 + len(HBT_NODES))
     in_phase, quadrature, supply_current, control_current = columns[:4]
     running = (time >= 1.5e-9) & (time < off)
@@ -308,7 +425,7 @@ def summary(results):
 def main():
     context = spice.context()
     start = starting_point(context)
-    results = sweep(context, start=start)
+    results = sweep_in_parts(context, start=start)
     path = context["folder"] / "vco_table.csv"
     write_table(path, results, window_rows(results))
 

@@ -17,6 +17,20 @@ def rising_crossings(time, signal):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def whole_cycles(edges):
+    """Rising crossings less those within half the median period of the last one kept, such
+    as the pair that the start-up kick leaves at t = 0."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        return edges
+    shortest = 0.5 * np.median(np.diff(edges))
+    kept = [edges[0]]
+    for edge in edges[1:]:
+        if edge - kept[-1] >= shortest:
+            kept.append(edge)
+    return np.array(kept)
+
+
 def frequency(time, signal, start=0.0, cycles=4):
     """Mean frequency over whole cycles after start, from rising zero crossings."""
     edges = rising_crossings(time, signal)

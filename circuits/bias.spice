@@ -1,4 +1,4 @@
-.subckt bias en vref ib_cp ib_vco ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 vddh vdd vss
+.subckt bias en vref ib_cp ib_vco ib_tail ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 vddh vdd vss
 
 * every hbt runs with selft=0, without which the operating point does not converge
 
@@ -64,6 +64,10 @@ xrr6 nr5 nr6 vss rppd w=2u l=22.6u
 xrr7 nr6 nr7 vss rppd w=2u l=22.6u
 xrr8 nr7 vss vss rppd w=2u l=22.6u
 xmovco ib_vco pgv vddh vddh sg13_hv_pmos w=40u l=2u ng=10  $ 10 units, 50 uA
+
+* ring tail reference, ptat from the core, because tails in proportion to vt/r hold the ring's
+* latch gain and so its frequency over temperature
+xmotail ib_tail pg vddh vddh sg13_hv_pmos w=40u l=2u ng=10  $ 10 units, 50 uA at 27 C
 
 * pump current, moved to vdd
 xmcp ncp pgv vddh vddh sg13_hv_pmos w=8u l=2u ng=2  $ 2 units, 10 uA

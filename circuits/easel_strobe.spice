@@ -17,7 +17,7 @@ xlu_band0 band0 band_h0 band_hb0 vdd vddh vss level_up
 * reference
 xxo xin xout xo_en_h xo_oe_h ref_loop ref_logic vddh vdd vss xtal_osc
 
-xbias bias_en_h vref ib_cp ib_vco ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4
+xbias bias_en_h vref ib_cp ib_vco ib_tail ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4
 + vddh vdd vss bias
 
 * phase detector, pump, filter
@@ -27,7 +27,7 @@ xlf vctrl preset vref vdd vss loop_filter
 
 * oscillator
 xvtoi vctrl pll_en_h ib_vco tune_p tune_n vdd vddh vss vtoi
-xvco tune_p tune_n band_h4 band_h3 band_h2 band_h1 band_h0 pll_en_h i_p i_n q_p q_n vddh vss
+xvco tune_p tune_n ib_tail band_h4 band_h3 band_h2 band_h1 band_h0 pll_en_h i_p i_n q_p q_n vddh vss
 + ring_vco
 
 * ck buffers
@@ -53,6 +53,7 @@ xw_dn dn vss cparasitic c=5f
 xw_vctrl vctrl vss cparasitic c=30f
 xw_tp tune_p vss cparasitic c=10f
 xw_tn tune_n vss cparasitic c=10f
+xw_tail ib_tail vss cparasitic c=10f
 xw_ip i_p vss cparasitic c=15f
 xw_in i_n vss cparasitic c=15f
 xw_qp q_p vss cparasitic c=15f

@@ -294,6 +294,22 @@ The divider sweep never failed
    ended at its ceiling. It now climbs in 0.25 GHz steps to 40 GHz, and a sweep that finds no
    failure fails the bench.
 
+No operating point at 125 °C
+   The vco deck found no operating point at typical process and 125 °C, and the ring bench none
+   at fast, 125 °C and the low supply, not even from their own solution as a nodeset. A deck
+   above 60 °C now starts from the 27 °C solution swept up in temperature by a dc sweep in 7 °C
+   steps, whose last point is given as .ic, and then solves its operating point with gmin
+   stepping. The ring bench on the extraction (python3 benches/crossings.py --benches ring,
+   commit aee0c6e) now runs at fast, 125 °C and 2.375 V (band 0 at 0.35 V 0.914 GHz, band 31
+   at 0.85 V 2.806 GHz) and at slow and −40 °C (0.592 and 2.071 GHz).
+
+A start-up glitch was counted as a ring cycle
+   The vco bench skips two rising crossings from t = 0 before it measures. When the start-up
+   kick left two crossings 10 ps apart, the window took in the start-up cycle, and band 0 at
+   0.6 V read 0.7947 GHz instead of 0.7809 GHz and band 31 at 0.85 V 2.4549 GHz instead of
+   2.4273 GHz on identical settled waveforms (schematic, typical). A crossing within half the
+   median period of the one before is now dropped before the skip.
+
 Drawn ring
 ----------
 
@@ -369,6 +385,71 @@ Quadrature misses under mismatch
    ring output that it reads, and the four delays spread by 8.0 ps sigma in the deck against
    3.0 ps for one buffer in its own bench. More tail current within the buffer's power and
    larger ring devices for matching are the next.
+
+The tail filter capacitor broke the MIM area rule
+   The split tails' gate filter was one 20 pF cap_cmim of 115 µm by 115 µm, 13,225 µm²
+   against the 5,625 µm² that the PDK allows one MIM, so the tail section could not be
+   drawn. Fix: six thick-oxide NMOS gate capacitors of 2.4 pF under three 29 µm by 44 µm
+   MIMs of 1.9 pF, 20 pF in about 100 µm by 50 µm, with the 16 kHz pole kept. At slow and
+   −40 °C the tail error at the first search window rose from 2.00 to 2.19% on the
+   schematic (2.01% extracted), because the gate capacitance does not follow the MIM's
+   corner. The tail noise at 1 MHz is unchanged at 48.7 nV/√Hz.
+
+The 8 µm loads broke the implant spacing at their drops
+   The revised core's 8 µm by 10.08 µm loads were centred on their output drops, 8.4 µm
+   apart, so a stage's two loads overlapped in pSD and EXTBlock and their salicide blocks
+   were 0.36 µm apart (pSD.b, EXTB.b, Sal.b). Fix: each load is set outwards from its drop
+   until the bodies are 1.0 µm apart, and the drop's via stack still lands on the contact bar.
+
+The split latch emitter straps failed via enclosure
+   The straps stopped at the outer instance's centre, which left one via of each outer
+   emitter outside Metal3 (M3.c1), and at 0.26 µm wide they enclosed the column vias by
+   0.035 µm (V3.c1). Fix: straps 0.3 µm wide, carried 0.5 µm past the outer instance.
+
+The PMOS well taps were too close to the well and oxide edges
+   The taps under the steering copy and the band inverter PMOS were 0.4 µm inside NWell
+   and 0.25 µm inside ThickGateOx (NW.e1, TGO.a). Fix: 2.2 µm of room under each PMOS for
+   its tap.
+
+The redrawn ring ran 20% slow at the top band
+   On the first extraction of the redrawn ring, band 31 ran at 1.759 GHz at 0.6 V at
+   typical against 2.213 GHz on the schematic, and band 0 at 0.7415 against 0.7948 GHz.
+   The layout adds 47 to 53 fF to each output (20 fF to ground and 9.4 fF between the
+   outputs of a stage) and 33 to 55 fF to each tail node. Fix: the fixed capacitors were
+   cut from 92 to 48 fF and the band unit raised from 10.85 to 11.22 fF, from the slope of
+   period against capacitance between two extractions. Band 31 now runs at 2.180 GHz and
+   band 0 at 0.792 GHz at 0.6 V at typical, and the largest step is 5.67% (vco bench,
+   typical, extraction of afe08ce).
+
+The level network loaded i_n more than i_p
+   With both level resistors of a stage in one row and their output ends to the left, the
+   i_n track ran 20 µm further beside the level track, and the extraction gave i_n 5.4 fF
+   more than i_p. Fix: the first resistor is drawn reversed so that the output ends meet,
+   with the level track between the two output tracks. The difference is now 1.2 fF.
+
+The four-fold gain cell moved the extracted ring up by up to 13%
+   The extra HBTs on the tail nodes and the longer tail tracks of their row raised the
+   extracted ring at typical from 0.715 to 0.761 GHz at band 0 and from 2.38 to 2.68 GHz at
+   band 31, and the band for 1.6 GHz became 22 where loop_whole presets 24. Fix: the fixed
+   capacitors went from 48 to 75 fF (7 µm sides), with the band unit kept at 11.22 fF. Band 24
+   runs at 1.589 GHz at typical again. The range is 0.716 to 2.315 GHz with steps of at most
+   5.35% at typical, 0.608 to 1.894 GHz and 5.17% at slow, and 0.881 to 2.852 GHz and 5.31%
+   at fast (vco bench, commit 36de3d3, extracted ring). κ at typical fell from 0.406 to
+   0.390 /V.
+
+The latch resistors put a row off the 5 nm grid
+   xre3, xre4, xre7 and xre8 were drawn at l=0.732u, and every device after them in the latch
+   rows inherited the odd nanometres, so the kit's KLayout deck reported 528 off-grid markers.
+   The resistors are now l=0.73u (65 Ω still), and the layout script starts the device after
+   each resistor on a 10 nm step. The kit's deck, without density and antenna rules, finds
+   nothing.
+
+Parts of one bench read a half-written .spiceinit
+   With the vco bench's bands in four processes in one folder, every run copied .spiceinit
+   into the folder, and one part read it half written: band 30 failed with "Unknown model
+   type psp103va" and no simulation ran (vco bench, typical, commit 36de3d3). The file is now
+   copied under a name of its own and renamed over .spiceinit, so a reader sees the whole
+   file.
 
 Control logic
 -------------
@@ -473,15 +554,100 @@ The stop time was written with six digits
    The slow ten-cycle run finished and its file was then refused, because the stop written with
    six digits fell short of the one the script asked for. Stops are written with nine digits.
 
+loop_whole ran to a fixed stop
+   loop_whole ran 1.66 µs at 10 ps steps whatever its start, 2786 s of CPU at typical, and set
+   the length of the whole CI run. A first part of the run now measures the state at the first
+   reference edge after enable, the model is started from it, and the run stops after the
+   model's settling under 100 ps stretched by a quarter, plus the 20-cycle hold. On the
+   extracted first ring at typical the run stopped at 1.219 µs after 121,978 time points and
+   2157 s of CPU, with lock 33.61 ps, 17.14 mW and the model 13.1% off.
+
+The filter fault ran the whole model bench
+   The planted filter fault was judged by the peaking row of the model bench, so every fault
+   run fitted every block, searched the bands and estimated the noise again at three corners
+   (3989 s of CPU in one CI run). A linear bench at the preset state now takes the fault
+   (own row preset_peaking): 1.32 dB at typical, 7.07 dB with the fault. The model bench also
+   fits its blocks side by side.
+
+The loop bench repeated the band searches
+   The loop bench ran the model's band search for every rate, though its settling run uses N =
+   32 alone. It now runs that one search.
+
+The settling run's ring left the model's band table between its points
+   In the CI run of 12ea197 model_agreement_corners read 42.34% at slow. The settling run's
+   ring followed a polynomial through the band's five table points, and the model follows
+   the table in straight pieces. On the redrawn ring the tuning curve bends more between
+   0.35 and 0.6 V, and at slow the two differed by up to 1.6% there (band 29): 0.18% over
+   300 ns of acquisition is 0.5 ns of phase. Given the run's own curve, the model agreed
+   within 12.1%. The comparison is of the loop (PFD, pump, filter and divider timing), so
+   the settling run's ring now follows the table in the same straight pieces; the loop
+   bench's settling run at slow then gave 12.08% (band 29, start 982 ps, settled at
+   1.12 µs, 55.4 ps over the hold). What the table misses between its points is the
+   table's, and model_agreement on the whole transistor loop at typical still sees it.
+
+The whole loop stopped before its error was under 100 ps
+   lock_typical read 109.4 ps in the CI run of 12ea197, and the same in make loop-whole at
+   typical (extracted ring, 0.73 ns start): the model settled under 100 ps 0.60 µs after
+   the first edge and the run stayed under it only from 0.83 µs after enable, 5.84% of the
+   start apart. The transistor pump and PFD leave the feedback about 50 ps late and the
+   model does not (model-lock-offset), so the run's error crosses 100 ps where the model's
+   crosses 50 ps. Attempt 1: the stop took the model's settling to 45 ps (100 ps less a
+   55 ps offset), and the crystal's phase moved from −86 to −76.2 degrees for a 1.6 ns late
+   start, which in the model charges vctrl toward its lock value sooner (0.48 µs to 45 ps
+   against 0.82 µs from 0.73 ns). The run (make loop-whole, typical, extracted ring, stop
+   1.0685 µs, 2803 s of CPU) gave 138.7 ps: vctrl overshot to 0.622 V and fell back to
+   0.613 V, and the tail as vctrl made up the preset band's 0.6% rose to 181 ps and stayed
+   under 100 ps only 0.79 µs after the first edge, 1.65 times the model's settling. The
+   margin on the model's settling is now 1.75, which puts the hold 0.84 µs after the first
+   edge, where that run's error was 83 ps and falling; the stop grows to about 1.31 µs.
+
+The lock plot called an extracted run a schematic one
+   doc/lock_plot.py looked for a marker line that layout/extracted.py never wrote, and its test
+   wrote the plot's own constant, so the committed plot of an extracted run said "schematic
+   ring". The marker is now the extraction writer's header, tested on the writer's output, and
+   both plots name their run by bench, corner and commit.
+
 Noise
 -----
 
-The ring's tail mirrors set the jitter
-   The estimate reads 36 to 38 ps against 12 ps. The tail mirror diodes (4 µm by 1 µm) carry
-   flicker noise that is copied 1:8 into the tails, and the ring tunes by about 3e12 Hz/A on each
-   tail, so with a 2 MHz loop the noise between 1 and 25 MHz gives about 36 ps. The ring's white
-   noise alone gives 9 to 10 ps. The tail bias needs larger or degenerated mirrors and a
-   filtered gate. This is open in signoff/pending.
+The kick transient found no operating point at slow
+   On the redrawn ring the model bench at slow (125 °C) stopped on the noise estimate's kick
+   transient of band 28, whose operating point failed at its first time point on a steering
+   HBT (signoff sim, model, slow, commit 57c787d). The kick transient above 60 °C now starts
+   from the 27 °C solution swept up in temperature, as the vco deck does; band 28 at slow
+   then ran its 44,450 points.
+
+The kick transient's 27 °C start failed at slow, and at fast the ring stood still
+   In the CI run of 12ea197 the model bench gave no jitter at slow or fast. At slow the
+   temperature sweep of band 29 failed at its first point, 27 °C, on a ring HBT: the sweep
+   started from ngspice's own operating point, which its stepping does not find on this deck
+   at slow. At fast and −40 °C the kick transient of band 19 ran, but its operating point had
+   settled on the bias block's zero-current state: i_p sat at 2.576 V against 2.411 V with the
+   tails on, the differential swing stayed under 4 mV, and the crossings of that noise read as
+   skipped cycles. Fix: the ring deck's starting point is solved in stages at every corner,
+   as the whole loop's is (bias as a stand-in, bias alone, then the whole deck), and a hot
+   deck sweeps up in temperature from that 27 °C point; the first held bias point starts from
+   it too, since from scratch it failed at fast. The estimate now fails with its own message
+   when the ring swings less than 0.1 V before the first kick (0.36 V at typical). With these,
+   the ring's noise estimate ran at fast (band 19, 1.612 GHz, 669 s) and at slow (band 29,
+   1.628 GHz, 1716 s, of which about 24 minutes are the twelve held points, each .noise
+   solving its operating point by gmin stepping at 125 °C), extracted ring, outside CI.
+
+The free ring's point failed the held ring at typical and slow
+   Started from the free ring's point, the first held bias point ran at fast (jitter 6.109 ps
+   in the clean-clone CI run of f9f6d8d) but failed on a ring HBT at typical and slow, where
+   from scratch it had run. The first held point is now solved from scratch, and again from
+   the free ring's point only where that fails (tests/test_noise_hot.py); this has not been
+   through a CI run.
+
+Every held bias point solved its operating point from scratch
+   The noise estimate holds the ring at 12 bias points and runs three .noise analyses at each,
+   and every .noise solves its operating point again. On the redrawn ring that took 10 s at
+   typical and 80 s or more at slow each time, so the held deck alone ran 16 minutes at
+   typical and would have passed the model bench's time-out at slow in a CI run. Each bias
+   point is now its own deck, which first solves and writes its operating point from its
+   neighbour's voltages as .nodeset. The twelve points took 65 s at typical (noise estimate of
+   band 24 on the extraction of 36de3d3, 678 s in all with the 7.5-minute kick transient).
 
 Early kicks read the start-up
    Kicks within 8 cycles of the start mixed the ring's start-up with the kick. The first kick
@@ -491,6 +657,114 @@ One sensitivity function for all four nodes left 15%
    The Q stage lags by 111 degrees, not 90, so the nodes' functions differ by up to 30%. Each
    node now gets its own fit, with a 2 to 3% residual.
 
+
+Revised ring
+------------
+
+The first ring's tail mirrors set the jitter
+   The estimate read 33 to 37 ps against 12 ps, over 99% from the ring. A .noise deck of the
+   tail chain alone (benches/tail_noise.py, vctrl and the tails held) put the first ring's tail
+   current difference at 1187 nV/√Hz at 100 kHz and 557 nV/√Hz at 1 MHz referred to vctrl at
+   typical (1349 and 652 at slow), because the 4 µm by 1 µm mirror diodes' flicker noise was
+   copied 1:8 into every tail. Fix: each tail is now a fixed source (15 or 16 units of a 4 µm
+   by 1 µm hv NMOS with 0.45 V of rppd degeneration) whose gate is filtered by 500 kΩ and 20 pF
+   (16 kHz), plus a steering part that is a unit copy of the fixed source steered by a current
+   gain cell from vtoi. The tail chain then gave 96.8 and 43.2 nV/√Hz at typical, 98.2 and
+   48.7 at slow and 99.7 and 40.1 at fast (schematic, e0dc469), so the 1 MHz row still missed
+   by 8% at slow (attempt 1 of 3).
+
+The tail chain's floor is the ring's gain cell and fixed tails
+   At slow the tail chain's noise at 1 MHz is already white (47.5 nV/√Hz at 10 MHz). ngspice's
+   per-device noise, which benches/tail_noise.py now prints by part, puts 34% of the output
+   power in the gain cell's two diodes (collector shot noise and the base and emitter
+   resistance of single Nx=1 instances), 24% in the fixed tails (rppd degeneration and the
+   flicker noise of the 1 µm devices) and 22% in the four steering HBTs. The ring's devices
+   alone give 41.5 nV/√Hz, so no vtoi within its power allowance meets 45 nV/√Hz with margin.
+   vtoi's outputs now carry 1.5 times the pair current, which lowers the diodes' shot noise
+   against the tuning current: 47.4 nV/√Hz at slow, 42.1 at typical and 39.0 at fast
+   (attempt 2 of 3, schematic, c74644a). Fix (attempt 3): each diode and steering HBT is four
+   Nx=1 instances on the same nodes, and vtoi's degeneration is back at 2 kΩ, because the
+   2.3 kΩ below only made up for the single instances' ohmic excess. The tail noise at 1 MHz
+   is 43.32, 38.81 and 36.51 nV/√Hz at slow, typical and fast (tail_noise bench, commit
+   36de3d3, extracted ring), and κ of band 25 held at 0.428 /V on the schematic.
+
+The gain cell gained more at a higher diode current
+   Raising vtoi's outputs from 90 to 135 µA raised the tuning transconductance by 5 to 6%,
+   because the ohmic base and emitter resistance of the single-instance diodes adds a linear
+   term to their voltage, so the cell no longer divides by the ratio of currents alone. The
+   pair's degeneration went from 2.0 to 2.3 kΩ, which holds κ of band 25 within 0.2% at
+   typical (0.4064 to 0.4070 /V, schematic).
+
+vtoi compressed at the low end of the window at slow
+   At slow the tuning transconductance at vctrl = 0.35 V was 64% of its value at 0.6 V,
+   against 92% at 0.85 V, because the control side of the pair kept only 0.19 V from source to
+   drain above the long NMOS diodes. The diodes and outputs are now 1.5 times wider at the same
+   currents, which leaves 0.28 V and gives 81%, for 0.3 nV/√Hz more noise at slow.
+
+V_BG/R could not hold the ring over temperature
+   A fixed tail current from V_BG/R left band 25 at 0.6 V drifting by more than the 6% that
+   the control window leaves after a calibration miss, because the HBT core's delay falls with
+   temperature at a fixed current. A pure PTAT current from the bandgap core (ib_tail, 50 µA
+   at 27 °C) holds the ring within 0.50% at typical, 1.39% at slow and 0.90% at fast from −40
+   to 125 °C (benches/ring_temperature.py, band 25 at 0.6 V, schematic), so the V_BG/R share
+   was dropped. The tuning gain κ moves from 0.347 to 0.468 /V over the same range (−14% and
+   +16% of its 27 °C value).
+
+The steering pairs saturated at 125 °C
+   With their bases fed from vddh the steering pairs' bases sat 0.3 V above their collectors
+   (the tail nodes) at 125 °C, and the tuning gain fell. The input pair's bases now sit at the
+   ring outputs' common level, taken through 50 kΩ rhigh from each output and filtered by
+   0.5 pF, which keeps the steering bases within about 50 mV of the tail nodes at every corner.
+
+The steering copy left saturation at slow and 125 °C
+   The PMOS that mirrors the copy current into the steering sinks was too narrow, and its
+   gate drop left the copy source under 0.5 V of drain at slow and 125 °C. The PMOS pair is
+   now 24 µm by 1 µm with 0.1 V of rppd degeneration.
+
+vtoi's reference carried the bias current's noise
+   vtoi's reference voltage is made from ib through rppd, so ib's noise reached the tails as
+   if it came on vctrl. vref is filtered by 1 MΩ rhigh and 5 pF (32 kHz).
+
+The ring's frequency follows its tail nodes' capacitance
+   Wider tail sources and switches put more capacitance on the tail nodes, which the ring's
+   common-mode swing charges twice a cycle, and the ring slowed by several percent. The tail
+   drains are kept as narrow as the first ring's 0.8 mA tails, and the degeneration and the
+   enable switches sit below the source, away from the tail node.
+
+The filter lost its charge at every enable
+   Switching the tail gates (or the reference diode) with en discharged the 20 pF filter, which
+   takes about 0.5 µs to charge from 50 µA, against the 160 ns before the first search window.
+   The enable switches now open each tail leg below its degeneration resistor, and the
+   reference diode runs whenever ib_tail runs, so the filter keeps its charge. The enable deck
+   (benches/ring_enable.sp, slow, −40 °C) gives a tail current error of 2.00% when the first
+   window opens, against 4.5%.
+
+The enable deck found no operating point at slow and −40 °C
+   Source and gmin stepping both failed on the enable deck at its cold corner. The deck
+   carries starting guesses written by benches/deck_start.py from a solved operating point,
+   which must be taken again when a block's bias moves.
+
+The merged tails ran the ring 4% fast at band 0
+   With the revised tails in place the ring ran about 4% fast at band 0. The band unit was
+   raised from 10.2 to 10.85 fF, which gives 0.785, 1.657 and 2.218 GHz on bands 0, 25 and 31
+   at 0.6 V (typical, schematic). At 25 µA from the bias block's first ib_tail output each
+   fixed tail ran at 0.38 mA, the swing fell to 160 mV and band 0 rose to 0.96 GHz, so the
+   bias block's ib_tail output is 10 units, 50 µA.
+
+One HBT instance a transistor set the I-to-Q spread
+   The kit spreads each npn13G2 instance's area by about 10% whatever its Nx, so a larger Nx
+   buys no matching. The clocks deck over 20 seeds with one device class mismatched at a time
+   (make clocks-mismatch, schematic ring) split the first ring's I-to-Q lag spread of 3.25°
+   (1σ) into 3.75° from the HBTs, 0.70° from the MOS devices and 1.52° from the resistors and
+   capacitors. Each ring HBT is now four separate Nx=1 instances, the latch pairs carry 65 Ω
+   of rppd emitter degeneration and the tails run at 0.8 mA. The HBT share fell to 1.10°, the
+   MOS share to 0.12° and the passives' share to 0.80°, 1.44° in all (19 of 20 samples ran).
+
+The load resistors set the passives' share
+   Of the passives' 0.80°, most came from the 336 Ω load resistors. Loads of 8 µm by 10.08 µm
+   rppd in place of the narrower ones cut the passives' share to 0.40° and the whole spread to
+   1.24° (20 and 19 samples, schematic). The remaining spread is the HBTs' (1.10°), still above
+   the plan's 0.7°, and quadrature is judged with the buffers in the clocks deck.
 
 Crossings
 ---------

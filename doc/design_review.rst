@@ -227,3 +227,131 @@ Review of the first loop
        loop bench case that stops the reference.
      - Not built. The model and the logic bench take pump_off as an input, and no transistor
        run shows the loss (signoff/pending row pump-off-pin).
+
+Review of the drawn ring and the corners
+----------------------------------------
+
+The landing with the drawn ring, the logic's flow and the crossings was reviewed on its
+netlists, its 20 mismatch samples, the model bench's noise densities and its plots, with three
+probes of its own (a .noise deck of the ring's tail chain, band 25 from −40 to 125 °C, and the
+model on four textbook loop cases). Findings 1, 2, 4 to 7, 9, 11, 12, 14 and 15 are fixed in the ring,
+its bias and the benches. Findings 3, 8 and 10 belong to the CK buffers and the pump, and stay
+open on signoff/pending. Finding 13 is repaired at fast; its last repair, for typical and
+slow, has not been through CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The ring's tails come from a 1:8 mirror, so their noise referred to vctrl is about
+       0.5 µV/√Hz at 1 MHz and they give 32 to 36 ps of the jitter estimate.
+     - Breaks jitter
+     - Each tail split into a fixed, degenerated source with a filtered gate and a steering
+       part copied 1:1 and steered from vtoi.
+     - Own rows tail_noise_100k and tail_noise_1m (tail_noise bench, .noise of the tail chain
+       with vtoi and bias, every corner) and row jitter (model bench, every corner).
+   * - 2
+     - The ring's core alone gives 7.3 to 10.2 ps, so a quiet tail still leaves the total near
+       12 ps.
+     - Breaks jitter margin
+     - Four times the tail current at a 0.4 V swing, within the power row. The noise method
+       checked on a source of known density.
+     - Row jitter. Own rows noise_method and noise_method_floor (noise_check bench, a seeded
+       white current into i_p against the impulse sensitivity's prediction, at typical).
+   * - 3
+     - The ring's I-to-Q lag spreads 3.2° (1σ) and each buffer's delay 7.4 ps under mismatch,
+       11.2° in the worst of 20 samples against 4°.
+     - Breaks quadrature
+     - Ring within 0.7°, each buffer within 1.2 ps.
+     - The ring's part is built and split by device class (make clocks-mismatch, design notes).
+       The buffers are not rebuilt yet, and row quadrature stays on signoff/pending.
+   * - 4
+     - The kit spreads each npn13G2 instance's area by 10% whatever its Nx, so a larger Nx buys
+       no matching.
+     - Breaks quadrature
+     - Every ring HBT is four separate Nx=1 instances, fixed capacitors reduced to match.
+     - make clocks-mismatch with HBT mismatch alone (3.75° to 1.10°, design notes). The
+       drawn ring's LVS holds the instances.
+   * - 5
+     - The ring ran about +0.09%/°C at a fixed band and vctrl, so a band stored at −40 °C for
+       1.6 GHz locked near 0.26 V at 125 °C.
+     - Breaks function in service
+     - A PTAT fixed tail current, chosen from the measured f(T).
+     - Own rows drift_vctrl_low and drift_vctrl_high (drift bench, band search at one
+       temperature end and lock vctrl of every rate at the other, both ways, every corner).
+   * - 6
+     - The noise estimate counted only MOS devices touching named tail nodes as tail chain.
+     - The row could pass without its main source
+     - Every element of ring_vco and vtoi off the four ring outputs is tail chain.
+     - tests/test_tail_chain.py, with a known resistor in one tail leg whose 4kT/R share must
+       appear.
+   * - 7
+     - A slow tail filter charged at enable would leave the first search window counting an
+       unsettled ring.
+     - Breaks cold-start calibration
+     - The ring is disabled by opening its tail legs below their degeneration, so the filter
+       keeps its charge.
+     - Own row ring_enable (ring_enable deck, slow, −40 °C).
+   * - 8
+     - At slow, 2.375 V and −40 °C the buffer pair's emitters sit near 0.34 V, where a sink
+       with 0.5 V of compliance saturates and edges are lost.
+     - Breaks CK at slow and −40 °C
+     - Buffer sinks of wide hv NMOS, in saturation under 0.25 V.
+     - Not built yet (signoff/pending row buffer-cold).
+   * - 9
+     - The vco deck found no operating point at typical and 125 °C, nor the ring bench at fast,
+       125 °C and the low supply.
+     - A bench that can't run inside the range
+     - Decks above 60 °C start from the 27 °C solution swept up in temperature, then solve
+       their operating point with gmin stepping.
+     - The drift bench runs at 125 °C at every process corner. tests/test_vco_hot.py.
+   * - 10
+     - pump_off reaches no analog pin, so on a lost reference the pump drives vctrl to a rail.
+     - Breaks reference-loss holdover
+     - pump_off gates pfd_en ahead of the PFD's reset gate.
+     - Not built yet (signoff/pending row pump-off-pin).
+   * - 11
+     - doc/lock_plot.py called a run extracted only on a marker that the extraction writer never
+       wrote, so the committed plot of an extracted run said "schematic ring", and both plots
+       printed a folder's absolute path.
+     - A false label in the docs
+     - The marker is the extraction writer's header. Plots name their run by bench, corner and
+       commit.
+     - tests/test_lock_plot.py and tests/test_run_label.py, on layout/extracted.py's own output.
+   * - 12
+     - A clean-clone CI run took 112 minutes, mostly loop_whole and the filter fault re-running
+       the whole model bench.
+     - CI 8 minutes from refusal
+     - The filter fault is judged by a linear bench at the preset state, the model bench fits
+       its blocks side by side, the vco bench and the loop bench's search run in parallel
+       parts, and loop_whole stops at the model's settling plus the hold. The noise estimate
+       stays in the model bench, because the locked jitter row reads model.jitter_ps, but no
+       fault runs it.
+     - .ci/run prints its wall time.
+   * - 13
+     - The CI run of 12ea197 gave no jitter, bandwidth, peaking, relock or calibration at slow
+       and fast: the noise estimate's ring deck found no operating point at slow and, at fast,
+       settled on the bias block's zero-current state with the ring still.
+     - Rows unmeasured at two corners
+     - The ring deck's start is solved in stages at every corner; a still ring fails with its
+       own message; the first held point runs from scratch, then from the free ring's point.
+     - tests/test_noise_hot.py; the model bench at fast in the clean-clone CI run of f9f6d8d
+       (jitter 6.109 ps). Typical and slow with the last repair have not been through CI.
+   * - 14
+     - model_agreement_corners read 42.34% at slow: the settling run's ring followed a
+       polynomial through the band table and the model the table's straight pieces.
+     - A row failed by the bench, not the loop
+     - The settling run's ring follows the table in the same straight pieces.
+     - tests/test_loop_run.py; 6.08, 12.08 and 11.37% in the clean-clone CI run of f9f6d8d.
+   * - 15
+     - lock_typical read 109.4 ps: loop_whole stopped on the model's settling, which lacks the
+       transistor loop's 50 ps lock offset and its slower tail.
+     - Row failed by a short run
+     - The stop takes the model's settling to 45 ps stretched by 1.75, from a 1.6 ns start.
+     - tests/test_loop_whole.py; 79.56 ps in the clean-clone CI run of f9f6d8d.

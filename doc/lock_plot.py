@@ -16,19 +16,20 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import loop_whole  # noqa: E402
 import loopmeasure  # noqa: E402
+import run_label  # noqa: E402
 import spice  # noqa: E402
 from clock_measure import MeasureError  # noqa: E402
 
 COLUMNS = 7
-EXTRACTED_MARK = "* ring_vco, extracted by the project"
 
 
 def deck_facts(deck):
-    """vdd and whether the deck holds the extracted ring."""
+    """vdd and whether the deck holds the ring's extraction, known by the header that
+    layout/extracted.py writes."""
     found = re.search(r"^\.param vdd=([-+.\deE]+)\s*$", deck, flags=re.M)
     if not found:
         raise MeasureError("the deck has no .param vdd")
-    return float(found.group(1)), EXTRACTED_MARK in deck
+    return float(found.group(1)), run_label.ring_source(deck) == "extracted"
 
 
 def transient(folder):
@@ -38,6 +39,7 @@ def transient(folder):
     for name in ("loop.txt", "loop.sp", "command.log"):
         if not (folder / name).exists():
             raise MeasureError(f"{folder}: no {name}")
+    label = run_label.read(folder)
     vdd, extracted = deck_facts((folder / "loop.sp").read_text())
     printed = loop_whole.model_bench().printed_figures((folder / "command.log").read_text())
     for name in ("band", "initial_phase_ps", "lock_phase_ps"):
@@ -56,7 +58,7 @@ def transient(folder):
             abs(lock * 1e12 - printed["lock_phase_ps"]) > 0.006:
         raise MeasureError("loop.txt and command.log do not come from the same run")
     return {"t": t, "vctrl": vctrl, "edges": closed, "errors": errors, "lock": lock,
-            "band": int(printed["band"]), "extracted": extracted}
+            "band": int(printed["band"]), "extracted": extracted, "label": label}
 
 
 def main(folder, output):
@@ -82,7 +84,7 @@ def main(folder, output):
     lower.axvline(loop_whole.ENABLE_AT * 1e6, color="0.5", ls="--", lw=0.8)
     lower.set_ylabel("vctrl (V)")
     lower.set_xlabel("time (us); preset released and PFD enabled at the dashed line")
-    figure.text(0.01, 0.005, f"run {pathlib.Path(folder).resolve()}", fontsize=6, color="0.4")
+    figure.text(0.01, 0.005, run_label.caption(run["label"]), fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(output)
 

@@ -11,6 +11,7 @@ import sys
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 HBT = "npn13g2"
 SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
+MARK = "extracted from its layout (written by layout/extracted.py)"
 
 
 def joined(text):
@@ -102,8 +103,8 @@ def main(source, target):
     body, merged = merge(lines[starts[0] + 1:ends[0]])
     if not merged:
         raise SystemExit(f"{source}: no MOS device found")
-    text = [f"* {pathlib.Path(source).name} with its MOS fingers merged and selft=0 on every HBT "
-            f"(written by layout/extracted.py)", lines[starts[0]], *merged, *body, lines[ends[0]]]
+    text = [f"* {pathlib.Path(source).name}, {MARK}, with its MOS fingers merged and selft=0 on "
+            f"every HBT", lines[starts[0]], *merged, *body, lines[ends[0]]]
     pathlib.Path(target).parent.mkdir(parents=True, exist_ok=True)
     pathlib.Path(target).write_text("\n".join(text) + "\n")
 

@@ -1,31 +1,18 @@
+import math
 import os
+import pathlib
 import sys
 
+HERE = pathlib.Path(__file__).resolve().parent
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 PYCELLS = os.path.join(KIT, "libs.tech", "klayout", "python")
-sys.path[0:0] = [PYCELLS, os.path.join(PYCELLS, "pycell4klayout-api", "source", "python")]
+sys.path[0:0] = [PYCELLS, os.path.join(PYCELLS, "pycell4klayout-api", "source", "python"), str(HERE)]
 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
+import schematic  # noqa: E402
 
-# band capacitors and their switches, re-sized after extraction
-# each side is set so that on minus off, with the bottom-plate wiring and switch, is 5.0 fF per unit
-# at typical, because the wiring is not binary and plain binary areas left bit 0 short by a fifth
-# bit: (cap side um, switch w um, switch fingers)
-BANDS = {
-    4: (7.81, 12.8, 32),
-    3: (5.55, 6.4, 16),
-    2: (3.97, 3.2, 8),
-    1: (2.83, 1.6, 4),
-    0: (2.10, 0.8, 2),
-}
-FIXED_CAP = 4.91
-SWITCH_L = 0.45
-
-# the kit's pcells draw a finger under 0.3 um that is off the 10 nm grid without contacts
-for _, switch_w, switch_ng in BANDS.values():
-    finger_nm = switch_w * 1000 / switch_ng
-    assert abs(finger_nm - round(finger_nm / 10) * 10) < 1e-6 and finger_nm >= 300, (switch_w, switch_ng)
+SCHEMATIC = HERE.parent / "circuits" / "ring_vco.spice"
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0),
@@ -105,20 +92,31 @@ def shapes_of(cell, name):
     return found
 
 
+def microns(value):
+    return "%gu" % value
+
+
 # mos with its own gate, source and drain bars
 mos_cache = {}
 
 
-def mos_cell(kind, w, l, ng, reach=0.0, pattern=None, stacked=False):
-    """A pattern such as "ABBA" gives each drain strip to one of two drains: A leaves over the gate bar,
-    B under the source bar. Stacked drains are joined on Metal3 straight above the strips instead."""
-    key = (kind, w, l, ng, reach, pattern, stacked)
+def mos_cell(kind, w, l, ng, stacked=False, tie=True):
+    """A MOS with its gate bar on top, its source bar below and its drains joined over the gate bar
+    on Metal2, or on Metal3 straight above the strips when stacked. An untied one has no substrate
+    or well contact in its source bar."""
+    key = (kind, w, l, ng, stacked, tie)
     if key in mos_cache:
         return mos_cache[key]
+
+    # the kit's pcells draw a finger under 0.3 um that is off the 10 nm grid without contacts
+    finger_nm = w * 1000 / ng
+    if abs(finger_nm - round(finger_nm / 10) * 10) > 1e-6 or finger_nm < 300:
+        raise ValueError(f"{kind} w={w} ng={ng}: a finger of {finger_nm:g} nm can't be drawn")
+
     pmos = kind == "pmosHV"
-    device = pcell(kind, w="%gu" % w, l="%gu" % l, ng=ng)
-    cell = layout.create_cell("%s_w%g_l%g_ng%d" % (kind, w, l, ng) + ("_r%g" % reach if reach else "")
-                              + ("_" + pattern if pattern else "") + ("_stacked" if stacked else ""))
+    device = pcell(kind, w=microns(w), l=microns(l), ng=ng)
+    cell = layout.create_cell("%s_w%g_l%g_ng%d" % (kind, w, l, ng) + ("_stacked" if stacked else "")
+                              + ("" if tie else "_untied"))
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
     finger = w / ng
     strips = sorted(b for b in shapes_of(device, "m1") if b.height() >= finger - 1e-6 and b.width() < 0.2)
@@ -126,20 +124,21 @@ def mos_cell(kind, w, l, ng, reach=0.0, pattern=None, stacked=False):
     right = max(b.right for b in shapes_of(device, "activ"))
 
     # source bar and tie
-    source_y = (-1.1 - reach, -0.7 - reach)
+    source_y = (-1.1, -0.7)
     for index, strip in enumerate(strips):
         if index % 2 == 0:
             box(cell, "m1", strip.left, source_y[1], strip.right, 0)
     source_bar = box(cell, "m1", min(0.0, strips[0].left), source_y[0],
                      max(right, strips[-1 if ng % 2 == 0 else -2].right), source_y[1])
-    box(cell, "activ", 0, source_y[0], right, source_y[1])
-    count = int((right - 0.14 - 0.16) / 0.36) + 1
-    start = (right - (count - 1) * 0.36 - 0.16) / 2
-    for index in range(count):
-        x = start + index * 0.36
-        box(cell, "cont", x, source_y[0] + 0.12, x + 0.16, source_y[0] + 0.28)
-    if not pmos:
-        box(cell, "psd", -0.03, source_y[0] - 0.03, right + 0.03, source_y[1] + 0.03)
+    if tie:
+        box(cell, "activ", 0, source_y[0], right, source_y[1])
+        count = int((right - 0.14 - 0.16) / 0.36) + 1
+        start = (right - (count - 1) * 0.36 - 0.16) / 2
+        for index in range(count):
+            x = start + index * 0.36
+            box(cell, "cont", x, source_y[0] + 0.12, x + 0.16, source_y[0] + 0.28)
+        if not pmos:
+            box(cell, "psd", -0.03, source_y[0] - 0.03, right + 0.03, source_y[1] + 0.03)
 
     # gate bar
     box(cell, "gatpoly", gates[0].left, finger + 0.1, gates[-1].right, finger + 0.62)
@@ -155,34 +154,26 @@ def mos_cell(kind, w, l, ng, reach=0.0, pattern=None, stacked=False):
     # drain straps and bar
     vias = max(1, int((finger - 0.1 + 0.22) / 0.41))
     drains = [strip for index, strip in enumerate(strips) if index % 2 == 1]
-    pattern = pattern or "A" * len(drains)
-    assert len(pattern) == len(drains)
-    bars = {}
     if stacked:
         for strip in drains:
             box(cell, "m1", strip.center().x - 0.145, 0, strip.center().x + 0.145, finger)
             stack(strip.center().x, finger / 2, 0, 2, cell=cell)
-        bars["A"] = hwire("m3", drains[0].center().x, drains[-1].center().x, finger / 2, 0.2, cell=cell)
+        drain_bar = hwire("m3", drains[0].center().x, drains[-1].center().x, finger / 2, 0.2, cell=cell)
     else:
-        for strip, side in zip(drains, pattern):
+        for strip in drains:
             cx = strip.center().x
             box(cell, "m1", cx - 0.145, 0, cx + 0.145, finger)
             cut_array(cell, "v1", cx, finger / 2, 1, vias, 0.19, 0.41)
-            if side == "A":
-                box(cell, "m2", cx - 0.145, finger / 2 - (vias - 1) * 0.205 - 0.145, cx + 0.145, finger + 1.2)
-            else:
-                box(cell, "m2", cx - 0.145, source_y[0] - 0.6, cx + 0.145,
-                    finger / 2 + (vias - 1) * 0.205 + 0.145)
-        for side, y1, y2 in (("A", finger + 0.8, finger + 1.2), ("B", source_y[0] - 0.6, source_y[0] - 0.2)):
-            xs = [strip.center().x for strip, owner in zip(drains, pattern) if owner == side]
-            if xs:
-                bars[side] = box(cell, "m2", min(xs) - 0.145, y1, max(xs) + 0.145, y2)
+            box(cell, "m2", cx - 0.145, finger / 2 - (vias - 1) * 0.205 - 0.145, cx + 0.145, finger + 1.2)
+        xs = [strip.center().x for strip in drains]
+        drain_bar = box(cell, "m2", min(xs) - 0.145, finger + 0.8, max(xs) + 0.145, finger + 1.2)
 
     # oxide and well
     box(cell, "tgo", -0.45, source_y[0] - 0.45, right + 0.45, finger + 1.0)
     if pmos:
         box(cell, "nwell", -0.62, source_y[0] - 0.7, right + 0.62, finger + 0.62)
-    result = {"cell": cell, "g": gate_bar, "s": source_bar, "d": bars["A"], "d2": bars.get("B"), "width": right}
+    result = {"cell": cell, "g": gate_bar, "s": source_bar, "d": drain_bar, "width": right,
+              "top": finger + 1.2, "bottom": source_y[0] - (0.7 if pmos else 0.45)}
     mos_cache[key] = result
     return result
 
@@ -207,19 +198,71 @@ def place_cell(cell, x, y, flip_x=False, flip_y=False):
     return place({"cell": cell}, x, y, flip_x, flip_y)
 
 
-# ring
+# ring core: each pair is a checkerboard of npn13G2 cells on either side of a channel that
+# carries every output twice, once for each side, so the two halves of a pair are mirror images
 HBT_X = 8.35
-ROWS = [
-    # centre y, mirrored, left and right transistor as (collector, base)
-    (9.84, False, ("i_p", "i_n"), ("i_n", "i_p")),     # xq4, xq3 on latch_i
-    (3.13, False, ("i_p", "q_p"), ("i_n", "q_n")),     # xq1, xq2 on tail_i
-    (-3.13, True, ("q_p", "i_n"), ("q_n", "i_p")),     # xq6, xq5 on tail_q
-    (-9.84, True, ("q_p", "q_n"), ("q_n", "q_p")),     # xq8, xq7 on latch_q
-]
-TRUNK_X = {"i_p": -4.2, "q_p": -3.2, "q_n": 3.2, "i_n": 4.2}
-TRUNK_END = 1.99
-DROP_Y = 14.32
+COLUMN_PITCH = 6.3
+ROW_PITCH = 6.71
+FIRST_ROW = 3.13
+COLLECTOR = 1.13
+BASE = -1.14
+OVER = 2.0
 HOOK = 0.24
+TRUNK_WIDTH = 0.3
+# outer to inner on the left of the I half; the right side has each partner in the same place,
+# and the Q half swaps the stages, so every trunk crosses its neighbour at the axis
+TRUNKS = {"i_p": 4.2, "q_p": 3.2, "i_n": 2.2, "q_n": 1.2}
+STRAPS = {"i_p": 2.8, "i_n": 3.6, "q_p": 2.8, "q_n": 3.6}
+CROSSING = 0.8
+# each latch transistor's emitters on a strap of their own either side of the row's middle
+STRAP_OFFSET = 0.35
+STRAP_WIDTH = 0.3
+EMITTER_COLUMNS = (16.2, 17.0)
+
+
+def partner(net):
+    return net[:-1] + ("n" if net.endswith("p") else "p")
+
+
+def stage_of(net):
+    return 1 if net.startswith("i") else -1
+
+
+def other_stage(net):
+    return ("q" if net.startswith("i") else "i") + net[1:]
+
+
+def trunk_x(net, side, half):
+    if half < 0:
+        net = other_stage(net)
+    return -TRUNKS[net] if side < 0 else TRUNKS[partner(net)]
+
+
+def drop_x(net):
+    """The trunk that reaches the load and the bank, at the same place for both stages."""
+    return trunk_x(net, -1 if net.endswith("p") else 1, stage_of(net))
+
+
+class Plan:
+    def __init__(self, ring):
+        self.ring = ring
+        self.columns, self.rows, self.own, _ = schematic.grid(ring["count"])
+        self.outer = HBT_X + (self.columns // 2 - 1) * COLUMN_PITCH
+        self.half_width = self.outer + 3.35
+        self.top_row = FIRST_ROW + (2 * self.rows - 1) * ROW_PITCH
+        self.drop = self.top_row + 4.48
+        self.vddh = self.drop + ring["load"][1] + 0.56
+        self.bank = self.vddh + 0.97
+        self.supply = self.half_width + 0.6
+        self.ground = self.outer + 3.0
+
+    def row_y(self, half, block, row):
+        """Centre of a row; block 0 is the input pair next to the axis, 1 the latch."""
+        return half * (FIRST_ROW + (block * self.rows + row) * ROW_PITCH)
+
+    def boundaries(self):
+        inner = [FIRST_ROW + 3.58 + n * ROW_PITCH for n in range(2 * self.rows - 1)]
+        return [0.0] + inner + [-y for y in inner]
 
 
 def hbt_cells():
@@ -237,276 +280,682 @@ def hbt_cells():
             for index in range(15):
                 x = -2.6 + index * 0.36
                 box(cell, "cont", x, y - 0.08, x + 0.16, y + 0.08)
-            box(cell, "m1", -2.7, y - 0.13, 2.7, y + 0.13)
+            box(cell, "m1", -3.15, y - 0.13, 3.15, y + 0.13)
         cells.append(cell)
     return cells
 
 
-def draw_ring():
+def draw_core(plan):
     inner, outer = hbt_cells()
-    for centre, mirrored, left, right in ROWS:
-        sign = -1 if mirrored else 1
-        hbt = inner if abs(centre) < 5 else outer
+    plan.hbt = inner
+    blocks = plan.ring["blocks"]
+    halves = ((1, (blocks[1], blocks[0])), (-1, (blocks[2], blocks[3])))
+    extent = {}
 
-        def at(local):
-            return centre + sign * local
+    def reach(net, side, half, y):
+        x, low, high = extent.get((net, side, half), (trunk_x(net, side, half), y, y))
+        extent[(net, side, half)] = (x, min(low, y), max(high, y))
 
-        place_cell(hbt, -HBT_X, centre, False, mirrored)
-        place_cell(hbt, HBT_X, centre, True, mirrored)
+    for half, pairs in halves:
+        for block, (emitter, left, right) in enumerate(pairs):
+            for row in range(plan.rows):
+                centre = plan.row_y(half, block, row)
+                outermost = block == 1 and row == plan.rows - 1
 
-        # collectors
-        for side, (collector, _) in ((-1, left), (1, right)):
-            hwire("m1", side * HBT_X, TRUNK_X[collector], at(1.13), HOOK)
-            stack(TRUNK_X[collector], at(1.13), 0, 3, 1, 2)
+                def at(local):
+                    return centre + half * local
 
-        # bases, crossing pairs on Metal2 with the right one stepped down inside its own transistor
-        if TRUNK_X[left[1]] > 0:
-            riser = HBT_X - 1.5
-            hwire("m1", -HBT_X, -riser, at(-1.14), HOOK)
-            stack(-riser, at(-1.14), 0, 1)
-            hwire("m2", -riser, TRUNK_X[left[1]], at(-1.14), HOOK)
-            stack(TRUNK_X[left[1]], at(-1.14), 1, 3)
-            hwire("m1", HBT_X, riser, at(-1.14), HOOK)
-            vwire("m1", riser, at(-1.14), at(-2.3), HOOK)
-            stack(riser, at(-2.3), 0, 1)
-            hwire("m2", riser, TRUNK_X[right[1]], at(-2.3), HOOK)
-            stack(TRUNK_X[right[1]], at(-2.3), 1, 3)
+                for side in (-1, 1):
+                    for column in range(plan.columns // 2):
+                        x = side * (HBT_X + column * COLUMN_PITCH)
+                        place_cell(outer if outermost else inner, x, centre, side > 0, half < 0)
+                        collector, base = left if ((column, row) in plan.own) == (side < 0) else right
+                        collector_x, base_x = trunk_x(collector, side, half), trunk_x(base, side, half)
+
+                        # the inner column reaches the channel on Metal1, the next one over it on Metal2
+                        if column == 0:
+                            hwire("m1", x, collector_x, at(COLLECTOR), HOOK)
+                            stack(collector_x, at(COLLECTOR), 0, 3, 1, 2)
+                            hwire("m1", x, base_x, at(BASE), HOOK)
+                            stack(base_x, at(BASE), 0, 3)
+                            reach(collector, side, half, at(COLLECTOR))
+                            reach(base, side, half, at(BASE))
+                        else:
+                            for pin, net, level in ((COLLECTOR, collector, OVER), (BASE, base, -OVER)):
+                                trunk = trunk_x(net, side, half)
+                                vwire("m1", x, at(pin), at(level), 0.3)
+                                stack(x, at(level), 0, 1)
+                                hwire("m2", x, trunk, at(level), 0.3)
+                                stack(trunk, at(level), 1, 3)
+                                reach(net, side, half, at(level))
+                        if block == 0:
+                            stack(x, centre, 1, 2, 2, 2)
+                        else:
+                            strap = STRAP_OFFSET if (collector, base) == left else -STRAP_OFFSET
+                            cut_array(top, "v2", x, at(strap), 2, 1, 0.19, 0.41)
+
+                # emitters, the input pair's to its tail column on the right, and each latch
+                # transistor's on a strap of its own to its resistor column on the left
+                if block == 0:
+                    hwire("m3", -plan.outer, INNER_COLUMN, centre, 0.5)
+                    cut_array(top, "v3", INNER_COLUMN, centre, 1, 1, 0.19, 0.41)
+                else:
+                    for strap, column in ((STRAP_OFFSET, EMITTER_COLUMNS[0]), (-STRAP_OFFSET, EMITTER_COLUMNS[1])):
+                        hwire("m3", plan.outer + 0.5, -column, at(strap), STRAP_WIDTH)
+                        cut_array(top, "v3", -column, at(strap), 1, 1, 0.19, 0.41)
+
+    # outputs, each side's trunk joined to its partner's over the outer rows
+    for net in ("i_p", "i_n", "q_p", "q_n"):
+        half = stage_of(net)
+        y = half * (plan.top_row + STRAPS[net])
+        left, right = trunk_x(net, -1, half), trunk_x(net, 1, half)
+        hwire("m5", left, right, y, 0.4)
+        for side, x in ((-1, left), (1, right)):
+            stack(x, y, 3, 4)
+            reach(net, side, half, y)
+        reach(net, -1 if net.endswith("p") else 1, half, half * plan.drop)
+
+    # trunks, each pair of neighbours crossing at the axis; where both cross, one net of the
+    # pair steps over on Metal5, chosen so that no output takes more than one such step
+    for (net, side, half), (x, low, high) in extent.items():
+        if half < 0:
+            continue
+        lower = extent.get((net, side, -1))
+        if lower is None:
+            vwire("m4", x, low, high, TRUNK_WIDTH)
+            continue
+        other = lower[0]
+        neighbour = other_stage(net)
+        hop = (neighbour, side, 1) in extent and (neighbour, side, -1) in extent \
+            and (net in ("i_p", "q_n")) == (side < 0)
+        if hop:
+            vwire("m4", x, CROSSING, high, TRUNK_WIDTH)
+            stack(x, CROSSING, 3, 4)
+            hwire("m5", x, other, CROSSING, 0.3)
+            vwire("m5", other, CROSSING, -CROSSING, 0.3)
+            stack(other, -CROSSING, 3, 4)
+            vwire("m4", other, lower[1], -CROSSING, TRUNK_WIDTH)
         else:
-            for side, (_, base) in ((-1, left), (1, right)):
-                hwire("m1", side * HBT_X, TRUNK_X[base], at(-1.14), HOOK)
-                stack(TRUNK_X[base], at(-1.14), 0, 3)
+            vwire("m4", x, 0.0, high, TRUNK_WIDTH)
+            hwire("m4", x, other, 0.0, TRUNK_WIDTH)
+            vwire("m4", other, lower[1], 0.0, TRUNK_WIDTH)
+    for (net, side, half), (x, low, high) in extent.items():
+        if half < 0 and (net, side, 1) not in extent:
+            vwire("m4", x, low, high, TRUNK_WIDTH)
 
-        # emitters
-        for side in (-1, 1):
-            stack(side * HBT_X, centre, 1, 2, 2, 2)
-
-    # output trunks
-    for net, x in TRUNK_X.items():
-        upper = net.startswith("i")
-        vwire("m4", x, -TRUNK_END if upper else TRUNK_END, DROP_Y if upper else -DROP_Y, 0.5)
-
-    # ground beside the rings, kept out of the channel to spare the outputs
+    # substrate ties, kept out of the channel to spare the outputs
+    boundaries = plan.boundaries()
     for side in (-1, 1):
-        for y in (6.71, -6.71):
-            box(top, "m1", side * (HBT_X - 2.7), y - 0.38, side * 24.3, y + 0.38)
-        box(top, "m1", side * (HBT_X - 2.7), -0.38, side * (HBT_X + 2.7), 0.38)
-        hwire("m1", side * (HBT_X + 2.7), side * 12.75, 0.0, 0.3)
+        for y in boundaries:
+            box(top, "m1", side * (HBT_X - 3.15), y - 0.38, side * (plan.outer + 3.15), y + 0.38)
+        vwire("m1", side * plan.ground, min(boundaries), max(boundaries), 0.3)
 
 
-def draw_loads():
-    for net, x in TRUNK_X.items():
-        upper = net.startswith("i")
-        resistor = pcell("rppd", w="2u", l="4.05u", b=0)
-        place_cell(resistor, x - 1.0, 14.6 if upper else -14.6, False, not upper)
-        y = DROP_Y if upper else -DROP_Y
+def draw_loads(plan):
+    width, length = plan.ring["load"]
+    for net in ("i_p", "i_n", "q_p", "q_n"):
+        x = drop_x(net)
+        sign = 1 if net.startswith("i") else -1
+        resistor = pcell("rppd", w=microns(width), l=microns(length), b=0)
+        # wide loads are set outwards from their drop, so that neighbours keep the implant space
+        outwards = max(0.0, (width + 1.0 - 2 * abs(x)) / 2) * (1 if x > 0 else -1)
+        place_cell(resistor, x - width / 2 + outwards, sign * (plan.drop + 0.28), False, sign < 0)
+        y = sign * plan.drop
         stack(x, y, 0, 3, 2, 1)
         stack(x, y, 3, 5)
     for sign in (1, -1):
-        hwire("m1", -12.3, 12.3, sign * 18.83, 0.6)
+        hwire("m1", -plan.supply, plan.supply, sign * plan.vddh, 0.6)
         for side in (-1, 1):
-            stack(side * 12.3, sign * 18.83, 0, 1, 2, 1)
+            stack(side * plan.supply, sign * plan.vddh, 0, 1, 2, 1)
     for side in (-1, 1):
-        vwire("m2", side * 12.3, -18.83, 18.83, 0.6)
+        vwire("m2", side * plan.supply, -plan.vddh, plan.vddh, 0.6)
 
 
-# tails, tuning mirrors and clamps, right side for gate_p and mirrored for gate_n
-# the tail pairs and the tuning mirror pairs share one device each, with drains interleaved ABBA
-TAILS = (64, 1, 16, "ABBAABBA")
-DIODE = (4, 1, 1)
-CLAMP = (1, 0.45, 1)
-MIRRORS = (16, 1, 8, "ABBA")
-EN_Y = 12.3
-ENB_Y = 12.9
-ENB_X = 41.6
-GATE_X = 38.8
-TIE_Y = 6.71
-CAP_GAP = 0.6
-BANK_RIGHT = 5.1 + sum(side + 1.2 + CAP_GAP for side in [FIXED_CAP] + [BANDS[bit][0] for bit in BANDS]) - CAP_GAP
-SPINE_X = max(48.0, BANK_RIGHT + 4.6)
-VDDH_Y = 12.9
+# tail section: devices in rows beside the core, each pin brought on Metal2 to a channel of
+# Metal3 tracks above its row; a net that reaches several channels, the core, the band or the
+# other side runs on a Metal4 column, and the two sides meet over the core on Metal5
+STUB = 0.3
+TRACK = 0.3
+WIDE = 0.6
+SPACE = 0.25
+ROW_GAP = 0.8
+FIRST_ROW_Y = 1.0
+INNER_COLUMN = 19.6
+COLUMN_STEP = 0.6
+SLOT_X = 30.0
+# Metal5 crossings over the core, clear of its own Metal5 near the axis and beyond 25 um
+CROSSINGS = {"en": 10.0, "fixed_gate": 11.0, "steer_g": 12.0, "copy_d": 13.0, "level": 16.0,
+             "latch_i": 17.0, "latch_q": -17.0}
+# nets that carry a tail current get wide stubs and tracks
+WIDE_NETS = ("tail_", "latch_", "ti_", "tq_", "li_", "lq_", "emitter_", "vss")
+
+# rows of each quarter from the axis outwards; a device of the I half and the one in its place
+# in the Q half are matched. The steering pairs are interleaved ABBA ABBA in their row, and the
+# level diodes of tune_p and tune_n form one common-centroid group across both halves
+ROWS = {
+    "input": {"i": [["xmti", "xsti", "xmsi", "xqgtia", "xqglia", "xqglib", "xqgtib", "xqgtic", "xqglic", "xqglid",
+                     "xqgtid"], ["xrti", "xrr", "xmr", "xsr", "xqdpa", "xqdna", "xqdnb", "xqdpb"]],
+              "q": [["xmtq", "xstq", "xmsq", "xqgtqa", "xqglqa", "xqglqb", "xqgtqb", "xqgtqc", "xqglqc", "xqglqd",
+                     "xqgtqd"], ["xrtq", "xrc", "xmc", "xsc", "xqdnc", "xqdpc", "xqdpd", "xqdnd"]]},
+    "latch": {"i": [["xmli", "xsli", "xmcd", "xmsd"], ["xrli", "xre4", "xre3", "xrcd"], ["~xrla", "xrlb"]],
+              "q": [["xmlq", "xslq", "xmco"], ["xrlq", "xre8", "xre7", "xrco"], ["~xrlc", "xrld"]]},
+}
+# a name marked ~ is a resistor drawn with its first node at the right end; the level resistors
+# meet at their output ends, so that both outputs' tracks run beside the level track alike
+
+# fingers no wider than this, so that the rows stay low
+FINGER_MAX = 8.0
 
 
-def draw_side(sign):
-    flip = sign < 0
-    tail_rows = (3.13, -3.13) if sign > 0 else (9.84, -9.84)
-
-    def x(value):
-        return sign * value
-
-    def inner(bar):
-        return bar.left + 0.145 if sign > 0 else bar.right - 0.145
-
-    # tails with the diode beside them
-    size, order = TAILS[:3], TAILS[3]
-    tails = place(mos_cell("nmosHV", *size, pattern=order), x(13.0), -2.0, flip)
-    diode = place(mos_cell("nmosHV", *DIODE), x(36.6), -2.0, flip)
-    clamp = place(mos_cell("nmosHV", *CLAMP), x(39.6), -0.5, flip)
-    box(top, "tgo", x(12.55), -4.0, x(39.6 + clamp["width"] + 0.45), 3.2)
-
-    # emitters to tail drains
-    upper_x, lower_x = inner(tails["d"]), inner(tails["d2"])
-    upper_y, lower_y = tails["d"].center().y, tails["d2"].center().y
-    if sign > 0:
-        hwire("m3", x(-HBT_X), upper_x, tail_rows[0], 0.5)
-        hwire("m3", x(-HBT_X), lower_x, tail_rows[1], 0.5)
-        vwire("m3", lower_x, tail_rows[1], lower_y, 0.5)
-    else:
-        # the latch emitters step down under the enable line to the clamp
-        for row, drain_x, drain_y in ((tail_rows[0], upper_x, upper_y), (tail_rows[1], lower_x, lower_y)):
-            jog = 8.2 if row > 0 else -8.2
-            hwire("m3", x(-HBT_X), x(12.0), row, 0.5)
-            vwire("m3", x(12.0), row, jog, 0.5)
-            hwire("m3", x(12.0), drain_x, jog, 0.5)
-            vwire("m3", drain_x, jog, drain_y, 0.5)
-    stack(upper_x + x(0.205), upper_y, 1, 2, 2, 1)
-    stack(lower_x + x(0.205), lower_y, 1, 2, 2, 1)
-
-    # gate line and diode
-    gate = tails["g"]
-    hwire("m1", gate.center().x, diode["g"].center().x, gate.center().y, gate.height())
-    stack(x(36.1), gate.center().y, 0, 1)
-    drain = diode["d"].center()
-    vwire("m2", x(36.1), gate.center().y, drain.y, 0.4)
-    clamp_drain = clamp["d"].center()
-    hwire("m2", x(36.1), clamp_drain.x, drain.y, 0.4)
-    vwire("m2", clamp_drain.x, clamp_drain.y, drain.y, 0.29)
-    vwire("m2", x(GATE_X), drain.y, 13.5, 0.4)
-
-    # clamp gate from enb
-    gate = clamp["g"]
-    hwire("m1", gate.center().x, x(ENB_X), gate.center().y, gate.height())
-    stack(x(ENB_X), gate.center().y, 0, 3)
-    vwire("m4", x(ENB_X), gate.center().y, ENB_Y, 0.3)
-    stack(x(ENB_X), ENB_Y, 2, 3)
-
-    # sources
-    source_y = tails["s"].center().y
-    vwire("m1", x(39.8), clamp["s"].center().y, source_y, 0.3)
-    hwire("m1", x(35.3), x(39.8), source_y, 0.4)
-    vwire("m1", x(12.85), -TIE_Y, TIE_Y, 0.6)
-    hwire("m1", x(12.85), x(13.2), source_y, 0.4)
-    for y in (TIE_Y, -TIE_Y):
-        stack(x(24.0), y, 0, 2, 2, 1)
-        hwire("m3", x(24.0), x(SPINE_X), y, 0.6)
-        stack(x(SPINE_X), y, 1, 2, 1, 2)
-
-    # tuning mirror and its clamp
-    size, order = MIRRORS[:3], MIRRORS[3]
-    mirror = place(mos_cell("pmosHV", *size, pattern=order), x(16.3), 12.0, flip, True)
-    guard = place(mos_cell("pmosHV", *CLAMP, reach=1.0), x(14.2), 11.0, flip, True)
-    right = 16.3 + mirror["width"]
-    box(top, "nwell", x(14.2 - 0.62), 9.38, x(right + 0.62), 13.8)
-    box(top, "tgo", x(14.2 - 0.45), 9.0, x(right + 0.45), 13.55)
-    gate_y = mirror["g"].center().y
-    hwire("m1", guard["g"].center().x, x(13.5), gate_y, 0.28)
-    stack(x(13.5), gate_y, 0, 2)
-    vwire("m3", x(13.5), gate_y, EN_Y, 0.3)
-    hwire("m2", guard["d"].center().x, mirror["d"].center().x, mirror["d"].center().y, 0.4)
-    hwire("m1", x(15.8), mirror["g"].center().x, gate_y, 0.28)
-    stack(x(15.8), gate_y, 0, 1)
-    vwire("m2", x(15.8), gate_y, mirror["d"].center().y, 0.4)
-    hwire("m2", mirror["d2"].center().x, x(GATE_X), mirror["d2"].center().y, 0.4)
-    hwire("m1", x(12.3), x(right), VDDH_Y, 0.4)
-    stack(x(12.3), VDDH_Y, 0, 1)
-    label("tune_p" if sign > 0 else "tune_n", "m1", mirror["g"].center().x, gate_y)
+def wide(net):
+    return net.startswith(WIDE_NETS)
 
 
-# band and enable inverters
-LOGIC_X = -44.0
-LOGIC_Y = -18.0
-LOGIC_PITCH = 6.6
-SEL_X = [-SPINE_X - 0.8 - 0.8 * bit for bit in range(5)]
-LOGIC_VSS_X = -45.5
-LOGIC_VDDH_X = -46.5
-BANK_Y = 19.9
-ROW_Y = [max([FIXED_CAP] + [BANDS[bit][0] for bit in BANDS]) + 2.81 + 5.0 * row for row in range(5)]
+class Frame:
+    """Local coordinates of one quarter of the tail section: x outwards from the axis and y
+    away from it, so the Q half is the I half's mirror image and the latch side the input's."""
+
+    def __init__(self, sx, sy):
+        self.sx, self.sy = sx, sy
+        self.mirror = {(1, 1): pya.DTrans.R0, (-1, 1): pya.DTrans.M90,
+                       (1, -1): pya.DTrans.M0, (-1, -1): pya.DTrans.R180}[(sx, sy)]
+
+    def box(self, name, x1, y1, x2, y2):
+        return box(top, name, self.sx * x1, self.sy * y1, self.sx * x2, self.sy * y2)
+
+    def hwire(self, name, x1, x2, y, width):
+        self.box(name, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+    def vwire(self, name, x, y1, y2, width):
+        self.box(name, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+    def stack(self, x, y, low, high, nx=1, ny=1):
+        stack(self.sx * x, self.sy * y, low, high, nx, ny)
+
+    def cuts(self, name, x, y, count_x=1, count_y=1):
+        cut_array(top, name, self.sx * x, self.sy * y, count_x, count_y, 0.19, 0.41)
+
+    def insert(self, cell, trans):
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(self.mirror) * trans))
 
 
-def sel_y(bit):
-    return BANK_Y + ROW_Y[4 - bit] - 1.75
+def cut_count(width):
+    return max(1, int((width - 0.1 - 0.19) / 0.41 + 1e-9) + 1)
 
 
-def draw_logic():
-    inputs = ["band0", "band1", "band2", "band3", "band4", "en"]
-    for index, name in enumerate(inputs):
-        y = LOGIC_Y + index * LOGIC_PITCH
-        pull_down = place(mos_cell("nmosHV", 0.5, 0.45, 1), LOGIC_X, y)
-        pull_up = place(mos_cell("pmosHV", 1, 0.45, 1), LOGIC_X, y + 3.0, False, True)
+class Router:
+    """Tracks, stubs and columns of one side, in that side's frame with y up."""
 
-        # drains and gates joined between the two devices
-        box(top, "m2", LOGIC_X + 0.835, y + 0.8, LOGIC_X + 1.125, y + 1.7)
-        box(top, "m1", LOGIC_X + 0.435, y + 0.76, LOGIC_X + 0.695, y + 1.74)
-        hwire("m1", LOGIC_X + 0.565, LOGIC_X - 0.8, y + 1.25, 0.26)
-        label(name, "m1", LOGIC_X - 0.6, y + 1.25)
-        out_x = LOGIC_X + 0.98
-        stack(out_x, y + 1.25, 1, 2)
+    def __init__(self, frame):
+        self.frame = frame
+        self.tracks = {}
+        self.spans = {}
+        self.columns = {}
+        self.ends = {}
+        self.stubs = []
+        self.pending = []
 
-        # enable goes east to the clamps, band selects west to their risers
-        if name == "en":
-            stack(LOGIC_X - 0.8, y + 1.25, 0, 2)
-            vwire("m3", LOGIC_X - 0.8, y + 1.25, EN_Y, 0.3)
-            hwire("m3", LOGIC_X - 0.8, 13.5, EN_Y, 0.3)
-            vwire("m3", out_x, y + 1.25, ENB_Y, 0.3)
-            hwire("m3", out_x, ENB_X, ENB_Y, 0.3)
+    def channel(self, name, base, nets, sy):
+        """Tracks from base away from the axis, one a net; returns the channel's far edge."""
+        y = base + SPACE
+        for net in nets:
+            width = WIDE if wide(net) else TRACK
+            self.tracks[(name, net)] = (sy * (y + width / 2), width)
+            y += width + SPACE
+        return y
+
+    def pin(self, net, channel, x, y, via=False, width=None):
+        """Metal2 from a pin at (x, y) to the net's track, drawn once the channels are known; a
+        Metal1 pin gets a via first."""
+        self.pending.append((net, channel, x, y, via, width or (WIDE if wide(net) else STUB)))
+
+    def draw_pin(self, net, channel, x, y, via, width):
+        track_y, track_width = self.tracks[(channel, net)]
+        direction = 1 if track_y > y else -1
+        start = y
+        if via:
+            self.frame.box("m1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            self.frame.cuts("v1", x, y)
+            start = y - 0.2 * direction
+        end = track_y + direction * track_width / 2
+        self.frame.box("m2", x - width / 2, start, x + width / 2, end)
+        self.frame.cuts("v2", x, track_y, cut_count(width), cut_count(track_width))
+        self.spans.setdefault((channel, net), []).append(x)
+        self.stubs.append((x, min(start, end), max(start, end), width, net))
+
+    def column(self, net, x, *ends):
+        if net in self.columns and abs(self.columns[net] - x) > 1e-9:
+            raise RuntimeError(f"{net} has two columns")
+        self.columns[net] = x
+        self.ends.setdefault(net, []).extend(ends)
+
+    def finish(self):
+        for pending in self.pending:
+            self.draw_pin(*pending)
+        for (channel, net), xs in self.spans.items():
+            track_y, width = self.tracks[(channel, net)]
+            xs = xs + ([self.columns[net]] if net in self.columns else [])
+            self.frame.hwire("m3", min(xs), max(xs), track_y, width)
+        ranges = []
+        for net, x in self.columns.items():
+            ys = [self.tracks[key][0] for key in self.spans if key[1] == net]
+            for y in ys:
+                self.frame.cuts("v3", x, y)
+            ys += self.ends.get(net, [])
+            self.frame.vwire("m4", x, min(ys), max(ys), 0.3)
+            ranges.append((x, min(ys), max(ys), net))
+        self.check(ranges)
+
+    def check(self, ranges):
+        """Stubs and columns of different nets must keep their spacing where they overlap."""
+        for found, gap in ((self.stubs, 0.21), ([(x, low, high, 0.3, net) for x, low, high, net in ranges], 0.21)):
+            for index, (x, low, high, width, net) in enumerate(found):
+                for other_x, other_low, other_high, other_width, other_net in found[index + 1:]:
+                    if net == other_net or other_low > high + 0.5 or low > other_high + 0.5:
+                        continue
+                    if abs(x - other_x) < (width + other_width) / 2 + gap:
+                        raise RuntimeError(f"{net} and {other_net} too close at x={x:g}")
+
+
+def pins(device):
+    """The nets that a device brings to its channel."""
+    if device.model.startswith("sg13_hv"):
+        drain, gate, source, bulk = device.nodes
+        return [gate, drain, source] + ([bulk] if device.model.endswith("pmos") else [])
+    if device.model == "npn13g2":
+        return device.nodes[:4]
+    return device.nodes[:2]
+
+
+def place_mos(router, frame, channel, x, y, device):
+    """A MOS with its gate taken out to the left, its source bar to the right and its drain bar
+    on top; a PMOS gets its own well tap below, taken out to the left."""
+    drain, gate, source, bulk = device.nodes
+    pmos = device.model.endswith("pmos")
+    width, length, fingers = device.size("w"), device.size("l"), device.fingers()
+    while length < 2 and width / fingers > FINGER_MAX:
+        fingers *= 2
+    tie = not pmos and source == "vss"
+    cell = mos_cell("pmosHV" if pmos else "nmosHV", width, length, fingers, tie=tie)
+    tap = 2.2 if pmos else 0.0
+    origin = pya.DVector(x + 1.2, y + tap - cell["bottom"])
+    frame.insert(cell["cell"], pya.DTrans(origin))
+    gate_bar, source_bar, drain_bar = (cell[key].moved(origin) for key in ("g", "s", "d"))
+    sy = frame.sy
+
+    gate_x = origin.x - 0.9
+    frame.hwire("m1", gate_x, gate_bar.left, gate_bar.center().y, gate_bar.height())
+    router.pin(gate, channel, gate_x, sy * gate_bar.center().y, via=True)
+
+    source_x = origin.x + cell["width"] + 0.9
+    frame.hwire("m1", source_bar.right, source_x, source_bar.center().y, source_bar.height())
+    router.pin(source, channel, source_x, sy * source_bar.center().y, via=True)
+
+    drain_width = WIDE if wide(drain) else STUB
+    router.pin(drain, channel, drain_bar.center().x, sy * drain_bar.center().y, width=drain_width)
+
+    if pmos:
+        # well tap under the source bar, to the bulk
+        tap_y = y + 1.2
+        right = origin.x + cell["width"]
+        frame.box("activ", origin.x, tap_y - 0.25, right, tap_y + 0.25)
+        count = int((cell["width"] - 0.3) / 0.36) + 1
+        start = origin.x + (cell["width"] - (count - 1) * 0.36) / 2
+        for index in range(count):
+            cx = start + index * 0.36
+            frame.box("cont", cx - 0.08, tap_y - 0.08, cx + 0.08, tap_y + 0.08)
+        frame.box("m1", origin.x - 0.5, tap_y - 0.2, right, tap_y + 0.2)
+        frame.box("nwell", origin.x - 0.62, y + 0.2, right + 0.62, origin.y + cell["bottom"] + 0.1)
+        frame.box("tgo", origin.x - 0.45, y + 0.45, right + 0.45, origin.y + cell["bottom"] + 0.3)
+        router.pin(bulk, channel, origin.x - 0.3, sy * tap_y, via=True)
+    return origin.x + cell["width"] + 1.2 + ROW_GAP, origin.y + cell["top"]
+
+
+def place_resistor(router, frame, channel, x, y, device, reverse=False):
+    """A resistor lying along x, its first node at the left end unless reversed."""
+    first, second = device.nodes[:2]
+    if reverse:
+        first, second = second, first
+    width, length = device.size("w"), device.size("l")
+    cell = pcell(device.model, w=microns(width), l=microns(length), b=0)
+    pads = sorted(shapes_of(cell, "m1"), key=lambda pad: pad.center().y)
+    head = -pads[0].bottom
+    trans = pya.DTrans(pya.DTrans.R270, pya.DVector(x + 0.61, y + width + 0.2))
+    frame.insert(cell, trans)
+    left, right = sorted((pad.transformed(trans) for pad in pads), key=lambda pad: pad.center().x)
+    for pad, net in ((left, first), (right, second)):
+        router.pin(net, channel, pad.center().x, frame.sy * pad.center().y, via=True)
+    # a length such as 0.732 um would leave every later device of the row off the 5 nm grid
+    return math.ceil((x + length + 1.22 + ROW_GAP + 0.4) * 100 - 1e-6) / 100, y + width + 0.4
+
+
+def place_hbt(router, frame, channel, x, y, device, cell):
+    """An npn13G2 with its collector taken out to the left, its base to the right, its emitter
+    straight up and its substrate ring to vss."""
+    collector, base, emitter, substrate = device.nodes[:4]
+    cx, cy = x + 4.1, y + 3.33
+    frame.insert(cell, pya.DTrans(pya.DVector(cx, cy)))
+    sy = frame.sy
+    frame.hwire("m1", cx - 3.8, cx, cy + COLLECTOR, HOOK)
+    router.pin(collector, channel, cx - 3.8, sy * (cy + COLLECTOR), via=True)
+    frame.hwire("m1", cx, cx + 3.8, cy + BASE, HOOK)
+    router.pin(base, channel, cx + 3.8, sy * (cy + BASE), via=True)
+    router.pin(emitter, channel, cx, sy * cy)
+    router.pin(substrate, channel, cx + 2.4, sy * (cy + 3.33), via=True)
+    return x + 8.2 + ROW_GAP, cy + 3.78
+
+
+def place_serpentine(router, frame, channel, x, y, device, segments):
+    """A long resistor as upright segments in series, both ends at the bottom."""
+    first, second = device.nodes[:2]
+    width, length = device.size("w"), device.size("l") / segments
+    cell = pcell(device.model, w=microns(width), l=microns(length), b=0)
+    pads = sorted(shapes_of(cell, "m1"), key=lambda pad: pad.center().y)
+    pitch = width + 1.3
+    ends = []
+    for index in range(segments):
+        origin = pya.DVector(x + 0.5 + index * pitch, y + 0.7)
+        frame.insert(cell, pya.DTrans(origin))
+        ends.append([pad.moved(origin) for pad in pads])
+    for index in range(segments - 1):
+        end = 1 if index % 2 == 0 else 0
+        here, there = ends[index][end], ends[index + 1][end]
+        frame.hwire("m1", here.center().x, there.center().x, here.center().y, here.height())
+    for pad, net in ((ends[0][0], first), (ends[-1][0], second)):
+        router.pin(net, channel, pad.center().x, frame.sy * pad.center().y, via=True)
+    return x + segments * pitch + 0.5 + ROW_GAP, y + 0.7 + length + 0.7
+
+
+def draw_quarter(router, frame, rows, devices, hbt, x0, y0=FIRST_ROW_Y, positions=None):
+    """Rows of one quarter, each with its channel on the far side; returns the right end of the
+    widest row and the far edge of the last channel."""
+    y = y0
+    right = x0
+    for index, names in enumerate(rows):
+        channel = (frame.sy, index)
+        x, row_top, nets = x0, y, []
+        for name in names:
+            reverse = name.startswith("~")
+            name = name.lstrip("~")
+            if name.startswith("@"):
+                x = positions[name[1:]][0]
+                continue
+            device = devices[name]
+            start = x
+            if device.model.startswith("sg13_hv"):
+                x, top_y = place_mos(router, frame, channel, x, y, device)
+            elif device.model == "npn13g2":
+                x, top_y = place_hbt(router, frame, channel, x, y, device, hbt)
+            elif device.size("l") > 40:
+                x, top_y = place_serpentine(router, frame, channel, x, y, device,
+                                            int(device.size("l") // 25) + 1)
+            else:
+                x, top_y = place_resistor(router, frame, channel, x, y, device, reverse)
+            if positions is not None:
+                positions[name] = (start, y, x, top_y)
+            row_top = max(row_top, top_y)
+            nets += [net for net in pins(device) if net not in nets]
+        y = router.channel(channel, row_top, nets, frame.sy)
+        right = max(right, x)
+    return right, y
+
+
+# nets of the I half and their places in the Q half, which share a column's position
+MIRRORED = {"tail_i": "tail_q", "ti_s": "tq_s", "ti_b": "tq_b", "steer_i": "steer_q", "ref_s": "copy_s",
+            "ref_b": "copy_b", "li_s": "lq_s", "li_b": "lq_b", "copy_p": "copy_o", "i_p": "q_p",
+            "i_n": "q_n"}
+BAND_NETS = ("fixed_gate", "level", "ib_tail")
+
+
+def draw_tails(plan):
+    devices = plan.ring["devices"]
+    ends_of_slots = {}
+    plan.routers = {}
+    for side, sx in (("input", 1), ("latch", -1)):
+        router = Router(Frame(sx, 1))
+        end = SLOT_X
+        for half, sy in (("i", 1), ("q", -1)):
+            right, far = draw_quarter(router, Frame(sx, sy), ROWS[side][half], devices, plan.hbt, SLOT_X)
+            end = max(end, right)
+            plan.slot_top = max(getattr(plan, "slot_top", 0.0), far)
+        ends_of_slots[side] = end
+        plan.routers[side] = router
+    plan.slot_end = max(ends_of_slots.values())
+    if plan.slot_top > plan.bank - 1.0:
+        raise RuntimeError(f"the tail rows reach {plan.slot_top:.2f} um, under the banks")
+
+    for side, sx in (("input", 1), ("latch", -1)):
+        router = plan.routers[side]
+        channels = {}
+        for channel, net in router.tracks:
+            channels.setdefault(net, set()).add(channel)
+        other = plan.routers["latch" if side == "input" else "input"]
+        other_nets = {net for _, net in other.tracks}
+
+        # core and supply connections
+        if side == "input":
+            for half, net in ((1, "tail_i"), (-1, "tail_q")):
+                rows = [plan.row_y(half, 0, row) for row in range(plan.rows)]
+                router.column(net, INNER_COLUMN, *rows)
         else:
-            bit = index
-            hwire("m3", out_x, SEL_X[bit], y + 1.25, 0.3)
-            stack(SEL_X[bit], y + 1.25, 1, 2)
+            for tail, members in plan.ring["latches"].items():
+                half = 1 if tail.endswith("_i") else -1
+                for (emitter, _), offset, column in zip(members, (STRAP_OFFSET, -STRAP_OFFSET), EMITTER_COLUMNS):
+                    rows = [plan.row_y(half, 1, row) + half * offset for row in range(plan.rows)]
+                    router.column(emitter, column, *rows)
+            for net in ("i_p", "i_n", "q_p", "q_n"):
+                half = stage_of(net)
+                plan.level_taps[net] = half * (plan.top_row + STRAPS[net])
+        router.column("vss", plan.spine, 0.0, plan.bank - 0.5, -(plan.bank - 0.5))
 
-        # supplies
-        hwire("m1", pull_down["s"].left, LOGIC_VSS_X, y - 0.9, 0.4)
-        stack(LOGIC_VSS_X, y - 0.9, 0, 1)
-        hwire("m1", pull_up["s"].right, LOGIC_VDDH_X, y + 3.9, 0.4)
-        stack(LOGIC_VDDH_X, y + 3.9, 0, 1)
-    vwire("m2", LOGIC_VSS_X, LOGIC_Y - 0.9, y - 0.9, 0.4)
-    stack(LOGIC_VSS_X, TIE_Y, 1, 2)
-    vwire("m2", LOGIC_VDDH_X, LOGIC_Y + 3.9, 18.83, 0.4)
-    hwire("m1", -12.3, LOGIC_VDDH_X, 18.83, 0.3)
-    box(top, "tgo", LOGIC_X - 0.45, LOGIC_Y - 1.55, LOGIC_X + 1.58, y + 4.55)
+        # every other net that leaves its channel gets a column, inner ones first
+        inner = INNER_COLUMN + COLUMN_STEP
+        placed = {}
+        names = sorted(channels, key=lambda net: (net not in MIRRORED, net))
+        for net in names:
+            if net in router.columns:
+                continue
+            crossing = net in CROSSINGS and net in other_nets
+            band = side == "input" and net in BAND_NETS
+            tap = net in plan.level_taps and side == "latch"
+            supply = net == "vddh"
+            if len(channels[net]) < 2 and not (crossing or band or tap or supply):
+                continue
+            ends = []
+            if crossing:
+                ends.append(CROSSINGS[net])
+            if tap:
+                ends.append(plan.level_taps[net])
+            if supply:
+                ends += [plan.vddh, -plan.vddh]
+            if band:
+                plan.band_columns.append((net, ends))
+                continue
+            partner_net = {value: key for key, value in MIRRORED.items()}.get(net)
+            if partner_net in placed:
+                router.column(net, placed[partner_net], *ends)
+                continue
+            router.column(net, inner, *ends)
+            placed[net] = inner
+            inner += COLUMN_STEP
+        plan.inner_end = max(getattr(plan, "inner_end", 0.0), inner)
+
+    if plan.inner_end > SLOT_X - 0.5:
+        raise RuntimeError(f"columns reach {plan.inner_end:.2f} um, into the rows")
+
+
+def draw_crossings(plan):
+    # crossings over the core on Metal5
+    right, left = plan.routers["input"], plan.routers["latch"]
+    for net, y in CROSSINGS.items():
+        if net in right.columns and net in left.columns:
+            x_right, x_left = right.columns[net], -left.columns[net]
+            hwire("m5", x_left, x_right, y, 0.3)
+            stack(x_left, y, 3, 4)
+            stack(x_right, y, 3, 4)
+
+    # level taps on the output straps, carried out on Metal5
+    for net, y in plan.level_taps.items():
+        half = stage_of(net)
+        start = trunk_x(net, -1, half)
+        column = -left.columns[net]
+        hwire("m5", start, column, y, 0.4)
+        stack(column, y, 3, 4)
+
+
+def draw_supplies(plan):
+    # the core's ground along the axis, its supply rails and the banks' spines
+    for sx in (1, -1):
+        hwire("m1", sx * plan.outer, sx * plan.spine, 0.0, 0.4)
+        stack(sx * plan.spine, 0.0, 0, 3)
+        x = plan.routers["input" if sx > 0 else "latch"].columns["vddh"] * sx
+        for sy in (1, -1):
+            hwire("m1", sx * plan.supply, x, sy * plan.vddh, 0.6)
+            stack(x, sy * plan.vddh, 0, 3)
+            stack(sx * plan.spine, sy * (plan.bank - 0.5), 1, 3)
+
+
+
+# band below the lower bank: band inverters, the tail filter and its capacitors
+# a name marked @ starts its row under that device
+BAND_ROWS = [["xmbn4", "xmbp4", "xmbn3", "xmbp3", "xmbn2", "xmbp2", "xmbn1", "xmbp1", "xmbn0", "xmbp0", "xrf",
+              "xcga", "xcgb", "xcgc"], ["@xcga", "xcgd", "xcge", "xcgf"]]
+FILTER_MIMS = ("xcfa", "xcfb", "xcfc")
+BAND_GAP = 3.0
+
+
+def draw_band(plan):
+    devices = plan.ring["devices"]
+    start = plan.bank + plan.bank_height + BAND_GAP
+    x0 = -plan.slot_end
+    frame = Frame(1, -1)
+    router = Router(Frame(1, 1))
+    plan.positions = {}
+    _, far = draw_quarter(router, frame, BAND_ROWS, devices, plan.hbt, x0, start, plan.positions)
+    plan.band_bottom = far
+    right = plan.routers["input"]
+
+    # level filter capacitor beside the last gate capacitor, its plate joined to theirs; the
+    # band's columns pass outside it
+    device = devices["xcl"]
+    side = device.size("w")
+    last = plan.positions[BAND_ROWS[0][-1]]
+    level_cap_x = last[0] + 1.2 + devices[FILTER_MIMS[-1]].size("w") + 2.2
+    outer = max(plan.slot_end + 1.0, level_cap_x + side + 2.5)
+    for net, ends in plan.band_columns:
+        right.column(net, outer, *ends)
+        outer += COLUMN_STEP
+
+    # selects up to both banks, supply from the lower rail
     for bit in range(5):
-        vwire("m2", SEL_X[bit], -sel_y(bit), sel_y(bit), 0.3)
+        net = plan.ring["inverters"][f"band{bit}"][0]
+        y = plan.select_y(bit)
+        router.column(net, plan.select_x[bit], -y, y)
         for sign in (1, -1):
-            stack(SEL_X[bit], sign * sel_y(bit), 1, 2)
+            stack(plan.select_x[bit], sign * y, 2, 3)
+    supply_x = x0 - 1.0
+    router.column("vddh", supply_x, -plan.vddh)
+    hwire("m1", -plan.supply, supply_x, -plan.vddh, 0.6)
+    stack(supply_x, -plan.vddh, 0, 3)
+    router.column("vss", plan.spine, -start)
+    for net in ("fixed_gate", "ib_tail"):
+        router.column(net, right.columns[net], -start)
+        right.column(net, right.columns[net], -far)
+    right.column("vss", plan.spine, -far)
+
+    # filter capacitors over the gate capacitors, bottom plates to vss, top plates to the gate
+    top_y = plan.positions["xcga"][1]
+    bus_y = top_y + 44.0 + 3.0
+    plates = []
+    for name, above in zip(FILTER_MIMS, ("xcga", "xcgb", "xcgc")):
+        device = devices[name]
+        width, length = device.size("w"), device.size("l")
+        cap = pcell("cmim", w=microns(width), l=microns(length))
+        x = plan.positions[above][0] + 1.2
+        frame.insert(cap, pya.DTrans(pya.DVector(x, top_y)))
+        plates.append((x, width, length))
+        frame.box("tm1", x + width / 2 - 1.0, top_y + length - 0.5, x + width / 2 + 1.0, bus_y + 0.82)
+    column = right.columns["fixed_gate"]
+    frame.box("tm1", plates[0][0] + plates[0][1] / 2 - 1.0, bus_y - 0.82, column + 0.82, bus_y + 0.82)
+    frame.stack(column, bus_y, 3, 5)
+    router.column("fixed_gate", column, -bus_y)
+    frame.box("m5", plates[0][0] - 0.6, top_y - 0.6, plan.spine + 0.2, top_y)
+    frame.stack(plan.spine, top_y - 0.3, 3, 4)
+    router.column("vss", plan.spine, -(top_y - 0.3))
+
+    x, y = level_cap_x, start
+    cap = pcell("cmim", w=microns(side), l=microns(side))
+    frame.insert(cap, pya.DTrans(pya.DVector(x, y)))
+    frame.box("m5", x - 2.0, y + side / 2 - 0.3, x, y + side / 2 + 0.3)
+    level_x = right.columns["level"]
+    frame.box("tm1", x + side - 1.0, y + side / 2 - 0.82, level_x + 0.82, y + side / 2 + 0.82)
+    frame.stack(level_x, y + side / 2, 3, 5)
+    right.column("level", level_x, -(y + side / 2))
+    plan.band_router = router
 
 
 # band capacitors with their switches, drawn once and mirrored onto each output
-def bank_cell(strap_x):
-    cell = layout.create_cell("bank_%s" % ("ring_i" if strap_x > 4 else "ring_q"))
-    order = [("fixed", FIXED_CAP)] + [(bit, BANDS[bit][0]) for bit in (4, 3, 2, 1, 0)]
+CAP_GAP = 0.6
+
+
+def bank_layout(plan):
+    """Capacitor origins and centres and switch origins along one bank, drawn from its left end."""
+    bits = plan.ring["bits"]
+    order = [("fixed", plan.ring["fixed"])] + [(bit, bits[bit][0]) for bit in (4, 3, 2, 1, 0)]
+    length = plan.ring["switch_length"]
     left = 5.1
+    caps, switches = {}, {}
+    for bit, side in order:
+        caps[bit] = {"side": side, "origin": left + 0.6, "centre": left + 0.6 + side / 2, "plate_top": side + 1.2}
+        left += side + 1.2 + CAP_GAP
+    right = left - CAP_GAP
+    for bit in (4, 3, 2, 1, 0):
+        _, width, fingers = bits[bit]
+        device = mos_cell("nmosHV", width, length, fingers, stacked=True)
+        centre = caps[bit]["centre"]
+
+        # a drain strip under the capacitor centre, the switch centred on it and clear of the strap
+        pitch = 2 * (length + 0.38)
+        first_drain = length + 0.38 + 0.15
+        shift = 0
+        while centre - first_drain - pitch * (shift + 1) >= 4.5 and shift + 1 <= (fingers - 2) // 4:
+            shift += 1
+        origin = centre - first_drain - pitch * shift
+        switches[bit] = {"device": device, "origin": origin}
+        right = max(right, origin + device["width"])
+    return caps, switches, right
+
+
+def bank_cell(plan, strap_x, name):
+    cell = layout.create_cell(name)
+    caps, switches, _ = bank_layout(plan)
     centres = {}
     plates = []
-    for bit, side in order:
-        cap = pcell("cmim", w="%gu" % side, l="%gu" % side)
-        cell.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(pya.DVector(left + 0.6, 0.6))))
-        plates += [plate.moved(pya.DVector(left + 0.6, 0.6)) for plate in shapes_of(cap, "tm1")]
-        centres[bit] = (left + 0.6 + side / 2, side + 1.2)
-        right = left + side + 1.2
-        left = right + CAP_GAP
+    for bit, place_at in caps.items():
+        side = place_at["side"]
+        cap = pcell("cmim", w=microns(side), l=microns(side))
+        offset = pya.DVector(place_at["origin"], 0.6)
+        cell.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(offset)))
+        plates += [plate.moved(offset) for plate in shapes_of(cap, "tm1")]
+        centres[bit] = (place_at["centre"], place_at["plate_top"])
 
     # top plates to the output
     bus_bottom = min(1.13, min(plate.top for plate in plates) - 1.64)
     box(cell, "tm1", strap_x - 0.82, bus_bottom, max(plate.right for plate in plates), 2.77)
-    box(cell, "tm1", strap_x - 0.82, DROP_Y - BANK_Y - 0.82, strap_x + 0.82, 2.77)
+    box(cell, "tm1", strap_x - 0.82, plan.drop - plan.bank - 0.82, strap_x + 0.82, 2.77)
+
+    # the strap and the first plate are closer than the TopMetal1 space, so the gap is filled
+    first = plates[0]
+    box(cell, "tm1", strap_x - 0.82, first.bottom, first.left, 2.77)
 
     # switches
     for row, bit in enumerate((4, 3, 2, 1, 0)):
-        _, width, fingers = BANDS[bit]
-        device = mos_cell("nmosHV", width, SWITCH_L, fingers, stacked=True)
+        device, origin_x = switches[bit]["device"], switches[bit]["origin"]
         centre, plate_top = centres[bit]
-
-        # a drain strip under the capacitor centre, the switch centred on it and clear of the strap
-        pitch = 2 * (SWITCH_L + 0.38)
-        first_drain = SWITCH_L + 0.38 + 0.15
-        shift = 0
-        while centre - first_drain - pitch * (shift + 1) >= 4.5 and shift + 1 <= (fingers - 2) // 4:
-            shift += 1
-        origin_x = centre - first_drain - pitch * shift
-        origin_y = ROW_Y[row]
+        origin_y = plan.bank_rows[row]
         trans = pya.DTrans(pya.DVector(origin_x, origin_y))
         cell.insert(pya.DCellInstArray(device["cell"].cell_index(), trans))
         gate = device["g"].transformed(trans)
-        source = device["s"].transformed(trans)
 
         drain_y = device["d"].transformed(trans).center().y
         stack(centre, drain_y, 2, 3, cell=cell)
@@ -518,50 +967,78 @@ def bank_cell(strap_x):
         stack(jumper, gate.center().y, 0, 1, cell=cell)
         vwire("m2", jumper, gate.center().y, origin_y - 1.75, 0.3, cell=cell)
         stack(jumper, origin_y - 1.75, 1, 2, cell=cell)
-        hwire("m3", 0.0, -SEL_X[-1] + 0.6, origin_y - 1.75, 0.3, cell=cell)
+        hwire("m3", 0.0, -plan.select_x[-1] + 0.6, origin_y - 1.75, 0.3, cell=cell)
 
-        hwire("m1", 0.0, SPINE_X, origin_y - 0.9, 0.4, cell=cell)
-        stack(SPINE_X, origin_y - 0.9, 0, 1, cell=cell)
-    vwire("m2", SPINE_X, ROW_Y[0] - 0.9, ROW_Y[-1] - 0.9, 0.4, cell=cell)
+        hwire("m1", 0.0, plan.spine, origin_y - 0.9, 0.4, cell=cell)
+        stack(plan.spine, origin_y - 0.9, 0, 1, cell=cell)
+    vwire("m2", plan.spine, plan.bank_rows[0] - 0.9, plan.bank_rows[-1] - 0.9, 0.4, cell=cell)
 
     # fixed capacitor bottom plate to ground
     centre, plate_top = centres["fixed"]
     stack(centre, plate_top - 0.5, 3, 4, cell=cell)
-    vwire("m4", centre, plate_top - 0.5, ROW_Y[0] - 0.9, 0.3, cell=cell)
-    stack(centre, ROW_Y[0] - 0.9, 0, 3, cell=cell)
+    vwire("m4", centre, plate_top - 0.5, plan.bank_rows[0] - 0.9, 0.3, cell=cell)
+    stack(centre, plan.bank_rows[0] - 0.9, 0, 3, cell=cell)
     return cell
 
 
-def draw_banks():
-    upper = bank_cell(TRUNK_X["i_n"])
-    lower = bank_cell(TRUNK_X["q_n"])
-    place_cell(upper, 0, BANK_Y)
-    place_cell(upper, 0, BANK_Y, True)
-    place_cell(lower, 0, -BANK_Y, False, True)
-    place_cell(lower, 0, -BANK_Y, True, True)
+def draw_banks(plan):
+    bank = bank_cell(plan, drop_x("i_n"), "bank")
+    plan.bank_height = bank.dbbox().top
+    place_cell(bank, 0, plan.bank)
+    place_cell(bank, 0, plan.bank, True)
+    place_cell(bank, 0, -plan.bank, False, True)
+    place_cell(bank, 0, -plan.bank, True, True)
+
+    # each bank's spine meets the tail section's ground column at the bank's edge
+    span = plan.bank + plan.bank_rows[0] - 0.9
     for side in (-1, 1):
-        vwire("m2", side * SPINE_X, -BANK_Y - ROW_Y[0] + 0.9, BANK_Y + ROW_Y[0] - 0.9, 0.4)
+        for sign in (-1, 1):
+            vwire("m2", side * plan.spine, sign * (plan.bank - 0.5), sign * span, 0.4)
 
 
-def draw_labels():
-    for net, x in TRUNK_X.items():
-        label(net, "m4", x, 5.0 if net.startswith("i") else -5.0)
-    label("vddh", "m1", 0.0, 18.83)
-    label("vss", "m1", 18.0, TIE_Y)
+def draw_labels(plan):
+    for net in ("i_p", "i_n", "q_p", "q_n"):
+        label(net, "m4", drop_x(net), 5.0 if net.startswith("i") else -5.0)
+    label("vddh", "m1", 0.0, plan.vddh)
+    label("vss", "m1", plan.spine, 0.0)
+    right = plan.routers["input"]
+    for net in ("tune_p", "tune_n", "en", "ib_tail"):
+        label(net, "m4", right.columns[net], 0.5 if net != "ib_tail" else -plan.band_bottom + 0.5)
+    band = plan.band_router
+    for bit in range(5):
+        name = f"band{bit}"
+        channel = next(key[0] for key in band.tracks if key[1] == name)
+        label(name, "m3", band.spans[(channel, name)][0], band.tracks[(channel, name)][0])
 
 
-def build(path):
-    draw_ring()
-    draw_loads()
-    draw_side(1)
-    draw_side(-1)
-    draw_logic()
-    draw_banks()
-    draw_labels()
+def build(path, schematic_path=SCHEMATIC):
+    plan = Plan(schematic.ring(schematic_path))
+    bits = plan.ring["bits"]
+    sides = [plan.ring["fixed"]] + [bits[bit][0] for bit in bits]
+    bank_right = bank_layout(plan)[2]
+    plan.spine = bank_right + 4.6
+    plan.select_x = [-plan.spine - 0.8 - 0.8 * bit for bit in range(5)]
+    plan.bank_rows = [max(sides) + 2.81 + 5.0 * row for row in range(5)]
+    plan.select_y = lambda bit: plan.bank + plan.bank_rows[4 - bit] - 1.75
+    plan.level_taps = {}
+    plan.band_columns = []
+
+    draw_core(plan)
+    draw_loads(plan)
+    draw_tails(plan)
+    draw_banks(plan)
+    draw_band(plan)
+    draw_crossings(plan)
+    draw_supplies(plan)
+    for router in (plan.routers["input"], plan.routers["latch"], plan.band_router):
+        router.finish()
+    draw_labels(plan)
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
-    layout.write(path, options)
+    layout.write(str(path), options)
 
 
 if __name__ == "__main__":
-    build(sys.argv[1])
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: python3 layout/ring_vco.py OUT.gds [SCHEMATIC]")
+    build(*sys.argv[1:])

@@ -136,15 +136,15 @@ def estimate(context, corner):
     return found
 
 
-def plot(run, corner, path, devices):
+def plot(run, label, corner, path):
     """Output phase noise by source at the worst rate, from a run's saved densities."""
-    run = pathlib.Path(run).resolve()
-    label = run.relative_to(ROOT) if run.is_relative_to(ROOT) else run
+    sys.path.append(str(ROOT / "benches"))
+    import run_label
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    saved = np.load(run / "jitter.npz")
+    saved = np.load(pathlib.Path(run) / "jitter.npz")
     grid = saved["grid"]
     sources = {name[len("source_"):]: saved[name] for name in saved.files if name.startswith("source_")}
     found = figures(corner, grid, sources, float(saved["ring_hz"]))
@@ -162,32 +162,45 @@ def plot(run, corner, path, devices):
     axis.set_ylim(-170, -60)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"Output phase noise by source, estimate from device noise\n"
-                   f"{devices} devices, loop case {corner.name}, {output_hz / 1e9:.1f} GHz, run {label}", fontsize=9)
+    title = (f"Output phase noise by source, estimate from device noise, {output_hz / 1e9:.1f} GHz\n"
+             f"{run_label.caption(label)}, {label['ring']} ring, loop case {corner.name}")
+    axis.set_title(title, fontsize=9)
     axis.legend(fontsize=7, loc="upper right")
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)
+    plt.close(figure)
+    return title
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", action="store_true", help="draw doc/phase_noise.png from a run")
-    parser.add_argument("--run", default=None, help="run folder holding jitter.npz and the corner")
-    parser.add_argument("--corner", default=os.environ.get("CORNER", "typical"))
-    parser.add_argument("--case", default=None, help="corner json of the loop (the model bench's)")
+    parser.add_argument("--run", default=None, help="run folder holding jitter.npz and run.json")
+    parser.add_argument("--case", default=None,
+                        help="corner json of the loop; by default the run's own (the model bench's)")
+    parser.add_argument("--output", default=str(ROOT / "doc" / "phase_noise.png"))
     arguments = parser.parse_args()
 
     from .params import Corner
-    run = pathlib.Path(arguments.run or os.environ.get("RUN_DIR")
-                       or ROOT / "build" / "runs" / "noise" / arguments.corner)
-    corner = Corner.from_json(arguments.case or run / f"corner_{arguments.corner}.json")
-    if arguments.plot:
-        plot(run, corner, ROOT / "doc" / "phase_noise.png", arguments.corner)
-        return
     sys.path.append(str(ROOT / "benches"))
+    import run_label
     import spice
-    for name, value in estimate(spice.context(), corner).items():
+
+    if arguments.plot:
+        run = arguments.run or os.environ.get("RUN_DIR")
+        if not run:
+            raise SystemExit("name the run folder with --run or RUN_DIR")
+        label = run_label.read(run)
+        corner = Corner.from_json(arguments.case or pathlib.Path(run) / f"corner_{label['corner']}.json")
+        plot(run, label, corner, arguments.output)
+        return
+
+    # the estimate alone, on the loop case given or the one fitted into the run folder
+    context = spice.context()
+    corner = Corner.from_json(arguments.case or context["folder"] / f"corner_{context['corner']}.json")
+    run_label.write(context["folder"], "model.jitter", context["corner"], context["netlist"])
+    for name, value in estimate(context, corner).items():
         print(f"{name} = {value:.4g}")
 
 

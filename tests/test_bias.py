@@ -74,9 +74,10 @@ def synthetic_run(icp=8e-6, scale=1.0):
     columns["i(vs_cp)"] = icp * ramp * scale
     columns["v(ib_cp)-v(cp_load)"] = 9e3 * columns["i(vs_cp)"]
     columns["i(vs_vco)"] = 50e-6 * ramp
+    columns["i(vs_tail)"] = 50e-6 * ramp
     for name in bias.CGM_OUTPUTS:
         columns[f"i(vs_{name})"] = 50e-6 * ramp
-    columns["i(v_vddh)"] = -(400e-6 + 400e-6) * ramp
+    columns["i(v_vddh)"] = -(400e-6 + 450e-6) * ramp
     columns["i(v_vdd)"] = -(icp + 50e-6) * ramp
     load = np.zeros_like(time)
     load[(time > bias.SOURCE_STEP[0]) & (time < bias.SOURCE_STEP[1])] = 100e-6
@@ -92,8 +93,9 @@ def test_measure_reads_known_figures():
     figures = bias.measure(*synthetic_run(), 1.2, 2.5)
     assert figures["ib_cp_ua"] == pytest.approx(8.0, rel=1e-3)
     assert figures["ib_vco_ua"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["ib_tail_ua"] == pytest.approx(50.0, rel=1e-3)
     assert figures["icp_r_v"] == pytest.approx(0.072, rel=1e-3)
-    # 2.5 V * 800 uA + 1.2 V * 58 uA, less the delivered 2.5 V * 450 uA + 1.2 V * 8 uA
+    # 2.5 V * 850 uA + 1.2 V * 58 uA, less the delivered 2.5 V * 500 uA + 1.2 V * 8 uA
     assert figures["power_mw"] == pytest.approx(0.935, rel=1e-3)
     assert figures["vref_rout_source_ohm"] == pytest.approx(50.0, rel=1e-2)
     assert figures["vref_rout_sink_ohm"] == pytest.approx(50.0, rel=1e-2)

@@ -1,3 +1,4 @@
+import math
 import pathlib
 import re
 import subprocess
@@ -171,3 +172,20 @@ def test_edge_shift_scales_with_the_modulation(tmp_path):
 def test_edge_shift_without_ck0_fails(tmp_path):
     _, log = run(tmp_path, ring(ck0="none"), "clocks_ripple.sp")
     assert voided(log, "clocks_ripple.sp")
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("offset", [0.02, -0.02])
+def test_ring_spacing_shows_a_duty_error_of_q(tmp_path, offset):
+    circuit = clocks().replace("vqp q_p 0 sin(2.3 ", f"vqp q_p 0 sin({2.3 + offset:g} ")
+    figures, log = run(tmp_path, circuit, "clocks.sp")
+    error = math.degrees(math.asin(abs(offset) / 0.4))
+    assert not voided(log, "clocks.sp")
+    assert figures["ring_lag_deg"] == [pytest.approx(90 - math.copysign(error, offset), abs=0.05)]
+    assert figures["ring_spacing_error_deg"] == [pytest.approx(error, abs=0.05)]
+
+
+@pytest.mark.spice
+def test_ring_spacing_of_a_lagging_q(tmp_path):
+    figures, _ = run(tmp_path, clocks(ring_skew=5e-12), "clocks.sp")
+    assert figures["ring_spacing_error_deg"] == [pytest.approx(360 * 5e-12 / PERIOD, abs=0.02)]

@@ -165,11 +165,11 @@ def test_flattened_cell_refuses_an_unknown_element():
 
 
 def test_tail_chain_names_match_the_noise_output_in_either_case():
-    netlist = """.subckt ring_vco tune_p tune_n i_p vss
-X21 latch_i gate_n vss vss sg13_hv_nmos w=32u l=1u ng=8
-xmgp gate_p gate_p vss vss sg13_hv_nmos w=4u l=1u
+    netlist = """.subckt ring_vco tune_p tune_n ib_tail i_p vss
+X21 latch_i fixed_gate xi_s vss sg13_hv_nmos w=256u l=1u ng=32
+xmr ib_tail ib_tail ref_s vss sg13_hv_nmos w=16u l=1u ng=2
 X7 i_p q_p tail_i vss npn13g2 nx=1 selft=0
-Cw3 gate_n vss 1e-17
+Cw3 fixed_gate vss 1e-17
 .ends
 """
-    assert noise.tail_chain(netlist) == {"x21_ring", "xmgp_ring", "xvtoi"}
+    assert noise.tail_chain(netlist) == {"x21_ring", "xmr_ring", "cw3_ring", "xvtoi", "xbias"}

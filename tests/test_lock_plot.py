@@ -1,3 +1,5 @@
+import importlib.util
+import json
 import pathlib
 import sys
 
@@ -7,6 +9,12 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 import lock_plot  # noqa: E402
+
+specification = importlib.util.spec_from_file_location("extracted", ROOT / "layout" / "extracted.py")
+extracted = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(extracted)
+
+LABEL = {"bench": "loop_whole", "corner": "typical", "commit": "1234abc", "ring": "extracted"}
 
 PERIOD = 20e-9
 RISE = 50e-12
@@ -31,6 +39,12 @@ def offsets(start, final):
     return final + (start - final) * 0.8 ** np.arange(CYCLES)
 
 
+def extraction(folder):
+    """The extraction writer's own output for a small Magic netlist."""
+    extracted.main(ROOT / "tests" / "cases" / "magic_extraction.spice", folder / "own.spice")
+    return (folder / "own.spice").read_text()
+
+
 def write_run(folder, errors, printed=None, deck=None, columns=7):
     folder.mkdir(parents=True, exist_ok=True)
     ref_edges = 10e-9 + PERIOD * np.arange(CYCLES)
@@ -48,8 +62,9 @@ def write_run(folder, errors, printed=None, deck=None, columns=7):
                    "lock_phase_ps": round(np.max(np.abs(closed[-20:])) * 1e12, 2)}
     (folder / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in printed.items()))
     text = deck if deck is not None else (f"* typical\n.param vdd={VDD}\n.param vddh=2.5\n"
-                                          f"{lock_plot.EXTRACTED_MARK}\n")
+                                          f"{extraction(folder)}")
     (folder / "loop.sp").write_text(text)
+    (folder / "run.json").write_text(json.dumps(LABEL))
     return closed
 
 
@@ -65,8 +80,35 @@ def test_known_phase_errors_keep_size_and_sign(tmp_path, start, final):
 
 
 def test_schematic_ring_is_named_so(tmp_path):
-    write_run(tmp_path, offsets(500e-12, 30e-12), deck=f".param vdd={VDD}\n")
+    schematic = (ROOT / "circuits" / "ring_vco.spice").read_text()
+    write_run(tmp_path, offsets(500e-12, 30e-12), deck=f".param vdd={VDD}\n{schematic}")
     assert not lock_plot.transient(tmp_path)["extracted"]
+
+
+def test_magic_netlist_alone_is_not_the_extraction(tmp_path):
+    magic = (ROOT / "tests" / "cases" / "magic_extraction.spice").read_text()
+    write_run(tmp_path, offsets(500e-12, 30e-12), deck=f".param vdd={VDD}\n{magic}")
+    assert not lock_plot.transient(tmp_path)["extracted"]
+
+
+def test_run_is_named_by_bench_corner_and_commit(tmp_path):
+    write_run(tmp_path / "run", offsets(700e-12, 40e-12))
+    run = lock_plot.transient(tmp_path / "run")
+    caption = lock_plot.run_label.caption(run["label"])
+    assert caption == "loop_whole bench, typical corner, commit 1234abc"
+    assert str(tmp_path) not in caption
+
+
+@pytest.mark.parametrize("label", [None, "{", {"bench": "loop_whole", "corner": "typical", "ring": "extracted"},
+                                   dict(LABEL, ring="drawn")])
+def test_missing_or_garbled_label_fails(tmp_path, label):
+    write_run(tmp_path, offsets(700e-12, 40e-12))
+    if label is None:
+        (tmp_path / "run.json").unlink()
+    else:
+        (tmp_path / "run.json").write_text(label if isinstance(label, str) else json.dumps(label))
+    with pytest.raises(ValueError):
+        lock_plot.transient(tmp_path)
 
 
 def test_plot_is_written_and_small(tmp_path):

@@ -177,41 +177,35 @@ def test_model_error_fails_when_the_model_stops_early():
 
 # fitted ring
 
-def test_fit_passes_through_the_table():
+def test_the_ring_takes_the_table_point_for_point():
     found = corner()
-    coefficients = loop_run.tuning_fit(found, 20)
-    for vctrl, frequency in found.points(20):
-        assert np.polynomial.polynomial.polyval(vctrl, coefficients) * 1e9 == pytest.approx(frequency, rel=1e-9)
-    assert loop_run.fit_error_pct(found, 20, coefficients) < 1e-6
+    text = loop_run.table_ring(found, 20)
+    words = dict(word.split("=") for word in text.split())
+    for k, (vctrl, frequency) in enumerate(found.points(20)):
+        assert float(words[f"v{k}"]) == pytest.approx(vctrl, abs=1e-12)
+        assert float(words[f"f{k}"]) == pytest.approx(frequency / 1e9, rel=1e-9)
 
 
-def test_fit_drops_a_degree_where_the_curve_would_fall():
-    points = [(0.0, 1.0e9), (0.35, 1.5e9), (0.6, 1.52e9), (0.85, 1.54e9), (1.2, 2.2e9)]
-    coefficients = loop_run.tuning_fit(corner(points), 20)
-    grid = np.linspace(0, 1.2, 200)
-    slope = np.polynomial.polynomial.polyval(grid, np.polynomial.polynomial.polyder(coefficients))
-    assert np.all(slope > 0)
-
-
-def test_fit_fails_on_a_falling_band():
-    points = [(0.0, 2.0e9), (0.6, 1.6e9), (1.2, 1.2e9)]
+def test_a_table_of_other_length_or_order_fails():
     with pytest.raises(lm.MeasureError):
-        loop_run.tuning_fit(corner(points), 20)
+        loop_run.table_ring(corner([(0.0, 2.0e9), (0.6, 1.6e9), (1.2, 1.2e9)]), 20)
+    points = [(0.0, 1.0e9), (0.6, 1.5e9), (0.35, 1.52e9), (0.85, 1.54e9), (1.2, 2.2e9)]
+    with pytest.raises(lm.MeasureError):
+        loop_run.table_ring(corner(points), 20)
 
 
-def test_settling_deck_carries_the_fit_and_the_divider_limit():
+def test_settling_deck_carries_the_table_and_the_divider_limit():
     found = corner()
-    coefficients = loop_run.tuning_fit(found, 20)
     context = {"header": "* header", "netlist": "* cells"}
-    deck, f0 = loop_run.settling_deck(context, found, 20, coefficients, 1e-6)
+    deck, f0 = loop_run.settling_deck(context, found, 20, 1e-6)
     assert f0 == pytest.approx(found.frequency(20, found.vref), rel=1e-9)
     line = next(line for line in deck.splitlines() if line.startswith("xring"))
     assert f"fmax={found.divider_fmax_hz:.6g}" in line
-    assert f"c1={coefficients[1]:.10g}" in line
+    assert loop_run.table_ring(found, 20) in line
     assert ".subckt fitted_ring" in deck
     stop = next(float(line.split()[2]) for line in deck.splitlines() if line.startswith("tran"))
     assert stop == pytest.approx(1e-6, rel=1e-8)
-    deck, _ = loop_run.settling_deck(context, found, 20, coefficients, 2.3213447e-06)
+    deck, _ = loop_run.settling_deck(context, found, 20, 2.3213447e-06)
     stop = next(float(line.split()[2]) for line in deck.splitlines() if line.startswith("tran"))
     assert stop == pytest.approx(2.3213447e-06, rel=1e-8)
 
@@ -317,12 +311,16 @@ def test_restart_fails_on_a_short_window():
         loop_run.restart_time(warm, 15e-9)
 
 
+# 1 GHz plus 1 GHz a volt, in unequal pieces
+RISING = "v0=0 v1=0.35 v2=0.6 v3=0.85 v4=1.2 f0=1.0 f1=1.35 f2=1.6 f3=1.85 f4=2.2"
+
+
 def fitted_ring_run(tmp_path, vctrl, fmax):
     header = spice.header("typical")
     deck = "\n".join(["fitted ring alone", header, (ROOT / "benches" / "behavioural" / "fitted.spice").read_text(),
                       "vvdd vdd 0 1.2", "vvddh vddh 0 2.5", f"vctrl vctrl 0 {vctrl}",
                       "xtp tune_p 0 cparasitic c=10f", "xtn tune_n 0 cparasitic c=10f",
-                      f"xring vctrl tune_p tune_n fb vdd vddh 0 fitted_ring c0=1.0 c1=1.0 n=32 "
+                      f"xring vctrl tune_p tune_n fb vdd vddh 0 fitted_ring {RISING} n=32 "
                       f"fref=50e6 fmax={fmax} phase0=0.3",
                       ".control", "tran 5p 200n 0 20p", "wrdata fb.txt v(fb)", ".endc", ".end"]) + "\n"
     spice.run(deck, tmp_path, "fitted")
@@ -350,3 +348,10 @@ def test_alignment_corrects_vctrl_and_aims_at_the_first_whole_cycle():
     after = (warm["edges"] - plan["restart"]) % warm["period"]
     wanted = (plan["aim"] + 50e-12 - plan["lag"]) % warm["period"]
     assert np.min(np.abs(after - wanted)) < 1e-15
+
+
+def test_fitted_ring_follows_its_pieces_and_holds_its_ends(tmp_path):
+    # 0.2 V lies on the first piece (1.2 GHz); 1.5 V lies beyond the last point (2.2 GHz held)
+    for vctrl, frequency in ((0.2, 1.2e9), (1.5, 2.2e9)):
+        edges = fitted_ring_run(tmp_path, vctrl, 4e9)
+        assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 32 / frequency), rel=1e-4)

@@ -16,12 +16,13 @@ BUFFER = (ROOT / "circuits" / "cml_to_cmos.spice").read_text()
 def test_selft_changes_only_the_ring():
     netlist, names = ring_selfheat.with_selft(RING + "\n" + BUFFER, 1)
     blocks = spice.subcircuits(netlist)
-    assert len(names) == 8 and names[0] == "xq1"
+    hbts = [line.split()[0] for line in RING.splitlines() if "npn13G2" in line and not line.startswith("*")]
+    assert len(hbts) >= 8 and names == hbts
     devices = [line for line in blocks["ring_vco"].splitlines() if not line.startswith("*")]
-    assert sum("selft=1" in line for line in devices) == 8
+    assert sum("selft=1" in line for line in devices) == len(hbts)
     assert not any("selft=0" in line for line in devices)
     assert blocks["cml_to_cmos"] == spice.subcircuits(BUFFER)["cml_to_cmos"]
-    assert ring_selfheat.thermal_nodes(names)[0] == "v(xring.xq1.t)"
+    assert ring_selfheat.thermal_nodes(names)[0] == f"v(xring.{hbts[0]}.t)"
 
 
 def test_selft_fails_without_a_ring_or_its_hbts():

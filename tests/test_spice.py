@@ -1,3 +1,4 @@
+import subprocess
 import sys
 import pathlib
 
@@ -5,6 +6,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def test_corner_comes_from_the_locked_limits():
@@ -62,3 +65,49 @@ def test_run_gives_the_log(tmp_path):
     log = spice.run("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n",
                     tmp_path)
     assert "v(b) = 7.500000e-01" in log
+
+
+def test_schematic_of_a_drawn_cell_on_request(monkeypatch, tmp_path):
+    extraction = tmp_path / "ring_vco.spice"
+    extraction.write_text(".subckt ring_vco a\n* extracted\n.ends ring_vco\n")
+    schematic = tmp_path / "circuits" / "ring_vco.spice"
+    schematic.parent.mkdir()
+    schematic.write_text(".subckt ring_vco a\n* schematic\n.ends ring_vco\n")
+    monkeypatch.setattr(spice, "DRAWN", {"ring_vco": extraction})
+    monkeypatch.delenv("SCHEMATIC", raising=False)
+    assert "extracted" in spice.cell_netlist(schematic)
+    monkeypatch.setenv("SCHEMATIC", "bias,ring_vco")
+    assert "schematic" in spice.cell_netlist(schematic)
+    extraction.unlink()
+    monkeypatch.setenv("SCHEMATIC", "bias")
+    with pytest.raises(spice.SpiceError):
+        spice.cell_netlist(schematic)
+
+
+def test_each_run_finds_the_whole_spiceinit_and_no_staged_copy(tmp_path, monkeypatch):
+    seen = []
+
+    def fake(command, cwd, capture_output, text):
+        folder = pathlib.Path(cwd)
+        seen.append(((folder / ".spiceinit").read_text(), sorted(p.name for p in folder.glob(".spiceinit.*"))))
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(spice.subprocess, "run", fake)
+    for name in ("one", "two"):
+        spice.run("* deck\n.end\n", tmp_path, name)
+    whole = (ROOT / "benches" / "spiceinit").read_text()
+    assert seen == [(whole, []), (whole, [])]
+
+
+def test_an_ascii_raw_file_reads_by_points(tmp_path):
+    path = tmp_path / "sweep.raw"
+    path.write_text("Title: t\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttemp-sweep\ttemp\n"
+                    "\t1\tv(a)\tvoltage\nValues:\n 0\t27\n\t1.5\n 1\t34\n\t1.25\n")
+    names, data = spice.read_ascii_raw(path)
+    assert names == ["temp-sweep", "v(a)"]
+    assert data.tolist() == [[27.0, 1.5], [34.0, 1.25]]
+    path.write_text(path.read_text().replace("No. Points: 2", "No. Points: 3"))
+    with pytest.raises(spice.SpiceError):
+        spice.read_ascii_raw(path)
+    with pytest.raises(spice.SpiceError):
+        spice.read_ascii_raw(tmp_path / "missing.raw")

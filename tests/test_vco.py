@@ -304,8 +304,8 @@ def test_preset_band_runs_as_in_the_whole_deck(tmp_path, monkeypatch):
     points = vco.measure_band(spice.context(), loop_whole.BAND)
     frequencies = [point["frequency"] for point in points]
     assert frequencies == sorted(frequencies)
-    # band 25 measured 1.609 GHz at 0.6 V in the vco bench's sweep at typical
-    assert vco.at(points, 0.6)["frequency"] == pytest.approx(1.609e9, rel=0.01)
+    # band 24 measured 1.589 GHz at 0.6 V in the vco bench's sweep at typical, extraction of 36de3d3
+    assert vco.at(points, 0.6)["frequency"] == pytest.approx(1.589e9, rel=0.01)
     assert all(point["count_error"] == 0 for point in points)
     assert all(point["vce"] < 1.6 for point in points)
     assert all(0.3 < point["swing"] < 0.45 for point in points)
@@ -357,3 +357,20 @@ def test_a_band_that_stalls_at_every_step_or_fails_otherwise_fails(monkeypatch, 
     with pytest.raises(spice.SpiceError):
         vco.run_band(retry_context(tmp_path), 15, (0.6,), (1.0e9,), ())
     assert names == ["vco_band15"]
+
+
+def test_a_start_up_glitch_is_not_a_cycle():
+    edges = np.array([0.0, 0.01, 1.3, 2.3, 3.3, 4.3, 5.3])
+    assert list(vco_measure.whole_cycles(edges)) == [0.0, 1.3, 2.3, 3.3, 4.3, 5.3]
+    assert list(vco_measure.whole_cycles(edges[1:])) == list(edges[1:])
+
+
+def test_skipped_cycles_start_after_the_glitch_as_without_it():
+    import vco
+    period = 1e-9
+    time = np.arange(0, 12e-9, 5e-12)
+    ring = np.sin(2 * np.pi * (time - 0.3e-9) / period)
+    ring[(time > 0) & (time < 10e-12)] = 0.1
+    ring[0] = -0.1
+    edges = vco_measure.whole_cycles(vco_measure.rising_crossings(time, ring))
+    assert abs(edges[vco.SKIP] - 2.3e-9) < 20e-12

@@ -8,11 +8,12 @@ rlog ref_src ref_logic 100
 rx xin xout 1meg
 .ends xtal_osc
 
-.subckt bias en vref ib_cp ib_vco ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 vddh vdd vss
+.subckt bias en vref ib_cp ib_vco ib_tail ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 vddh vdd vss
 vr vr0 vss 0.6
 rr vr0 vref 200
 icp vdd ib_cp 8u
 ivco vddh ib_vco 50u
+itail vddh ib_tail 50u
 id1 vddh ib_div1 50u
 id2 vddh ib_div2 50u
 id3 vddh ib_div3 50u
@@ -64,8 +65,9 @@ btp tune_p vss v = v(vctrl)
 btn tune_n vss v = 0
 .ends vtoi
 
-.subckt ring_vco tune_p tune_n band4 band3 band2 band1 band0 en i_p i_n q_p q_n vddh vss
+.subckt ring_vco tune_p tune_n ib_tail band4 band3 band2 band1 band0 en i_p i_n q_p q_n vddh vss
 .param f0=1.6e9 kappa=0.4
+rtail ib_tail vss 10k
 bf vss ph i = (time > 0 ? 1 : 0)*{f0}*(1 + {kappa}*(v(tune_p) - 0.6))
 cph ph vss 1
 rph ph vss 1e15

@@ -1,11 +1,13 @@
 * behavioural ring and feedback divider of the loop bench, fitted at each corner
 * never part of the IP; benches/loop_run.py sets the parameters from the corner's band table
 
-* c0 to c4 give the ring's frequency in GHz as a polynomial in vctrl. cphase integrates the
+* v0 to v4 (V) and f0 to f4 (GHz) are the corner's band table: the ring's frequency follows
+* it in straight pieces between the five points, as the model reads the table, and holds the
+* end values beyond them. cphase integrates the
 * feedback phase less the reference's, in feedback cycles, so it stays small and keeps its
 * resolution over a long run.
 .subckt fitted_ring vctrl tune_p tune_n fb vdd vddh vss
-+ c0=1.6 c1=0 c2=0 c3=0 c4=0 n=32 fref=50e6 fmax=4e9 delay=0 phase0=0 sharpness=100
++ v0=0 v1=0.35 v2=0.6 v3=0.85 v4=1.2 f0=1.6 f1=1.6 f2=1.6 f3=1.6 f4=1.6 n=32 fref=50e6 fmax=4e9 delay=0 phase0=0 sharpness=100
 
 * tuning inputs as vtoi sees them in the ring
 xmdp tune_p tune_p vddh vddh sg13_hv_pmos w=8u l=1u ng=2
@@ -16,7 +18,7 @@ xmgp gate_p gate_p vss vss sg13_hv_nmos w=4u l=1u
 xmgn gate_n gate_n vss vss sg13_hv_nmos w=4u l=1u
 
 * frequency
-bfreq freq vss v = {c0} + v(vctrl)*({c1} + v(vctrl)*({c2} + v(vctrl)*({c3} + v(vctrl)*{c4})))
+bfreq freq vss v = pwl(min(max(v(vctrl), {v0}), {v4}), {v0}, {f0}, {v1}, {f1}, {v2}, {f2}, {v3}, {f3}, {v4}, {f4})
 
 * feedback phase
 * The current is held at zero for the operating point, where cphase has no dc path.

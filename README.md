@@ -91,11 +91,20 @@ each block at its bias point, shaped by the model's transfer functions
 ## Drawn ring
 
 ring_vco is the one block drawn so far. `layout/ring_vco.py` is a short KLayout script that
-places the kit's PCells and the npn13G2 cells of `sg13g2_pr.gds` and draws its own wires. The
-Q stage mirrors the I stage, each differential pair is mirrored left to right, all four
-outputs carry the same capacitor bank (one cell placed with mirroring), and the tail and
-tuning mirrors are interleaved. `make layout` writes `build/gds/ring_vco.gds`, extracts it
-with `signoff extract` and writes `build/extracted/own/ring_vco.spice` through
+places the kit's PCells and the npn13G2 cells of `sg13g2_pr.gds` and draws its own wires, taking
+every size and the number of HBT instances from `circuits/ring_vco.spice`. The Q stage mirrors
+the I stage, and each differential pair is a checkerboard of four separate Nx=1 instances a
+transistor, mirrored left to right. Each latch transistor's emitters run on a strap of their
+own to its 65 Ω resistor. All four outputs carry the same capacitor bank (one cell placed with
+mirroring). The tail section is drawn in rows beside the core, with the input pairs' tails and
+the gain cell on the right and the cross pairs' tails on the left, and every device of the I
+half has its twin at the mirror position in the Q half. The gain cell's steering pairs are
+interleaved ABBA ABBA in their row, and its level diodes form one common-centroid group across
+the I and Q halves. The tail filter (xrf, and 20 pF of
+thick-oxide gate capacitance under three MIMs), the level capacitor and the band inverters sit
+in a band below the lower capacitor bank. The cell is 282.4 µm by 210.5 µm.
+
+`make layout` writes `build/gds/ring_vco.gds`, extracts it with `signoff extract` and writes `build/extracted/own/ring_vco.spice` through
 `layout/extracted.py`: Magic's netlist with the parallel MOS fingers merged into one device
 each and selft=0 on the HBTs, as in the schematic, with every wiring capacitor kept. Every
 bench that uses the ring simulates that netlist, inside and outside `signoff run`.
@@ -103,13 +112,40 @@ bench that uses the ring simulates that netlist, inside and outside `signoff run
 capacitance-only extraction, the ring_top row on the ring bench (the extracted ring with its
 real next stages, vtoi and bias from `circuits/`), and a planted layout fault.
 
-The capacitors were re-sized on the extraction, because the layout's wiring made the ring 17%
-slower at band 31 (see `doc/design_notes.rst`). The fixed capacitor is 37 fF, and each band
-capacitor is sized from the extraction so that what it switches, with its bottom-plate wiring
-and switch, is binary at about 5 fF a unit. The plan view is in `doc/ring_vco_layout.png`, which
-`python3 doc/layout_plot.py build/gds/ring_vco.gds doc/ring_vco_layout.png` draws.
+The fixed capacitors (75 fF) and the band unit (11.22 fF) were set on the extraction, which adds
+about 52 fF to each output and 33 to 55 fF to each tail node (see `doc/design_notes.rst`).
+The plan view is in `doc/ring_vco_layout.png`, which `python3 doc/layout_plot.py build/gds/ring_vco.gds doc/ring_vco_layout.png` draws.
 
 ## Results
+
+The redrawn ring (split tails, four instances a transistor, see Drawn ring) went through one
+CI run, of 12ea197, which took 6557 s and failed: the model bench gave no jitter, bandwidth,
+peaking, relock or calibration at slow and fast (the noise estimate's ring deck found no
+operating point at slow and a still ring at fast), lock_typical read 109.4 ps and
+model_agreement_corners 42.34% at slow (design notes, Noise and Model and loop bench).
+These figures come from single bench runs of it:
+
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| range_low | at most 1.0 GHz | 0.7161, 0.6083 and 0.8809 GHz | typical, slow, fast | vco bench (slow as its band sweep), extraction of 36de3d3 |
+| range_high | at least 1.6 GHz | 2.315, 1.894 and 2.852 GHz | typical, slow, fast | the same runs |
+| band_overlap | at least 2% | 13.59, 11.51 and 15.1%, steps at most 5.35% | typical, slow, fast | the same runs |
+| ring_top (ring_vco) | at least 1.6 GHz | met, SIGNOFF PASS, 59,437 µm² | every corner | `signoff run signoff/ring_vco.toml` in the stopped clean-clone run of e72f84e |
+| tail_noise_1m (own) | at most 45 nV/√Hz | 43.32, 38.81 and 36.51 nV/√Hz | slow, typical, fast | tail_noise bench, extraction of 36de3d3 |
+| ring_enable (own) | at most 4.5% | 2.01% | slow, −40 °C | ring_enable deck, extraction of c2f5e5d (single-instance gain cell) |
+| jitter | at most 12 ps | 5.80 ps (97% from the ring) | typical | model bench, extraction of 3289ae0 (single-instance gain cell) |
+| noise_method (own) | ratio 0.8 to 1.25 | 0.962, floor 1.2e-6 | typical | noise_check bench, schematic of 0abee01 |
+| drift_vctrl_low, drift_vctrl_high (own) | 0.35 to 0.85 V | 0.514 to 0.654 V | slow | drift bench, schematic of 0abee01 |
+| lock_typical | at most 100 ps | 79.56 ps (stop 1.3085 µs) | typical | clean-clone `.ci/run` of f9f6d8d (5902 s), extracted ring; before the margin of 1.75: 109.4 and 138.7 ps, unmet (make loop-whole, design notes) |
+| power | at most 25 mW | 22.08 mW | typical | the same CI run |
+| model_agreement | at most 20% | 5.88% | typical | the same CI run |
+| model_agreement_corners | at most 20% | 6.08, 12.08 and 11.37% | typical, slow, fast | the same CI run, settling run with the ring on the model's band table |
+| lock_settle | at most 100 ps | 41.4, 55.4 and 30.6 ps | typical, slow, fast | the same CI run |
+| jitter | at most 12 ps | 6.11 ps | fast | the same CI run; at typical and slow the model bench failed on its first held bias point (design notes), which the tree after f9f6d8d solves from scratch first; not yet run through CI |
+| noise_method, drift (own) | 0.8 to 1.25; 0.35 to 0.85 V | 1.051, floor 9.2e-7; 0.514 to 0.654 V | typical; every corner | the same CI run |
+| ring bench at the crossings | runs | band 0 at 0.35 V 0.914 GHz, band 31 at 0.85 V 2.806 GHz | fast, 125 °C, 2.375 V | `benches/crossings.py --benches ring`, extraction of aee0c6e |
+
+The rest of this section is the clean-clone CI run of the first drawn ring.
 
 Every figure below comes from the clean-clone `.ci/run` of commit 7de3788 (`signoff run
 signoff/easel_strobe.toml` and `signoff run signoff/ring_vco.toml` side by side, 8 cores),
@@ -219,8 +255,19 @@ On a fresh machine these two commands install the Python packages and do everyth
 | `make signoff` | draws and extracts the ring, then runs `signoff run` on each configuration in `signoff/`, side by side (the main job) |
 | `make test` | runs the pytest tests, prints `signoff/pending` and runs the sign-off |
 
+`.ci/run` calls `make test` and prints its wall time. The last complete clean-clone run, of
+f9f6d8d with the redrawn ring, took 5902 s on 8 cores, against CI's limit of 120 minutes and an
+aim of under the hour; the CI run of 12ea197 took 6557 s. It did not pass: the model bench
+failed at typical and slow on the noise estimate's first held bias point, which the tree after
+it solves from scratch first (not yet run through CI). Its length is set by loop_whole (one
+process, about 3600 s of CPU with its 1.31 µs stop), which starts only after the vco, xo and
+clocks benches because signoff starts benches in the order of the rows that name them, and by
+the model, loop, vco and drift benches at three corners. Bringing it under the hour is not done.
+
 While designing, one bench at one corner is run with, for example,
 `make vco CORNER=slow` or `signoff sim signoff/easel_strobe.toml vco --corner typical`.
+Runs outside `signoff` simulate the ring's extraction, unless `SCHEMATIC=ring_vco` is set,
+which takes `circuits/ring_vco.spice` while the ring is changed ahead of its layout.
 `make loop-behavioural` closes the loop with the behavioural stand-ins of
 `benches/behavioural/blocks.spice`, which exist only to bring the loop up.
 `make logic-skew` runs the logic bench's skew sweep alone, and `make flow` runs the control
@@ -230,7 +277,10 @@ Longer runs are make targets outside CI, whose results are recorded in `doc/desi
 and `signoff/pending`, failures included: `make crossings` (each block's shortest bench at the
 crossings of the ranges, about 75 minutes, summary in `build/crossings.txt`), `make xo-startup`
 and `make xo-startup-noise` (the crystal's start-up from 30% of its swing and from noise level),
-and `make ring-selfheat` (the ring with HBT self-heating at slow and 125 °C).
+`make ring-selfheat` (the ring with HBT self-heating at slow and 125 °C), `make clocks-mismatch`
+(the clocks deck over 20 seeds with one device class mismatched at a time, summary in
+`build/clocks-mismatch.txt`) and `python3 benches/ring_temperature.py` (band 25 at 0.6 V at −40, 27 and 125 °C at each
+process corner).
 
 ## Layout of the repository
 
