@@ -18,14 +18,15 @@ from model import events  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import loopmeasure  # noqa: E402
+import run_label  # noqa: E402
 import spice  # noqa: E402
 
 # 12.5 ps steps stall this deck (design notes); 10 ps costs the same per nanosecond
 STEP = 10e-12
 RATE = {"sel1": 1, "sel0": 1, "trim2": 0, "trim1": 1, "trim0": 1}
 
-# band 25 is the typical table's band for 1.6 GHz at 0.6 V (about 0.4% fast with the ring's real loads)
-BAND = 25
+# band 24 is the typical table's band for 1.6 GHz at 0.6 V (1.590 GHz during the preset on the extraction)
+BAND = 24
 RATE_INDEX = 3
 RESET_AT = 10e-9
 ENABLE_AT = 40e-9
@@ -59,11 +60,15 @@ def supplies():
 
 
 def without_subcircuits(netlist, names):
+    """The netlist without the named subcircuits and the comment line just above each, which
+    for an extracted cell is the header that names it so."""
     kept, skipping = [], False
     for line in netlist.splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt" and words[1].lower() in names:
             skipping = True
+            if kept and kept[-1].startswith("*"):
+                kept.pop()
         if not skipping:
             kept.append(line)
         if words and words[0].lower() == ".ends" and skipping:
@@ -109,15 +114,15 @@ def node_voltages(log):
     return found
 
 
-def bias_alone(ctx, netlist, folder):
+def bias_alone(ctx, netlist, folder, name="bias_alone"):
     """Node voltages of bias by itself, with diode loads like its consumers'."""
-    outputs = ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_b0", "ib_b1", "ib_b2", "ib_b3", "ib_b4")
+    outputs = ("ib_vco", "ib_tail", "ib_div1", "ib_div2", "ib_div3", "ib_b0", "ib_b1", "ib_b2", "ib_b3", "ib_b4")
     loads = [f"xm{index} {node} {node} 0 0 sg13_hv_nmos w=4u l=1u" for index, node in enumerate(outputs)]
     deck = ["bias alone", ctx["header"], netlist, "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}",
             "ven en 0 {vddh}", f"xbias en vref ib_cp {' '.join(outputs)} vddh vdd 0 bias",
             "xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=4u", *loads,
             ".control", "op", "print all", ".endc", ".end"]
-    found = node_voltages(spice.run("\n".join(deck) + "\n", folder, "bias_alone"))
+    found = node_voltages(spice.run("\n".join(deck) + "\n", folder, name))
     inner = {node[len("xbias."):]: value for node, value in found.items() if node.startswith("xbias.")}
     if not inner:
         raise spice.SpiceError("the bias operating point gave no node voltages")
@@ -141,7 +146,8 @@ def with_operating_point(ctx, deck, netlist, folder, name, bias_prefix):
     stand_in = without_subcircuits("\n".join(body), {"bias"}) + behavioural({"bias"})
     guess = node_voltages(spice.run(stand_in + "\n".join(solve) + "\n", folder, f"{name}_guess"))
     guess = {node: value for node, value in guess.items() if not node.startswith(bias_prefix)}
-    guess |= {bias_prefix + node: value for node, value in bias_alone(ctx, netlist, folder).items()}
+    alone = bias_alone(ctx, netlist, folder, f"{name}_bias")
+    guess |= {bias_prefix + node: value for node, value in alone.items()}
     start_lines = [f".nodeset v({node})={value:.9g}" for node, value in guess.items()]
 
     solved = node_voltages(spice.run("\n".join(body + start_lines + solve) + "\n", folder, f"{name}_op"))
@@ -176,7 +182,7 @@ def whole_deck(ctx, netlist, stop):
              ".options method=trap vntol=1e-5 abstol=1e-10",
              ".control",
              "save v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) i(vvdd) i(vvddh) v(xdut.i_p) v(xdut.i_n)",
-             f"tran {STEP} {stop} 0 {STEP}",
+             f"tran {STEP} {stop:.9g} 0 {STEP}",
              "wrdata loop.txt v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) i(vvdd) i(vvddh) "
              "v(xdut.i_p) v(xdut.i_n)",
              "rusage all", ".endc", ".end"]
@@ -214,6 +220,8 @@ def run_whole(ctx, netlist, folder, stop, name):
                                 "xdut.xbias.")
     log = spice.run(deck, folder, name)
     t, (ref, fb, vc, i_vdd, i_vddh, i_p, i_n) = spice.read_wrdata(folder / "loop.txt", 7)
+    if t[-1] < stop * (1 - 1e-6):
+        raise spice.SpiceError(f"loop.txt ends at {t[-1]:.4g} s, before {stop:.4g} s")
     return {"t": t, "ref": ref, "fb": fb, "vctrl": vc, "i_vdd": i_vdd, "i_vddh": i_vddh,
             "i_p": i_p, "i_n": i_n, "log": log}
 
@@ -267,6 +275,7 @@ def main():
     folder = ctx["folder"]
     swapped = {name for name in args.behavioural.split(",") if name}
     netlist = without_subcircuits(ctx["netlist"], swapped) + behavioural(swapped)
+    run_label.write(folder, "loop_whole", ctx["corner"], netlist)
     vdd, vddh = supplies()
     wall = time.time()
 

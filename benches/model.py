@@ -23,7 +23,9 @@ import charge_pump  # noqa: E402
 import cml_div2  # noqa: E402
 import cmos_div  # noqa: E402
 import loop_filter  # noqa: E402
+import loop_whole  # noqa: E402
 import pfd  # noqa: E402
+import run_label  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 
@@ -46,6 +48,10 @@ COUNTER_PERIODS = 2
 PUMP_LEVEL = 0.6
 RELOCK_RUN_S = 10e-6
 STARTS = {}
+
+# the linear loop as loop_whole starts it: preset band, vref, N = 32, trim 3
+PRESET_RATE = 3
+PRESET_TRIM = 3
 
 
 def printed_figures(text):
@@ -406,6 +412,53 @@ def print_result(result, default_name):
         print(f"{default_name} = {result:.4g}")
 
 
+class PresetLoop:
+    """What the linear loop reads of a corner (pump currents, filter and band table), for a
+    bench that measures only those."""
+    icp_up, icp_down, icp = Corner.icp_up, Corner.icp_down, Corner.icp
+    points, table, frequency, kvco = Corner.points, Corner.table, Corner.frequency, Corner.kvco
+
+    def __init__(self, name, vdd, pump, network, bands):
+        self.name, self.vdd = name, vdd
+        self.icp_up_a, self.icp_down_a, _ = pump
+        self.r_ohm, self.c_f, self.c2_f = (network["r_kohm"] * 1e3, network["c_pf"] * 1e-12,
+                                           network["c2_pf"] * 1e-12)
+        self.bands = {band: sorted((float(v), float(f)) for v, f in points) for band, points in bands.items()}
+
+
+def band_table(context, bands):
+    """{band: [(vctrl_v, frequency_hz)]} of the bands at every level of the vco bench."""
+    key = str(context["folder"])
+    if key not in STARTS:
+        STARTS[key] = vco.starting_point(context)
+    found = vco.sweep(context, sorted(bands), start=STARTS[key])
+    return {band: [(point["control"], point["frequency"]) for point in points]
+            for band, points in found.items()}
+
+
+def preset_loop(context):
+    """The linear loop at loop_whole's preset state, from the pump, the filter and the preset
+    band measured here, the band beside the pump and filter benches."""
+    vdd = supplies(context)
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        bands = pool.submit(band_table, context, [loop_whole.BAND])
+        pump = pump_currents(context, vdd)
+        network = run_bench(loop_filter.main)
+        preset = PresetLoop(context["corner"], vdd, pump, network, bands.result())
+    model = linear.loop(preset, PRESET_RATE, band=loop_whole.BAND, vctrl=Corner.vref, trim=PRESET_TRIM)
+    return {
+        "icp_ua": model.icp_a * 1e6,
+        "r_kohm": preset.r_ohm / 1e3,
+        "c_pf": preset.c_f * 1e12,
+        "c2_pf": preset.c2_f * 1e12,
+        "band_ghz": preset.frequency(loop_whole.BAND, Corner.vref) / 1e9,
+        "kvco_mhz_per_v": model.kvco_hz / 1e6,
+        "bandwidth_mhz": linear.bandwidth_hz(model.closed_loop) / 1e6,
+        "peaking_db": linear.peaking_db(model.closed_loop),
+        "phase_margin_deg": linear.phase_margin_deg(model.open_loop),
+    }
+
+
 def print_corner(corner):
     print(f"icp_up_ua = {corner.icp_up(3) * 1e6:.4g}")
     print(f"icp_dn_ua = {corner.icp_down(3) * 1e6:.4g}")
@@ -499,13 +552,18 @@ def loop_bench(context):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("part", nargs="?", choices=["loop"])
+    parser.add_argument("part", nargs="?", choices=["loop", "linear"])
     parser.add_argument("--write-case", action="store_true")
     arguments = parser.parse_args()
     if arguments.part == "loop" and arguments.write_case:
         parser.error("the case is written by the model bench")
 
     context = spice.context()
+    run_label.write(context["folder"], arguments.part or "model", context["corner"], context["netlist"])
+    if arguments.part == "linear":
+        print_result(preset_loop(context), "linear")
+        print(f"cpu_s = {spice.cpu_seconds():.4g}")
+        return
     if arguments.part == "loop":
         stages = loop_bench(context)
     else:

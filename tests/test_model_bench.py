@@ -14,6 +14,7 @@ LEVELS = (0.0, 0.35, 0.6, 0.85, 1.2)
 specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(bench)
+PRESET = bench.loop_whole.BAND
 
 
 def test_printed_figures_reads_names_and_skips_comments():
@@ -357,3 +358,45 @@ def test_whole_loop_fit_runs_the_divider_once_and_tables_its_band(monkeypatch, f
     assert corner.divider_fmax_hz == pytest.approx(2.8e9)
     assert list(corner.bands) == [loop_whole.BAND]
     assert corner.bands[loop_whole.BAND] == Corner.plan().bands[loop_whole.BAND]
+
+
+def preset_parts(monkeypatch, plan, up, down, band):
+    monkeypatch.setattr(bench, "supplies", lambda context: 1.2)
+    monkeypatch.setattr(bench, "pump_currents", lambda context, vdd: (up, down, 0.0))
+    monkeypatch.setattr(bench, "run_bench", lambda main: {"r_kohm": plan.r_ohm / 1e3, "c_pf": plan.c_f * 1e12,
+                                                        "c2_pf": plan.c2_f * 1e12})
+    monkeypatch.setattr(bench, "band_table", lambda context, bands: {b: plan.bands[b] for b in bands})
+    monkeypatch.setattr(bench, "idle_cores", lambda limit=3: 1)
+
+
+def test_preset_loop_is_the_models_linear_loop_at_the_preset_state(monkeypatch):
+    from model import linear
+    plan = Corner.plan()
+    # unequal pump currents, so that a swapped or single direction shows
+    up = [current * 1.1 for current in plan.icp_up_a]
+    down = [current * 0.9 for current in plan.icp_down_a]
+    preset_parts(monkeypatch, plan, up, down, PRESET)
+    found = bench.preset_loop({"corner": "plan"})
+    expected = linear.loop(plan, 3, band=PRESET, vctrl=0.6, trim=3)
+    assert found["icp_ua"] == pytest.approx(56.0, rel=1e-9)
+    assert found["kvco_mhz_per_v"] == pytest.approx(expected.kvco_hz / 1e6, rel=1e-9)
+    assert found["band_ghz"] == pytest.approx(plan.frequency(PRESET, 0.6) / 1e9, rel=1e-9)
+    assert found["peaking_db"] == pytest.approx(linear.peaking_db(expected.closed_loop), rel=1e-6)
+    assert found["bandwidth_mhz"] == pytest.approx(linear.bandwidth_hz(expected.closed_loop) / 1e6, rel=1e-6)
+    assert found["phase_margin_deg"] == pytest.approx(linear.phase_margin_deg(expected.open_loop), rel=1e-6)
+    assert found["peaking_db"] < 2.0
+
+
+def test_preset_loop_shows_a_quarter_resistor(monkeypatch):
+    plan = Corner.plan()
+    plan.r_ohm /= 4
+    preset_parts(monkeypatch, plan, plan.icp_up_a, plan.icp_down_a, PRESET)
+    assert bench.preset_loop({"corner": "plan"})["peaking_db"] > 4.0
+
+
+def test_preset_loop_without_its_band_fails(monkeypatch):
+    plan = Corner.plan()
+    preset_parts(monkeypatch, plan, plan.icp_up_a, plan.icp_down_a, PRESET)
+    monkeypatch.setattr(bench, "band_table", lambda context, bands: {PRESET - 1: plan.bands[PRESET - 1]})
+    with pytest.raises(KeyError):
+        bench.preset_loop({"corner": "plan"})

@@ -91,11 +91,20 @@ each block at its bias point, shaped by the model's transfer functions
 ## Drawn ring
 
 ring_vco is the one block drawn so far. `layout/ring_vco.py` is a short KLayout script that
-places the kit's PCells and the npn13G2 cells of `sg13g2_pr.gds` and draws its own wires. The
-Q stage mirrors the I stage, each differential pair is mirrored left to right, all four
-outputs carry the same capacitor bank (one cell placed with mirroring), and the tail and
-tuning mirrors are interleaved. `make layout` writes `build/gds/ring_vco.gds`, extracts it
-with `signoff extract` and writes `build/extracted/own/ring_vco.spice` through
+places the kit's PCells and the npn13G2 cells of `sg13g2_pr.gds` and draws its own wires, taking
+every size and the number of HBT instances from `circuits/ring_vco.spice`. The Q stage mirrors
+the I stage, and each differential pair is a checkerboard of four separate Nx=1 instances a
+transistor, mirrored left to right. Each latch transistor's emitters run on a strap of their
+own to its 65 Ω resistor. All four outputs carry the same capacitor bank (one cell placed with
+mirroring). The tail section is drawn in rows beside the core, with the input pairs' tails and
+the gain cell on the right and the cross pairs' tails on the left, and every device of the I
+half has its twin at the mirror position in the Q half. The gain cell's steering pairs are
+interleaved ABBA ABBA in their row, and its level diodes form one common-centroid group across
+the I and Q halves. The tail filter (xrf, and 20 pF of
+thick-oxide gate capacitance under three MIMs), the level capacitor and the band inverters sit
+in a band below the lower capacitor bank. The cell is 282.4 µm by 210.5 µm.
+
+`make layout` writes `build/gds/ring_vco.gds`, extracts it with `signoff extract` and writes `build/extracted/own/ring_vco.spice` through
 `layout/extracted.py`: Magic's netlist with the parallel MOS fingers merged into one device
 each and selft=0 on the HBTs, as in the schematic, with every wiring capacitor kept. Every
 bench that uses the ring simulates that netlist, inside and outside `signoff run`.
@@ -103,11 +112,9 @@ bench that uses the ring simulates that netlist, inside and outside `signoff run
 capacitance-only extraction, the ring_top row on the ring bench (the extracted ring with its
 real next stages, vtoi and bias from `circuits/`), and a planted layout fault.
 
-The capacitors were re-sized on the extraction, because the layout's wiring made the ring 17%
-slower at band 31 (see `doc/design_notes.rst`). The fixed capacitor is 37 fF, and each band
-capacitor is sized from the extraction so that what it switches, with its bottom-plate wiring
-and switch, is binary at about 5 fF a unit. The plan view is in `doc/ring_vco_layout.png`, which
-`python3 doc/layout_plot.py build/gds/ring_vco.gds doc/ring_vco_layout.png` draws.
+The fixed capacitors (75 fF) and the band unit (11.22 fF) were set on the extraction, which adds
+about 52 fF to each output and 33 to 55 fF to each tail node (see `doc/design_notes.rst`).
+The plan view is in `doc/ring_vco_layout.png`, which `python3 doc/layout_plot.py build/gds/ring_vco.gds doc/ring_vco_layout.png` draws.
 
 ## Results
 
@@ -260,8 +267,19 @@ On a fresh machine these two commands install the Python packages and do everyth
 | `make signoff` | draws and extracts the ring, then runs `signoff run` on each configuration in `signoff/`, side by side (the main job) |
 | `make test` | prints `signoff/pending`, runs the pytest tests beside the sign-off, and prints the tests' output and then the sign-off's |
 
+`.ci/run` calls `make test` and prints its wall time. The last complete clean-clone run, of
+f9f6d8d with the redrawn ring, took 5902 s on 8 cores, against CI's limit of 120 minutes and an
+aim of under the hour; the CI run of 12ea197 took 6557 s. It did not pass: the model bench
+failed at typical and slow on the noise estimate's first held bias point, which the tree after
+it solves from scratch first (not yet run through CI). Its length is set by loop_whole (one
+process, about 3600 s of CPU with its 1.31 µs stop), which starts only after the vco, xo and
+clocks benches because signoff starts benches in the order of the rows that name them, and by
+the model, loop, vco and drift benches at three corners. Bringing it under the hour is not done.
+
 While designing, one bench at one corner is run with, for example,
 `make vco CORNER=slow` or `signoff sim signoff/easel_strobe.toml vco --corner typical`.
+Runs outside `signoff` simulate the ring's extraction, unless `SCHEMATIC=ring_vco` is set,
+which takes `circuits/ring_vco.spice` while the ring is changed ahead of its layout.
 `make loop-behavioural` closes the loop with the behavioural stand-ins of
 `benches/behavioural/blocks.spice`, which exist only to bring the loop up.
 `make logic-skew` runs the logic bench's skew sweep alone, and `make flow` runs the control
@@ -271,7 +289,10 @@ Longer runs are make targets outside CI, whose results are recorded in `doc/desi
 and `signoff/pending`, failures included: `make crossings` (each block's shortest bench at the
 crossings of the ranges, about 75 minutes, summary in `build/crossings.txt`), `make xo-startup`
 and `make xo-startup-noise` (the crystal's start-up from 30% of its swing and from noise level),
-and `make ring-selfheat` (the ring with HBT self-heating at slow and 125 °C).
+`make ring-selfheat` (the ring with HBT self-heating at slow and 125 °C), `make clocks-mismatch`
+(the clocks deck over 20 seeds with one device class mismatched at a time, summary in
+`build/clocks-mismatch.txt`) and `python3 benches/ring_temperature.py` (band 25 at 0.6 V at −40, 27 and 125 °C at each
+process corner).
 
 ## Layout of the repository
 
