@@ -10,17 +10,18 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 # the package is imported before the benches, which put benches/ first on the path
 from model import linear, search  # noqa: E402
-from model.params import RATES, Corner, MissingBand  # noqa: E402
+from model.params import RATES, Corner, MissingBand, MissingLevel  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import spice  # noqa: E402
 import vco  # noqa: E402
 
 ENDS = (-40.0, 125.0)
-# the search holds vctrl at vref with the pump off, so the window levels are enough for the
-# bands it visits; a stored band is measured to both rails, so that a lock outside the window
-# is found and not clipped to the table's end
-SEARCH_LEVELS = vco.WINDOW
+# the search holds vctrl at vref with the pump off, so a band that it visits is measured there
+# alone; a stored band is measured across the window, and to both rails only where its lock
+# falls outside, so that such a lock is found and not clipped to the window's edge
+SEARCH_LEVELS = (Corner.vref,)
+LOCK_LEVELS = vco.WINDOW
 WORKERS = 2
 
 
@@ -45,9 +46,20 @@ def calibrate(corner, rates=RATES):
     return {rate: search.search(corner, n) for rate, n in rates.items()}
 
 
-def lock_points(corner, stored, rates=RATES):
-    """Lock control voltage of each rate on its stored band in this corner's table."""
-    return {rate: linear.lock_vctrl(corner, stored[rate][0], n) for rate, n in rates.items()}
+def lock_points(corner, stored, rates=RATES, measure=None):
+    """Lock control voltage of each rate on its stored band in this corner's table. A lock
+    beyond the band's measured levels asks measure(band) for the whole table, where given."""
+    found = {}
+    for rate, n in rates.items():
+        band = stored[rate][0]
+        try:
+            found[rate] = linear.lock_vctrl(corner, band, n)
+        except MissingLevel:
+            if measure is None:
+                raise
+            measure(band)
+            found[rate] = linear.lock_vctrl(corner, band, n)
+    return found
 
 
 def calibrate_all(corner, measure, rates=RATES):
@@ -124,10 +136,10 @@ class Table:
 def direction(search_table, lock_table):
     stored = calibrate_all(search_table.corner,
                            lambda bands: search_table.measure(bands, SEARCH_LEVELS))
-    # the stored bands at the other end are measured to both rails before the lock points
-    lock_table.measure(sorted({band for band, _, _ in stored.values()}),
-                       vco.controls(lock_table.context))
-    return stored, lock_points(lock_table.corner, stored)
+    lock_table.measure(sorted({band for band, _, _ in stored.values()}), LOCK_LEVELS)
+    rails = vco.controls(lock_table.context)
+    return stored, lock_points(lock_table.corner, stored,
+                               measure=lambda band: lock_table.measure([band], rails))
 
 
 def main():

@@ -31,22 +31,28 @@ RATE_INDEX = 3
 RESET_AT = 10e-9
 ENABLE_AT = 40e-9
 
-# The crystal's phase puts the feedback edge about 0.8 ns ahead of the first reference
-# edge after enable, so the pump starts downward, as the slightly fast preset band needs
-# and the two errors do not add. The phase moves that start by about 85 ps a degree.
+# The crystal starts from a warm-up of the reference path alone (the loop bench's), restarted
+# so that the first reference edge after enable leads the first feedback edge by START_PHASE.
+# Started from its motional state alone, its reference edges drifted 1.95 ns later over the
+# first 0.6 us while the amplifier's bias settled. The preset band runs 0.6% slow at
+# typical, so the pump starts upward, and from this start the model (stated case at
+# typical) settles under 45 ps in 0.42 us. The first feedback edge after enable comes
+# 50.146 ns into the run (make loop-whole, typical, extracted ring).
 MOTIONAL_PEAK = 2.1e-3
 MOTIONAL_PHASE_DEG = -86.0
+FIRST_FEEDBACK = 50.146e-9
+START_PHASE = 1.9e-9
 START_PHASE_MIN = 0.5e-9
 
 # The stop is fixed at 1.0 us (100,000 points at STEP), which leaves 0.54 us of SETTLE
-# before the 20-cycle hold. From this start (-786 ps) the fitted model settles under BOUND
-# in 0.461 us and the transistor loop in 0.390 us (make loop-whole, typical), so SETTLE is
-# 1.17 times the model's figure and 1.38 times the loop's. A longer stop would pass the
-# 100,000 points that the bench may take.
+# before the 20-cycle hold. From the warm start (1891 ps) the fitted model settles under
+# BOUND in 0.320 us and the transistor loop in 0.348 us (make loop-whole, typical, extracted
+# ring), so SETTLE is 1.69 times the model's figure and 1.55 times the loop's. A longer stop
+# would pass the 100,000 points that the bench may take.
 STOP = 1.0e-6
 HOLD_CYCLES = 20
 SETTLE = STOP - ENABLE_AT - (HOLD_CYCLES + 1) * 20e-9
-MODEL_SETTLE = 0.461e-6
+MODEL_SETTLE = 0.320e-6
 assert SETTLE > MODEL_SETTLE
 BOUND = 100e-12
 BAND_BITS = 5
@@ -158,9 +164,10 @@ def with_operating_point(ctx, deck, netlist, folder, name, bias_prefix):
     return "\n".join(lines[:start] + nodeset + lines[start:]) + "\n"
 
 
-def whole_deck(ctx, netlist, stop):
+def whole_deck(ctx, netlist, stop, reference=None):
     """The IP at band BAND and rate 3, preset held from the operating point until
-    ENABLE_AT, when the PFD is enabled."""
+    ENABLE_AT, when the PFD is enabled. reference, when given, is the reference path's state
+    from its warm-up (crystal and xtal_osc nodes), else the crystal starts from its phase."""
     levels = {"xo_en": 1, "xo_oe": 1, "bias_en": 1, "pll_en": 1,
               "preset": (1, 0, ENABLE_AT), "pfd_en": (0, 1, ENABLE_AT),
               "div_rst": (1, 0, RESET_AT), **RATE, **band_levels(BAND)}
@@ -171,15 +178,18 @@ def whole_deck(ctx, netlist, stop):
     vdd, _ = supplies()
     deck = [f"whole loop at band {BAND}", ctx["header"], netlist,
             (ROOT / "circuits" / "easel_strobe.spice").read_text(),
-            crystal_at(MOTIONAL_PHASE_DEG),
+            crystal_at(MOTIONAL_PHASE_DEG) if reference is None else
+            crystal_fixture(f"{reference['vcs0']:.9g}", f"{reference['is0']:.9g}"),
             "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", control_sources(levels, vdd),
             f"xdut {ports} easel_strobe", "xcrystal xin xout vddh 0 crystal"]
     for node in ("ck0", "ck90", "ck180", "ck270"):
         deck.append(f"xload_{node} {node} 0 cap_cmim w={side} l={side}")
     for node in ("fb_clk", "div4_clk", "ref_logic"):
         deck.append(f"xload_{node} {node} 0 cparasitic c=10f")
-    deck += [ring_kick("xdut."),
-             ".options method=trap vntol=1e-5 abstol=1e-10",
+    deck.append(ring_kick("xdut."))
+    if reference is not None:
+        deck += [f".ic v({node})={value:.9g}" for node, value in reference["nodes"].items()]
+    deck += [".options method=trap vntol=1e-5 abstol=1e-10",
              ".control",
              "save v(xdut.ref_loop) v(fb_clk) v(xdut.vctrl) i(vvdd) i(vvddh) v(xdut.i_p) v(xdut.i_n)",
              f"tran {STEP} {stop:.9g} 0 {STEP}",
@@ -215,8 +225,17 @@ def crystal_at(phase_deg, digits=6):
                            f"{MOTIONAL_PEAK * np.sin(phase):.{digits}g}")
 
 
-def run_whole(ctx, netlist, folder, stop, name):
-    deck = with_operating_point(ctx, whole_deck(ctx, netlist, stop), netlist, folder, name,
+def warm_reference(ctx):
+    """The reference path's state from the loop bench's warm-up, at the restart that puts a
+    reference edge START_PHASE ahead of FIRST_FEEDBACK."""
+    import loop_run
+    warm = loop_run.warm_reference(ctx)
+    restart = loop_run.restart_time(warm, FIRST_FEEDBACK - START_PHASE)
+    return loop_run.warm_state(warm, restart)
+
+
+def run_whole(ctx, netlist, folder, stop, name, reference=None):
+    deck = with_operating_point(ctx, whole_deck(ctx, netlist, stop, reference), netlist, folder, name,
                                 "xdut.xbias.")
     log = spice.run(deck, folder, name)
     t, (ref, fb, vc, i_vdd, i_vddh, i_p, i_n) = spice.read_wrdata(folder / "loop.txt", 7)
@@ -279,7 +298,9 @@ def main():
     vdd, vddh = supplies()
     wall = time.time()
 
-    whole = in_background(run_whole, ctx, netlist, folder, args.stop, "loop")
+    # stand-in blocks keep the crystal's own start, since the warm-up takes xtal_osc's transistors
+    reference = None if swapped else warm_reference(ctx)
+    whole = in_background(run_whole, ctx, netlist, folder, args.stop, "loop", reference)
     corner, model_failure = None, None
     if not swapped:
         # a model that can't be fitted leaves model_error_pct unprinted, so its row fails,

@@ -453,6 +453,29 @@ write {name}.raw all
     return [f".ic v({node})={value:.9g}" for node, value in point.items()]
 
 
+def held_sweep_start(context, band, state, vctrl=VCTRL, name="ring_held_sweep"):
+    """{node: volts} of the ring held at `state` at the deck's temperature, swept up from its
+    27 C solution, for a hot deck; None for a cooler one."""
+    import vco
+    if not vco.hot(context):
+        return None
+    target = vco.temperature(context["header"])
+    low, high, step = vco.temperature_sweep(target)
+    start = "\n".join(staged_start(vco.at_temperature(context, vco.ROOM), band, vctrl))
+    holds = "\n".join(f"vhold_{node} {node} 0 dc {state[node]:.6f}" for node in RING_NODES)
+    body = f"""{holds}
+{start}
+.control
+set filetype=ascii
+dc temp {low:g} {high:.9g} {step:.9g}
+write {name}.raw all
+.endc"""
+    senses = {tail: f"vsense_{tail}" for tail in TAILS}
+    deck = ring_deck(context, band, body, ring_instance(context["netlist"], senses), vctrl, "ring held sweep")
+    spice.run(deck, context["folder"], name)
+    return vco.last_point(context["folder"] / f"{name}.raw", target)
+
+
 def start_lines(context, band, vctrl=VCTRL):
     """The free ring's starting point at the deck's temperature: .ic lines swept up from
     27 C for a hot deck, else .nodeset lines solved in stages."""
@@ -598,6 +621,19 @@ def operating_point(path):
             if name.startswith("v(") and "#" not in name}
 
 
+def op_only(deck):
+    """The deck with its control section emptied, for writing_point to solve alone."""
+    return deck[:deck.index(".control\n")] + ".control\n.endc\n.end\n"
+
+
+def source_stepping_only(deck):
+    """The deck with its operating points solved by source stepping alone. At 125 C the
+    direct solve and both gmin steppings fail on the held ring even from a neighbour's
+    point, and cost three quarters of each solve before source stepping finds it."""
+    control = deck.index(".control")
+    return deck[:control] + ".options noopiter gminsteps=0\n" + deck[control:]
+
+
 def with_nodesets(deck, point):
     """The deck with a .nodeset of every node in point ahead of its control section."""
     lines = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in point.items())
@@ -666,14 +702,26 @@ def ring(context, band, frequency, vctrl=VCTRL):
     # solves its operating point again: 10 s from scratch at typical and about 80 s at slow
     # on the held ring, under 2 s from a neighbouring point's voltages as .nodeset. The
     # first is solved from scratch, and again from the free ring's point where that fails,
-    # as it does at fast and -40 C; the free ring's point fails in turn at typical and slow.
+    # as it does at fast and -40 C; the free ring's point fails in turn at typical. A hot
+    # deck's first point fails from both, so it starts from the held ring swept up from 27 C.
+    import vco
+    hot = vco.hot(context)
     folder = context["folder"]
     point = {}
     for m in range(len(states)):
         deck = ring_held_deck(context, band, states[m:m + 1], weights[m:m + 1], means, gains, vctrl, first=m)
+        if hot:
+            deck = source_stepping_only(deck)
         name = f"ring_held_{band}_{m}"
-        starts = [point] if m else [{}, start_point(start)]
-        run_from(with_nodesets, writing_point(deck, f"{name}_op"), starts, folder, name)
+        if not m:
+            # the first point is solved alone, because its .noise runs fail to solve it again
+            # from scratch at typical where a lone operating point succeeds
+            swept = held_sweep_start(context, band, states[0], vctrl, f"ring_held_{band}_sweep")
+            starts = ([swept] if swept else []) + [{}, start_point(start)]
+            run_from(with_nodesets, writing_point(op_only(deck), f"{name}_start"), starts, folder,
+                     f"{name}_start")
+            point = operating_point(folder / f"{name}_start.raw")
+        run_from(with_nodesets, writing_point(deck, f"{name}_op"), [point], folder, name)
         point = operating_point(folder / f"{name}_op.raw")
 
     chain = tail_chain(context["netlist"])

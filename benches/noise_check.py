@@ -24,7 +24,11 @@ HOLD = 1 / 16
 SEED = 1
 
 SETTLE_CYCLES = 30
-CYCLES = 1000
+# Over 400-cycle parts of a 1000-cycle run the ratio read 0.999 to 1.082 (1.051 over the
+# whole; typical, extracted ring), so 400 cycles leave it well inside its row. The run
+# without the source only shows the floor, six decades under the growth, so it runs 250.
+CYCLES = 400
+FLOOR_CYCLES = 250
 STEPS_PER_CYCLE = 100
 
 # increments of the phase are correlated over the cycle or two in which a kick's shift
@@ -144,7 +148,7 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         on = pool.submit(run_deck, context, period, CYCLES, True)
-        off = pool.submit(run_deck, context, period, CYCLES, False)
+        off = pool.submit(run_deck, context, period, FLOOR_CYCLES, False)
         (on_crossings, unit, on_stats), (off_crossings, _, _) = on.result(), off.result()
 
     theta, period_on = phases(on_crossings)

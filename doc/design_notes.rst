@@ -665,8 +665,8 @@ The filter fault ran the whole model bench
    The planted filter fault was judged by the peaking row of the model bench, so every fault
    run fitted every block, searched the bands and estimated the noise again at three corners
    (3989 s of CPU in one CI run). A linear bench at the preset state now takes the fault
-   (own row preset_peaking): 1.32 dB at typical, 7.07 dB with the fault. The model bench also
-   fits its blocks side by side.
+   (own row preset_peaking): 1.32 dB at typical, 7.07 dB with the fault. It measures the pump,
+   the filter and the preset band at every level, with the band beside the other two.
 
 The loop bench repeated the band searches
    The loop bench ran the model's band search for every rate, though its settling run uses N =
@@ -699,6 +699,20 @@ The whole loop stopped before its error was under 100 ps
    under 100 ps only 0.79 µs after the first edge, 1.65 times the model's settling. The
    margin on the model's settling is now 1.75, which puts the hold 0.84 µs after the first
    edge, where that run's error was 83 ps and falling; the stop grows to about 1.31 µs.
+
+The whole loop's reference drifted while the loop settled
+   A 1.31 µs stop made loop_whole alone about an hour of CI, so the stop went back to 1.0 µs
+   (0.54 µs of settling before the hold). From the crystal's stated phase the run then read
+   139.5 ps from a 1.98 ns start and 116.8 ps from 2.50 ns (make loop-whole, typical,
+   extracted ring, −72 and −66 degrees). In both, the error fell to 20 to 100 ps within ten
+   cycles and rose again to 120 to 150 ps. The reference edges drifted 1.95 ns later over the
+   first 0.6 µs, as the amplifier's bias and detector settled, and the loop followed them. The
+   model given the run's own reference edges settled in 0.60 to 0.70 µs, and given an ideal
+   reference in 0.32 µs. Fix: the crystal path starts from the loop bench's 1 µs warm-up,
+   restarted so that the first reference edge after enable leads the first feedback edge by
+   1.9 ns, where the model settles fastest. The run then started at 1891 ps, stayed under
+   100 ps from 0.348 µs after enable, and read 28.72 ps over the hold, 22.106 mW and 6.83%
+   against the model, whose own settling was 0.320 µs (2594 s of CPU and 100,037 points).
 
 The lock plot called an extracted run a schematic one
    doc/lock_plot.py looked for a marker line that layout/extracted.py never wrote, and its test
@@ -747,6 +761,25 @@ Every held bias point solved its operating point from scratch
    point is now its own deck, which first solves and writes its operating point from its
    neighbour's voltages as .nodeset. The twelve points took 65 s at typical (noise estimate of
    band 24 on the extraction of 36de3d3, 678 s in all with the 7.5-minute kick transient).
+
+The first held point failed from every start at 125 °C
+   The model bench at slow stopped on ring_held_29_0, which failed from scratch and from the
+   free ring's point after 10 minutes of stepping (model bench, slow, extracted ring, commit
+   31f38b0). The first held point of a deck above 60 °C now starts from the held ring solved
+   at 27 °C and swept up in temperature, as the free ring's start is. It then solved in 33 s.
+   Each later .noise still spent about 29 s on its own operating point, because the direct
+   solve and both gmin steppings fail on the held ring at 125 °C even from the point before,
+   and source stepping alone then finds it. The held decks above 60 °C now go straight to
+   source stepping, which cut one such solve from 28.7 to 7.8 s.
+
+The method check ran 1000 cycles
+   The noise method check took 2339 s of CPU at typical (397 s of kick transient, 1081 s for
+   1000 cycles with the source and 867 s without). Its ratio compares the run with the
+   sensitivity's phase for the run's own source, so the count of cycles bears on it only
+   through sampling. Over 400-cycle parts of that run the ratio read 0.999 to 1.082, and
+   1.051 over the whole (noise_check bench, typical, extracted ring, commit 31f38b0). The
+   check now runs 400 cycles with the source and 250 without, where the floor read 9.2e-7 of
+   the growth.
 
 Early kicks read the start-up
    Kicks within 8 cycles of the start mixed the ring's start-up with the kick. The first kick
@@ -837,6 +870,27 @@ The filter lost its charge at every enable
    reference diode runs whenever ib_tail runs, so the filter keeps its charge. The enable deck
    (benches/ring_enable.sp, slow, −40 °C) gives a tail current error of 2.00% when the first
    window opens, against 4.5%.
+
+The drift bench measured every visited band across the window
+   The drift bench's searches measured each band that they visit at the window's three levels,
+   and each stored band at both rails, 1250 to 2360 s of CPU a corner. A search holds vctrl at
+   vref with the pump off, so a visited band is now measured at vref alone, and a stored band
+   across the window, with the rails measured only for a lock that falls outside it. At slow
+   the bench then took 804 s of CPU and 8.2 minutes, and read 0.5143 to 0.6534 V as before
+   (drift bench, slow, extracted ring, commit 31f38b0).
+
+vtoi's filtered vref takes a charge from every step of vctrl
+   A step of vctrl moves the source of vtoi's reference-side device (89 mV for 0.35 to 0.6 V),
+   whose gate capacitance puts 6.4 mV on the filtered vref, which then returns with the
+   filter's 5 µs. Measured on a vco deck that stepped vctrl through its levels in one
+   transient, the ring read 0.3% low at 0.35 V, 0.6% at 0.6 V and 0.8% at 0.85 V against a run
+   a level, at every corner, and the same deck with vref buffered from vref_raw agreed within
+   0.03% at 0.6 V (bands 0, 16 and 31, extracted ring). In the loop, a 15 mV settling step of
+   vctrl moves vref by about 0.4 mV, 0.015% of the frequency, and its 5 µs decay leaves a
+   tracking error of about 0.5 ps for a 1.2 MHz natural frequency, so the filter stays as drawn. The vco bench keeps one operating
+   point a level, because one transient a band cannot meet 0.1% against it; at vdd the
+   control-side diode of vtoi also settles in about 24 ns, and the stepped run cost 3.5 to 3.9
+   times the CPU at typical and fast.
 
 The enable deck found no operating point at slow and −40 °C
    Source and gmin stepping both failed on the enable deck at its cold corner. The deck

@@ -117,3 +117,34 @@ def test_a_failed_band_run_fails_the_table(tmp_path, monkeypatch):
                "header": ".temp 27\n.param vdd=1.2\n.param vddh=2.5\n"}
     with pytest.raises(spice.SpiceError):
         drift.Table(context, -40).measure([7], (0.6,))
+
+
+def window_only(corner):
+    """The corner with each band cut to the control window's three levels."""
+    corner.bands = {band: [point for point in points if 0.3 < point[0] < 0.9]
+                    for band, points in corner.bands.items()}
+    return corner
+
+
+def test_a_lock_inside_the_window_needs_no_rail():
+    stored = drift.calibrate(Corner.plan())
+    asked = []
+    found = drift.lock_points(window_only(Corner.plan(scale=1.03)), stored, measure=asked.append)
+    assert asked == []
+    assert all(0.35 < value < 0.85 for value in found.values())
+
+
+def test_a_lock_outside_the_window_measures_the_rails_first():
+    stored = drift.calibrate(Corner.plan())
+    warm, whole = window_only(Corner.plan(scale=1.15)), Corner.plan(scale=1.15)
+    asked = []
+
+    def measure(band):
+        asked.append(band)
+        warm.bands[band] = whole.bands[band]
+    found = drift.lock_points(warm, stored, measure=measure)
+    assert sorted(asked) == sorted({band for band, _, _ in stored.values()})
+    for rate, n in RATES.items():
+        assert found[rate] == pytest.approx(expected_vctrl(stored[rate][0], n, 1.15), abs=1e-9)
+    with pytest.raises(MissingBand):
+        drift.lock_points(window_only(Corner.plan(scale=1.15)), stored)

@@ -195,3 +195,52 @@ def test_a_held_point_that_fails_from_every_start_fails(tmp_path, monkeypatch):
         noise.run_from(lambda deck, point: deck, "deck", [{}, {"x": 1}], tmp_path, "held")
     with pytest.raises(noise.NoiseError):
         noise.run_from(lambda deck, point: deck, "deck", [], tmp_path, "held")
+
+
+def test_a_cool_held_ring_needs_no_sweep(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda *args: pytest.fail("no run expected"))
+    state = {node: 2.0 for node in noise.RING_NODES}
+    assert noise.held_sweep_start(context(tmp_path, 27), 24, state) is None
+
+
+def test_a_hot_held_ring_is_swept_up_with_its_outputs_held(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(spice, "run", lambda text, folder, name: decks.append((text, name)) or "")
+    monkeypatch.setattr(vco, "last_point", lambda path, target: {"tail_i": 1.3} if target == 125 else {})
+    headers = []
+    monkeypatch.setattr(noise, "staged_start",
+                        lambda context, band, vctrl: headers.append(context["header"]) or [".nodeset v(tail_i)=1.2"])
+    # unequal held levels, so that a swapped node shows
+    state = {"i_p": 2.11, "i_n": 2.32, "q_p": 2.23, "q_n": 2.14}
+    point = noise.held_sweep_start(context(tmp_path, 125), 29, state, name="held_sweep")
+    assert point == {"tail_i": 1.3}
+    (header,) = headers
+    assert ".temp 27" in header
+    (text, name), = decks
+    assert name == "held_sweep" and "dc temp 27 125 " in text
+    for node, volts in state.items():
+        assert f"vhold_{node} {node} 0 dc {volts:.6f}" in text
+    assert text.index(".nodeset v(tail_i)=1.2") < text.index(".control")
+
+
+def test_a_hot_held_sweep_that_stops_short_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(noise, "staged_start", lambda context, band, vctrl: [])
+    state = {node: 2.0 for node in noise.RING_NODES}
+    with pytest.raises(spice.SpiceError):
+        noise.held_sweep_start(context(tmp_path, 125), 29, state, name="held_sweep")
+
+
+def test_source_stepping_only_goes_ahead_of_the_control_section():
+    deck = "* ring\nvh vddh 0 2.5\n.control\nop\n.endc\n.end\n"
+    changed = noise.source_stepping_only(deck)
+    assert changed.index(".options noopiter gminsteps=0") < changed.index(".control")
+    assert changed.replace(".options noopiter gminsteps=0\n", "") == deck
+
+
+def test_an_op_only_deck_keeps_the_circuit_and_drops_the_runs():
+    deck = "* ring\nvh vddh 0 2.5\n.control\nnoise v(isf) vhold_i_p dec 10 1k 1g\n.endc\n.end\n"
+    alone = noise.op_only(deck)
+    assert alone == "* ring\nvh vddh 0 2.5\n.control\n.endc\n.end\n"
+    written = noise.writing_point(alone, "first")
+    assert "op\nwrite first.raw all" in written and "noise" not in written
