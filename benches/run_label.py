@@ -3,6 +3,7 @@ plots that are drawn from it."""
 import importlib.util
 import json
 import pathlib
+import re
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -19,7 +20,11 @@ def extraction_mark():
 
 
 def ring_source(text):
-    return "extracted" if extraction_mark() in text else "schematic"
+    """extracted where the extraction writer's header is in the netlist, or where signoff's
+    own header of the cell says so, since signoff writes its cells without their comments."""
+    if extraction_mark() in text or re.search(r"^\*\s*ring_vco, extracted by the project\s*$", text, flags=re.M):
+        return "extracted"
+    return "schematic"
 
 
 def commit(folder=ROOT):

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import loop_whole  # noqa: E402
+import run_label  # noqa: E402
 import spice  # noqa: E402
 import vco_measure  # noqa: E402
 
@@ -461,6 +462,7 @@ def summary(results):
 
 def main():
     context = spice.context()
+    run_label.write(context["folder"], "vco", context["corner"], context["netlist"])
     start = starting_point(context)
     results = sweep_in_parts(context, start=start)
     path = context["folder"] / "vco_table.csv"

@@ -489,11 +489,13 @@ Results
 -------
 
 Unless a row says otherwise, every figure in the tables of this section comes from the
-clean-clone CI run of commit 7de3788 (``signoff run`` on ``signoff/easel_strobe.toml`` and
-``signoff/ring_vco.toml``), and is the worst of the typical, slow and fast corners. Elsewhere in
-this datasheet "the CI run" is the clean-clone CI run of commit 30b0bc8, made before the band
-capacitors were sized for binary steps and before cml_to_cmos had its differential input
-stage. Every bench that holds the
+clean-clone CI run of commit 7de354d (``signoff run`` on ``signoff/easel_strobe.toml`` and
+``signoff/ring_vco.toml``), with the revised ring (split tails, four HBT instances a
+transistor), and is the worst of the typical, slow and fast corners. Elsewhere in this
+datasheet "the CI run" is the clean-clone CI run of commit 30b0bc8 of the first drawn ring,
+made before the band capacitors were sized for binary steps and before cml_to_cmos had its
+differential input stage, and those sections have not been brought up to the revised ring.
+Every bench that holds the
 ring simulates its extracted layout. The other blocks are schematics with junction areas and
 estimated wire loads. Model figures come from the phase-domain model fitted at each corner to
 the block benches of the same run. The sign-off tables of that run label every analog figure
@@ -511,42 +513,42 @@ ring themselves.
      - Source
    * - range_low
      - at most 1.0 GHz
-     - 0.777 GHz
+     - 0.8809 GHz
      - fast
      - vco bench, extracted ring
    * - range_high
      - at least 1.6 GHz
-     - 2.033 GHz
+     - 1.894 GHz
      - slow
      - vco bench, extracted ring
    * - band_overlap
      - at least 2%
-     - 12.6%
+     - 11.54%
      - slow
      - vco bench, extracted ring
    * - xo_negative_resistance
      - at least 150 Ω
-     - 174.8 Ω (189.2 Ω at −40 °C)
+     - 174.8 Ω
      - slow, 125 °C
      - xo bench, schematic
    * - xo_drive (stretch)
      - at most 100 µW
-     - 65.9 µW
+     - 65.88 µW
      - fast
      - xo bench, schematic
    * - bandwidth
      - 1.5 to 3.0 MHz
-     - 2.27 to 2.58 MHz
-     - slow and fast
+     - 1.941 to 2.427 MHz
+     - slow
      - model
    * - peaking
      - at most 2 dB
-     - 1.50 dB
+     - 1.702 dB
      - fast
      - model
    * - relock
      - at most 3 µs
-     - 1.52 µs
+     - 1.54 µs
      - slow
      - model, event-driven
    * - calibration
@@ -556,74 +558,74 @@ ring themselves.
      - model, band search on the corner's table
    * - cold_lock (stretch)
      - at most 40 µs
-     - 36.3 µs
+     - 36.44 µs
      - slow
      - model, event-driven
    * - jitter
-     - at most 12 ps rms
-     - 37.2 ps, unmet
-     - slow
+     - at most 12 ps
+     - 6.233 ps (5.513 at slow, 6.155 at typical)
+     - fast
      - model, estimate from device noise
    * - quadrature
-     - at most 4°, 20 mismatch samples
-     - 11.17°, unmet (0.54° without mismatch)
-     - typical, sample 4
+     - at most 4 °, 20 mismatch samples
+     - 8.694 °, unmet (1.634 to 8.694, 14 of 20 over)
+     - typical, sample 11
      - clocks deck, extracted ring
    * - duty (stretch)
      - 47 to 53%
-     - 51.7% (49.0 to 52.2% under mismatch)
+     - 50.54%; not measured at fast, where the deck finds no operating point
      - slow
      - clocks deck, extracted ring
    * - ring_top (ring_vco)
      - at least 1.6 GHz
-     - 2.033 GHz
-     - slow
+     - met, SIGNOFF PASS
+     - every corner
      - ring bench of signoff/ring_vco.toml, extracted ring
    * - lock_typical
      - at most 100 ps
-     - 34.1 ps
+     - 28.72 ps
      - typical
-     - loop_whole, whole loop on transistors, extracted ring, make loop-whole at typical outside CI, with the crystal phase of the landed bench
+     - loop_whole bench, extracted ring
    * - power
      - at most 25 mW
-     - 17.15 mW
+     - 22.106 mW
      - typical
-     - loop_whole, whole loop on transistors, extracted ring, make loop-whole at typical outside CI, with the crystal phase of the landed bench
+     - loop_whole bench, extracted ring
    * - model_agreement
      - at most 20%
-     - 13.1%
+     - 6.83%
      - typical
-     - loop_whole against the model, make loop-whole at typical outside CI, with the crystal phase of the landed bench
+     - loop_whole bench against the model
    * - lock_settle
      - at most 100 ps
-     - 57.1 ps
+     - 47.79 ps
      - slow
-     - loop bench settling run, ring and dividers behavioural, fitted at the corner
+     - loop bench settling run (ring and dividers behavioural, fitted at the corner)
    * - lock_count
      - 0 cycles
      - 0
      - every corner
-     - loop bench, ten cycles on transistors, extracted ring
+     - loop bench, ten cycles on transistors
    * - lock_sign
      - correction opposes the offset
      - yes
      - every corner
-     - loop bench, ten cycles on transistors, extracted ring
+     - loop bench, ten cycles on transistors
    * - reference_spur
      - at most −35 dBc
-     - −57.8 dBc
+     - −64.19 dBc
      - fast
-     - loop bench, ten cycles on transistors, extracted ring
+     - loop bench, ten cycles on transistors
    * - model_agreement_corners
      - at most 20%
-     - 12.4%
-     - typical
+     - 12.27% (6.761% at best)
+     - slow
      - loop bench settling run against the model
    * - logic_bench, logic_cases
      - no failure, at least 8 cases
      - 0 failures in 18 cases
      -
-     - logic bench, cocotb on Icarus around the model
+     - logic bench, cocotb on Icarus
    * - logic_reset, logic_reset_checked
      - no unknown output
      - 0 of 29
@@ -631,9 +633,14 @@ ring themselves.
      - reset test, Icarus
    * - flow_routing, flow_setup, flow_hold
      - no violation, no negative slack
-     - 0 violations, +0.144 ns setup, +0.104 ns hold
+     - 0 violations, +0.1442 ns setup, +0.1044 ns hold
      - setup at slow, hold at fast Liberty
      - flow bench, OpenROAD flow on the control logic
+   * - pump_match (trims 0, 3, 7)
+     - at most 5%
+     - 3.8%
+     - slow
+     - charge_pump bench, schematic
 
 The project's own rows, from the same run:
 
@@ -646,10 +653,40 @@ The project's own rows, from the same run:
      - Figure
      - Worst corner
      - Source
+   * - tail_noise_100k
+     - at most 150 nV/√Hz
+     - 96.78 nV/√Hz
+     - fast
+     - tail_noise bench, .noise of the ring's tail chain with vtoi and bias, extracted ring
+   * - tail_noise_1m
+     - at most 45 nV/√Hz
+     - 43.32 nV/√Hz (36.51 at fast)
+     - slow
+     - tail_noise bench, extracted ring
+   * - ring_enable
+     - at most 4.5%
+     - 2.02%
+     - slow, −40 °C
+     - ring_enable deck, extracted ring
+   * - noise_method, noise_method_floor
+     - ratio 0.8 to 1.25, floor at most 0.05
+     - 1.077, floor 5.7e-7
+     - typical
+     - noise_check bench, 400 cycles with a seeded white current into i_p, extracted ring
+   * - drift_vctrl_low, drift_vctrl_high
+     - 0.35 to 0.85 V
+     - 0.5143 to 0.6534 V
+     - slow
+     - drift bench, band search at one temperature end and lock at the other, both ways, extracted ring
+   * - preset_peaking
+     - at most 2 dB
+     - 1.477 dB
+     - fast
+     - linear bench, the model's linear loop at loop_whole's preset state
    * - icp_r
      - 72 mV ± 5%
      - 73.1 mV
-     - slow, 125 °C
+     - slow
      - bias bench, schematic
    * - vref_preset_high, vref_preset_low
      - at most 10 mV
@@ -680,7 +717,7 @@ The project's own rows, from the same run:
      - 0 cycles
      - 0
      - every corner
-     - vco bench, the real divider at every point, extracted ring
+     - vco bench, the real divider at every point
    * - counter_count, counter_switch
      - 0 cycles
      - 0
@@ -698,10 +735,10 @@ at 1.82 mW with the slow Liberty and 2.76 mW with the fast one, in lock at 1.6 G
 and fb_clk at 50 MHz, div4_clk at 400 MHz, input activity 0.1). With the logic the IP stays
 under the 25 mW row. Power in standby has not been simulated.
 
-In the loop_whole run (make loop-whole, typical, outside CI) the ring ran at 1.6108 GHz during
-the preset against 1.6105 GHz in the model's band table. The phase error at enable was 786 ps
-with the feedback early, and it fell under 100 ps 0.39 µs after enable. The loop then holds fb about 40 to 50 ps late, a static
-offset that the model does not show (see `Unmet rows and open items`_).
+In the loop_whole run of the CI run the ring ran at 1.5902 GHz during the preset in band 24
+against 1.5903 GHz in the model's band table. The crystal path started from its warm-up with
+the feedback 1891 ps late at the first reference edge after enable, and the error fell under
+100 ps 0.348 µs after enable and stayed within 28.72 ps over the last 20 reference cycles.
 
 Timing
 ------
@@ -911,9 +948,10 @@ Area
      - Area (µm²)
      - Basis
    * - ring_vco
-     - 10,955
+     - 59,437
      - Drawn, DRC and LVS clean (signoff run of signoff/ring_vco.toml in the clean-clone CI run
-       of 7de3788).
+       of 7de354d). The revised ring is 282.4 µm by 210.5 µm with its tail section and its
+       20 pF tail filter; the first drawn ring was 10,955 µm².
    * - xtal_osc
      - 41,456
      - Capacitors and resistors of the schematic, of which 26,912 µm² is the 40 pF bypass of
@@ -934,7 +972,7 @@ Area
 
 The undrawn blocks' figures count their capacitors and resistors as drawn devices (w·l) and
 leave out transistors, wiring and spacing. The whole IP therefore needs more than the
-118,000 µm² that the table sums to. The top level's wire loads were estimated for a 300 µm by
+167,000 µm² that the table sums to. The top level's wire loads were estimated for a 300 µm by
 200 µm floorplan, which is smaller than the capacitors alone, so they may be low.
 
 The ring's DRC ran without antenna rules and without density rules.
@@ -944,18 +982,18 @@ Figures
 
 .. figure:: tuning_curves.png
 
-   Tuning curves of every band at the three corners (vco bench tables of the clean-clone CI run of 7de3788, extracted
+   Tuning curves of every band at the three corners (vco bench tables of the clean-clone CI run of 7de354d, extracted
    ring). The grey band is the CK range. Drawn by ``doc/plots.py``.
 
 .. figure:: phase_noise.png
 
-   Output phase noise by source at the worst corner (slow, 1.6 GHz), an estimate from device
-   noise by the model bench of the clean-clone CI run of 7de3788. Drawn by ``python3 -m model.jitter --plot``.
+   Output phase noise by source at the worst corner (fast, 1.6 GHz), an estimate from device
+   noise by the model bench of the clean-clone CI run of 7de354d. Drawn by ``python3 -m model.jitter --plot``.
 
 .. figure:: lock_transient.png
 
-   Lock of the whole transistor loop at 1.6 GHz from the IP's own preset in band 25, with the
-   extracted ring (make loop-whole at typical, outside CI). Phase error of fb_clk against ref at each
+   Lock of the whole transistor loop at 1.6 GHz from the IP's own preset in band 24, with the
+   extracted ring (loop_whole bench, typical, clean-clone CI run of 7de354d). Phase error of fb_clk against ref at each
    reference edge, and vctrl. Drawn by ``python3 doc/lock_plot.py`` from the run folder.
 
 .. figure:: ring_vco_layout.png
@@ -966,8 +1004,10 @@ Figures
 Unmet rows and open items
 -------------------------
 
-Two binding rows are measured and unmet. Each is printed with its best figure and stays listed in
-``signoff/pending`` until it is met or three recorded attempts show it out of reach.
+One binding row is measured and unmet. It is printed with its best figure and stays listed in
+``signoff/pending`` until it is met or three recorded attempts show it out of reach. jitter,
+unmet on the first drawn ring (37.2 ps at slow), is met on the revised ring at 5.513 to
+6.233 ps.
 
 .. list-table::
    :header-rows: 1
@@ -976,20 +1016,14 @@ Two binding rows are measured and unmet. Each is printed with its best figure an
    * - Row
      - Best figure
      - Reason
-   * - jitter
-     - 37.2 ps at slow, 35.5 ps at typical, 32.8 ps at fast, against 12 ps (model, estimate
-       from device noise, clean-clone CI run of 7de3788)
-     - Over 99% comes from the ring, mostly flicker noise of the tail mirror diodes, which is
-       copied 1:8 into the ring's tails. The ring's white noise alone gives 9 to 10 ps. This is
-       attempt 1 of 3. The tail bias needs larger or degenerated mirrors and a filtered gate.
    * - quadrature
-     - 11.17° in the worst of 20 mismatch samples at typical, 10 of 20 over 4° (clocks deck,
-       extracted ring, clean-clone CI run of 7de3788)
-     - Without mismatch the error is 0.54°. The differential buffers' delays spread by 8.0 ps
-       sigma in the deck against 3.0 ps for one buffer alone, because the pair's collector is
-       slew limited by its 35 µA tails, and the ring's own mismatch adds to it. This is attempt 2
-       of 3 (attempt 1, single-ended buffers, gave 10.68° with 15 over). More tail current
-       within the buffer's power and larger ring devices for matching are next.
+     - 8.694° in the worst of 20 mismatch samples at typical, 14 of 20 over 4° (clocks deck,
+       extracted revised ring, clean-clone CI run of 7de354d); 11.17° on the first drawn ring
+     - The ring's own I-to-Q spread fell from 3.25° to 1.24° (1σ, make clocks-mismatch,
+       schematic) with four HBT instances a transistor and larger loads. The differential
+       buffers' delays spread by 8.0 ps sigma in the deck on the first ring, because the pair's
+       collector is slew limited by its 35 µA tails. This is attempt 2 of 3 (attempt 1,
+       single-ended buffers, gave 10.68°). The buffers' rebuild is next.
 
 The following are known and not yet closed. Each stands in ``signoff/pending``.
 
@@ -998,12 +1032,12 @@ The following are known and not yet closed. Each stands in ``signoff/pending``.
   because the ref domain has no clock.
 - cml_to_cmos reads in_p − in_n through a degenerated pair with resistor tails, which cancel
   only about a quarter of the supply ripple. 20 mV peak at 50 MHz on vddh moves the ck0 edge by
-  46.8 ps at typical, 56.7 ps at slow and 29.8 ps at fast, with no edge lost (ripple deck,
+  46.8 ps at typical, 56.7 ps at slow and 29.8 ps at fast, with no edge lost on the first drawn ring (ripple deck,
   signoff sim at each corner, extracted ring, not part of ``signoff run``).
 - The transistor loop locks with fb 30 to 54 ps late where the model gives about 3 ps. Pump
   switching is not in the model, and the pump's dummy follower reads up to 28 mV low at 0.85 V
   at slow. The reference spur is 23 dB under its row, so the follower was not trimmed.
-- κ spreads from −28% to +17% of typical against the planned −15% to +25%. Bandwidth, peaking
+- κ spreads from −26% to +11% of typical against the planned −15% to +25%. Bandwidth, peaking
   and calibration hold at every corner.
 - At the crossings of the ranges (make crossings, schematic blocks, extracted ring) the filter
   and bias presets miss by up to 31.5 mV at slow and −40 °C, the PFD reset pulse is 289 ps

@@ -720,6 +720,14 @@ The lock plot called an extracted run a schematic one
    ring". The marker is now the extraction writer's header, tested on the writer's output, and
    both plots name their run by bench, corner and commit.
 
+Runs inside signoff were labelled schematic
+   signoff writes each cell without its comments and under a header of its own ("ring_vco,
+   extracted by the project"), so the extraction writer's header never reached a bench inside
+   `signoff run`, and every run of the clean-clone CI run of 7de354d labelled its ring
+   schematic. The label now also takes signoff's header, and the vco bench writes one, so the
+   tuning curves name their run too. The labels of that run's folders were written again from
+   their own cells.spice with the corrected reader before its plots were drawn.
+
 Noise
 -----
 

@@ -236,8 +236,8 @@ netlists, its 20 mismatch samples, the model bench's noise densities and its plo
 probes of its own (a .noise deck of the ring's tail chain, band 25 from −40 to 125 °C, and the
 model on four textbook loop cases). Findings 1, 2, 4 to 7, 9, 11, 12, 14 and 15 are fixed in the ring,
 its bias and the benches. Findings 3, 8 and 10 belong to the CK buffers and the pump, and stay
-open on signoff/pending. Finding 13 is repaired at fast; its last repair, for typical and
-slow, has not been through CI.
+open on signoff/pending. The runs named below are those of the clean-clone CI run of 7de354d
+unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -328,33 +328,36 @@ slow, has not been through CI.
      - A clean-clone CI run took 112 minutes, mostly loop_whole and the filter fault re-running
        the whole model bench.
      - CI 8 minutes from refusal
-     - The filter fault is judged by a linear bench at the preset state, the model bench fits
-       its blocks side by side, the vco bench and the loop bench's search run in parallel
-       parts, and loop_whole stops at the model's settling plus the hold. The noise estimate
-       stays in the model bench, because the locked jitter row reads model.jitter_ps, but no
-       fault runs it.
-     - .ci/run prints its wall time.
+     - The filter fault is judged by a linear bench at the preset state, the vco bench runs its
+       bands in four parts, and loop_whole stops at a fixed 1.0 µs from a warmed crystal path
+       (finding 15). The noise estimate stays in the model bench, because the locked jitter row
+       reads model.jitter_ps, but no fault runs it.
+     - .ci/run prints its wall and CPU time: 59.4 minutes of wall and 453.4 minutes of CPU. The
+       faults stage took 119 s.
    * - 13
      - The CI run of 12ea197 gave no jitter, bandwidth, peaking, relock or calibration at slow
        and fast: the noise estimate's ring deck found no operating point at slow and, at fast,
        settled on the bias block's zero-current state with the ring still.
      - Rows unmeasured at two corners
      - The ring deck's start is solved in stages at every corner; a still ring fails with its
-       own message; the first held point runs from scratch, then from the free ring's point.
-     - tests/test_noise_hot.py; the model bench at fast in the clean-clone CI run of f9f6d8d
-       (jitter 6.109 ps). Typical and slow with the last repair have not been through CI.
+       own message; the first held point is solved alone, from scratch and then from the free
+       ring's point, and above 60 °C first from the held ring swept up from 27 °C; held decks
+       above 60 °C solve by source stepping alone.
+     - tests/test_noise_hot.py; jitter 6.155, 5.513 and 6.233 ps at typical, slow and fast.
    * - 14
      - model_agreement_corners read 42.34% at slow: the settling run's ring followed a
        polynomial through the band table and the model the table's straight pieces.
      - A row failed by the bench, not the loop
      - The settling run's ring follows the table in the same straight pieces.
-     - tests/test_loop_run.py; 6.08, 12.08 and 11.37% in the clean-clone CI run of f9f6d8d.
+     - tests/test_loop_run.py; 6.761 to 12.27% over the three corners, 12.27% at slow.
    * - 15
      - lock_typical read 109.4 ps: loop_whole stopped on the model's settling, which lacks the
        transistor loop's 50 ps lock offset and its slower tail.
      - Row failed by a short run
-     - The stop takes the model's settling to 45 ps stretched by 1.75, from a 1.6 ns start.
-     - tests/test_loop_whole.py; 79.56 ps in the clean-clone CI run of f9f6d8d.
+     - The slower tail was the reference's own drift (1.95 ns over 0.6 µs from the crystal's
+       stated start). The crystal path starts from the loop bench's 1 µs warm-up, restarted
+       1.9 ns ahead of the first feedback edge, and the stop is 1.0 µs.
+     - tests/test_loop_whole.py; 28.72 ps.
 
 Review of CI's length
 ---------------------

@@ -12,12 +12,18 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import run_label  # noqa: E402
+
 CONTROLS = (0.35, 0.6, 0.85)
 COLUMNS = ("f035_ghz", "f060_ghz", "f085_ghz")
 CORNERS = (("slow", "tab:blue"), ("typical", "tab:green"), ("fast", "tab:red"))
 
 
 def main(folder, output):
+    labels = [run_label.read(pathlib.Path(folder) / corner) for corner, _ in CORNERS]
+    if len({(label["commit"], label["ring"]) for label in labels}) != 1:
+        raise SystemExit(f"{folder}: the corners come from different runs")
     figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
     for corner, colour in CORNERS:
         path = pathlib.Path(folder) / corner / "vco_table.csv"
@@ -31,7 +37,8 @@ def main(folder, output):
     axes.axhspan(1.0, 1.6, color="0.9", zorder=0)
     axes.set_xlabel("Vctrl (V)")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.set_title("ring_vco bands 0 to 31, extracted ring")
+    axes.set_title(f"ring_vco bands 0 to 31, {labels[0]['ring']} ring\n"
+                   f"vco bench, commit {labels[0]['commit']}", fontsize=10)
     axes.legend(loc="upper left")
     figure.tight_layout()
     figure.savefig(output)

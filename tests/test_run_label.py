@@ -57,3 +57,11 @@ def test_missing_or_garbled_label_fails(tmp_path, text):
         (tmp_path / run_label.FILE).write_text(text)
     with pytest.raises(ValueError):
         run_label.read(tmp_path)
+
+
+def test_signoffs_header_of_an_extracted_ring_is_named_extracted():
+    cells = "* The cells of bench loop_whole\n* ring_vco, extracted by the project\n* ring_vco\n.subckt ring_vco a\n.ends\n"
+    assert run_label.ring_source(cells) == "extracted"
+    schematic = "* The cells of bench loop_whole\n* ring_vco\n.subckt ring_vco a\n.ends\n* vtoi, extracted by the project\n"
+    assert run_label.ring_source(schematic) == "schematic"
+    assert run_label.ring_source("* ring_vco, extracted by Magic\n.subckt ring_vco a\n.ends\n") == "schematic"

@@ -118,7 +118,7 @@ The plan view is in `doc/ring_vco_layout.png`, which `python3 doc/layout_plot.py
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit c6c62bc (`signoff run
+Every figure below comes from the clean-clone `.ci/run` of commit 7de354d (`signoff run
 signoff/easel_strobe.toml` and `signoff run signoff/ring_vco.toml` side by side, 8 cores),
 unless its row says otherwise, and gives the worst of the typical, slow and fast corners.
 Every bench that holds the ring simulates its extraction (the project's netlist from Magic's,
@@ -128,31 +128,37 @@ same run.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| range_low | at most 1.0 GHz | 0.777 GHz | fast | vco bench, extracted ring |
-| range_high | at least 1.6 GHz | 2.032 GHz | slow | vco bench, extracted ring |
-| band_overlap | at least 2% | 12.6% | slow | vco bench, extracted ring |
+| range_low | at most 1.0 GHz | 0.8809 GHz | fast | vco bench, extracted ring |
+| range_high | at least 1.6 GHz | 1.894 GHz | slow | vco bench, extracted ring |
+| band_overlap | at least 2% | 11.54% | slow | vco bench, extracted ring |
 | xo_negative_resistance | at least 150 Ω | 174.8 Ω | slow, 125 °C | xo bench, schematic |
-| xo_drive (stretch) | at most 100 µW | 65.9 µW | fast | xo bench, schematic |
-| bandwidth | 1.5 to 3.0 MHz | 2.27 to 2.62 MHz | slow and fast | model |
-| peaking | at most 2 dB | 1.50 dB | fast | model |
-| relock | at most 3 µs | 1.52 µs | slow | model, event-driven |
+| xo_drive (stretch) | at most 100 µW | 65.88 µW | fast | xo bench, schematic |
+| bandwidth | 1.5 to 3.0 MHz | 1.941 to 2.427 MHz | slow | model |
+| peaking | at most 2 dB | 1.702 dB | fast | model |
+| relock | at most 3 µs | 1.54 µs | slow | model, event-driven |
 | calibration | at most 4 counts | 1 count | typical | model, band search on the corner's table |
-| cold_lock (stretch) | at most 40 µs | 36.4 µs | slow | model, event-driven |
-| jitter | at most 12 ps | 37.2 ps, unmet | slow | model, estimate from device noise |
-| quadrature | at most 4 deg, 20 mismatch samples | 11.17 deg, unmet (0.54 deg without mismatch) | typical, sample 4 | clocks deck, extracted ring |
-| duty (stretch) | 47 to 53% | 51.7% (49.0 to 52.2% under mismatch) | slow | clocks deck, extracted ring |
-| ring_top (ring_vco) | at least 1.6 GHz | 2.032 GHz | slow | ring bench of signoff/ring_vco.toml, extracted ring |
-| lock_typical | at most 100 ps | 31.95 ps | typical | loop_whole bench, extracted ring |
-| power | at most 25 mW | 17.14 mW | typical | loop_whole bench, extracted ring |
-| model_agreement | at most 20% | 13.22% | typical | loop_whole bench against the model |
-| lock_settle | at most 100 ps | 57.8 ps | slow | loop bench settling run (ring and dividers behavioural, fitted at the corner) |
+| cold_lock (stretch) | at most 40 µs | 36.44 µs | slow | model, event-driven |
+| jitter | at most 12 ps | 6.233 ps (5.513 at slow, 6.155 at typical) | fast | model, estimate from device noise |
+| quadrature | at most 4 deg, 20 mismatch samples | 8.694 deg, unmet (1.634 to 8.694, 14 of 20 over) | typical, sample 11 | clocks deck, extracted ring |
+| duty (stretch) | 47 to 53% | 50.54%; not measured at fast, where the deck finds no operating point | slow | clocks deck, extracted ring |
+| ring_top (ring_vco) | at least 1.6 GHz | met, SIGNOFF PASS | every corner | ring bench of signoff/ring_vco.toml, extracted ring |
+| lock_typical | at most 100 ps | 28.72 ps | typical | loop_whole bench, extracted ring |
+| power | at most 25 mW | 22.106 mW | typical | loop_whole bench, extracted ring |
+| model_agreement | at most 20% | 6.83% | typical | loop_whole bench against the model |
+| lock_settle | at most 100 ps | 47.79 ps | slow | loop bench settling run (ring and dividers behavioural, fitted at the corner) |
 | lock_count | 0 cycles | 0 | every corner | loop bench, ten cycles on transistors |
 | lock_sign | correction opposes the offset | yes | every corner | loop bench, ten cycles on transistors |
-| reference_spur | at most −35 dBc | −58.0 dBc | fast | loop bench, ten cycles on transistors |
-| model_agreement_corners | at most 20% | 13.45% | typical | loop bench settling run against the model |
+| reference_spur | at most −35 dBc | −64.19 dBc | fast | loop bench, ten cycles on transistors |
+| model_agreement_corners | at most 20% | 12.27% (6.761% at best) | slow | loop bench settling run against the model |
 | logic_bench, logic_cases | no failure, at least 8 cases | 0 failures in 18 cases | | logic bench, cocotb on Icarus |
 | logic_reset, logic_reset_checked | no unknown output | 0 of 29 | | reset test, Icarus |
-| flow_routing, flow_setup, flow_hold | no violation, no negative slack | 0 violations, +0.144 ns setup, +0.104 ns hold | setup at slow, hold at fast Liberty | flow bench, OpenROAD flow on the control logic |
+| flow_routing, flow_setup, flow_hold | no violation, no negative slack | 0 violations, +0.1442 ns setup, +0.1044 ns hold | setup at slow, hold at fast Liberty | flow bench, OpenROAD flow on the control logic |
+| tail_noise_100k (own) | at most 150 nV/√Hz | 96.78 nV/√Hz | fast | tail_noise bench, .noise of the ring's tail chain with vtoi and bias, extracted ring |
+| tail_noise_1m (own) | at most 45 nV/√Hz | 43.32 nV/√Hz (36.51 at fast) | slow | tail_noise bench, extracted ring |
+| ring_enable (own) | at most 4.5% | 2.02% | slow, −40 °C | ring_enable deck, extracted ring |
+| noise_method, noise_method_floor (own) | ratio 0.8 to 1.25, floor at most 0.05 | 1.077, floor 5.7e-7 | typical | noise_check bench, 400 cycles with a seeded white current into i_p, extracted ring |
+| drift_vctrl_low, drift_vctrl_high (own) | 0.35 to 0.85 V | 0.5143 to 0.6534 V | slow | drift bench, band search at one temperature end and lock at the other, both ways, extracted ring |
+| preset_peaking (own) | at most 2 dB | 1.477 dB | fast | linear bench, the model's linear loop at loop_whole's preset state |
 | icp_r (own) | 72 mV ± 5% | 73.1 mV | slow | bias bench, schematic |
 | vref_preset_high, vref_preset_low (own) | at most 10 mV | 2.5 and 2.9 mV | slow | bias bench, schematic |
 | filter_preset (own) | at most 10 mV | 7.5 mV | slow | loop_filter bench, schematic |
@@ -163,93 +169,90 @@ same run.
 | counter_count, counter_switch (own) | 0 cycles | 0 | every corner | cmos_div bench, schematic |
 | shifter_delay (own) | at most 2 ns | 1.32 ns | slow | level_up bench, schematic |
 
-Two rows are measured and unmet, and listed with their best figures in `signoff/pending`.
-Over 99% of jitter is the ring's, mostly flicker noise of its tail mirrors. quadrature meets
-4 deg without mismatch but not under it, because the four CK buffers' delays spread by 8 ps
-sigma in the deck and the ring's own mismatch adds to it. The four planted faults
-(`tests/faults/`) are each caught by the same run: a filter resistor a quarter long by the
-peaking row, the pump's up gates swapped by pump_match, a lock window on the rising edge of
+One binding row is measured and unmet, and listed with its best figure in `signoff/pending`:
+quadrature meets 4 deg without mismatch but not under it, because the four CK buffers' delays
+spread in the deck and the ring's own mismatch adds to it. The jitter estimate is 5.513 to 6.233 ps,
+97 to 98% of it from the ring, whose split tails now keep their noise referred to vctrl
+under 45 nV/√Hz at 1 MHz. The four planted faults (`tests/faults/`) are each caught by the same
+run: a filter resistor a quarter long by preset_peaking (the linear loop at loop_whole's preset
+state), the pump's up gates swapped by pump_match, a lock window on the rising edge of
 ref_logic by the logic bench's skew sweep, and band 0's switch drains left off their capacitors
 in the ring's layout by LVS.
 
 The drawn ring passes DRC (without antenna and density rules), LVS and its capacitance-only
-extraction, and covers 10,955 µm² (from `signoff run signoff/ring_vco.toml`), which signs it
-off (SIGNOFF PASS). The largest step between adjacent bands is 5.77% at typical, 5.30% at slow
-and 6.08% at fast. With a 20 mV ripple at 50 MHz on vddh the ck0 edge moves by 46.8 ps at
-typical, 56.7 ps at slow and 29.8 ps at fast, with no edge lost (`signoff sim
-signoff/easel_strobe.toml ripple` at each corner, buffers before the last band re-sizing, not
-part of `signoff run`).
+extraction, and covers 59,437 µm² (from `signoff run signoff/ring_vco.toml`), which signs it
+off (SIGNOFF PASS). The largest step between adjacent bands is 5.34, 5.16 and 5.31% at typical, slow and
+fast. The ripple deck (20 mV at 50 MHz on vddh, ck0's edge shift) is not part of `signoff run`,
+and its last figures, for the first drawn ring, are in `signoff/pending` (row
+buffer-common-mode).
 
-The control logic goes through the stock OpenROAD flow in the flow bench in about 3 minutes on
-two threads: 1,339 cells, 23,732 µm² of standard cells, and 1.82 mW with the slow Liberty and
-2.76 mW with the fast one in lock at 1.6 GHz. That replaces the plan's 0.5 mW for the logic, and
-the IP with its logic stays under the 25 mW row. The datasheet gives the rest of the area.
+The control logic goes through the stock OpenROAD flow in the flow bench on two threads:
+1,339 cells and 1.82 mW with the slow Liberty and 2.76 mW with the fast one in lock at
+1.6 GHz (flow bench, in 312 s), and 23,732 µm² of standard cells (flow bench, clean-clone CI run
+of c6c62bc; the logic has not changed since). That replaces the plan's 0.5 mW for the logic, and the IP with its logic stays
+under the 25 mW row. The datasheet gives the rest of the area.
 
 The tuning curves of every band at the three corners are in `doc/tuning_curves.png`, which
 `doc/plots.py` draws from the vco bench's tables of that run, and the phase noise by source at
 the worst corner is in `doc/phase_noise.png`, which `python3 -m model.jitter --plot` draws
 from the model bench's run folder. The lock transient of loop_whole is in
 `doc/lock_transient.png`, which `python3 doc/lock_plot.py RUN_FOLDER doc/lock_transient.png`
-draws from a loop_whole run folder (loop.txt, loop.sp and command.log).
+draws from a loop_whole run folder (loop.txt, loop.sp and run.json).
 
 The loop_whole bench runs the whole transistor deck at 1.6 GHz (N = 32) inside `signoff run`
-at the typical corner. It starts from the IP's own preset in band 25, the band that the typical
-table gives for 1.6 GHz at 0.6 V, releases the preset and enables the PFD after two reference
-cycles, and sets the phase error at enable through the crystal's initial conditions, which put
-the feedback 786 ps early, so the pump starts downward as the re-sized band 25 (0.7% fast)
-needs. In the clean-clone CI run of c6c62bc (extracted ring) the error fell under 100 ps
-0.390 µs after enable, the largest error over the last 20 reference cycles was 31.95 ps, and
-the model, whose own settling from the same start takes 0.461 µs, agreed within 13.22%. The
-model is started from the run's own state at enable and driven by the run's own reference
-edges, and model_agreement is the largest difference between the two phase errors over the
-run, in percent of the starting error. The stop is 1.0 µs at 10 ps steps, which leaves
-0.54 µs of settling, 1.17 times the model's settling, before the 20-cycle hold: 100,037 time
-points for 2290 s of transient CPU (2388 s for the bench) in that run. If the loop has not
-settled by the hold, lock_typical fails. The bench's minutes (80) are its only limit on the
-wall clock.
+at the typical corner. It starts from the IP's own preset in band 24, the band that the typical
+table gives for 1.6 GHz at 0.6 V (0.6% slow), releases the preset and enables the PFD after two
+reference cycles. The crystal path starts from the state of a 1 µs warm-up of the crystal and
+xtal_osc alone, restarted so that the first reference edge after enable leads the first
+feedback edge by 1.9 ns, and the pump starts upward as the slow band needs. In the CI run the
+error fell under 100 ps 0.348 µs after enable, the largest error over the last 20 reference
+cycles was 28.72 ps, and the model, whose own settling from the same start takes
+0.320 µs, agreed within 6.83%. The model is started from the run's own state at enable
+and driven by the run's own reference edges, and model_agreement is the largest difference
+between the two phase errors over the run, in percent of the starting error. The stop is
+1.0 µs at 10 ps steps, which leaves 0.54 µs of settling before the 20-cycle hold:
+100,037 time points for 2666 s of CPU in that run. If the loop has not settled by the
+hold, lock_typical fails. The bench's minutes (80) are its only limit on the wall clock.
 
 ## CI
 
-The clean-clone `.ci/run` of commit c6c62bc, in a fresh folder with an empty HOME on this
-machine's 8 cores, passed (SIGNOFF OPEN for `signoff/easel_strobe.toml`, whose open rows are
-all in `signoff/pending`, and SIGNOFF PASS for `signoff/ring_vco.toml`) and printed 3186 s
-(53.1 minutes) of wall and 18,887 s (314.8 minutes) of CPU. The project's budget is 55 minutes
-of wall and 300 of CPU, with an aim of 45 minutes: the wall is met and the CPU is not, by 5%
-(row ci-cpu in `signoff/pending`). The wall is the setup (installs and the ring's layout, under
-a minute, with the tests beside the sign-off), the spec stage (2349 s, set by loop_whole, the
-first run to start, which ended at minute 39) and the faults stage (828 s, two runs of the
-model bench back to back under the filter fault; see `doc/design_notes.rst`). The same
-measurement moves with the machine's load: the run of 7e04c2b a few hours earlier, on nearly
-the same benches, took 68.0 minutes of wall and 394.5 of CPU.
+The clean-clone `.ci/run` of commit 7de354d, in a fresh folder with an empty HOME on this
+machine's 8 cores, passed (SIGNOFF OPEN for `signoff/easel_strobe.toml`, whose one failing row, quadrature, is in `signoff/pending`, and SIGNOFF PASS for `signoff/ring_vco.toml`) and printed 3566 s (59.4 minutes) of wall and 27,203 s
+(453.4 minutes) of CPU. The project's budget is 55 minutes of wall and 300 of CPU, with an aim
+of 45 minutes. Neither is met (row ci-cpu in `signoff/pending`), and the wall stays under the hour and under half of the 120 minutes at which CI refuses a run. The wall is the setup (installs and the ring's layout, with the tests
+beside the sign-off), the spec stage (3440 s) and the faults stage (119 s). The CPU
+is set by the benches that hold the revised ring, whose HBTs are four instances each: the vco
+bench at slow, where every level is its own run from a point swept up from 27 °C and its
+operating point takes most of the level's time, the model and loop benches at three corners,
+loop_whole, and the drift bench, new with the revised ring. What was tried to shorten them is in
+`doc/design_notes.rst`.
 
 CPU of each bench in seconds in that run (cpu_s as printed by the bench, or ngspice's analysis
-time for a deck), against the project's budget a corner (7 minutes for every bench that the
-budget does not name):
+time for a deck):
 
-| Bench | Typical | Slow | Fast | Budget a corner |
-|---|---|---|---|---|
-| loop_whole | 2388 | | | 2040 |
-| loop | 1174 | 1424 | 1305 | 1320 |
-| vco | 895 | 1699 | 992 | 720, 1440 at slow |
-| model | 523 | 741 | 627 | 720 |
-| xo | 318 | 293, 101 at −40 °C, 305 at 125 °C | 457 | 420 |
-| clocks (three corners, and 20 samples at typical) | 41, and 991 for the 20 samples together | 42 | 62 | 420 a run |
-| counter | 230 | 216 | 231 | 420 |
-| divider | 164 | 113 | 245 | 420 |
-| ring (signoff/ring_vco.toml) | 96 | 205 | 110 | 420 |
-| pfd | 80 | 81 | 79 | 420 |
-| pump | 28 | 28 | 27 | 420 |
-| bias (three temperatures a corner) | 12 to 13 | 12 to 14 | 12 to 14 | 420 |
-| filter, shifter | 2 | 2 | 2 | 420 |
-| flow | 282 | | | 420 |
-| logic, reset | 160, 0.25 | | | 420 |
+| Bench | Typical | Slow | Fast |
+|---|---|---|---|
+| loop_whole | 2666 | | |
+| vco | 1262 | 4303 | 1361 |
+| loop | 1178 | 1518 | 1392 |
+| model | 781 | 1607 | 968 |
+| drift | 816 | 706 | 1271 |
+| noise_check | 1026 | | |
+| clocks (three corners, and 20 samples at typical) | 51, and 1140 for the 20 samples together | 60 | 5 (no operating point) |
+| xo | 311 | 288, 82 at −40 °C, 293 at 125 °C | 420 |
+| ring (signoff/ring_vco.toml) | 116 | 420 | 126 |
+| counter | 236 | 220 | 227 |
+| divider | 138 | 100 | 225 |
+| ring_enable | | 196 at −40 °C | |
+| linear | 43 | 134 | 52 |
+| pfd | 71 | 71 | 70 |
+| pump | 29 | 27 | 30 |
+| bias (three temperatures a corner) | 8 to 9 | 7 to 9 | 7 to 8 |
+| filter, shifter | 1 to 2 | 1 | 1 |
+| flow | 309 | | |
+| logic, reset | 155, 0.23 | | |
 
-The faults stage's three model runs under the
-filter fault took 505, 658 and 606 s at typical, slow and fast. Over their budgets are
-loop_whole, the loop bench at slow, the vco bench at every corner, the model bench at slow, the
-crystal bench at fast and the faults stage (828 s against 780). Half of each vco level at slow is its operating point,
-which the direct solve misses and source stepping finds in about 413 iterations; what was
-tried there, and the other cuts, are in `doc/design_notes.rst`.
+tail_noise prints no CPU figure; each of its .noise runs takes under 30 s.
 
 ## Setting up and running
 
@@ -267,14 +270,7 @@ On a fresh machine these two commands install the Python packages and do everyth
 | `make signoff` | draws and extracts the ring, then runs `signoff run` on each configuration in `signoff/`, side by side (the main job) |
 | `make test` | prints `signoff/pending`, runs the pytest tests beside the sign-off, and prints the tests' output and then the sign-off's |
 
-`.ci/run` calls `make test` and prints its wall time. The last complete clean-clone run, of
-f9f6d8d with the redrawn ring, took 5902 s on 8 cores, against CI's limit of 120 minutes and an
-aim of under the hour; the CI run of 12ea197 took 6557 s. It did not pass: the model bench
-failed at typical and slow on the noise estimate's first held bias point, which the tree after
-it solves from scratch first (not yet run through CI). Its length is set by loop_whole (one
-process, about 3600 s of CPU with its 1.31 µs stop), which starts only after the vco, xo and
-clocks benches because signoff starts benches in the order of the rows that name them, and by
-the model, loop, vco and drift benches at three corners. Bringing it under the hour is not done.
+`.ci/run` calls `make test` and prints its wall and CPU time.
 
 While designing, one bench at one corner is run with, for example,
 `make vco CORNER=slow` or `signoff sim signoff/easel_strobe.toml vco --corner typical`.
