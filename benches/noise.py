@@ -430,26 +430,32 @@ def staged_start(context, band, vctrl=VCTRL):
     return [line for line in solved.splitlines() if line.startswith(".nodeset")]
 
 
-def swept_start(context, band, vctrl=VCTRL):
-    """.ic lines of the ring deck at its temperature, swept up from the 27 C solution, for a
-    deck above vco.HOT, whose own operating point is not found; none for a cooler deck."""
+def swept_point(context, band, lines, ring_lines, vctrl, name, title):
+    """{node: volts} of the ring deck with the given lines at its temperature, swept up from
+    the free ring's 27 C solution."""
     import vco
-    if not vco.hot(context):
-        return []
     target = vco.temperature(context["header"])
     low, high, step = vco.temperature_sweep(target)
-    name = f"ring_isf_{band}_sweep"
     start = "\n".join(staged_start(vco.at_temperature(context, vco.ROOM), band, vctrl))
-    body = f"""ikick 0 i_n 0
+    body = f"""{lines}
 {start}
 .control
 set filetype=ascii
 dc temp {low:g} {high:.9g} {step:.9g}
 write {name}.raw all
 .endc"""
-    spice.run(ring_deck(context, band, body, ring_instance(context["netlist"]), vctrl, "ring sweep"),
-              context["folder"], name)
-    point = vco.last_point(context["folder"] / f"{name}.raw", target)
+    spice.run(ring_deck(context, band, body, ring_lines, vctrl, title), context["folder"], name)
+    return vco.last_point(context["folder"] / f"{name}.raw", target)
+
+
+def swept_start(context, band, vctrl=VCTRL):
+    """.ic lines of the ring deck at its temperature, swept up from the 27 C solution, for a
+    deck above vco.HOT, whose own operating point is not found; none for a cooler deck."""
+    import vco
+    if not vco.hot(context):
+        return []
+    point = swept_point(context, band, "ikick 0 i_n 0", ring_instance(context["netlist"]), vctrl,
+                        f"ring_isf_{band}_sweep", "ring sweep")
     return [f".ic v({node})={value:.9g}" for node, value in point.items()]
 
 
@@ -459,21 +465,10 @@ def held_sweep_start(context, band, state, vctrl=VCTRL, name="ring_held_sweep"):
     import vco
     if not vco.hot(context):
         return None
-    target = vco.temperature(context["header"])
-    low, high, step = vco.temperature_sweep(target)
-    start = "\n".join(staged_start(vco.at_temperature(context, vco.ROOM), band, vctrl))
     holds = "\n".join(f"vhold_{node} {node} 0 dc {state[node]:.6f}" for node in RING_NODES)
-    body = f"""{holds}
-{start}
-.control
-set filetype=ascii
-dc temp {low:g} {high:.9g} {step:.9g}
-write {name}.raw all
-.endc"""
     senses = {tail: f"vsense_{tail}" for tail in TAILS}
-    deck = ring_deck(context, band, body, ring_instance(context["netlist"], senses), vctrl, "ring held sweep")
-    spice.run(deck, context["folder"], name)
-    return vco.last_point(context["folder"] / f"{name}.raw", target)
+    return swept_point(context, band, holds, ring_instance(context["netlist"], senses), vctrl, name,
+                       "ring held sweep")
 
 
 def start_lines(context, band, vctrl=VCTRL):
