@@ -332,8 +332,9 @@ unless a row says otherwise.
        bands in four parts, and loop_whole stops at a fixed 1.0 µs from a warmed crystal path
        (finding 15). The noise estimate stays in the model bench, because the locked jitter row
        reads model.jitter_ps, but no fault runs it.
-     - .ci/run prints its wall and CPU time: 59.4 minutes of wall and 453.4 minutes of CPU. The
-       faults stage took 119 s.
+     - .ci/run prints its wall and CPU time: 59.4 minutes of wall and 453.4 minutes of CPU, and
+       75.8 and 561.2 in the run of 89af16c on a busier machine. The faults stage took 119 and
+       157 s. The budget of 55 minutes and 300 of CPU is not met (signoff/pending row ci-cpu).
    * - 13
      - The CI run of 12ea197 gave no jitter, bandwidth, peaking, relock or calibration at slow
        and fast: the noise estimate's ring deck found no operating point at slow and, at fast,

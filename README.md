@@ -212,22 +212,29 @@ and driven by the run's own reference edges, and model_agreement is the largest 
 between the two phase errors over the run, in percent of the starting error. The stop is
 1.0 µs at 10 ps steps, which leaves 0.54 µs of settling before the 20-cycle hold:
 100,037 time points for 2666 s of CPU in that run. If the loop has not settled by the
-hold, lock_typical fails. The bench's minutes (80) are its only limit on the wall clock.
+hold, lock_typical fails. The bench's minutes (100) are its only limit on the wall clock.
 
 ## CI
 
 The clean-clone `.ci/run` of commit 7de354d, in a fresh folder with an empty HOME on this
-machine's 8 cores, passed (SIGNOFF OPEN for `signoff/easel_strobe.toml`, whose one failing row, quadrature, is in `signoff/pending`, and SIGNOFF PASS for `signoff/ring_vco.toml`) and printed 3566 s (59.4 minutes) of wall and 27,203 s
-(453.4 minutes) of CPU. The project's budget is 55 minutes of wall and 300 of CPU, with an aim
-of 45 minutes. Neither is met (row ci-cpu in `signoff/pending`), and the wall stays under the hour and under half of the 120 minutes at which CI refuses a run. The wall is the setup (installs and the ring's layout, with the tests
-beside the sign-off), the spec stage (3440 s) and the faults stage (119 s). The CPU
-is set by the benches that hold the revised ring, whose HBTs are four instances each: the vco
-bench at slow, where every level is its own run from a point swept up from 27 °C and its
-operating point takes most of the level's time, the model and loop benches at three corners,
-loop_whole, and the drift bench, new with the revised ring. What was tried to shorten them is in
-`doc/design_notes.rst`.
+machine's 8 cores, passed (SIGNOFF OPEN for `signoff/easel_strobe.toml`, whose one failing row,
+quadrature, is in `signoff/pending`, and SIGNOFF PASS for `signoff/ring_vco.toml`) and printed
+3566 s (59.4 minutes) of wall and 27,203 s (453.4 minutes) of CPU. The run of 89af16c, whose
+benches differ only in the labels of their runs and in one shared helper of the noise
+estimate, passed with the same figures in every row and printed 4548 s (75.8 minutes) of wall
+and 33,672 s (561.2 minutes) of CPU: loop_whole ran 4380 s of wall there, against
+3437 s in the first run, because its ngspice process had about three quarters of a core while
+the other benches held the machine. The project's budget is 55 minutes of wall and 300 of CPU,
+with an aim of 45 minutes, and neither is met (row ci-cpu in `signoff/pending`). The wall is
+the setup (installs and the ring's layout, with the tests beside the sign-off), the spec stage
+(3440 and 4383 s, set by loop_whole, which starts first) and the faults stage (119 and 157 s).
+The CPU is set by the benches that hold the revised ring, whose HBTs are four instances each:
+the vco bench at slow, where every level is its own run from a point swept up from 27 °C and
+its operating point takes most of the level's time, the model and loop benches at three
+corners, loop_whole, and the drift bench, new with the revised ring. What was tried to shorten
+them is in `doc/design_notes.rst`.
 
-CPU of each bench in seconds in that run (cpu_s as printed by the bench, or ngspice's analysis
+CPU of each bench in seconds in the run of 7de354d (cpu_s as printed by the bench, or ngspice's analysis
 time for a deck):
 
 | Bench | Typical | Slow | Fast |
