@@ -23,26 +23,26 @@ xcgf vss fixed_gate vss vss sg13_hv_nmos w=40u l=14u ng=2
 * the ring's frequency follows the tail nodes' capacitance, so the drains are kept as narrow
 * as a 0.8 mA tail of the first ring
 xmti tail_i fixed_gate ti_s vss sg13_hv_nmos w=60u l=1u ng=8  $ input pair of I, 15 units, 0.75 mA at 27 C
-xrti ti_s ti_b vss rppd w=7.5u l=17.2u
-xsti ti_b en vss vss sg13_hv_nmos w=60u l=0.45u ng=6
+xrti ti_s ti_b vss rppd w=7.5u l=17.2u  $ 15 reference resistors in parallel, the same 0.45 V of degeneration
+xsti ti_b en vss vss sg13_hv_nmos w=60u l=0.45u ng=6  $ 15 units of the reference's always-closed switch, opened by en below the resistor
 xmtq tail_q fixed_gate tq_s vss sg13_hv_nmos w=60u l=1u ng=8  $ input pair of Q
 xrtq tq_s tq_b vss rppd w=7.5u l=17.2u
 xstq tq_b en vss vss sg13_hv_nmos w=60u l=0.45u ng=6
 xmli latch_i fixed_gate li_s vss sg13_hv_nmos w=64u l=1u ng=8  $ cross pair of I, 16 units, 0.8 mA at 27 C
-xrli li_s li_b vss rppd w=8u l=17.2u
-xsli li_b en vss vss sg13_hv_nmos w=64u l=0.45u ng=8
+xrli li_s li_b vss rppd w=8u l=17.2u  $ 16 reference resistors in parallel
+xsli li_b en vss vss sg13_hv_nmos w=64u l=0.45u ng=8  $ 16 switch units
 xmlq latch_q fixed_gate lq_s vss sg13_hv_nmos w=64u l=1u ng=8  $ cross pair of Q
 xrlq lq_s lq_b vss rppd w=8u l=17.2u
 xslq lq_b en vss vss sg13_hv_nmos w=64u l=0.45u ng=8
 
 * steering current, a unit copy of the fixed part, so that the tuning share follows the tails
 xmc copy_d fixed_gate copy_s vss sg13_hv_nmos w=4u l=1u  $ 50 uA
-xrc copy_s copy_b vss rppd w=0.5u l=17.2u
-xsc copy_b en vss vss sg13_hv_nmos w=4u l=0.45u
+xrc copy_s copy_b vss rppd w=0.5u l=17.2u  $ one reference resistor, so the copy matches a tail unit
+xsc copy_b en vss vss sg13_hv_nmos w=4u l=0.45u  $ one switch unit
 xmcd copy_d copy_d copy_p vddh sg13_hv_pmos w=24u l=1u ng=4  $ wide, so xmc keeps 0.5 V of drain at slow and 125 C
 xrcd vddh copy_p vss rppd w=0.5u l=3.9u  $ 2 kOhm, 0.1 V of degeneration
-xmco steer_g copy_d copy_o vddh sg13_hv_pmos w=24u l=1u ng=4
-xrco vddh copy_o vss rppd w=0.5u l=3.9u
+xmco steer_g copy_d copy_o vddh sg13_hv_pmos w=24u l=1u ng=4  $ 1:1 with xmcd
+xrco vddh copy_o vss rppd w=0.5u l=3.9u  $ as xrcd
 xmsd steer_g steer_g vss vss sg13_hv_nmos w=16u l=1u ng=2  $ undegenerated, the steering pairs' emitters leave about 0.45 V
 xmsi steer_i steer_g vss vss sg13_hv_nmos w=32u l=1u ng=4  $ twice the copy, the I stage's steering tail, 100 uA at 27 C
 xmsq steer_q steer_g vss vss sg13_hv_nmos w=32u l=1u ng=4
