@@ -128,3 +128,36 @@ def swing(t, v, start=0.0):
     low = values[order][np.searchsorted(cumulative, 0.05)]
     high = values[order][min(np.searchsorted(cumulative, 0.95), values.size - 1)]
     return float(high - low)
+
+
+def edge_count(t, v, low, high, start, stop):
+    """Rising edges between start and stop, each counted when v passes high after it was
+    last below low, so that a partial swing or a glitch at mid level does not count."""
+    t, v = checked(t, v)
+    if not low < high:
+        raise MeasureError("low threshold must be below the high one")
+    if not start < stop or start < t[0] or stop > t[-1]:
+        raise MeasureError("the window is not inside the waveform")
+    # an edge under way at start counts, as the same edge under way at stop does not
+    before = v[(t < start) & ((v <= low) | (v >= high))]
+    armed, count = bool(before.size and before[-1] <= low), 0
+    for value in v[(t >= start) & (t < stop)]:
+        if value <= low:
+            armed = True
+        elif value >= high and armed:
+            count += 1
+            armed = False
+    return count
+
+
+def lost_edges(t, v_in, v_out, level_in, low_out, high_out, start, period, cycles):
+    """Input edges that give no output edge, or the other way round, over whole periods.
+
+    The window holds exactly `cycles` periods of the input, so a buffer that follows every
+    edge counts the same number at its output whatever its delay."""
+    stop = start + cycles * period
+    found_in = crossings(t, v_in, level_in, True)
+    found_in = found_in[(found_in >= start) & (found_in < stop)]
+    if found_in.size == 0:
+        raise MeasureError("no input edges in the window")
+    return abs(found_in.size - edge_count(t, v_out, low_out, high_out, start, stop))

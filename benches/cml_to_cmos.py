@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Testbench of cml_to_cmos: duty, delay, edges and power into 100 fF, and the disabled state."""
+"""Testbench of cml_to_cmos as the loop drives it: the ring's swing through the ring's load
+resistance, 100 fF of cap_cmim at the output, lost edges, delay and power at 1.6 GHz, and the
+disabled state."""
 import os
 import pathlib
 import re
@@ -12,12 +14,21 @@ sys.path.insert(0, str(ROOT / "benches"))
 import clock_measure  # noqa: E402
 import spice  # noqa: E402
 
-FREQUENCIES_GHZ = [1.0, 1.6, 2.2, 0.4]
-CYCLES = 30
-SETTLE_CYCLES = 12
-SWING = 0.35
+FREQUENCY = 1.6e9
+CYCLES = 40
+SETTLE_CYCLES = 16
+COUNTED_CYCLES = 20
+
+# ring outputs in the clocks deck at typical, band 25 at 0.6 V: single-ended peak and the
+# common level below vddh
+SWING = 0.177
+COMMON_BELOW_VDDH = 0.279
+
+# the bias block's ib_buf outputs, as an ideal source
 IB = 50e-6
-LOAD = 100e-15
+
+# slow runs again at both ends of the temperature range, where the buffer has lost edges
+TEMPERATURES = {"slow": {"cold": -40, "hot": 125}}
 
 
 def supplies(header):
@@ -25,7 +36,14 @@ def supplies(header):
             float(re.search(r"\.param vddh=([0-9.]+)", header).group(1)))
 
 
-def deck(context, frequency, enabled=True):
+def with_temperature(header, temp):
+    text, count = re.subn(r"(?m)^\.temp .*$", f".temp {temp}", header)
+    if count != 1:
+        raise spice.SpiceError("the header has no single .temp line")
+    return text
+
+
+def deck(context, frequency=FREQUENCY, enabled=True):
     period = 1.0 / frequency
     step = period / 100
     analysis = (f".tran {step} {CYCLES * period} 0 {step}\n.control\nrun\n"
@@ -40,12 +58,15 @@ vhigh vddh_dut 0 {{vddh}}
 vbias vddh_bias 0 {{vddh}}
 ibias vddh_bias ib {IB}
 ven en 0 {'{vddh}' if enabled else 0}
-vsp src_p 0 sin({{vddh - {SWING / 2}}} {SWING / 2} {frequency} 0 0 0)
-vsn src_n 0 sin({{vddh - {SWING / 2}}} {SWING / 2} {frequency} 0 0 180)
-rsp src_p in_p 50
-rsn src_n in_n 50
+
+* ring outputs, each through one of the ring's 336 ohm loads
+vsp src_p 0 sin({{vddh - {COMMON_BELOW_VDDH}}} {SWING} {frequency} 0 0 0)
+vsn src_n 0 sin({{vddh - {COMMON_BELOW_VDDH}}} {SWING} {frequency} 0 0 180)
+xrsp src_p in_p 0 rppd w=8u l=10.08u
+xrsn src_n in_n 0 rppd w=8u l=10.08u
+
 xdut in_p in_n ib en out vddh_dut vdd_dut 0 cml_to_cmos
-xload out 0 cparasitic c={LOAD}
+xload out 0 cap_cmim w=8.16u l=8.16u
 .options method=trap
 {analysis}
 .end
@@ -53,22 +74,23 @@ xload out 0 cparasitic c={LOAD}
 
 
 def measure(folder, frequency, vdd, vddh):
+    """Lost edges over the counted cycles; delay, duty and power when none is lost."""
     time, (in_p, in_n, out, current_low, current_high) = spice.read_wrdata(folder / "waves.txt", 5)
-    start = SETTLE_CYCLES / frequency
-    window = time >= start
+    period = 1.0 / frequency
+    # a quarter period off the source's zero crossings, so no input edge sits on the window's ends
+    start = (SETTLE_CYCLES + 0.25) * period
     difference = in_p - in_n
+    found = {"lost_edges": clock_measure.lost_edges(time, difference, out, 0.0, 0.2 * vdd, 0.8 * vdd,
+                                                    start, period, COUNTED_CYCLES)}
+    if found["lost_edges"]:
+        return found
+    window = time >= start
     middle = vdd / 2
     power = -(np.mean(current_low[window]) * vdd + np.mean(current_high[window]) * vddh) + IB * vddh
-    return {
-        "duty_pct": clock_measure.duty_pct(time, out, middle, start),
-        "delay_ps": 1e12 * clock_measure.delay(time, difference, out, 0.0, middle, start),
-        "delay_fall_ps": 1e12 * clock_measure.delay(time, difference, out, 0.0, middle, start,
-                                                    rising=False),
-        "rise_ps": 1e12 * clock_measure.transition(time, out, 0.1 * vdd, 0.9 * vdd, start),
-        "fall_ps": 1e12 * clock_measure.transition(time, out, 0.1 * vdd, 0.9 * vdd, start,
-                                                   rising=False),
-        "power_mw": 1e3 * power,
-    }
+    found["delay_ps"] = 1e12 * clock_measure.delay(time, difference, out, 0.0, middle, start)
+    found["duty_pct"] = clock_measure.duty_pct(time, out, middle, start)
+    found["power_mw"] = 1e3 * power
+    return found
 
 
 def main():
@@ -76,20 +98,23 @@ def main():
     if not os.environ.get("SIGNOFF_NETLIST"):
         context["netlist"] = (ROOT / "circuits" / "cml_to_cmos.spice").read_text()
     vdd, vddh = supplies(context["header"])
-    for gigahertz in FREQUENCIES_GHZ:
-        frequency = gigahertz * 1e9
-        folder = context["folder"] / f"cml_to_cmos_{gigahertz:.1f}"
-        spice.run(deck(context, frequency), folder, "cml_to_cmos")
-        found = measure(folder, frequency, vdd, vddh)
-        tag = f"{gigahertz:.1f}ghz".replace(".", "p")
-        for name, value in found.items():
-            print(f"{name}_{tag} = {value:.2f}")
+    runs = {"": context["header"]}
+    for suffix, temp in TEMPERATURES.get(context["corner"], {}).items():
+        runs[f"_{suffix}"] = with_temperature(context["header"], temp)
+
+    start = spice.cpu_seconds()
+    for suffix, header in runs.items():
+        folder = context["folder"] / f"cml_to_cmos{suffix or '_corner'}"
+        spice.run(deck(context | {"header": header}), folder, "cml_to_cmos")
+        for name, value in measure(folder, FREQUENCY, vdd, vddh).items():
+            print(f"{name}{suffix} = {value:.4g}" if name != "lost_edges" else f"{name}{suffix} = {value}")
 
     folder = context["folder"] / "cml_to_cmos_off"
-    spice.run(deck(context, 1e9, enabled=False), folder, "cml_to_cmos")
+    spice.run(deck(context, enabled=False), folder, "cml_to_cmos")
     _, (out, current_low, current_high) = spice.read_wrdata(folder / "state.txt", 3)
     print(f"off_out_v = {float(out[0]):.3f}")
     print(f"off_power_uw = {1e6 * float(-current_low[0] * vdd - current_high[0] * vddh):.2f}")
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
 
 
 if __name__ == "__main__":

@@ -3,55 +3,84 @@
 * every HBT runs with selft=0 because the model's thermal node stalls ngspice transients
 * with timestep too small, and self-heating here is under 1 K
 
+* The kit draws the area of each npn13G2 instance and the length of each MOS instance on
+* its own, whatever its Nx or ng, so matched devices are separate instances in parallel.
+
 * enable, translated to vdd levels
 xpen en_lb en vdd vdd sg13_hv_pmos w=0.6u l=0.45u  $ hv gate takes the vddh-level en from a vdd source
 xnen en_lb en vss vss sg13_hv_nmos w=0.3u l=0.45u  $ minimum, static control
-xnpass ib en bias vss sg13_hv_nmos w=1u l=0.45u  $ carries only base current
-xnoff bias en_lb vss vss sg13_hv_nmos w=2u l=0.45u  $ 1.14 V gate at slow still pulls the mirror bases low
 
-* bias diode
-xqd ib ib ed vss npn13G2 Nx=1 selft=0  $ unit density, 50 uA
-xrd ed vss vss rppd w=1u l=15u  $ 4 kohm, 200 mV degeneration sets the ratio by resistors
-xcb bias vss cap_cmim w=10u l=10u  $ 0.15 pF holds the mirror bases quiet
+* sink mirror, switched at its gate
+xnd ib ib vss vss sg13_hv_nmos w=12u l=1u  $ 50 uA from the bias block's constant-gm output
+xnpass ib en bias vss sg13_hv_nmos w=2u l=0.45u  $ gate current only
+xnoff bias en_lb vss vss sg13_hv_nmos w=2u l=0.45u  $ holds every sink off when disabled
+xcb bias vss cap_cmim w=10u l=10u  $ 0.15 pF holds the sink gates quiet
 
 * input followers isolate the ring from the pair
-xqfp vddh in_p fp vss npn13G2 Nx=1 selft=0  $ 60 uA, sets the ring's load and so its band table
-xqfn vddh in_n fn vss npn13G2 Nx=1 selft=0
-xrdp fp sp vss rppd w=1u l=11.3u  $ 3 kohm drop keeps the source below 1.6 V vce at fast
-xrdn fn sn vss rppd w=1u l=11.3u
-xqsp sp bias esp vss npn13G2 Nx=1 selft=0  $ same device as the diode, 1.2x its current
-xqsn sn bias esn vss npn13G2 Nx=1 selft=0
-xrsp esp vss vss rppd w=1u l=12.5u  $ diode resistor over 1.2
-xrsn esn vss vss rppd w=1u l=12.5u
+xqfp0 vddh in_p fp vss npn13G2 Nx=1 selft=0  $ two instances, more would load the ring beyond 2% of its frequency
+xqfp1 vddh in_p fp vss npn13G2 Nx=1 selft=0
+xqfn0 vddh in_n fn vss npn13G2 Nx=1 selft=0
+xqfn1 vddh in_n fn vss npn13G2 Nx=1 selft=0
+xnfp fp bias vss vss sg13_hv_nmos w=6u l=1u  $ 25 uA, half the diode, still above the pair's base charge at 1.6 GHz
+xnfn fn bias vss vss sg13_hv_nmos w=6u l=1u
 
 * degenerated pair
-* The tails are plain resistors because the ac coupling below removes their offset. Their
-* common-mode current follows vddh, which takes about a quarter of the vddh ripple off lp.
-xqp ln fp tp vss npn13G2 Nx=1 selft=0  $ smallest device, 35 uA a side
-xqn lp fn tn vss npn13G2 Nx=1 selft=0
-xre tp tn vss rppd w=1u l=5.6u  $ 1.5 kohm keeps lp linear through the zero crossing of in_p - in_n
-xrtp tp tail vss rhigh w=0.5u l=6.3u  $ 21 kohm from the 0.79 V emitter
-xrtn tn tail vss rhigh w=0.5u l=6.3u
-xnt tail en vss vss sg13_hv_nmos w=2u l=0.45u  $ opens the tails when disabled, 60 mV when on
-xrlp vddh lp vss rppd w=1u l=22.6u  $ 6 kohm, lp swings 0.3 V limited by the tail's slew into its load
-xrln vddh ln vss rppd w=1u l=22.6u  $ unused side, loaded alike for equal vce
+* The pair stays linear through the zero crossing, so that its offset is only a dc level
+* that the ac coupling below removes. Its collector is not slew limited at 90 uA a side.
+xqp0 ln fp tp vss npn13G2 Nx=1 selft=0  $ two instances, four put twice the collector capacitance on lp and spread the delay more
+xqp1 ln fp tp vss npn13G2 Nx=1 selft=0
+xqn0 lp fn tn vss npn13G2 Nx=1 selft=0
+xqn1 lp fn tn vss npn13G2 Nx=1 selft=0
+xre tp tn vss rppd w=1u l=5.8u  $ 1.5 kohm
+xntp0 tp bias vss vss sg13_hv_nmos w=5.4u l=1u  $ four units of 22.5 uA a side, saturated under 0.25 V at slow and -40 C
+xntp1 tp bias vss vss sg13_hv_nmos w=5.4u l=1u
+xntp2 tp bias vss vss sg13_hv_nmos w=5.4u l=1u
+xntp3 tp bias vss vss sg13_hv_nmos w=5.4u l=1u
+xntn0 tn bias vss vss sg13_hv_nmos w=5.4u l=1u
+xntn1 tn bias vss vss sg13_hv_nmos w=5.4u l=1u
+xntn2 tn bias vss vss sg13_hv_nmos w=5.4u l=1u
+xntn3 tn bias vss vss sg13_hv_nmos w=5.4u l=1u
+xrlp vddh lp vss rppd w=1u l=9.6u  $ 2.5 kohm, 0.4 V at lp, a pole near 3 GHz
+xrln vddh ln vss rppd w=1u l=9.6u  $ unused side, loaded alike
 
 * ac coupling into a self-biased inverter, so its input settles at its own trip point
-xccp lp ap cap_cmim w=10u l=10u  $ 0.15 pF, 30 MHz corner against the 33 kohm miller input
-xrfp ap bp vss rhigh w=0.5u l=74u  $ 200 kohm feedback, far above the inverter's output resistance
-xn1p bp ap vss vss sg13_lv_nmos w=2u l=0.13u  $ twice the old area, for matching
-xp1p bp ap vdd vdd sg13_lv_pmos w=3u l=0.13u  $ 1.5x n, equal rise and fall delay from the slewed lp
+xccp lp ap cap_cmim w=10u l=10u  $ 0.15 pF, 20 MHz corner with the feedback resistor
+xrfp ap bp vss rhigh w=0.5u l=18.5u  $ 50 kohm, short, because the longer resistor's own capacitance slowed the stage
+xnhp ap en_lb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ minimum, holds out low when disabled
+xn0_0 bp ap vss vss sg13_lv_nmos w=0.75u l=0.2u  $ 0.2 um and four instances a device, for threshold and length matching
+xn0_1 bp ap vss vss sg13_lv_nmos w=0.75u l=0.2u
+xn0_2 bp ap vss vss sg13_lv_nmos w=0.75u l=0.2u
+xn0_3 bp ap vss vss sg13_lv_nmos w=0.75u l=0.2u
+xp0_0 bp ap vdd vdd sg13_lv_pmos w=1.125u l=0.2u  $ 1.5x n
+xp0_1 bp ap vdd vdd sg13_lv_pmos w=1.125u l=0.2u
+xp0_2 bp ap vdd vdd sg13_lv_pmos w=1.125u l=0.2u
+xp0_3 bp ap vdd vdd sg13_lv_pmos w=1.125u l=0.2u
 
-* input held low when disabled, so the inverter does not sit at its trip point
-xnhp ap en_lb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ minimum, holds out low
-
-* restoring stages
-xn2p cp bp vss vss sg13_lv_nmos w=2u l=0.13u  $ fanout near 1.5, the first stage's output is not full swing
-xp2p cp bp vdd vdd sg13_lv_pmos w=4u l=0.13u
-xn3p dp cp vss vss sg13_lv_nmos w=2u l=0.13u  $ fanout near 3 into the driver
-xp3p dp cp vdd vdd sg13_lv_pmos w=4u l=0.13u
+* restoring stages, four instances a device
+xn1_0 cp bp vss vss sg13_lv_nmos w=0.25u l=0.13u  $ small, so the first stage's output moves fast
+xn1_1 cp bp vss vss sg13_lv_nmos w=0.25u l=0.13u
+xn1_2 cp bp vss vss sg13_lv_nmos w=0.25u l=0.13u
+xn1_3 cp bp vss vss sg13_lv_nmos w=0.25u l=0.13u
+xp1_0 cp bp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp1_1 cp bp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp1_2 cp bp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp1_3 cp bp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xn2_0 dp cp vss vss sg13_lv_nmos w=0.5u l=0.13u  $ fanout near 3 into the driver
+xn2_1 dp cp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xn2_2 dp cp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xn2_3 dp cp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp2_0 dp cp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp2_1 dp cp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp2_2 dp cp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp2_3 dp cp vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * output driver
-xn4 out dp vss vss sg13_lv_nmos w=6u l=0.13u ng=4  $ near 70 ps 10-90% edges into 100 fF at typical
-xp4 out dp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=8  $ 2x n for equal edges
+xn3_0 out dp vss vss sg13_lv_nmos w=1.5u l=0.13u  $ 6 um in all, near 70 ps edges into 100 fF at typical
+xn3_1 out dp vss vss sg13_lv_nmos w=1.5u l=0.13u
+xn3_2 out dp vss vss sg13_lv_nmos w=1.5u l=0.13u
+xn3_3 out dp vss vss sg13_lv_nmos w=1.5u l=0.13u
+xp3_0 out dp vdd vdd sg13_lv_pmos w=3u l=0.13u  $ 2x n for equal edges
+xp3_1 out dp vdd vdd sg13_lv_pmos w=3u l=0.13u
+xp3_2 out dp vdd vdd sg13_lv_pmos w=3u l=0.13u
+xp3_3 out dp vdd vdd sg13_lv_pmos w=3u l=0.13u
 .ends

@@ -97,3 +97,70 @@ def test_uneven_periods_fail():
     wave[time > 10e-9] = np.sin(2 * np.pi * 1.5e9 * time[time > 10e-9])
     with pytest.raises(clock_measure.MeasureError):
         clock_measure.period(time, wave, 0.0)
+
+
+def sine_and_follower(frequency=1.6e9, cycles=30, points=200, delay=350e-12):
+    period = 1.0 / frequency
+    time = np.linspace(0.0, cycles * period, cycles * points + 1)
+    source = 0.35 * np.sin(2 * np.pi * frequency * time)
+    _, follower = square(frequency, 0.5, cycles=cycles, points=points, delay=delay, edge=0.05)
+    return time, source, 1.2 * follower
+
+
+def test_no_edge_lost_whatever_the_delay():
+    for delay in (0.0, 200e-12, 350e-12, 600e-12):
+        time, source, out = sine_and_follower(delay=delay)
+        assert clock_measure.lost_edges(time, source, out, 0.0, 0.24, 0.96, 4.25 / 1.6e9,
+                                        1 / 1.6e9, 20) == 0
+
+
+def test_lost_edges_counts_missing_pulses():
+    time, source, out = sine_and_follower()
+    period = 1 / 1.6e9
+    gone = (time > 8 * period) & (time < 10.3 * period)
+    out[gone] = 0.0
+    assert clock_measure.lost_edges(time, source, out, 0.0, 0.24, 0.96, 4.25 * period, period, 20) == 2
+
+
+def test_half_rate_output_loses_half():
+    time, source, _ = sine_and_follower()
+    _, half = square(0.8e9, 0.5, cycles=15, points=400, edge=0.05)
+    period = 1 / 1.6e9
+    assert clock_measure.lost_edges(time, source, 1.2 * half, 0.0, 0.24, 0.96, 4.25 * period,
+                                    period, 20) == 10
+
+
+def test_partial_swing_is_not_an_edge():
+    time, source, out = sine_and_follower()
+    period = 1 / 1.6e9
+    assert clock_measure.lost_edges(time, source, 0.5 * out + 0.3, 0.0, 0.24, 0.96,
+                                    4.25 * period, period, 20) == 20
+
+
+def test_extra_output_edges_count_as_well():
+    time, source, _ = sine_and_follower()
+    _, double = square(3.2e9, 0.5, cycles=60, points=100, edge=0.05)
+    period = 1 / 1.6e9
+    assert clock_measure.lost_edges(time, source, 1.2 * double, 0.0, 0.24, 0.96, 4.25 * period,
+                                    period, 20) == 20
+
+
+def test_edge_count_reads_rising_edges_only():
+    time, _, out = sine_and_follower()
+    period = 1 / 1.6e9
+    assert clock_measure.edge_count(time, out, 0.24, 0.96, 4.25 * period, 14.25 * period) == 10
+    assert clock_measure.edge_count(time, 1.2 - out, 0.24, 0.96, 4.25 * period, 14.25 * period) == 10
+
+
+def test_lost_edges_without_input_fails():
+    time, source, out = sine_and_follower()
+    period = 1 / 1.6e9
+    with pytest.raises(clock_measure.MeasureError):
+        clock_measure.lost_edges(time, np.zeros_like(source) - 1.0, out, 0.0, 0.24, 0.96,
+                                 4.25 * period, period, 20)
+    with pytest.raises(clock_measure.MeasureError):
+        clock_measure.lost_edges(time, source, out, 0.0, 0.24, 0.96, 4.25 * period, period, 40)
+    with pytest.raises(clock_measure.MeasureError):
+        clock_measure.edge_count(time[:2], out[:2], 0.24, 0.96, 0.0, 1e-9)
+    with pytest.raises(clock_measure.MeasureError):
+        clock_measure.edge_count(time, out, 0.96, 0.24, 0.0, 1e-9)
