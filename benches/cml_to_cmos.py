@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Testbench of cml_to_cmos as the loop drives it: the ring's swing through the ring's load
-resistance, 100 fF of cap_cmim at the output, lost edges, delay and power at 1.6 GHz, and the
-disabled state."""
+"""Testbench of cml_to_cmos as the ring drives it into 100 fF."""
 import os
 import pathlib
 import re
@@ -107,7 +105,7 @@ def main():
         folder = context["folder"] / f"cml_to_cmos{suffix or '_corner'}"
         spice.run(deck(context | {"header": header}), folder, "cml_to_cmos")
         for name, value in measure(folder, FREQUENCY, vdd, vddh).items():
-            print(f"{name}{suffix} = {value:.4g}" if name != "lost_edges" else f"{name}{suffix} = {value}")
+            print(f"{name}{suffix} = {value:.4g}")
 
     folder = context["folder"] / "cml_to_cmos_off"
     spice.run(deck(context, enabled=False), folder, "cml_to_cmos")

@@ -100,6 +100,49 @@ The single-ended buffer followed the ring's common mode
    at fast with no edge lost, because the tails cancel only about a quarter of the ripple on
    the collector.
 
+The buffer's slewed collector spread its delay
+   The differential cml_to_cmos took 338.6 ps in the clocks deck, and its delay spread 7.4 ps
+   (1σ) there under mismatch. Its 35 µA tails slewed the pair's collector, and its rhigh tails,
+   fed from an emitter, lost current at -40 °C, so at slow and -40 °C it lost 18 of 20 edges at
+   1.6 GHz (buffer bench, commit 2bba198, run on the previous netlist). The rebuilt buffer takes
+   its tails from ib_buf through hv NMOS sinks (four of 5.4 µm by 1 µm a side, 90 µA a side)
+   that are switched off at the mirror gate. Its pair of two Nx=1 instances a side has 1.5 kΩ
+   between the emitters and 2.5 kΩ loads, so it stays linear through the zero crossing. The
+   offsets of the followers and the pair then become a dc level that the ac coupling removes:
+   1.27 mV in series with in_p moved the delay by 0.06 ps. It loses no edge at any corner or at
+   slow and -40 °C, and draws 1.197 mW at typical against 1.047 mW for the previous buffer in
+   the same bench.
+
+The kit's area spread reaches the buffer through its capacitances
+   The kit's 10% area spread of each npn13G2 instance scales its capacitances as well as its
+   current. Checked on the nominal buffer, 0.34 fF more on a pair collector with a 6.7 kΩ load
+   moved the delay by 1.2 ps, so the load is 2.5 kΩ and the pair has two instances a side. Four
+   gave 2.44 ps against 1.49 ps with HBT mismatch alone (12 seeds, a bench that replays the
+   ring's waveform from the clocks deck). The kit also draws each MOS instance's length on its
+   own (2 nm against 130 nm), so every CMOS device is four instances, and the first inverter
+   has 0.2 µm devices. Its 200 kΩ rhigh feedback resistor slowed it by its own capacitance, and
+   50 kΩ took 27 ps off the delay. In that bench the delay spread fell from 4.0 ps to about
+   2.3 ps (1.5 ps from the HBTs, 1.7 ps from the MOS devices).
+
+The buffers still set the quadrature spread
+   With the rebuilt buffers the clocks deck gives 0.28 deg nominal and 1.51 to 5.99 deg over 19
+   of the 20 mismatch samples, 3 of them over 4 deg (signoff sim, typical, commit 2bba198,
+   extracted ring). Each buffer's delay spreads 2.8 to 3.4 ps (1σ) and the ring's I-to-Q lag
+   1.23 deg. On an earlier cut with the same input stage, the same deck with every buffer
+   device held at its nominal value gave at most 1.03 deg over 6 samples, so the buffers' own
+   mismatch, not the ring's waveform, sets the rest. The two follower instances a side move
+   band 25 at 0.6 V from 1.6429 to 1.6070 GHz at typical (-2.19%), because 10 fF on each ring
+   output moves it by 4.3% and each follower instance adds about 1.9 fF of collector-base
+   capacitance. Sample 9 stopped on its time step in the second divider's bias.
+
+The clocks deck found no operating point at fast
+   The deck's single starting point, the typical solution, reached the operating point only
+   through ngspice's transient fallback at fast, and at slow failed once the buffer changed.
+   The deck now holds each corner's own solved point, chosen by vddh with .if, the fast one
+   stepped down from 27 °C to -40 °C. Typical and fast then converge at once and slow after
+   source stepping, and duty is measured at every corner (52.08%, 51.95% and 52.64% at
+   typical, slow and fast, commit 2bba198).
+
 The CMOS divider's first cut was slow
    278 ps from clk to out at typical. Wider clock inverters, output pass gate and output inverter
    gave 216 ps.

@@ -189,3 +189,35 @@ def test_ring_spacing_shows_a_duty_error_of_q(tmp_path, offset):
 def test_ring_spacing_of_a_lagging_q(tmp_path):
     figures, _ = run(tmp_path, clocks(ring_skew=5e-12), "clocks.sp")
     assert figures["ring_spacing_error_deg"] == [pytest.approx(360 * 5e-12 / PERIOD, abs=0.02)]
+
+
+def starting_points():
+    """The clocks deck's .nodeset blocks under its .if on vddh, in order, as sets of nodes."""
+    lines = (ROOT / "benches" / "clocks.sp").read_text().splitlines()
+    blocks, current = [], None
+    for line in lines:
+        if line.startswith((".if", ".elseif", ".else")):
+            current = set()
+            blocks.append((line, current))
+        elif line.startswith(".endif"):
+            current = None
+        elif line.startswith(".nodeset"):
+            assert current is not None, "a .nodeset outside the corners' blocks"
+            current.update(re.findall(r"v\(([^)]+)\)", line))
+    return blocks
+
+
+def test_each_corner_has_its_own_starting_point():
+    blocks = starting_points()
+    assert [condition for condition, _ in blocks] == [".if (vddh < 2.45)", ".elseif (vddh > 2.55)", ".else"]
+    slow, fast, typical = (nodes for _, nodes in blocks)
+    assert slow == fast == typical
+    assert {"i_p", "q_n", "xbias.pgm", "xck0.bias", "xdiv4buf.ap"} <= typical
+
+
+def test_each_corner_falls_in_one_block():
+    text = (ROOT / "signoff" / "easel_strobe.limits.toml").read_text()
+    supplies = [float(value) for value in re.findall(r"vddh = ([0-9.]+)", text)]
+    assert sorted(supplies) == [2.375, 2.5, 2.625]
+    assert [vddh < 2.45 for vddh in supplies].count(True) == 1
+    assert [vddh > 2.55 for vddh in supplies].count(True) == 1
