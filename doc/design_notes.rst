@@ -134,6 +134,15 @@ The buffers still set the quadrature spread
    band 25 at 0.6 V from 1.6429 to 1.6070 GHz at typical (-2.19%), because 10 fF on each ring
    output moves it by 4.3% and each follower instance adds about 1.9 fF of collector-base
    capacitance. Sample 9 stopped on its time step in the second divider's bias.
+   With one device class mismatched at a time (make clocks-mismatch with 8 samples a class,
+   commit 2bba198), the HBTs alone spread the ring's lag by 1.06 deg and each buffer's delay by
+   2.0 to 3.1 ps (quadrature at most 3.49 deg), the MOS devices alone the lag by 0.11 deg and
+   the delays by 3.2 to 4.2 ps (at most 3.42 deg), and the resistors and capacitors alone the
+   lag by 0.35 deg and the delays by 0.4 to 0.6 ps (at most 0.69 deg). The MOS share in the deck
+   is twice the 1.7 ps that the buffer shows alone with an ideal ib, so the buffer's delay
+   follows its tail current, which the bias block's ib_buf outputs and the sink mirror set.
+   The vco bench's band 24 stops at its first control level with these buffers (decaying
+   from the kick), which the previous buffer did not. Its cause is open.
 
 The clocks deck found no operating point at fast
    The deck's single starting point, the typical solution, reached the operating point only
