@@ -141,8 +141,9 @@ The buffers still set the quadrature spread
    lag by 0.35 deg and the delays by 0.4 to 0.6 ps (at most 0.69 deg). The MOS share in the deck
    is twice the 1.7 ps that the buffer shows alone with an ideal ib, so the buffer's delay
    follows its tail current, which the bias block's ib_buf outputs and the sink mirror set.
-   The vco bench's band 24 stops at its first control level with these buffers (decaying
-   from the kick), which the previous buffer did not. Its cause is open.
+   With these buffers the vco bench's band 24 decays from its 300 µA kick at vctrl = 0, which
+   the previous buffer's load did not. A 1 mA kick starts it, and it then runs at 0.39 V, so
+   at that end the ring no longer starts by itself from its operating point. This is open.
 
 The clocks deck found no operating point at fast
    The deck's single starting point, the typical solution, reached the operating point only
