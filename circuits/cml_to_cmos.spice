@@ -32,7 +32,7 @@ xqp1 ln fp tp vss npn13G2 Nx=1 selft=0
 xqn0 lp fn tn vss npn13G2 Nx=1 selft=0
 xqn1 lp fn tn vss npn13G2 Nx=1 selft=0
 xre tp tn vss rppd w=1u l=5.8u  $ 1.5 kohm
-xntp0 tp bias vss vss sg13_hv_nmos w=5.4u l=1u  $ four units of 22.5 uA a side, saturated under 0.25 V at slow and -40 C
+xntp0 tp bias vss vss sg13_hv_nmos w=5.4u l=1u  $ four units of 22.5 uA a side, wide for a low saturation voltage at slow and -40 C
 xntp1 tp bias vss vss sg13_hv_nmos w=5.4u l=1u
 xntp2 tp bias vss vss sg13_hv_nmos w=5.4u l=1u
 xntp3 tp bias vss vss sg13_hv_nmos w=5.4u l=1u
