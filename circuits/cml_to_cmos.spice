@@ -17,7 +17,7 @@ xnoff bias en_lb vss vss sg13_hv_nmos w=2u l=0.45u  $ holds every sink off when 
 xcb bias vss cap_cmim w=10u l=10u  $ 0.15 pF holds the sink gates quiet
 
 * input followers isolate the ring from the pair
-xqfp0 vddh in_p fp vss npn13G2 Nx=1 selft=0  $ two instances, more would load the ring beyond 2% of its frequency
+xqfp0 vddh in_p fp vss npn13G2 Nx=1 selft=0  $ two instances, each one more lowers the ring by about 0.8%
 xqfp1 vddh in_p fp vss npn13G2 Nx=1 selft=0
 xqfn0 vddh in_n fn vss npn13G2 Nx=1 selft=0
 xqfn1 vddh in_n fn vss npn13G2 Nx=1 selft=0
@@ -40,7 +40,7 @@ xntn0 tn bias vss vss sg13_hv_nmos w=5.4u l=1u
 xntn1 tn bias vss vss sg13_hv_nmos w=5.4u l=1u
 xntn2 tn bias vss vss sg13_hv_nmos w=5.4u l=1u
 xntn3 tn bias vss vss sg13_hv_nmos w=5.4u l=1u
-xrlp vddh lp vss rppd w=1u l=9.6u  $ 2.5 kohm, 0.4 V at lp, a pole near 3 GHz
+xrlp vddh lp vss rppd w=1u l=9.6u  $ 2.5 kohm, 0.4 V at lp
 xrln vddh ln vss rppd w=1u l=9.6u  $ unused side, loaded alike
 
 * ac coupling into a self-biased inverter, so its input settles at its own trip point
@@ -75,7 +75,7 @@ xp2_2 dp cp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp2_3 dp cp vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * output driver
-xn3_0 out dp vss vss sg13_lv_nmos w=1.5u l=0.13u  $ 6 um in all, near 70 ps edges into 100 fF at typical
+xn3_0 out dp vss vss sg13_lv_nmos w=1.5u l=0.13u  $ 6 um in all, as the previous driver
 xn3_1 out dp vss vss sg13_lv_nmos w=1.5u l=0.13u
 xn3_2 out dp vss vss sg13_lv_nmos w=1.5u l=0.13u
 xn3_3 out dp vss vss sg13_lv_nmos w=1.5u l=0.13u
