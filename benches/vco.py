@@ -302,17 +302,29 @@ def run_with_retries(context, band, make, name):
                   f"run again at {steps[attempt + 1] * 1e12:.0f} ps", file=sys.stderr)
 
 
+def settled(log, band):
+    """The log of a band's run, which must not have taken any operating point from ngspice's
+    transient fallback.
+
+    That fallback stops long before the ring's 500 kOhm and 20 pF bias filter settles, so the
+    tails run at a fraction of their current and the ring decays from its kick."""
+    if "transient op" in log.lower():
+        raise spice.SpiceError(f"band {band}: an operating point came from the transient "
+                               "fallback, with the ring's bias filter not settled")
+    return log
+
+
 def run_band(context, band, levels, frequencies, start):
     """The band's levels in one ngspice run, or above HOT one run a level, each from its own
     point swept up in temperature. A run without the direct solve that finds no operating
     point is made again with it."""
     if not hot(context):
         try:
-            return run_with_retries(
+            return settled(run_with_retries(
                 context, band,
                 lambda longest: deck(context, band, band_runs(band, levels, frequencies, longest),
                                      start=start),
-                f"vco_band{band}")
+                f"vco_band{band}"), band)
         except spice.SpiceError as error:
             log = getattr(error, "log", context["folder"] / f"vco_band{band}.log")
             if NO_DIRECT not in start or not unsolved(error, log):
@@ -330,7 +342,7 @@ def run_band(context, band, levels, frequencies, start):
                                  band_runs(band, [level], [frequency], longest, [index]),
                                  start=initial, gmin_steps=True),
             f"vco_band{band}_{index}"))
-    return "\n".join(logs)
+    return settled("\n".join(logs), band)
 
 
 def measure_band(context, band, previous=None, start=(), levels=None):

@@ -301,7 +301,8 @@ def test_preset_band_runs_as_in_the_whole_deck(tmp_path, monkeypatch):
     import loop_whole
     import spice
     import vco
-    points = vco.measure_band(spice.context(), loop_whole.BAND)
+    context = spice.context()
+    points = vco.measure_band(context, loop_whole.BAND, start=vco.starting_point(context, loop_whole.BAND))
     frequencies = [point["frequency"] for point in points]
     assert frequencies == sorted(frequencies)
     # band 24 measured 1.589 GHz at 0.6 V in the vco bench's sweep at typical, extraction of 36de3d3
@@ -357,6 +358,20 @@ def test_a_band_that_stalls_at_every_step_or_fails_otherwise_fails(monkeypatch, 
     with pytest.raises(spice.SpiceError):
         vco.run_band(retry_context(tmp_path), 15, (0.6,), (1.0e9,), ())
     assert names == ["vco_band15"]
+
+
+def test_a_band_whose_operating_point_came_from_the_transient_fallback_fails(monkeypatch, tmp_path):
+    import spice
+    import vco
+
+    def fallback(text, folder, name):
+        return "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    monkeypatch.setattr(spice, "run", fallback)
+    with pytest.raises(spice.SpiceError, match="transient"):
+        vco.run_band(retry_context(tmp_path), 24, (0.0,), (1.3e9,), ())
+
+    monkeypatch.setattr(spice, "run", lambda text, folder, name: "Note: Starting source stepping\n")
+    assert vco.run_band(retry_context(tmp_path), 24, (0.0,), (1.3e9,), ()) == "Note: Starting source stepping\n"
 
 
 def sized_run(ratio, divide=2, expected=1.2e9, first_edge=0.95):
