@@ -17,10 +17,8 @@ xnoff bias en_lb vss vss sg13_hv_nmos w=2u l=0.45u  $ holds every sink off when 
 xcb bias vss cap_cmim w=10u l=10u  $ 0.15 pF holds the sink gates quiet
 
 * input followers isolate the ring from the pair
-xqfp0 vddh in_p fp vss npn13G2 Nx=1 selft=0  $ two instances, each one more lowers the ring by about 0.8%
-xqfp1 vddh in_p fp vss npn13G2 Nx=1 selft=0
-xqfn0 vddh in_n fn vss npn13G2 Nx=1 selft=0
-xqfn1 vddh in_n fn vss npn13G2 Nx=1 selft=0
+xqfp vddh in_p fp vss npn13G2 Nx=1 selft=0  $ one instance, a second lowered the ring by 1.9%
+xqfn vddh in_n fn vss npn13G2 Nx=1 selft=0
 xnfp fp bias vss vss sg13_hv_nmos w=6u l=1u  $ 25 uA, half the diode, still above the pair's base charge at 1.6 GHz
 xnfn fn bias vss vss sg13_hv_nmos w=6u l=1u
 

@@ -130,10 +130,8 @@ The buffers still set the quadrature spread
    extracted ring). Each buffer's delay spreads 2.8 to 3.4 ps (1σ) and the ring's I-to-Q lag
    1.23 deg. On an earlier cut with the same input stage, the same deck with every buffer
    device held at its nominal value gave at most 1.03 deg over 6 samples, so the buffers' own
-   mismatch, not the ring's waveform, sets the rest. The two follower instances a side move
-   band 25 at 0.6 V from 1.6429 to 1.6070 GHz at typical (-2.19%), because 10 fF on each ring
-   output moves it by 4.3% and each follower instance adds about 1.9 fF of collector-base
-   capacitance. Sample 9 stopped on its time step in the second divider's bias.
+   mismatch, not the ring's waveform, sets the rest. These figures are from a cut with two
+   follower instances a side. Sample 9 stopped on its time step in the second divider's bias.
    With one device class mismatched at a time (make clocks-mismatch with 8 samples a class,
    commit 2bba198), the HBTs alone spread the ring's lag by 1.06 deg and each buffer's delay by
    2.0 to 3.1 ps (quadrature at most 3.49 deg), the MOS devices alone the lag by 0.11 deg and
@@ -141,9 +139,28 @@ The buffers still set the quadrature spread
    lag by 0.35 deg and the delays by 0.4 to 0.6 ps (at most 0.69 deg). The MOS share in the deck
    is twice the 1.7 ps that the buffer shows alone with an ideal ib, so the buffer's delay
    follows its tail current, which the bias block's ib_buf outputs and the sink mirror set.
-   With these buffers the vco bench's band 24 decays from its 300 µA kick at vctrl = 0, which
-   the previous buffer's load did not. A 1 mA kick starts it, and it then runs at 0.39 V, so
-   at that end the ring no longer starts by itself from its operating point. This is open.
+
+The second follower instance loaded the ring
+   With two follower instances a side the rebuilt buffers moved band 25 at 0.6 V from 1.6429
+   to 1.6070 GHz (-2.19%, clocks deck nominal, typical, extracted ring), because 10 fF on each
+   ring output moves the ring by 4.3%. With one instance a side it runs at 1.6385 GHz (-0.27%),
+   and the vco bench's band 24 at 0.6 V gives 1.5847 GHz against 1.5886 GHz with the previous
+   buffer (typical, extracted ring, schematic buffers, branch buffer on 5633a18). The buffer
+   bench gives no lost edge at any corner or at slow and -40 °C, and a delay of 295.7 ps at
+   typical, 396.3 ps at slow, 397.2 ps at slow and -40 °C and 220.1 ps at fast.
+
+The vco bench read a starved ring at vctrl = 0 as a ring that does not start
+   With the rebuilt buffers the vco bench's band 24 decayed from its 300 µA kick at vctrl = 0
+   and counted no edge, while a 1 mA kick started it. The ring itself starts. Source stepping
+   failed on that deck, and ngspice took the operating point from its transient fallback,
+   which stops long before the ring's 500 kΩ and 20 pF bias filter settles. fixed_gate was
+   left at 0.96 V against 1.70 V on ib_tail, and the ring drew 1.25 mA from vddh against
+   3.91 mA, so its tails were starved and its gain too low to hold the kick. From the bench's
+   own starting point (the solved deck's nodes as .nodeset lines, as the sweep uses) fixed_gate
+   sits at 1.705 V and band 24 runs at 1.347 GHz and 0.39 V at vctrl = 0 with the 300 µA kick
+   (typical, extracted ring, one follower instance a side). A band whose log shows the
+   transient fallback now fails the vco bench, and the preset band's test starts from that
+   point.
 
 The clocks deck found no operating point at fast
    The deck's single starting point, the typical solution, reached the operating point only
