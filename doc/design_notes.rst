@@ -144,21 +144,23 @@ The second follower instance loaded the ring
    With two follower instances a side the rebuilt buffers moved band 25 at 0.6 V from 1.6429
    to 1.6070 GHz (-2.19%, clocks deck nominal, typical, extracted ring), because 10 fF on each
    ring output moves the ring by 4.3%. With one instance a side it runs at 1.6385 GHz (-0.27%),
-   and the vco bench's band 24 at 0.6 V gives 1.5847 GHz against 1.5886 GHz with the previous
-   buffer (typical, extracted ring, schematic buffers, branch buffer on 5633a18). The buffer
-   bench gives no lost edge at any corner or at slow and -40 °C, and a delay of 295.7 ps at
-   typical, 396.3 ps at slow, 397.2 ps at slow and -40 °C and 220.1 ps at fast.
+   and at 1.3805 and 2.0093 GHz at slow and fast (1.3515 GHz at slow with two instances), with
+   buffer delays of 294.4, 384.2 and 223.2 ps. The vco bench's band 24 at 0.6 V gives
+   1.5847 GHz against 1.5886 GHz with the previous buffer. The buffer bench loses no edge at
+   any corner or at slow and -40 °C, and its delay is 295.7 ps at typical, 396.3 ps at slow,
+   397.2 ps at slow and -40 °C and 220.1 ps at fast. All of these are from commit c4f36a1 with
+   the extracted ring and the other blocks' schematics.
 
 The vco bench read a starved ring at vctrl = 0 as a ring that does not start
    With the rebuilt buffers the vco bench's band 24 decayed from its 300 µA kick at vctrl = 0
-   and counted no edge, while a 1 mA kick started it. The ring itself starts. Source stepping
-   failed on that deck, and ngspice took the operating point from its transient fallback,
-   which stops long before the ring's 500 kΩ and 20 pF bias filter settles. fixed_gate was
-   left at 0.96 V against 1.70 V on ib_tail, and the ring drew 1.25 mA from vddh against
-   3.91 mA, so its tails were starved and its gain too low to hold the kick. From the bench's
-   own starting point (the solved deck's nodes as .nodeset lines, as the sweep uses) fixed_gate
-   sits at 1.705 V and band 24 runs at 1.347 GHz and 0.39 V at vctrl = 0 with the 300 µA kick
-   (typical, extracted ring, one follower instance a side). A band whose log shows the
+   and counted no edge, while a 1 mA kick started it. Source stepping failed on that deck, and
+   ngspice took the operating point from its transient fallback, which stops long before the
+   ring's 500 kΩ and 20 pF bias filter settles. fixed_gate was left at 0.96 V against 1.70 V
+   on ib_tail, and the ring drew 1.25 mA from vddh against 3.91 mA, so its tails were starved
+   and its gain too low to hold the kick. From the bench's own starting point (the solved
+   deck's nodes as .nodeset lines, as the sweep uses) fixed_gate sits at 1.705 V and band 24
+   starts at vctrl = 0 with the 300 µA kick, at 1.323 GHz and 0.39 V with two follower
+   instances and at 1.347 GHz with one (typical, extracted ring). A band whose log shows the
    transient fallback now fails the vco bench, and the preset band's test starts from that
    point.
 
