@@ -42,13 +42,15 @@ HYSTERESIS = 0.05
 # much as the source stepping which then finds it, so where the starting band's does, the
 # sweep's runs go straight to source stepping
 NO_DIRECT = ".options noopiter"
-# Decks above HOT find no operating point of their own (typical at 125 C, and fast at 125 C
-# with the low supply), not even from their own solution as a nodeset. Each of their runs is
-# started from the 27 C solution swept up in temperature by a dc sweep, whose last point is
-# given as .ic, and its operating point is then found with gmin stepping.
+# A deck above HOT is solved at its own temperature first, as at slow and 125 C. Some find
+# no operating point there (typical at 125 C, and fast at 125 C with the low supply), not
+# even from their own solution as a nodeset. Their start is solved at 27 C and marked SWEPT,
+# and each of their runs is started from it swept up in temperature by a dc sweep, whose last
+# point is given as .ic, with gmin stepping for the transient's own operating point.
 ROOM = 27.0
 HOT = 60.0
 TEMPERATURE_STEP = 7.0
+SWEPT = "* solved at 27 C, each run swept up in temperature"
 
 # run length and step are sized from the expected frequency, with room for a ring this much
 # slower or faster than expected
@@ -208,24 +210,39 @@ def hot(context):
 
 def starting_point(context, band=16):
     """Node voltages of one band at 0.6 V, as .nodeset lines for every run of the sweep,
-    followed by NO_DIRECT where the direct solve fails from them, or at 27 C for a deck above
-    HOT, whose runs sweep them up in temperature.
+    followed by NO_DIRECT where the direct solve fails from them. A deck above HOT whose own
+    point is not found gets the 27 C solution followed by SWEPT instead.
 
     Source stepping alone fails on this deck at slow and at some bands at fast, so the point
     is solved once in stages (bias as a stand-in, then bias alone, then the whole deck, with
     gmin stepping allowed) and every later operating point starts from it."""
-    solved_at = at_temperature(context, ROOM) if hot(context) else context
-    text = deck(solved_at, band, "op").replace(" gminsteps=0", "")
-    solved = loop_whole.with_operating_point(solved_at, text, context["netlist"],
-                                             context["folder"], "vco_start", "xbias.")
+    if not hot(context):
+        return solved_start(context, band)
+    try:
+        return solved_start(context, band)
+    except spice.SpiceError as error:
+        print(f"{context['corner']}: no operating point at {temperature(context['header']):g} C "
+              f"({error}), every run is swept up from {ROOM:g} C", file=sys.stderr)
+    return solved_start(at_temperature(context, ROOM), band, "vco_start_room", direct=False) + [SWEPT]
+
+
+def solved_start(context, band, name="vco_start", direct=True):
+    text = deck(context, band, "op").replace(" gminsteps=0", "")
+    solved = loop_whole.with_operating_point(context, text, context["netlist"],
+                                             context["folder"], name, "xbias.")
     nodeset = [line for line in solved.splitlines() if line.startswith(".nodeset")]
-    if hot(context):
+    if not direct:
         return nodeset
 
-    log = spice.run(deck(context, band, "op", start=nodeset), context["folder"], "vco_start_direct")
+    log = spice.run(deck(context, band, "op", start=nodeset), context["folder"], f"{name}_direct")
     if "source stepping" in log.lower():
         return nodeset + [NO_DIRECT]
     return nodeset
+
+
+def swept(start):
+    """Whether the start lines ask for every run to be swept up in temperature."""
+    return SWEPT in start
 
 
 def unsolved(error, log):
@@ -303,10 +320,10 @@ def run_with_retries(context, band, make, name):
 
 
 def run_band(context, band, levels, frequencies, start):
-    """The band's levels in one ngspice run, or above HOT one run a level, each from its own
-    point swept up in temperature. A run without the direct solve that finds no operating
-    point is made again with it."""
-    if not hot(context):
+    """The band's levels in one ngspice run, or for a SWEPT start one run a level, each from
+    its own point swept up in temperature. A run without the direct solve that finds no
+    operating point is made again with it."""
+    if not swept(start):
         try:
             return run_with_retries(
                 context, band,
@@ -397,7 +414,7 @@ def measure_enable(context, band, off=8e-9, stop=11e-9, start=()):
     runs = (f"tran {LONGEST_STEP:.4g} {stop:.4g}\n"
             f"wrdata enable.txt v(i_p)-v(i_n) v(q_p)-v(q_n) i(vh) i(vctl) {VCE}")
     enable = f"pwl(0 {{vddh}} {off:.4g} {{vddh}} {off + 100e-12:.4g} 0)"
-    if hot(context):
+    if swept(start):
         (initial,) = swept_points(context, band, [0.6], start, enable, "vco_enable_sweep")
         spice.run(deck(context, band, runs, enable, initial, gmin_steps=True), folder, "vco_enable")
     else:

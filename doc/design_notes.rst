@@ -321,6 +321,14 @@ No operating point at 125 °C
    commit aee0c6e) now runs at fast, 125 °C and 2.375 V (band 0 at 0.35 V 0.914 GHz, band 31
    at 0.85 V 2.806 GHz) and at slow and −40 °C (0.592 and 2.071 GHz).
 
+   Sweeping every deck above 60 °C was more than the slow corner needed. There every level ran
+   alone from its own swept point, and the vco bench took 4066 s of CPU, most of it in
+   operating points. The staged solve finds the point at slow and 125 °C directly, so a hot
+   deck is now solved at its own temperature first and swept from 27 °C only where that fails.
+   The vco bench at slow (extracted ring) then took 1934 s of CPU and 9.4 minutes of wall,
+   with every figure equal to the swept run's to four digits (fmin 0.6087 GHz, fmax 1.894 GHz,
+   overlap 11.54%, band 29 for 1.6 GHz).
+
 A start-up glitch was counted as a ring cycle
    The vco bench skips two rising crossings from t = 0 before it measures. When the start-up
    kick left two crossings 10 ps apart, the window took in the start-up cycle, and band 0 at

@@ -83,7 +83,7 @@ def test_a_hot_band_runs_each_level_from_its_own_swept_point(tmp_path, monkeypat
         return "ok"
     monkeypatch.setattr(spice, "run", run)
     hot = vco.at_temperature(context(tmp_path), 125)
-    vco.run_band(hot, 25, (0.35, 0.85), (1.5e9, 1.7e9), [".nodeset v(i_p)=2.26"])
+    vco.run_band(hot, 25, (0.35, 0.85), (1.5e9, 1.7e9), [".nodeset v(i_p)=2.26", vco.SWEPT])
     names = [name for name, _ in decks]
     assert names == ["vco_band25_sweep", "vco_band25_0", "vco_band25_1"]
     sweep = decks[0][1]
@@ -101,3 +101,38 @@ def test_a_room_temperature_band_runs_in_one_deck(tmp_path, monkeypatch):
     vco.run_band(context(tmp_path), 25, (0.35, 0.85), (1.5e9, 1.7e9), [".nodeset v(i_p)=2.26"])
     assert [name for name, _ in decks] == ["vco_band25"]
     assert "gminsteps=0" in decks[0][1] and decks[0][1].count("\ntran ") == 2
+
+
+def test_a_hot_deck_solved_at_its_own_temperature_runs_in_one_deck(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(spice, "run", lambda text, folder, name: decks.append((name, text)) or "ok")
+    hot = vco.at_temperature(context(tmp_path), 125)
+    vco.run_band(hot, 25, (0.35, 0.85), (1.5e9, 1.7e9), [".nodeset v(i_p)=2.26"])
+    assert [name for name, _ in decks] == ["vco_band25"]
+    assert ".temp 125" in decks[0][1] and decks[0][1].count("\ntran ") == 2
+
+
+def test_a_hot_start_falls_back_to_27_c_only_where_its_own_fails(tmp_path, monkeypatch):
+    asked = []
+
+    def solved(context, band, name="vco_start", direct=True):
+        degrees = vco.temperature(context["header"])
+        asked.append((degrees, direct))
+        if degrees > 100 and context["corner"] == "typical":
+            raise spice.SpiceError("no operating point")
+        return [f".nodeset v(i_p)={2 + degrees / 1000:g}"]
+    monkeypatch.setattr(vco, "solved_start", solved)
+
+    slow = dict(vco.at_temperature(context(tmp_path), 125), corner="slow")
+    assert vco.starting_point(slow) == [".nodeset v(i_p)=2.125"]
+    assert not vco.swept(vco.starting_point(slow))
+
+    asked.clear()
+    typical = vco.at_temperature(context(tmp_path), 125)
+    start = vco.starting_point(typical)
+    assert asked == [(125, True), (27, False)]
+    assert start == [".nodeset v(i_p)=2.027", vco.SWEPT] and vco.swept(start)
+
+    asked.clear()
+    assert not vco.swept(vco.starting_point(context(tmp_path)))
+    assert asked == [(27, True)]
