@@ -99,7 +99,7 @@ def settling_deck(context, corner, band, stop):
              "rclock ref_src ref_loop 100"]
 
     deck += [f"xbias bias_en vref ib_cp ib_vco {' '.join(BIAS_OUTPUTS)} vddh vdd 0 bias",
-             "xpfd ref_loop fb_clk pfd_en up upb dn dnb vdd 0 pfd",
+             "xpfd ref_loop fb_clk pfd_en 0 up upb dn dnb vdd 0 pfd",
              "xcp up upb dn dnb trim2 trim1 trim0 ib_cp vctrl vdd 0 charge_pump",
              "xlf vctrl preset vref vdd 0 loop_filter",
              "xvtoi vctrl pll_en ib_vco tune_p tune_n vdd vddh 0 vtoi",
@@ -272,11 +272,11 @@ def restart_time(warm, first_edge, margin=1e-9):
 def transistor_deck(context, band, vctrl, state, enable_at, stop):
     vdd, _ = loop_whole.supplies()
     levels = {"xo_en": 1, "xo_oe": 1, "bias_en": 1, "pll_en": 1, "preset": 0,
-              "pfd_en": (0, 1, enable_at), "div_rst": (1, 0, loop_whole.RESET_AT),
+              "pfd_en": (0, 1, enable_at), "pump_off": 0, "div_rst": (1, 0, loop_whole.RESET_AT),
               **loop_whole.RATE, **loop_whole.band_levels(band)}
     ports = ("xin xout ck0 ck90 ck180 ck270 fb_clk div4_clk ref_logic xo_en xo_oe bias_en pll_en "
-             "pfd_en preset div_rst sel1 sel0 band4 band3 band2 band1 band0 trim2 trim1 trim0 "
-             "vddh vdd 0")
+             "pfd_en pump_off preset div_rst sel1 sel0 band4 band3 band2 band1 band0 "
+             "trim2 trim1 trim0 vddh vdd 0")
     side = 8.16e-6
     deck = [f"ten cycles in lock at band {band}", context["header"], context["netlist"],
             (ROOT / "circuits" / "easel_strobe.spice").read_text(),

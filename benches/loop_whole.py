@@ -169,11 +169,11 @@ def whole_deck(ctx, netlist, stop, reference=None):
     ENABLE_AT, when the PFD is enabled. reference, when given, is the reference path's state
     from its warm-up (crystal and xtal_osc nodes), else the crystal starts from its phase."""
     levels = {"xo_en": 1, "xo_oe": 1, "bias_en": 1, "pll_en": 1,
-              "preset": (1, 0, ENABLE_AT), "pfd_en": (0, 1, ENABLE_AT),
+              "preset": (1, 0, ENABLE_AT), "pfd_en": (0, 1, ENABLE_AT), "pump_off": 0,
               "div_rst": (1, 0, RESET_AT), **RATE, **band_levels(BAND)}
     ports = ("xin xout ck0 ck90 ck180 ck270 fb_clk div4_clk ref_logic xo_en xo_oe bias_en pll_en "
-             "pfd_en preset div_rst sel1 sel0 band4 band3 band2 band1 band0 trim2 trim1 trim0 "
-             "vddh vdd 0")
+             "pfd_en pump_off preset div_rst sel1 sel0 band4 band3 band2 band1 band0 "
+             "trim2 trim1 trim0 vddh vdd 0")
     side = 8.16e-6
     vdd, _ = supplies()
     deck = [f"whole loop at band {BAND}", ctx["header"], netlist,

@@ -98,7 +98,7 @@ ven ensrc 0 pwl(0 0 2n 0 2.05n {{vdd}})
 rref refsrc ref 100
 rfb fbsrc fb 100
 ren ensrc en 100
-xpfd ref fb en up upb dn dnb vdd 0 pfd
+xpfd ref fb en 0 up upb dn dnb vdd 0 pfd
 iib vdd ib 8u
 xpump up upb dn dnb 0 vdd vdd ib vctrl vdd 0 charge_pump
 vctrl vctrl 0 0.6

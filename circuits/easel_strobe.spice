@@ -1,6 +1,6 @@
 * easel_strobe top level
 .subckt easel_strobe xin xout ck0 ck90 ck180 ck270 fb_clk div4_clk ref_logic
-+ xo_en xo_oe bias_en pll_en pfd_en preset div_rst sel1 sel0
++ xo_en xo_oe bias_en pll_en pfd_en pump_off preset div_rst sel1 sel0
 + band4 band3 band2 band1 band0 trim2 trim1 trim0 vddh vdd vss
 
 * 2.5 V control levels
@@ -21,7 +21,7 @@ xbias bias_en_h vref ib_cp ib_vco ib_tail ib_div1 ib_div2 ib_div3 ib_buf0 ib_buf
 + vddh vdd vss bias
 
 * phase detector, pump, filter
-xpfd ref_loop fb_clk pfd_en up upb dn dnb vdd vss pfd
+xpfd ref_loop fb_clk pfd_en pump_off up upb dn dnb vdd vss pfd
 xcp up upb dn dnb trim2 trim1 trim0 ib_cp vctrl vdd vss charge_pump
 xlf vctrl preset vref vdd vss loop_filter
 

@@ -1,6 +1,6 @@
 * pfd
 
-.subckt pfd ref fb en up upb dn dnb vdd vss
+.subckt pfd ref fb en hold up upb dn dnb vdd vss
 
 * edge flip-flops
 xffup ref rst rstb qup vdd vss pfd_dff
@@ -11,13 +11,26 @@ xffdn fb rst rstb qdn vdd vss pfd_dff
 * coefficient offsets the gate delays, which grow 1.4x at slow and shrink 0.73x at fast
 xboth qup qdn both vdd vss pfd_nand2
 xrdelay both bothr vss rhigh w=0.5u l=2.2u  $ 6 kohm into 5 ff, 80 ps at typical
-xgate bothr en rst vdd vss pfd_nand2_rst  $ en low holds reset
+xgate bothr enable rst vdd vss pfd_nand2_rst  $ enable low holds reset
 xrstb rst rstb vdd vss pfd_inv_mid
+
+* enable, en and not hold
+* hold comes from the div4_clk domain and must stop the pump with no ref edge, so it acts
+* on the enable ahead of the reset gate and leaves the reset path's delay as it was
+xenb en enb vdd vss pfd_inv
+xhold enb hold enable vdd vss pfd_nor2_enable
 
 * outputs with complements crossing near mid-supply
 xoutup qup up upb vdd vss pfd_split
 xoutdn qdn dn dnb vdd vss pfd_split
 .ends pfd
+
+.subckt pfd_nor2_enable a b y vdd vss
+xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u  $ series pair into the reset gate's 5 um of gate
+xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u
+xna y a vss vss sg13_lv_nmos w=1u l=0.13u
+xnb y b vss vss sg13_lv_nmos w=1u l=0.13u  $ enable falls 35 ps after hold, typical
+.ends pfd_nor2_enable
 
 * rising-edge flip-flop with d tied high and asynchronous reset
 .subckt pfd_dff clk rst rstb q vdd vss

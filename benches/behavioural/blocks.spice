@@ -29,8 +29,8 @@ bo out vss v = v(in) > 0.6 ? v(vddh) : 0
 bob out_b vss v = v(in) > 0.6 ? 0 : v(vddh)
 .ends level_up
 
-.subckt pfd ref fb en up upb dn dnb vdd vss
-aref [ref fb en] [dref dfb den] pfd_adc
+.subckt pfd ref fb en hold up upb dn dnb vdd vss
+aref [ref fb en hold] [dref dfb den dhold] pfd_adc
 aup dhi dref dlo drst dup dupb pfd_ff
 adn dhi dfb dlo drst ddn ddnb pfd_ff
 aand [dup ddn] drst0 pfd_and
