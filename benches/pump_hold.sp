@@ -1,11 +1,11 @@
 pump hold: vctrl drift over 2 us after the reference stops, pump_off from the loss monitor
 
-* the rate's modulus; the deck runs at n = 20, then again at n = 32
+* modulus of the rate, 20 here and 32 in the second run
 .param n=20
 
-* pump_off rises on the div4_clk edge n/2 + 3 after the last ref edge, the latest that the
-* logic bench admits for ref_lost, because the ref toggle reaches the monitor through a
-* two-flop synchroniser; div4_clk runs at n/4 times fref in lock
+* pump_off rises on div4_clk edge n/2 + 3 after the last ref edge, the latest that the logic
+* bench admits for ref_lost, since the ref toggle crosses a two-flop synchroniser first. In
+* lock div4_clk runs at n/4 times fref.
 .param last_ref=65n
 .param div4_period={80n / n}
 .param pump_off_at={last_ref + (n / 2 + 3) * div4_period}

@@ -941,3 +941,46 @@ Blocks that stop working at the crossings of the ranges
    ring bench stopped on the simulator at fast and hot. Mends were tried on copies (four times
    the preset switch widths gave 7.0 mV, 3 um by 2 um pump sink cells gave 3.29%) but are not
    in the circuits, so each case stays on signoff/pending.
+
+Reference loss
+--------------
+
+A lost reference pumped vctrl to the rail
+   The logic raised pump_off after N/2 + 2 div4_clk edges without a ref edge, but no input of
+   the analog top level took it, and pfd_en belongs to the ref_logic domain, which has no clock
+   while the reference is gone. With fb_clk still running the PFD kept dn asserted, and the pump
+   took vctrl from 0.6 V to about 1 mV within 2 µs (597 mV at typical with the hold cut, which
+   is the planted fault, pump_hold deck, schematic). A third series device in the reset gate was
+   not used, because it would lengthen a reset pulse that is already 289 ps at slow and −40 °C.
+
+   Fix: pump_off is a port of easel_strobe and enters the PFD as hold. An inverter on en and a
+   NOR with hold make the reset gate's enable en AND NOT hold, so hold keeps both flip-flops in
+   reset with no ref edge, and the reset gate and its rhigh delay are as before. The reset pulse
+   is 199.1 ps at typical with and without the gate, and 243.8 against 243.9 ps at slow (pfd
+   bench, schematic, commit e336054 against its parent b5fa345). The gate is part of the PFD
+   rather than a kit standard cell at the top level, because each block is a hand-written
+   subcircuit in circuits/ that its benches simulate, and a kit cell would need the
+   standard-cell netlist in every deck that includes the top level.
+
+   benches/pump_hold.sp runs the PFD, the pump at trim 3 on an 8 µA bias and the filter preset
+   to 0.6 V. The reference stops after its edge at 65 ns, fb_clk runs on, and pump_off rises on
+   div4_clk edge N/2 + 3, one edge later than the logic raises it, which is the latest that the
+   logic bench admits. dn is asserted from the next fb_clk edge until pump_off, 32 ns at N = 20
+   and 27.5 ns at N = 32, and vctrl dips to about 0.22 V across the filter resistor (typical,
+   N = 20) before it settles on the capacitor. The drift from the last ref edge to 2 µs later
+   (signoff sim, commit e336054, schematic) is given below, with the part of it in the last
+   microsecond, which is left to leakage once the PFD is held.
+
+   =========  ==========  ==========  ======================
+   Corner     N = 20      N = 32      Last µs, N = 20
+   =========  ==========  ==========  ======================
+   typical    −32.67 mV   −28.34 mV   +0.0005 mV
+   slow       −29.06 mV   −25.32 mV   +0.062 mV
+   fast       −38.42 mV   −33.37 mV   +0.0012 mV
+   =========  ==========  ==========  ======================
+
+   The logic bench, whose model has an ideal pump current and stops the reference at a random
+   phase, gives −39.9 and −35.4 mV at its typical case. At trim 7 the deck gives −53.0 mV at
+   fast and N = 20, and −47.0 mV with pump_off one edge earlier, where the logic raises it (the
+   deck with trim2 high, run by hand at commit e336054). The row is judged at trim 3, and trim 7
+   stays open on signoff/pending.
