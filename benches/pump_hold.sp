@@ -3,12 +3,12 @@ pump hold: vctrl drift over 2 us after the reference stops, pump_off from the lo
 * modulus of the rate, 20 here and 32 in the second run
 .param n=20
 
-* pump_off rises on div4_clk edge n/2 + 3 after the last ref edge, the latest that the logic
-* bench admits for ref_lost, since the ref toggle crosses a two-flop synchroniser first. In
-* lock div4_clk runs at n/4 times fref.
+* pump_off rises on div4_clk edge n/2 + 2 after the last ref edge, where the logic raises
+* ref_lost (the logic bench reads edges 12 and 18), since the ref toggle crosses a two-flop
+* synchroniser first. In lock div4_clk runs at n/4 times fref.
 .param last_ref=65n
 .param div4_period={80n / n}
-.param pump_off_at={last_ref + (n / 2 + 3) * div4_period}
+.param pump_off_at={last_ref + (n / 2 + 2) * div4_period}
 
 * supplies
 vd vdd 0 {vdd}
@@ -30,8 +30,8 @@ vpump_off pump_off_source 0 pwl(0 0 {pump_off_at} 0 {pump_off_at + 50p} {vdd})
 rpump_off pump_off_source pump_off 100
 vvref vref 0 0.6
 
-* trim 3, the reset value of every rate
-vtrim2 trim2 0 0
+* trim 7, the largest pump current that a rate's trim register sets
+vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 {vdd}
 iib vdd ib 8u

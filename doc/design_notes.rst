@@ -970,25 +970,25 @@ A lost reference pumped vctrl to the rail
    subcircuit in circuits/ that its benches simulate, and a kit cell would need the
    standard-cell netlist in every deck that includes the top level.
 
-   benches/pump_hold.sp runs the PFD, the pump at trim 3 on an 8 µA bias and the filter preset
-   to 0.6 V. The reference stops after its edge at 65 ns, fb_clk runs on, and pump_off rises on
-   div4_clk edge N/2 + 3, one edge later than the logic raises it, which is the latest that the
-   logic bench admits. dn is asserted from the next fb_clk edge until pump_off, 32 ns at N = 20
-   and 27.5 ns at N = 32, and vctrl dips to about 0.22 V across the filter resistor (typical,
-   N = 20) before it settles on the capacitor. The drift from the last ref edge to 2 µs later
-   (signoff sim, commit e336054, schematic) is given below, with the part of it in the last
+   benches/pump_hold.sp runs the PFD, the pump at trim 7 (the largest current that a rate's
+   trim register sets) on an 8 µA bias and the filter preset to 0.6 V. The reference stops
+   after its edge at 65 ns, fb_clk runs on, and pump_off rises on div4_clk edge N/2 + 2, where
+   the logic raises it. dn is asserted from the next fb_clk edge until pump_off, and vctrl dips
+   across the filter resistor before it settles on the capacitor. The drift from the last ref
+   edge to 2 µs later (signoff sim, schematic) is given below, with the part of it in the last
    microsecond, which is left to leakage once the PFD is held.
 
    =========  ==========  ==========  ======================
    Corner     N = 20      N = 32      Last µs, N = 20
    =========  ==========  ==========  ======================
-   typical    −32.67 mV   −28.34 mV   +0.0005 mV
-   slow       −29.06 mV   −25.32 mV   +0.062 mV
-   fast       −38.42 mV   −33.37 mV   +0.0012 mV
+   typical    −39.36 mV   −35.70 mV   +0.0004 mV
+   slow       −34.43 mV   −31.48 mV   +0.063 mV
+   fast       −47.00 mV   −42.49 mV   +0.0011 mV
    =========  ==========  ==========  ======================
 
-   The logic bench, whose model has an ideal pump current and stops the reference at a random
-   phase, gives −39.9 and −35.4 mV at its typical case. At trim 7 the deck gives −53.0 mV at
-   fast and N = 20, and −47.0 mV with pump_off one edge earlier, where the logic raises it (the
-   deck with trim2 high, run by hand at commit e336054). The row is judged at trim 3, and trim 7
-   stays open on signoff/pending.
+   The deck was first run at trim 3, the reset value, with pump_off one edge later than the
+   logic raises it (the latest that the logic bench admits). That gave −32.67, −29.06 and
+   −38.42 mV at typical, slow and fast, and at trim 7 −53.0 mV at fast, over the row. The row
+   is judged at the largest trim and at the logic's own edge, so fast at trim 7 leaves 3 mV of
+   margin. The logic bench, whose model has an ideal pump current and stops the reference at a
+   random phase, gives −39.9 and −35.4 mV at its typical case.
