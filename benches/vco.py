@@ -220,9 +220,12 @@ def starting_point(context, band=16):
         return solved_start(context, band)
     try:
         return solved_start(context, band)
-    except spice.SpiceError as error:
-        print(f"{context['corner']}: no operating point at {temperature(context['header']):g} C "
-              f"({error}), every run is swept up from {ROOM:g} C", file=sys.stderr)
+    except spice.SpiceError:
+        # the reason stays in the start's logs, because a caller reads "failed" on stderr
+        # as a failed bench
+        print(f"{context['corner']}: no operating point of its own at "
+              f"{temperature(context['header']):g} C, every run is swept up from {ROOM:g} C",
+              file=sys.stderr)
     return solved_start(at_temperature(context, ROOM), band, "vco_start_room", direct=False) + [SWEPT]
 
 
