@@ -950,6 +950,15 @@ Blocks that stop working at the crossings of the ranges
    the preset switch widths gave 7.0 mV, 3 um by 2 um pump sink cells gave 3.29%) but are not
    in the circuits, so each case stays on signoff/pending.
 
+   The blocks changed since were run again at the four crossings (python3 benches/crossings.py
+   with --benches ring, pfd, cml_to_cmos, commit 840f154 and later). The revised extracted ring
+   now runs at all four: band 0 at 0.35 V is 0.5925, 0.9197, 0.9255 and 0.5875 GHz and band 31
+   at 0.85 V 1.994, 2.742, 2.515 and 2.112 GHz at slow and cold, fast and hot, slow with fast
+   passives and fast with slow passives. At fast and hot it finds no operating point of its
+   own at 125 °C and low supply, and its runs are swept up from 27 °C (690 s). The PFD with its
+   hold gate gives the same reset pulse as before (289 ps at slow and cold, 157 ps at fast and
+   hot, 215.4 and 203.3 ps with the passives crossed), so pfd-reset-crossings stays open.
+
 Reference loss
 --------------
 
