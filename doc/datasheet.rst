@@ -101,6 +101,11 @@ pin as the last column of the first table gives.
      - in
      - vdd
      - PFD enable. From the logic's pfd_en.
+   * - pump_off
+     - in
+     - vdd
+     - Holds both PFD flip-flops in reset without a ref edge, ahead of the reset gate, so the
+       pump stops on a loss of reference. From the logic's pump_off.
    * - preset
      - in
      - vdd
@@ -223,8 +228,7 @@ pin as the last column of the first table gives.
      - The status register's bits. Bit 3 (locked) is also cleared by the monitor without a
        clock.
 
-Note that the analog top level has no input for pump_off yet (see `Unmet rows and open
-items`_). The first bus access must come three reference cycles after reset is released.
+The first bus access must come three reference cycles after reset is released.
 
 Registers
 ---------
@@ -787,9 +791,10 @@ Timing
      - logic
    * - Reference loss
      - N/2 div4_clk edges (2 reference periods in lock) with no reference edge raise ref_lost
-       and clear locked.
+       and clear locked. pump_off holds the PFD reset, and vctrl drifts by at most 47.0 mV
+       over the next 2 µs (trim 7, fast).
      - 40 ns and two div4_clk cycles
-     - logic
+     - logic; pump_hold deck, schematic
    * - Reference return
      - The crystal is qualified again for 1024 cycles, then the loop relocks as after a wake.
      - 20.5 µs and relock
@@ -1027,9 +1032,6 @@ unmet on the first drawn ring (37.2 ps at slow), is met on the revised ring at 5
 
 The following are known and not yet closed. Each stands in ``signoff/pending``.
 
-- The analog top level has no input for the logic's pump_off. On a loss of reference the pump
-  is not stopped at once, as the model and the logic bench assume, and pfd_en stays high
-  because the ref domain has no clock.
 - cml_to_cmos reads in_p − in_n through a degenerated pair with resistor tails, which cancel
   only about a quarter of the supply ripple. 20 mV peak at 50 MHz on vddh moves the ck0 edge by
   46.8 ps at typical, 56.7 ps at slow and 29.8 ps at fast, with no edge lost on the first drawn ring (ripple deck,

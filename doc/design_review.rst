@@ -225,8 +225,9 @@ Review of the first loop
      - Loses the stored control voltage on a reference loss
      - A pump_off input on easel_strobe that gates the pump's switches without a clock, and a
        loop bench case that stops the reference.
-     - Not built. The model and the logic bench take pump_off as an input, and no transistor
-       run shows the loss (signoff/pending row pump-off-pin).
+     - pump_off is a port of easel_strobe and holds the PFD's flip-flops in reset ahead of its
+       reset gate. Row pump_hold (benches/pump_hold.sp, every corner) and the planted fault
+       tests/faults/pump_hold_enable_open.patch.
 
 Review of the drawn ring and the corners
 ----------------------------------------
@@ -315,7 +316,8 @@ unless a row says otherwise.
      - pump_off reaches no analog pin, so on a lost reference the pump drives vctrl to a rail.
      - Breaks reference-loss holdover
      - pump_off gates pfd_en ahead of the PFD's reset gate.
-     - Not built yet (signoff/pending row pump-off-pin).
+     - Row pump_hold at every corner, at trim 7 with pump_off on the logic's own edge, and its
+       planted fault. tests/test_top_level.py checks the wiring.
    * - 11
      - doc/lock_plot.py called a run extracted only on a marker that the extraction writer never
        wrote, so the committed plot of an extracted run said "schematic ring", and both plots
