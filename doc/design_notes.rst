@@ -100,6 +100,20 @@ The single-ended buffer followed the ring's common mode
    at fast with no edge lost, because the tails cancel only about a quarter of the ripple on
    the collector.
 
+A rebuilt buffer stopped the ring's start at vctrl = 0
+   A cml_to_cmos with its tails from ib_buf through hv NMOS sinks (90 µA a side, switched at
+   the mirror gate), a linear pair of two Nx=1 instances a side into 2.5 kΩ, followers at
+   25 µA and every CMOS device as four instances lost no edge at slow and −40 °C (the previous
+   one lost 18 of 20 at 1.6 GHz) and drew 1.197 mW at typical against 1.047 mW. In the clocks
+   deck each buffer's delay spread 2.8 to 3.4 ps (1σ) against 7.4 ps, and quadrature was
+   5.988° in the worst of 19 samples at typical, 3 over 4° (one sample stopped on its time step
+   in the second divider's bias). Split by class over 8 samples each, the MOS devices alone
+   spread each delay by 3.2 to 4.2 ps and the HBTs alone by 2.0 to 3.1 ps, so the buffer's
+   own mismatch, which follows its tail current, still sets the spread. With its load on the
+   ring, band 24 of the vco bench decayed from the 300 µA kick at vctrl = 0 and ran only after
+   a 1 mA kick, and band 25 at 0.6 V moved by −2.19%. The ring must start by itself at every
+   control voltage, so this buffer is not in circuits/ and quadrature stays open.
+
 The CMOS divider's first cut was slow
    278 ps from clk to out at typical. Wider clock inverters, output pass gate and output inverter
    gave 216 ps.
