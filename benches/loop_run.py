@@ -303,15 +303,31 @@ def transistor_deck(context, band, vctrl, state, enable_at, stop):
     return "\n".join(deck) + "\n"
 
 
-def run_transistors(context, band, vctrl, state, enable_at, stop, name):
+def with_nodeset(deck, nodeset):
+    """The deck with the .nodeset lines of another run's staged operating point."""
+    if not nodeset or any(not line.startswith(".nodeset v(") for line in nodeset):
+        raise spice.SpiceError("no operating point to start from")
+    lines = deck.splitlines()
+    start = lines.index(".control")
+    return "\n".join(lines[:start] + list(nodeset) + lines[start:]) + "\n"
+
+
+def run_transistors(context, band, vctrl, state, enable_at, stop, name, nodeset=None):
+    """One run of the transistor deck. Without nodeset its operating point is solved in
+    stages first. The ten cycles take the alignment run's instead, because the two decks
+    differ only in the reference path's state and vctrl, which .ic holds either way."""
     folder = context["folder"]
     deck = transistor_deck(context, band, vctrl, state, enable_at, stop)
-    deck = loop_whole.with_operating_point(context, deck, context["netlist"], folder, name, "xdut.xbias.")
+    if nodeset is None:
+        deck = loop_whole.with_operating_point(context, deck, context["netlist"], folder, name, "xdut.xbias.")
+    else:
+        deck = with_nodeset(deck, nodeset)
     log = spice.run(deck, folder, name)
     t, (ref, fb, vc, vcap, i_p, i_n) = read_run(folder / "cycles.txt", 6, stop)
     (folder / "cycles.txt").rename(folder / f"{name}.txt")
     vdd, _ = loop_whole.supplies()
     return {"t": t, "vctrl": vc, "vcap": vcap, "log": log,
+            "nodeset": [line for line in deck.splitlines() if line.startswith(".nodeset")],
             "ref": loopmeasure.edges(t, ref, vdd / 2),
             "fb": loopmeasure.edges(t, fb, vdd / 2),
             "ring": loopmeasure.edges(t, i_p - i_n, 0.0)}
@@ -351,7 +367,7 @@ def ten_cycles(context, corner, band, vctrl, lock):
     plan = alignment(first, warm, restart, corner, band, vctrl, start)
     stop = plan["aim"] + CYCLES * plan["period"] + 3e-9
     run = run_transistors(context, band, plan["locked"], warm_state(warm, plan["restart"]),
-                          plan["enable_at"], stop, "cycles")
+                          plan["enable_at"], stop, "cycles", first["nodeset"])
 
     closed = run["ref"][run["ref"] > plan["enable_at"]][:CYCLES + 1]
     if closed.size < CYCLES + 1:

@@ -736,6 +736,19 @@ Runs inside signoff were labelled schematic
    tuning curves name their run too. The labels of that run's folders were written again from
    their own cells.spice with the corrected reader before its plots were drawn.
 
+The ten cycles solved the alignment run's operating point again
+   The alignment run and the ten-cycle run hold the same transistor deck, and differ only in
+   the reference path's state and vctrl, which their .ic lines hold. Each solved its own
+   operating point in stages (guess, bias alone and the whole deck with gmin stepping), 41 s of
+   the ten-cycle run at slow. The ten-cycle run now starts from the alignment run's .nodeset
+   and its transient still finds its own point by source stepping, as before. With the loop
+   bench's ten-cycle part run alone at slow (extracted ring, 840f154, on the corner that the
+   loop bench wrote at slow on 31f38b0, with band 29, vctrl 0.5473 V, lock phase 47.44 ps), every
+   figure agreed to six digits with and without the change (count_error 0, correction_sign 1,
+   spur_dbc -67.0277 dB, start -51.1127 ps, end 44.2379 ps). The part took 639 s of CPU and
+   10.7 minutes of wall against 732 s and 12.3 minutes. The same 23,161 points of the ten-cycle
+   transient took 403 s against 463 s, which is the machine's load and not the change.
+
 Noise
 -----
 

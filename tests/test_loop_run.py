@@ -363,6 +363,53 @@ def test_transistor_deck_skips_gmin_stepping_in_its_transient_alone():
     assert not any("gminsteps" in line for line in lines[:control])
     option = lines.index("option gminsteps=0")
     assert control < option < next(k for k, line in enumerate(lines) if line.startswith("tran "))
+def fake_run(tmp_path, monkeypatch):
+    """spice.run and the staged operating point replaced, each recording its deck."""
+    import loop_whole
+    decks, staged = [], []
+
+    def run(text, folder, name):
+        decks.append((name, text))
+        t = np.linspace(0, 60e-9, 7)
+        columns = [np.full(t.size, 0.6)] * 6
+        np.savetxt(folder / "cycles.txt", np.column_stack([c for column in columns for c in (t, column)]))
+        return "ok"
+
+    def solve(context, text, netlist, folder, name, prefix):
+        staged.append(name)
+        lines = text.splitlines()
+        start = lines.index(".control")
+        return "\n".join(lines[:start] + [f".nodeset v(xdut.vctrl_{name})=0.6"] + lines[start:]) + "\n"
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(loop_whole, "with_operating_point", solve)
+    monkeypatch.setattr(loop_whole, "supplies", lambda: (1.2, 2.5))
+    return decks, staged
+
+
+def test_the_ten_cycles_start_from_the_alignment_runs_operating_point(tmp_path, monkeypatch):
+    decks, staged = fake_run(tmp_path, monkeypatch)
+    context = {"header": "* header", "netlist": "* cells", "folder": tmp_path}
+    state = {"vcs0": 1.0, "is0": 1e-3, "nodes": {"xin": 1.4}}
+    first = loop_run.run_transistors(context, 25, 0.6, state, 1.0, 60e-9, "align")
+    assert first["nodeset"] == [".nodeset v(xdut.vctrl_align)=0.6"]
+    other = {"vcs0": 0.5, "is0": -1e-3, "nodes": {"xin": 1.1}}
+    loop_run.run_transistors(context, 25, 0.61, other, 20e-9, 60e-9, "cycles", first["nodeset"])
+    assert staged == ["align"]
+    lines = decks[1][1].splitlines()
+    assert lines.index(".nodeset v(xdut.vctrl_align)=0.6") < lines.index(".control")
+    assert ".ic v(xin)=1.1" in lines and ".ic v(xdut.vctrl)=0.610000 v(xdut.xlf.vcap)=0.610000" in lines
+
+
+def test_a_missing_or_garbled_operating_point_fails(tmp_path, monkeypatch):
+    decks, staged = fake_run(tmp_path, monkeypatch)
+    context = {"header": "* header", "netlist": "* cells", "folder": tmp_path}
+    state = {"vcs0": 1.0, "is0": 1e-3, "nodes": {"xin": 1.4}}
+    for nodeset in ([], [".ic v(xin)=1.4"]):
+        with pytest.raises(spice.SpiceError):
+            loop_run.run_transistors(context, 25, 0.6, state, 1.0, 60e-9, "cycles", nodeset)
+    assert decks == [] and staged == []
+
+
 def test_fitted_ring_follows_its_pieces_and_holds_its_ends(tmp_path):
     # 0.2 V lies on the first piece (1.2 GHz); 1.5 V lies beyond the last point (2.2 GHz held)
     for vctrl, frequency in ((0.2, 1.2e9), (1.5, 2.2e9)):
