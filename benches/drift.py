@@ -113,24 +113,35 @@ class Table:
                                    vco.parameter(self.context, "vdd"))
         self.start = vco.starting_point(self.context)
         self.levels = {}
+        self.steps = (vco.LONGEST_STEP, *vco.RETRY_STEPS)
 
-    def band(self, band, levels):
-        vco.run_band(self.context, band, levels, vco.expected(band, None, levels), self.start)
+    def band(self, band, levels, steps):
+        frequencies = vco.expected(band, None, levels)
+        if vco.swept(self.start):
+            _, steps = vco.run_swept(self.context, band, levels, frequencies, self.start, steps)
+        else:
+            vco.run_band(self.context, band, levels, frequencies, self.start)
         points = []
         for index, level in enumerate(levels):
             point = vco.measure_point(self.context["folder"] / f"band{band}_{index}.txt", self.vddh)
             points.append((level, point["frequency"]))
-        return band, points, levels
+        return band, points, levels, steps
 
     def measure(self, bands, levels):
-        """Measures each band at the levels that it lacks, bands side by side."""
+        """Measures each band at the levels that it lacks, bands side by side. Swept runs
+        start at the shortest step that an earlier round's swept runs ended at. It is taken
+        between rounds only, so a band's runs do not depend on which band beside it stalls
+        first."""
         wanted = {band: [level for level in levels if level not in self.levels.get(band, ())]
                   for band in bands}
         wanted = {band: missing for band, missing in wanted.items() if missing}
+        steps = self.steps
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            for band, points, measured in pool.map(lambda item: self.band(*item), wanted.items()):
+            for band, points, measured, ended in pool.map(lambda item: self.band(*item, steps),
+                                                          wanted.items()):
                 self.corner.bands[band] = sorted(self.corner.bands.get(band, []) + points)
                 self.levels[band] = set(self.levels.get(band, ())) | set(measured)
+                self.steps = min(self.steps, ended)
 
 
 def direction(search_table, lock_table):

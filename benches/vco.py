@@ -301,15 +301,14 @@ def stalled(error, log):
     return "timestep too small" in text.lower() and not unsolved(error, log)
 
 
-def run_with_retries(context, band, make, name):
-    """Runs the deck that make(longest step) gives; a run that stalls on its time step is
-    made again at each of RETRY_STEPS, and any other failure, or a stall at the last, is
-    raised."""
-    steps = (LONGEST_STEP, *RETRY_STEPS)
+def run_with_retries(context, band, make, name, steps=(LONGEST_STEP, *RETRY_STEPS)):
+    """Runs the deck that make(longest step) gives at the first of steps; a run that stalls
+    on its time step is made again at each later one, and any other failure, or a stall at
+    the last, is raised. Returns the log and the steps from the one that the run ended at."""
     for attempt, longest in enumerate(steps):
         run_name = name if attempt == 0 else f"{name}_retry{attempt}"
         try:
-            return spice.run(make(longest), context["folder"], run_name)
+            return spice.run(make(longest), context["folder"], run_name), steps[attempt:]
         except spice.SpiceError as error:
             log = context["folder"] / f"{run_name}.log"
             error.log = log
@@ -329,7 +328,7 @@ def run_band(context, band, levels, frequencies, start):
                 context, band,
                 lambda longest: deck(context, band, band_runs(band, levels, frequencies, longest),
                                      start=start),
-                f"vco_band{band}")
+                f"vco_band{band}")[0]
         except spice.SpiceError as error:
             log = getattr(error, "log", context["folder"] / f"vco_band{band}.log")
             if NO_DIRECT not in start or not unsolved(error, log):
@@ -338,16 +337,26 @@ def run_band(context, band, levels, frequencies, start):
                   "stepping alone, run again with the direct solve first", file=sys.stderr)
             direct = [line for line in start if line != NO_DIRECT]
             return run_band(context, band, levels, frequencies, direct)
+    return run_swept(context, band, levels, frequencies, start)[0]
+
+
+def run_swept(context, band, levels, frequencies, start, steps=(LONGEST_STEP, *RETRY_STEPS)):
+    """Each level in a run of its own from its own point swept up in temperature, the first
+    at the first of steps. Once a level stalls, the later ones start at the step that it ended
+    at, because a swept point that stalls at 10 ps does so at most levels (20 of 22 in the
+    drift bench's 125 C table at fast, none at typical). Returns the logs and the steps that
+    a later swept run may start from."""
     logs = []
     for index, (level, frequency, initial) in enumerate(
             zip(levels, frequencies, swept_points(context, band, levels, start))):
-        logs.append(run_with_retries(
+        log, steps = run_with_retries(
             context, band,
             lambda longest: deck(context, band,
                                  band_runs(band, [level], [frequency], longest, [index]),
                                  start=initial, gmin_steps=True),
-            f"vco_band{band}_{index}"))
-    return "\n".join(logs)
+            f"vco_band{band}_{index}", steps)
+        logs.append(log)
+    return "\n".join(logs), steps
 
 
 def measure_band(context, band, previous=None, start=(), levels=None):

@@ -749,6 +749,22 @@ The ten cycles solved the alignment run's operating point again
    10.7 minutes of wall against 732 s and 12.3 minutes. The same 23,161 points of the ten-cycle
    transient took 403 s against 463 s, which is the machine's load and not the change.
 
+A swept ring run stalled at 10 ps at one level after another
+   Where a deck above 60 °C finds no operating point of its own (the drift bench's 125 °C table
+   at typical and at fast), every level is a run of its own from a point swept up from 27 °C.
+   At fast 20 of the 22 such runs stopped on their time step at 10 ps within 6 ns of a 12.7 ns
+   run, and each ran again at 8 ps with its operating point solved a second time. At typical
+   none stopped. A band's later swept levels now start at the step where an earlier level of it
+   ended, and the drift bench's table carries that step from one round of bands to the next. It
+   is taken between rounds only, so that a band's runs do not depend on which band beside it
+   stalls first. The drift bench at fast (extracted ring, 840f154, run alone) then took 923 s
+   of CPU and 9.3 minutes of wall against 1176 s and 11.7 minutes, with vctrl_low_v 0.5679 V
+   and vctrl_high_v 0.6100 V in both runs. Of the lock voltages that it prints, only
+   cold_to_hot rate 2 moved (0.5751 to 0.5760 V), because band 15 at 0.6 V had run at 10 ps
+   before. At typical, where none stalled, the runs are unchanged. Starting every swept run at
+   8 ps was tried first and dropped. It took 799 s at fast, but 876 s at typical against 739 s,
+   with vctrl_high_v 0.6209 against 0.6200 V.
+
 Noise
 -----
 

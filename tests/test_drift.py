@@ -107,6 +107,27 @@ def test_a_table_measures_only_the_levels_that_a_band_lacks(tmp_path, monkeypatc
     assert [level for level, _ in table.corner.bands[9]] == [0.0, 0.35, 0.6, 0.85, 1.2]
 
 
+def test_swept_runs_start_where_an_earlier_rounds_runs_ended(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(vco, "starting_point", lambda context: [vco.SWEPT])
+
+    def run_swept(context, band, levels, frequencies, start, steps):
+        runs.append((band, steps))
+        return "", steps[1:] if band == 7 else steps
+    monkeypatch.setattr(vco, "run_swept", run_swept)
+    monkeypatch.setattr(vco, "measure_point", lambda path, vddh: {"frequency": 1e9})
+    context = {"corner": "fast", "folder": tmp_path, "netlist": "",
+               "header": ".temp 27\n.param vdd=1.26\n.param vddh=2.625\n"}
+    table = drift.Table(context, 125)
+    every = (vco.LONGEST_STEP, *vco.RETRY_STEPS)
+    table.measure([7, 9, 11], (0.6,))
+    assert sorted(runs) == [(7, every), (9, every), (11, every)]
+    runs.clear()
+    table.measure([9, 12], (0.35,))
+    assert sorted(runs) == [(9, every[1:]), (12, every[1:])]
+    assert table.steps == every[1:]
+
+
 def test_a_failed_band_run_fails_the_table(tmp_path, monkeypatch):
     monkeypatch.setattr(vco, "starting_point", lambda context: [])
 

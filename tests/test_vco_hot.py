@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import pytest
@@ -93,6 +94,52 @@ def test_a_hot_band_runs_each_level_from_its_own_swept_point(tmp_path, monkeypat
         assert f".ic v(i_p)={2.2 + index:g}" in text and ".nodeset" not in text
         assert f"wrdata band25_{index}.txt" in text and text.count("\ntran ") == 1
         assert f"alter vctl dc={(0.35, 0.85)[index]}" in text
+        assert "tran 1e-11 " in text
+
+
+def test_after_a_stall_the_later_swept_levels_start_at_the_shorter_step(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append((name, text))
+        if name.endswith("_sweep"):
+            for index in range(3):
+                sweep_raw(folder / f"{name}_{index}.raw", [27, 125], [[2.26, 1.45, 0], [2.2, 1.5, 0]])
+            return "ok"
+        if name in ("vco_band25_1", "vco_band25_1_retry1"):
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.4e-09\n")
+            raise spice.SpiceError(f"{name}: ngspice failed (0)")
+        return "ok"
+    monkeypatch.setattr(spice, "run", run)
+    hot = vco.at_temperature(context(tmp_path), 125)
+    _, steps = vco.run_swept(hot, 25, (0.35, 0.6, 0.85), (1.1e9, 1.2e9, 1.3e9),
+                             [".nodeset v(i_p)=2.26", vco.SWEPT])
+    runs = [(name, re.search(r"\ntran (\S+) ", text).group(1)) for name, text in decks[1:]]
+    assert runs == [("vco_band25_0", "1e-11"), ("vco_band25_1", "1e-11"),
+                    ("vco_band25_1_retry1", "8e-12"), ("vco_band25_1_retry2", "5e-12"),
+                    ("vco_band25_2", "5e-12")]
+    assert steps == (5e-12,)
+
+    decks.clear()
+    _, steps = vco.run_swept(hot, 26, (0.6,), (1.2e9,), [".nodeset v(i_p)=2.26", vco.SWEPT], (8e-12, 5e-12))
+    assert [name for name, _ in decks] == ["vco_band26_sweep", "vco_band26_0"]
+    assert "tran 8e-12 " in decks[1][1] and steps == (8e-12, 5e-12)
+
+
+def test_a_swept_level_that_stalls_at_every_step_fails(tmp_path, monkeypatch):
+    names = []
+
+    def stalls(text, folder, name):
+        names.append(name)
+        if name.endswith("_sweep"):
+            sweep_raw(folder / f"{name}_0.raw", [27, 125], [[2.26, 1.45, 0], [2.2, 1.5, 0]])
+            return "ok"
+        raise spice.SpiceError(f"{name}: ngspice failed (0): doAnalyses: TRAN:  Timestep too small")
+    monkeypatch.setattr(spice, "run", stalls)
+    hot = vco.at_temperature(context(tmp_path), 125)
+    with pytest.raises(spice.SpiceError):
+        vco.run_swept(hot, 25, (0.6,), (1.2e9,), [".nodeset v(i_p)=2.26", vco.SWEPT], (8e-12, 5e-12))
+    assert names == ["vco_band25_sweep", "vco_band25_0", "vco_band25_0_retry1"]
 
 
 def test_a_room_temperature_band_runs_in_one_deck(tmp_path, monkeypatch):
