@@ -765,6 +765,17 @@ A swept ring run stalled at 10 ps at one level after another
    8 ps was tried first and dropped. It took 799 s at fast, but 876 s at typical against 739 s,
    with vctrl_high_v 0.6209 against 0.6200 V.
 
+The crystal's second guess on the side of the growth
+   The crystal bench's steady search takes its second run at 0.8 times the first start, which
+   moves away from the answer wherever the first run's swing grows (typical, slow and fast in
+   the clean-clone CI run of 7e04c2b). A second guess on the side where the swing is heading
+   (1.8 mA / 0.8 = 2.25 mA) was meant to cut the fast corner's five runs of about 95 s each to
+   about three. In the crystal bench alone at fast (840f154 with the change) that run stopped
+   on its time step at 9.4 ns (board ESD diode xesd_ah) and the bench failed, so the search
+   keeps 0.8 times. Like the 1.1 times tried before, it shows that a start current that the
+   search has not run at every condition can stall, so a cut of this bench must keep the
+   search's start currents.
+
 Noise
 -----
 
