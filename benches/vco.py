@@ -349,11 +349,14 @@ def run_swept(context, band, levels, frequencies, start, steps=(LONGEST_STEP, *R
     logs = []
     for index, (level, frequency, initial) in enumerate(
             zip(levels, frequencies, swept_points(context, band, levels, start))):
+        # the direct solve failed from every swept point of the drift bench at typical and
+        # at fast, after 100 iterations that cost nearly as much as the gmin stepping which
+        # then finds the point, so these runs go straight to gmin stepping
         log, steps = run_with_retries(
             context, band,
             lambda longest: deck(context, band,
                                  band_runs(band, [level], [frequency], longest, [index]),
-                                 start=initial, gmin_steps=True),
+                                 start=[*initial, NO_DIRECT], gmin_steps=True),
             f"vco_band{band}_{index}", steps)
         logs.append(log)
     return "\n".join(logs), steps

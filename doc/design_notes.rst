@@ -765,6 +765,17 @@ A swept ring run stalled at 10 ps at one level after another
    8 ps was tried first and dropped. It took 799 s at fast, but 876 s at typical against 739 s,
    with vctrl_high_v 0.6209 against 0.6200 V.
 
+The direct solve of a swept point always failed
+   Each swept ring run holds its nodes with .ic lines from the sweep's last point and finds its
+   operating point by gmin stepping after a direct solve of 100 iterations. The direct solve
+   failed at every swept level of the drift bench at typical and at fast. On band 1 at 0.35 V
+   (fast, 125 °C, 8 ps) it took 7 s of a 27 s run, and without it the run gave 905.0691 MHz
+   against 905.069 MHz. Swept runs now skip it (option noopiter), as the slow corner's band
+   runs do. With the step change above in both runs, the drift bench alone at fast took 837 s
+   of CPU and 8.6 minutes of wall against 923 s and 9.3 minutes, and at typical (one band
+   process at a time) 649 s against 739 s, with every printed figure unchanged at both corners
+   (vctrl_low_v 0.5679 and 0.5246 V, vctrl_high_v 0.6100 and 0.6200 V).
+
 The crystal's second guess on the side of the growth
    The crystal bench's steady search takes its second run at 0.8 times the first start, which
    moves away from the answer wherever the first run's swing grows (typical, slow and fast in

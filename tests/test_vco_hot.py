@@ -95,6 +95,7 @@ def test_a_hot_band_runs_each_level_from_its_own_swept_point(tmp_path, monkeypat
         assert f"wrdata band25_{index}.txt" in text and text.count("\ntran ") == 1
         assert f"alter vctl dc={(0.35, 0.85)[index]}" in text
         assert "tran 1e-11 " in text
+        assert ".options noopiter" in text and "gminsteps=0" not in text
 
 
 def test_after_a_stall_the_later_swept_levels_start_at_the_shorter_step(tmp_path, monkeypatch):
