@@ -749,6 +749,16 @@ The ten cycles solved the alignment run's operating point again
    10.7 minutes of wall against 732 s and 12.3 minutes. The same 23,161 points of the ten-cycle
    transient took 403 s against 463 s, which is the machine's load and not the change.
 
+The transistor deck's direct solve is kept
+   At slow the alignment and ten-cycle runs find their operating point by source stepping after
+   a direct solve of about 110 iterations that fails. Skipping the direct solve (option
+   noopiter) cut those two operating points from 36 and 37 s to 22 and 28 s in the ten-cycle
+   part alone at slow (the runs of the note above), and moved its figures by little (spur_dbc
+   -67.0251 against -67.0277 dB, start -51.1264 against -51.1127 ps, count_error 0 and
+   correction_sign 1 in both). At typical and at fast the direct solve finds the point of both
+   runs (clean-clone CI runs of 7e04c2b, c6c62bc, 7de354d and 89af16c), and the option would
+   have sent them to source stepping as well, so it was not taken.
+
 A swept ring run stalled at 10 ps at one level after another
    Where a deck above 60 °C finds no operating point of its own (the drift bench's 125 °C table
    at typical and at fast), every level is a run of its own from a point swept up from 27 °C.
