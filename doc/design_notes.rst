@@ -743,11 +743,15 @@ The ten cycles solved the alignment run's operating point again
    the ten-cycle run at slow. The ten-cycle run now starts from the alignment run's .nodeset
    and its transient still finds its own point by source stepping, as before. With the loop
    bench's ten-cycle part run alone at slow (extracted ring, 840f154, on the corner that the
-   loop bench wrote at slow on 31f38b0, with band 29, vctrl 0.5473 V, lock phase 47.44 ps), every
-   figure agreed to six digits with and without the change (count_error 0, correction_sign 1,
-   spur_dbc -67.0277 dB, start -51.1127 ps, end 44.2379 ps). The part took 639 s of CPU and
-   10.7 minutes of wall against 732 s and 12.3 minutes. The same 23,161 points of the ten-cycle
-   transient took 403 s against 463 s, which is the machine's load and not the change.
+   loop bench wrote at slow on 31f38b0, with band 29, vctrl 0.5473 V, lock phase 47.44 ps),
+   every figure agreed to six digits with and without the change (count_error 0,
+   correction_sign 1, spur_dbc -67.0277 dB, start -51.1127 ps, end 44.2379 ps). The part took
+   639 s of CPU and 10.7 minutes of wall against 732 s and 12.3 minutes. The same 23,161 points
+   of the ten-cycle transient took 403 s against 463 s, which is the machine's load and not the
+   change. At typical, where the staged solve takes about 7 s, the part (on the corner that the
+   loop bench wrote at typical in the clean-clone CI run of 89af16c, with band 24, vctrl 0.6175
+   V and lock phase 42.93 ps) gave every figure to six digits as before (spur_dbc -64.966 dB,
+   start -50.6928 ps, end 44.5681 ps) in 616 s of CPU against 625 s.
 
 The transistor deck's direct solve is kept
    At slow the alignment and ten-cycle runs find their operating point by source stepping after
