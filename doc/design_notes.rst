@@ -750,6 +750,71 @@ Runs inside signoff were labelled schematic
    tuning curves name their run too. The labels of that run's folders were written again from
    their own cells.spice with the corrected reader before its plots were drawn.
 
+The ten cycles solved the alignment run's operating point again
+   The alignment run and the ten-cycle run hold the same transistor deck, and differ only in
+   the reference path's state and vctrl, which their .ic lines hold. Each solved its own
+   operating point in stages (guess, bias alone and the whole deck with gmin stepping), 41 s of
+   the ten-cycle run at slow. The ten-cycle run now starts from the alignment run's .nodeset
+   and its transient still finds its own point by source stepping, as before. With the loop
+   bench's ten-cycle part run alone at slow (extracted ring, 840f154, on the corner that the
+   loop bench wrote at slow on 31f38b0, with band 29, vctrl 0.5473 V, lock phase 47.44 ps),
+   every figure agreed to six digits with and without the change (count_error 0,
+   correction_sign 1, spur_dbc -67.0277 dB, start -51.1127 ps, end 44.2379 ps). The part took
+   639 s of CPU and 10.7 minutes of wall against 732 s and 12.3 minutes. The same 23,161 points
+   of the ten-cycle transient took 403 s against 463 s, which is the machine's load and not the
+   change. At typical, where the staged solve takes about 7 s, the part (on the corner that the
+   loop bench wrote at typical in the clean-clone CI run of 89af16c, with band 24, vctrl 0.6175
+   V and lock phase 42.93 ps) gave every figure to six digits as before (spur_dbc -64.966 dB,
+   start -50.6928 ps, end 44.5681 ps) in 616 s of CPU against 625 s.
+
+The transistor deck's direct solve is kept
+   At slow the alignment and ten-cycle runs find their operating point by source stepping after
+   a direct solve of about 110 iterations that fails. Skipping the direct solve (option
+   noopiter) cut those two operating points from 36 and 37 s to 22 and 28 s in the ten-cycle
+   part alone at slow (the runs of the note above), and moved its figures by little (spur_dbc
+   -67.0251 against -67.0277 dB, start -51.1264 against -51.1127 ps, count_error 0 and
+   correction_sign 1 in both). At typical and at fast the direct solve finds the point of both
+   runs (clean-clone CI runs of 7e04c2b, c6c62bc, 7de354d and 89af16c), and the option would
+   have sent them to source stepping as well, so it was not taken.
+
+A swept ring run stalled at 10 ps at one level after another
+   Where a deck above 60 °C finds no operating point of its own (the drift bench's 125 °C table
+   at typical and at fast), every level is a run of its own from a point swept up from 27 °C.
+   At fast 20 of the 22 such runs stopped on their time step at 10 ps within 6 ns of a 12.7 ns
+   run, and each ran again at 8 ps with its operating point solved a second time. At typical
+   none stopped. A band's later swept levels now start at the step where an earlier level of it
+   ended, and the drift bench's table carries that step from one round of bands to the next. It
+   is taken between rounds only, so that a band's runs do not depend on which band beside it
+   stalls first. The drift bench at fast (extracted ring, 840f154, run alone) then took 923 s
+   of CPU and 9.3 minutes of wall against 1176 s and 11.7 minutes, with vctrl_low_v 0.5679 V
+   and vctrl_high_v 0.6100 V in both runs. Of the lock voltages that it prints, only
+   cold_to_hot rate 2 moved (0.5751 to 0.5760 V), because band 15 at 0.6 V had run at 10 ps
+   before. At typical, where none stalled, the runs are unchanged. Starting every swept run at
+   8 ps was tried first and dropped. It took 799 s at fast, but 876 s at typical against 739 s,
+   with vctrl_high_v 0.6209 against 0.6200 V.
+
+The direct solve of a swept point always failed
+   Each swept ring run holds its nodes with .ic lines from the sweep's last point and finds its
+   operating point by gmin stepping after a direct solve of 100 iterations. The direct solve
+   failed at every swept level of the drift bench at typical and at fast. On band 1 at 0.35 V
+   (fast, 125 °C, 8 ps) it took 7 s of a 27 s run, and without it the run gave 905.0691 MHz
+   against 905.069 MHz. Swept runs now skip it (option noopiter), as the slow corner's band
+   runs do. With the step change above in both runs, the drift bench alone at fast took 837 s
+   of CPU and 8.6 minutes of wall against 923 s and 9.3 minutes, and at typical (one band
+   process at a time) 649 s against 739 s, with every printed figure unchanged at both corners
+   (vctrl_low_v 0.5679 and 0.5246 V, vctrl_high_v 0.6100 and 0.6200 V).
+
+The crystal's second guess on the side of the growth
+   The crystal bench's steady search takes its second run at 0.8 times the first start, which
+   moves away from the answer wherever the first run's swing grows (typical, slow and fast in
+   the clean-clone CI run of 7e04c2b). A second guess on the side where the swing is heading
+   (1.8 mA / 0.8 = 2.25 mA) was meant to cut the fast corner's five runs of about 95 s each to
+   about three. In the crystal bench alone at fast (840f154 with the change) that run stopped
+   on its time step at 9.4 ns (board ESD diode xesd_ah) and the bench failed, so the search
+   keeps 0.8 times. Like the 1.1 times tried before, it shows that a start current that the
+   search has not run at every condition can stall, so a cut of this bench must keep the
+   search's start currents.
+
 Noise
 -----
 
