@@ -99,7 +99,7 @@ def settling_deck(context, corner, band, stop):
              "rclock ref_src ref_loop 100"]
 
     deck += [f"xbias bias_en vref ib_cp ib_vco {' '.join(BIAS_OUTPUTS)} vddh vdd 0 bias",
-             "xpfd ref_loop fb_clk pfd_en up upb dn dnb vdd 0 pfd",
+             "xpfd ref_loop fb_clk pfd_en 0 up upb dn dnb vdd 0 pfd",
              "xcp up upb dn dnb trim2 trim1 trim0 ib_cp vctrl vdd 0 charge_pump",
              "xlf vctrl preset vref vdd 0 loop_filter",
              "xvtoi vctrl pll_en ib_vco tune_p tune_n vdd vddh 0 vtoi",
@@ -272,11 +272,11 @@ def restart_time(warm, first_edge, margin=1e-9):
 def transistor_deck(context, band, vctrl, state, enable_at, stop):
     vdd, _ = loop_whole.supplies()
     levels = {"xo_en": 1, "xo_oe": 1, "bias_en": 1, "pll_en": 1, "preset": 0,
-              "pfd_en": (0, 1, enable_at), "div_rst": (1, 0, loop_whole.RESET_AT),
+              "pfd_en": (0, 1, enable_at), "pump_off": 0, "div_rst": (1, 0, loop_whole.RESET_AT),
               **loop_whole.RATE, **loop_whole.band_levels(band)}
     ports = ("xin xout ck0 ck90 ck180 ck270 fb_clk div4_clk ref_logic xo_en xo_oe bias_en pll_en "
-             "pfd_en preset div_rst sel1 sel0 band4 band3 band2 band1 band0 trim2 trim1 trim0 "
-             "vddh vdd 0")
+             "pfd_en pump_off preset div_rst sel1 sel0 band4 band3 band2 band1 band0 "
+             "trim2 trim1 trim0 vddh vdd 0")
     side = 8.16e-6
     deck = [f"ten cycles in lock at band {band}", context["header"], context["netlist"],
             (ROOT / "circuits" / "easel_strobe.spice").read_text(),
@@ -303,15 +303,31 @@ def transistor_deck(context, band, vctrl, state, enable_at, stop):
     return "\n".join(deck) + "\n"
 
 
-def run_transistors(context, band, vctrl, state, enable_at, stop, name):
+def with_nodeset(deck, nodeset):
+    """The deck with the .nodeset lines of another run's staged operating point."""
+    if not nodeset or any(not line.startswith(".nodeset v(") for line in nodeset):
+        raise spice.SpiceError("no operating point to start from")
+    lines = deck.splitlines()
+    start = lines.index(".control")
+    return "\n".join(lines[:start] + list(nodeset) + lines[start:]) + "\n"
+
+
+def run_transistors(context, band, vctrl, state, enable_at, stop, name, nodeset=None):
+    """One run of the transistor deck. Without nodeset its operating point is solved in
+    stages first. The ten cycles take the alignment run's instead, because the two decks
+    differ only in the reference path's state and vctrl, which .ic holds either way."""
     folder = context["folder"]
     deck = transistor_deck(context, band, vctrl, state, enable_at, stop)
-    deck = loop_whole.with_operating_point(context, deck, context["netlist"], folder, name, "xdut.xbias.")
+    if nodeset is None:
+        deck = loop_whole.with_operating_point(context, deck, context["netlist"], folder, name, "xdut.xbias.")
+    else:
+        deck = with_nodeset(deck, nodeset)
     log = spice.run(deck, folder, name)
     t, (ref, fb, vc, vcap, i_p, i_n) = read_run(folder / "cycles.txt", 6, stop)
     (folder / "cycles.txt").rename(folder / f"{name}.txt")
     vdd, _ = loop_whole.supplies()
     return {"t": t, "vctrl": vc, "vcap": vcap, "log": log,
+            "nodeset": [line for line in deck.splitlines() if line.startswith(".nodeset")],
             "ref": loopmeasure.edges(t, ref, vdd / 2),
             "fb": loopmeasure.edges(t, fb, vdd / 2),
             "ring": loopmeasure.edges(t, i_p - i_n, 0.0)}
@@ -351,7 +367,7 @@ def ten_cycles(context, corner, band, vctrl, lock):
     plan = alignment(first, warm, restart, corner, band, vctrl, start)
     stop = plan["aim"] + CYCLES * plan["period"] + 3e-9
     run = run_transistors(context, band, plan["locked"], warm_state(warm, plan["restart"]),
-                          plan["enable_at"], stop, "cycles")
+                          plan["enable_at"], stop, "cycles", first["nodeset"])
 
     closed = run["ref"][run["ref"] > plan["enable_at"]][:CYCLES + 1]
     if closed.size < CYCLES + 1:

@@ -42,13 +42,15 @@ HYSTERESIS = 0.05
 # much as the source stepping which then finds it, so where the starting band's does, the
 # sweep's runs go straight to source stepping
 NO_DIRECT = ".options noopiter"
-# Decks above HOT find no operating point of their own (typical at 125 C, and fast at 125 C
-# with the low supply), not even from their own solution as a nodeset. Each of their runs is
-# started from the 27 C solution swept up in temperature by a dc sweep, whose last point is
-# given as .ic, and its operating point is then found with gmin stepping.
+# A deck above HOT is solved at its own temperature first, as at slow and 125 C. Some find
+# no operating point there (typical at 125 C, and fast at 125 C with the low supply), not
+# even from their own solution as a nodeset. Their start is solved at 27 C and marked SWEPT,
+# and each of their runs is started from it swept up in temperature by a dc sweep, whose last
+# point is given as .ic, with gmin stepping for the transient's own operating point.
 ROOM = 27.0
 HOT = 60.0
 TEMPERATURE_STEP = 7.0
+SWEPT = "* solved at 27 C, each run swept up in temperature"
 
 # run length and step are sized from the expected frequency, with room for a ring this much
 # slower or faster than expected
@@ -208,24 +210,42 @@ def hot(context):
 
 def starting_point(context, band=16):
     """Node voltages of one band at 0.6 V, as .nodeset lines for every run of the sweep,
-    followed by NO_DIRECT where the direct solve fails from them, or at 27 C for a deck above
-    HOT, whose runs sweep them up in temperature.
+    followed by NO_DIRECT where the direct solve fails from them. A deck above HOT whose own
+    point is not found gets the 27 C solution followed by SWEPT instead.
 
     Source stepping alone fails on this deck at slow and at some bands at fast, so the point
     is solved once in stages (bias as a stand-in, then bias alone, then the whole deck, with
     gmin stepping allowed) and every later operating point starts from it."""
-    solved_at = at_temperature(context, ROOM) if hot(context) else context
-    text = deck(solved_at, band, "op").replace(" gminsteps=0", "")
-    solved = loop_whole.with_operating_point(solved_at, text, context["netlist"],
-                                             context["folder"], "vco_start", "xbias.")
+    if not hot(context):
+        return solved_start(context, band)
+    try:
+        return solved_start(context, band)
+    except spice.SpiceError:
+        # the reason stays in the start's logs, because a caller reads "failed" on stderr
+        # as a failed bench
+        print(f"{context['corner']}: no operating point of its own at "
+              f"{temperature(context['header']):g} C, every run is swept up from {ROOM:g} C",
+              file=sys.stderr)
+    return solved_start(at_temperature(context, ROOM), band, "vco_start_room", direct=False) + [SWEPT]
+
+
+def solved_start(context, band, name="vco_start", direct=True):
+    text = deck(context, band, "op").replace(" gminsteps=0", "")
+    solved = loop_whole.with_operating_point(context, text, context["netlist"],
+                                             context["folder"], name, "xbias.")
     nodeset = [line for line in solved.splitlines() if line.startswith(".nodeset")]
-    if hot(context):
+    if not direct:
         return nodeset
 
-    log = spice.run(deck(context, band, "op", start=nodeset), context["folder"], "vco_start_direct")
+    log = spice.run(deck(context, band, "op", start=nodeset), context["folder"], f"{name}_direct")
     if "source stepping" in log.lower():
         return nodeset + [NO_DIRECT]
     return nodeset
+
+
+def swept(start):
+    """Whether the start lines ask for every run to be swept up in temperature."""
+    return SWEPT in start
 
 
 def unsolved(error, log):
@@ -284,15 +304,14 @@ def stalled(error, log):
     return "timestep too small" in text.lower() and not unsolved(error, log)
 
 
-def run_with_retries(context, band, make, name):
-    """Runs the deck that make(longest step) gives; a run that stalls on its time step is
-    made again at each of RETRY_STEPS, and any other failure, or a stall at the last, is
-    raised."""
-    steps = (LONGEST_STEP, *RETRY_STEPS)
+def run_with_retries(context, band, make, name, steps=(LONGEST_STEP, *RETRY_STEPS)):
+    """Runs the deck that make(longest step) gives at the first of steps; a run that stalls
+    on its time step is made again at each later one, and any other failure, or a stall at
+    the last, is raised. Returns the log and the steps from the one that the run ended at."""
     for attempt, longest in enumerate(steps):
         run_name = name if attempt == 0 else f"{name}_retry{attempt}"
         try:
-            return spice.run(make(longest), context["folder"], run_name)
+            return spice.run(make(longest), context["folder"], run_name), steps[attempt:]
         except spice.SpiceError as error:
             log = context["folder"] / f"{run_name}.log"
             error.log = log
@@ -315,16 +334,16 @@ def settled(log, band):
 
 
 def run_band(context, band, levels, frequencies, start):
-    """The band's levels in one ngspice run, or above HOT one run a level, each from its own
-    point swept up in temperature. A run without the direct solve that finds no operating
-    point is made again with it."""
-    if not hot(context):
+    """The band's levels in one ngspice run, or for a SWEPT start one run a level, each from
+    its own point swept up in temperature. A run without the direct solve that finds no
+    operating point is made again with it."""
+    if not swept(start):
         try:
             return settled(run_with_retries(
                 context, band,
                 lambda longest: deck(context, band, band_runs(band, levels, frequencies, longest),
                                      start=start),
-                f"vco_band{band}"), band)
+                f"vco_band{band}")[0], band)
         except spice.SpiceError as error:
             log = getattr(error, "log", context["folder"] / f"vco_band{band}.log")
             if NO_DIRECT not in start or not unsolved(error, log):
@@ -333,16 +352,29 @@ def run_band(context, band, levels, frequencies, start):
                   "stepping alone, run again with the direct solve first", file=sys.stderr)
             direct = [line for line in start if line != NO_DIRECT]
             return run_band(context, band, levels, frequencies, direct)
+    return run_swept(context, band, levels, frequencies, start)[0]
+
+
+def run_swept(context, band, levels, frequencies, start, steps=(LONGEST_STEP, *RETRY_STEPS)):
+    """Each level in a run of its own from its own point swept up in temperature, the first
+    at the first of steps. Once a level stalls, the later ones start at the step that it ended
+    at, because a swept point that stalls at 10 ps does so at most levels (20 of 22 in the
+    drift bench's 125 C table at fast, none at typical). Returns the logs and the steps that
+    a later swept run may start from."""
     logs = []
     for index, (level, frequency, initial) in enumerate(
             zip(levels, frequencies, swept_points(context, band, levels, start))):
-        logs.append(run_with_retries(
+        # the direct solve failed from every swept point of the drift bench at typical and
+        # at fast, after 100 iterations that cost nearly as much as the gmin stepping which
+        # then finds the point, so these runs go straight to gmin stepping
+        log, steps = run_with_retries(
             context, band,
             lambda longest: deck(context, band,
                                  band_runs(band, [level], [frequency], longest, [index]),
-                                 start=initial, gmin_steps=True),
-            f"vco_band{band}_{index}"))
-    return settled("\n".join(logs), band)
+                                 start=[*initial, NO_DIRECT], gmin_steps=True),
+            f"vco_band{band}_{index}", steps)
+        logs.append(log)
+    return settled("\n".join(logs), band), steps
 
 
 def measure_band(context, band, previous=None, start=(), levels=None):
@@ -409,7 +441,7 @@ def measure_enable(context, band, off=8e-9, stop=11e-9, start=()):
     runs = (f"tran {LONGEST_STEP:.4g} {stop:.4g}\n"
             f"wrdata enable.txt v(i_p)-v(i_n) v(q_p)-v(q_n) i(vh) i(vctl) {VCE}")
     enable = f"pwl(0 {{vddh}} {off:.4g} {{vddh}} {off + 100e-12:.4g} 0)"
-    if hot(context):
+    if swept(start):
         (initial,) = swept_points(context, band, [0.6], start, enable, "vco_enable_sweep")
         spice.run(deck(context, band, runs, enable, initial, gmin_steps=True), folder, "vco_enable")
     else:

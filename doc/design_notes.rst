@@ -393,6 +393,14 @@ No operating point at 125 °C
    commit aee0c6e) now runs at fast, 125 °C and 2.375 V (band 0 at 0.35 V 0.914 GHz, band 31
    at 0.85 V 2.806 GHz) and at slow and −40 °C (0.592 and 2.071 GHz).
 
+   Sweeping every deck above 60 °C was more than the slow corner needed. There every level ran
+   alone from its own swept point, and the vco bench took 4066 s of CPU, most of it in
+   operating points. The staged solve finds the point at slow and 125 °C directly, so a hot
+   deck is now solved at its own temperature first and swept from 27 °C only where that fails.
+   The vco bench at slow (extracted ring) then took 1934 s of CPU and 9.4 minutes of wall,
+   with every figure equal to the swept run's to four digits (fmin 0.6087 GHz, fmax 1.894 GHz,
+   overlap 11.54%, band 29 for 1.6 GHz).
+
 A start-up glitch was counted as a ring cycle
    The vco bench skips two rising crossings from t = 0 before it measures. When the start-up
    kick left two crossings 10 ps apart, the window took in the start-up cycle, and band 0 at
@@ -800,6 +808,71 @@ Runs inside signoff were labelled schematic
    tuning curves name their run too. The labels of that run's folders were written again from
    their own cells.spice with the corrected reader before its plots were drawn.
 
+The ten cycles solved the alignment run's operating point again
+   The alignment run and the ten-cycle run hold the same transistor deck, and differ only in
+   the reference path's state and vctrl, which their .ic lines hold. Each solved its own
+   operating point in stages (guess, bias alone and the whole deck with gmin stepping), 41 s of
+   the ten-cycle run at slow. The ten-cycle run now starts from the alignment run's .nodeset
+   and its transient still finds its own point by source stepping, as before. With the loop
+   bench's ten-cycle part run alone at slow (extracted ring, 840f154, on the corner that the
+   loop bench wrote at slow on 31f38b0, with band 29, vctrl 0.5473 V, lock phase 47.44 ps),
+   every figure agreed to six digits with and without the change (count_error 0,
+   correction_sign 1, spur_dbc -67.0277 dB, start -51.1127 ps, end 44.2379 ps). The part took
+   639 s of CPU and 10.7 minutes of wall against 732 s and 12.3 minutes. The same 23,161 points
+   of the ten-cycle transient took 403 s against 463 s, which is the machine's load and not the
+   change. At typical, where the staged solve takes about 7 s, the part (on the corner that the
+   loop bench wrote at typical in the clean-clone CI run of 89af16c, with band 24, vctrl 0.6175
+   V and lock phase 42.93 ps) gave every figure to six digits as before (spur_dbc -64.966 dB,
+   start -50.6928 ps, end 44.5681 ps) in 616 s of CPU against 625 s.
+
+The transistor deck's direct solve is kept
+   At slow the alignment and ten-cycle runs find their operating point by source stepping after
+   a direct solve of about 110 iterations that fails. Skipping the direct solve (option
+   noopiter) cut those two operating points from 36 and 37 s to 22 and 28 s in the ten-cycle
+   part alone at slow (the runs of the note above), and moved its figures by little (spur_dbc
+   -67.0251 against -67.0277 dB, start -51.1264 against -51.1127 ps, count_error 0 and
+   correction_sign 1 in both). At typical and at fast the direct solve finds the point of both
+   runs (clean-clone CI runs of 7e04c2b, c6c62bc, 7de354d and 89af16c), and the option would
+   have sent them to source stepping as well, so it was not taken.
+
+A swept ring run stalled at 10 ps at one level after another
+   Where a deck above 60 °C finds no operating point of its own (the drift bench's 125 °C table
+   at typical and at fast), every level is a run of its own from a point swept up from 27 °C.
+   At fast 20 of the 22 such runs stopped on their time step at 10 ps within 6 ns of a 12.7 ns
+   run, and each ran again at 8 ps with its operating point solved a second time. At typical
+   none stopped. A band's later swept levels now start at the step where an earlier level of it
+   ended, and the drift bench's table carries that step from one round of bands to the next. It
+   is taken between rounds only, so that a band's runs do not depend on which band beside it
+   stalls first. The drift bench at fast (extracted ring, 840f154, run alone) then took 923 s
+   of CPU and 9.3 minutes of wall against 1176 s and 11.7 minutes, with vctrl_low_v 0.5679 V
+   and vctrl_high_v 0.6100 V in both runs. Of the lock voltages that it prints, only
+   cold_to_hot rate 2 moved (0.5751 to 0.5760 V), because band 15 at 0.6 V had run at 10 ps
+   before. At typical, where none stalled, the runs are unchanged. Starting every swept run at
+   8 ps was tried first and dropped. It took 799 s at fast, but 876 s at typical against 739 s,
+   with vctrl_high_v 0.6209 against 0.6200 V.
+
+The direct solve of a swept point always failed
+   Each swept ring run holds its nodes with .ic lines from the sweep's last point and finds its
+   operating point by gmin stepping after a direct solve of 100 iterations. The direct solve
+   failed at every swept level of the drift bench at typical and at fast. On band 1 at 0.35 V
+   (fast, 125 °C, 8 ps) it took 7 s of a 27 s run, and without it the run gave 905.0691 MHz
+   against 905.069 MHz. Swept runs now skip it (option noopiter), as the slow corner's band
+   runs do. With the step change above in both runs, the drift bench alone at fast took 837 s
+   of CPU and 8.6 minutes of wall against 923 s and 9.3 minutes, and at typical (one band
+   process at a time) 649 s against 739 s, with every printed figure unchanged at both corners
+   (vctrl_low_v 0.5679 and 0.5246 V, vctrl_high_v 0.6100 and 0.6200 V).
+
+The crystal's second guess on the side of the growth
+   The crystal bench's steady search takes its second run at 0.8 times the first start, which
+   moves away from the answer wherever the first run's swing grows (typical, slow and fast in
+   the clean-clone CI run of 7e04c2b). A second guess on the side where the swing is heading
+   (1.8 mA / 0.8 = 2.25 mA) was meant to cut the fast corner's five runs of about 95 s each to
+   about three. In the crystal bench alone at fast (840f154 with the change) that run stopped
+   on its time step at 9.4 ns (board ESD diode xesd_ah) and the bench failed, so the search
+   keeps 0.8 times. Like the 1.1 times tried before, it shows that a start current that the
+   search has not run at every condition can stall, so a cut of this bench must keep the
+   search's start currents.
+
 Noise
 -----
 
@@ -1013,3 +1086,55 @@ Blocks that stop working at the crossings of the ranges
    ring bench stopped on the simulator at fast and hot. Mends were tried on copies (four times
    the preset switch widths gave 7.0 mV, 3 um by 2 um pump sink cells gave 3.29%) but are not
    in the circuits, so each case stays on signoff/pending.
+
+   The blocks changed since were run again at the four crossings (python3 benches/crossings.py
+   with --benches ring, pfd, cml_to_cmos, commit 840f154 and later). The revised extracted ring
+   now runs at all four: band 0 at 0.35 V is 0.5925, 0.9197, 0.9255 and 0.5875 GHz and band 31
+   at 0.85 V 1.994, 2.742, 2.515 and 2.112 GHz at slow and cold, fast and hot, slow with fast
+   passives and fast with slow passives. At fast and hot it finds no operating point of its
+   own at 125 °C and low supply, and its runs are swept up from 27 °C (690 s). The PFD with its
+   hold gate gives the same reset pulse as before (289 ps at slow and cold, 157 ps at fast and
+   hot, 215.4 and 203.3 ps with the passives crossed), so pfd-reset-crossings stays open.
+
+Reference loss
+--------------
+
+A lost reference pumped vctrl to the rail
+   The logic raised pump_off after N/2 + 2 div4_clk edges without a ref edge, but no input of
+   the analog top level took it, and pfd_en belongs to the ref_logic domain, which has no clock
+   while the reference is gone. With fb_clk still running the PFD kept dn asserted, and the pump
+   took vctrl from 0.6 V to about 1 mV within 2 µs (597 mV at typical with the hold cut, which
+   is the planted fault, pump_hold deck, schematic). A third series device in the reset gate was
+   not used, because it would lengthen a reset pulse that is already 289 ps at slow and −40 °C.
+
+   Fix: pump_off is a port of easel_strobe and enters the PFD as hold. An inverter on en and a
+   NOR with hold make the reset gate's enable en AND NOT hold, so hold keeps both flip-flops in
+   reset with no ref edge, and the reset gate and its rhigh delay are as before. The reset pulse
+   is 199.1 ps at typical with and without the gate, and 243.8 against 243.9 ps at slow (pfd
+   bench, schematic, commit e336054 against its parent b5fa345). The gate is part of the PFD
+   rather than a kit standard cell at the top level, because each block is a hand-written
+   subcircuit in circuits/ that its benches simulate, and a kit cell would need the
+   standard-cell netlist in every deck that includes the top level.
+
+   benches/pump_hold.sp runs the PFD, the pump at trim 7 (the largest current that a rate's
+   trim register sets) on an 8 µA bias and the filter preset to 0.6 V. The reference stops
+   after its edge at 65 ns, fb_clk runs on, and pump_off rises on div4_clk edge N/2 + 2, where
+   the logic raises it. dn is asserted from the next fb_clk edge until pump_off, and vctrl dips
+   across the filter resistor before it settles on the capacitor. The drift from the last ref
+   edge to 2 µs later (signoff sim, schematic) is given below, with the part of it in the last
+   microsecond, which is left to leakage once the PFD is held.
+
+   =========  ==========  ==========  ======================
+   Corner     N = 20      N = 32      Last µs, N = 20
+   =========  ==========  ==========  ======================
+   typical    −39.36 mV   −35.70 mV   +0.0004 mV
+   slow       −34.43 mV   −31.48 mV   +0.063 mV
+   fast       −47.00 mV   −42.49 mV   +0.0011 mV
+   =========  ==========  ==========  ======================
+
+   The deck was first run at trim 3, the reset value, with pump_off one edge later than the
+   logic raises it (the latest that the logic bench admits). That gave −32.67, −29.06 and
+   −38.42 mV at typical, slow and fast, and at trim 7 −53.0 mV at fast, over the row. The row
+   is judged at the largest trim and at the logic's own edge, so fast at trim 7 leaves 3 mV of
+   margin. The logic bench, whose model has an ideal pump current and stops the reference at a
+   random phase, gives −39.9 and −35.4 mV at its typical case.
