@@ -1043,9 +1043,8 @@ The following are known and not yet closed. Each stands in ``signoff/pending``.
   and calibration hold at every corner.
 - At the crossings of the ranges (make crossings, schematic blocks, extracted ring) the filter
   and bias presets miss by up to 31.5 mV at slow and −40 °C, the PFD reset pulse is 289 ps
-  there, the pump mismatch is 8.95% at fast, 125 °C and low supply, cml_to_cmos loses edges at
-  slow and −40 °C, and the crystal bench and band 31 of the ring bench stop on the simulator at
-  fast, 125 °C and low supply. No row yet calibrates at one temperature and supply extreme and
+  there, the pump mismatch is 8.95% at fast, 125 °C and low supply, and the crystal bench
+  stops on the simulator at fast, 125 °C and low supply. No row yet calibrates at one temperature and supply extreme and
   locks at the other.
 - No single start-up run of the crystal reaches 90% of its final swing (see `Start-up time`_).
 - The amplitude-good gate on ref_logic is exercised only by the start-up run, whose growing

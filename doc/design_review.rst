@@ -271,7 +271,8 @@ unless a row says otherwise.
      - Breaks quadrature
      - Ring within 0.7°, each buffer within 1.2 ps.
      - The ring's part is built and split by device class (make clocks-mismatch, design notes).
-       The buffers are not rebuilt yet, and row quadrature stays on signoff/pending.
+       The rebuilt buffers' delays still spread about 3 ps (1σ) in the deck, and row
+       quadrature stays on signoff/pending after its third attempt.
    * - 4
      - The kit spreads each npn13G2 instance's area by 10% whatever its Nx, so a larger Nx buys
        no matching.
@@ -304,7 +305,8 @@ unless a row says otherwise.
        with 0.5 V of compliance saturates and edges are lost.
      - Breaks CK at slow and −40 °C
      - Buffer sinks of wide hv NMOS, in saturation under 0.25 V.
-     - Not built yet (signoff/pending row buffer-cold).
+     - Own rows buffer_edges at every corner and buffer_edges_cold and buffer_edges_hot at
+       slow (buffer bench, 1.6 GHz into 100 fF), with the delay as stretch rows.
    * - 9
      - The vco deck found no operating point at typical and 125 °C, nor the ring bench at fast,
        125 °C and the low supply.

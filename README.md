@@ -168,6 +168,8 @@ same run.
 | divider_count (own) | 0 cycles | 0 | every corner | vco bench, the real divider at every point |
 | counter_count, counter_switch (own) | 0 cycles | 0 | every corner | cmos_div bench, schematic |
 | shifter_delay (own) | at most 2 ns | 1.32 ns | slow | level_up bench, schematic |
+| buffer_edges, buffer_edges_cold, buffer_edges_hot (own) | 0 edges lost at 1.6 GHz | 0 | every corner, and slow at −40 and 125 °C | buffer bench, the ring's swing through its load resistance into 100 fF, schematic |
+| buffer_delay (own, stretch) | at most 625 ps | 397.2 ps | slow, −40 °C | buffer bench, schematic |
 | pump_hold (own) | at most 50 mV | 47.00 mV | fast | pump_hold deck, PFD, pump at trim 7 and filter with the reference stopped and pump_off on the logic's edge, schematic |
 
 One binding row is measured and unmet, and listed with its best figure in `signoff/pending`:
