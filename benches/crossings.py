@@ -20,11 +20,12 @@ RUNS = ROOT / "build" / "runs"
 
 
 class Bench:
-    def __init__(self, script, rows, shown=(), aliases=None):
+    def __init__(self, script, rows, shown=(), aliases=None, corner_only=()):
         self.script = script
         self.rows = rows
         self.shown = tuple(shown)
         self.aliases = aliases or {}
+        self.corner_only = set(corner_only)
 
 
 # shortest first, the ring last; rows names the signoff bench whose figures the rows read
@@ -35,7 +36,11 @@ BENCHES = {
     "loop_filter": Bench("loop_filter.py", "filter", ["r_kohm", "c_pf"]),
     "xo": Bench("xo.py", "xo", ["ref_duty_pct", "xin_peak_v"]),
     "level_up": Bench("level_up.py", "shifter", ["high_v", "low_v"]),
-    "cml_to_cmos": Bench("cml_to_cmos.py", "buffer", ["delay_ps", "duty_pct", "power_mw"]),
+    # the bench prints its -40 and 125 C figures only at the slow corner, whose temperature
+    # ends the crossings reach by themselves
+    "cml_to_cmos": Bench("cml_to_cmos.py", "buffer", ["delay_ps", "duty_pct", "power_mw"],
+                         corner_only=["buffer_edges_cold", "buffer_edges_hot",
+                                      "buffer_delay_cold", "buffer_delay_hot"]),
     "cml_div2": Bench("cml_div2.py", "divider", ["swing_mv", "cascade_ok"]),
     "cmos_div": Bench("cmos_div.py", "counter", ["delay_ps"]),
     "ring": Bench("ring.py", "ring", ["kvco_band25_mhz_per_v"],
@@ -57,6 +62,8 @@ def bench_rows(bench, rows):
     """The rows that the bench's figures answer, as (row, printed key)."""
     found = []
     for row in rows:
+        if row["name"] in bench.corner_only:
+            continue
         figure = row["figure"]
         if figure in bench.aliases:
             found.append((row, bench.aliases[figure]))

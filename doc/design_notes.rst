@@ -1088,13 +1088,16 @@ Blocks that stop working at the crossings of the ranges
    in the circuits, so each case stays on signoff/pending.
 
    The blocks changed since were run again at the four crossings (python3 benches/crossings.py
-   with --benches ring, pfd, cml_to_cmos, commit 840f154 and later). The revised extracted ring
+   with --benches ring, pfd and cml_to_cmos, commits 840f154 to 5bcc4cd). The revised extracted ring
    now runs at all four: band 0 at 0.35 V is 0.5925, 0.9197, 0.9255 and 0.5875 GHz and band 31
    at 0.85 V 1.994, 2.742, 2.515 and 2.112 GHz at slow and cold, fast and hot, slow with fast
    passives and fast with slow passives. At fast and hot it finds no operating point of its
    own at 125 °C and low supply, and its runs are swept up from 27 °C (690 s). The PFD with its
    hold gate gives the same reset pulse as before (289 ps at slow and cold, 157 ps at fast and
    hot, 215.4 and 203.3 ps with the passives crossed), so pfd-reset-crossings stays open.
+   The rebuilt cml_to_cmos loses no edge at 1.6 GHz at any of the four and takes 397.2, 260.9,
+   379.7 and 235.9 ps in the same order, with duty in its own bench from 51.7 to 53.77% (the
+   last at fast and hot, where the buffer bench's source is the typical ring swing).
 
 Reference loss
 --------------

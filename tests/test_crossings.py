@@ -103,6 +103,16 @@ def test_bench_rows_follow_the_signoff_bench_and_aliases():
     assert "vco.overlap_pct" not in ring
 
 
+def test_rows_of_the_buffers_own_temperature_runs_are_left_to_the_slow_corner():
+    rows = crossings.load_rows()
+    buffer = {row["name"] for row, _ in crossings.bench_rows(crossings.BENCHES["cml_to_cmos"], rows)}
+    assert {"buffer_edges", "buffer_delay"} <= buffer
+    assert not buffer & {"buffer_edges_cold", "buffer_edges_hot", "buffer_delay_cold", "buffer_delay_hot"}
+    names = {row["name"] for row in rows}
+    for bench in crossings.BENCHES.values():
+        assert bench.corner_only <= names
+
+
 def test_every_bench_script_exists():
     for bench in crossings.BENCHES.values():
         assert (crossings.ROOT / "benches" / bench.script).exists()
