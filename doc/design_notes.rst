@@ -1088,8 +1088,9 @@ Blocks that stop working at the crossings of the ranges
    in the circuits, so each case stays on signoff/pending.
 
    The blocks changed since were run again at the four crossings (python3 benches/crossings.py
-   with --benches ring, pfd and cml_to_cmos, commits 840f154 to 5bcc4cd). The revised extracted ring
-   now runs at all four: band 0 at 0.35 V is 0.5925, 0.9197, 0.9255 and 0.5875 GHz and band 31
+   with --benches ring, pfd and cml_to_cmos). The ring and the PFD ran at commit 840f154, with
+   the previous buffer on the ring's outputs, and the buffer at 5bcc4cd. The revised extracted
+   ring now runs at all four: band 0 at 0.35 V is 0.5925, 0.9197, 0.9255 and 0.5875 GHz and band 31
    at 0.85 V 1.994, 2.742, 2.515 and 2.112 GHz at slow and cold, fast and hot, slow with fast
    passives and fast with slow passives. At fast and hot it finds no operating point of its
    own at 125 °C and low supply, and its runs are swept up from 27 °C (690 s). The PFD with its
