@@ -82,22 +82,6 @@ ikick i_n 0 pulse(0 300u 10p 20p 20p 100p)
 .nodeset v(xbias.nsv)=0.102 v(xbias.nt1)=0.6 v(xbias.nt2)=0.608 v(xbias.nx)=0.6 v(xbias.pcp)=0.711 v(xbias.pg)={vddh-1.07}
 .nodeset v(xbias.pgm)={vddh-1.07} v(xbias.pgv)={vddh-1.07} v(xbias.prd)=0.971 v(xbias.sbg)={vddh-1.1} v(xbias.sbg_up)=0.00526 v(xbias.sgm_up)=0.00757
 .nodeset v(xbias.srp)={vddh-1.16} v(xbias.svi)={vddh-1.21} v(xbias.vmid)=0.597 v(xbias.vrep)=0.603 v(xbias.xrk)=0.0748 v(xbias.xrl)=0.0784
-.nodeset v(xck0.ap)=0.597 v(xck0.bp)=0.597 v(xck0.cp)=0.846 v(xck0.dp)=0.001 v(xck0.bias)=0.97 v(xck0.ed)=0.2
-.nodeset v(xck0.en_lb)=3.81e-10 v(xck0.esn)=0.195 v(xck0.esp)=0.195 v(xck0.fn)={vddh-1.01} v(xck0.fp)={vddh-1.01}
-.nodeset v(xck0.sn)={vddh-1.19} v(xck0.sp)={vddh-1.19} v(xck0.ln)={vddh-0.206} v(xck0.lp)={vddh-0.206}
-.nodeset v(xck0.tn)={vddh-1.77} v(xck0.tp)={vddh-1.77} v(xck0.tail)=0.062
-.nodeset v(xck180.ap)=0.597 v(xck180.bp)=0.597 v(xck180.cp)=0.846 v(xck180.dp)=0.001 v(xck180.bias)=0.97 v(xck180.ed)=0.2
-.nodeset v(xck180.en_lb)=3.81e-10 v(xck180.esn)=0.195 v(xck180.esp)=0.195 v(xck180.fn)={vddh-1.01} v(xck180.fp)={vddh-1.01}
-.nodeset v(xck180.sn)={vddh-1.19} v(xck180.sp)={vddh-1.19} v(xck180.ln)={vddh-0.206} v(xck180.lp)={vddh-0.206}
-.nodeset v(xck180.tn)={vddh-1.77} v(xck180.tp)={vddh-1.77} v(xck180.tail)=0.062
-.nodeset v(xck270.ap)=0.597 v(xck270.bp)=0.597 v(xck270.cp)=0.846 v(xck270.dp)=0.001 v(xck270.bias)=0.97 v(xck270.ed)=0.2
-.nodeset v(xck270.en_lb)=3.81e-10 v(xck270.esn)=0.195 v(xck270.esp)=0.195 v(xck270.fn)={vddh-1.01} v(xck270.fp)={vddh-1.01}
-.nodeset v(xck270.sn)={vddh-1.19} v(xck270.sp)={vddh-1.19} v(xck270.ln)={vddh-0.206} v(xck270.lp)={vddh-0.206}
-.nodeset v(xck270.tn)={vddh-1.77} v(xck270.tp)={vddh-1.77} v(xck270.tail)=0.062
-.nodeset v(xck90.ap)=0.597 v(xck90.bp)=0.597 v(xck90.cp)=0.846 v(xck90.dp)=0.001 v(xck90.bias)=0.97 v(xck90.ed)=0.2
-.nodeset v(xck90.en_lb)=3.81e-10 v(xck90.esn)=0.195 v(xck90.esp)=0.195 v(xck90.fn)={vddh-1.01} v(xck90.fp)={vddh-1.01}
-.nodeset v(xck90.sn)={vddh-1.19} v(xck90.sp)={vddh-1.19} v(xck90.ln)={vddh-0.206} v(xck90.lp)={vddh-0.206}
-.nodeset v(xck90.tn)={vddh-1.77} v(xck90.tp)={vddh-1.77} v(xck90.tail)=0.062
 .nodeset v(xdiv1.bias)=0.964 v(xdiv1.ck_n)={vddh-1.02} v(xdiv1.ck_p)={vddh-1.02} v(xdiv1.cm)=0.674 v(xdiv1.cs)=0.674 v(xdiv1.ed)=0.196
 .nodeset v(xdiv1.em)=0.194 v(xdiv1.en_b)=3.8e-10 v(xdiv1.es)=0.194 v(xdiv1.esn)=0.194 v(xdiv1.esp)=0.194 v(xdiv1.hm)={vddh-0.951}
 .nodeset v(xdiv1.hs)={vddh-0.951} v(xdiv1.m_n)={vddh-0.169} v(xdiv1.m_p)={vddh-0.169} v(xdiv1.sn)={vddh-1.22} v(xdiv1.sp)={vddh-1.22} v(xdiv1.tm)={vddh-0.951}
@@ -106,10 +90,6 @@ ikick i_n 0 pulse(0 300u 10p 20p 20p 100p)
 .nodeset v(xdiv2.em)=0.194 v(xdiv2.en_b)=3.8e-10 v(xdiv2.es)=0.194 v(xdiv2.esn)=0.194 v(xdiv2.esp)=0.194 v(xdiv2.hm)={vddh-0.951}
 .nodeset v(xdiv2.hs)={vddh-0.951} v(xdiv2.m_n)={vddh-0.169} v(xdiv2.m_p)={vddh-0.169} v(xdiv2.sn)={vddh-1.15} v(xdiv2.sp)={vddh-1.15} v(xdiv2.tm)={vddh-0.951}
 .nodeset v(xdiv2.ts)={vddh-0.951}
-.nodeset v(xdiv4buf.ap)=0.597 v(xdiv4buf.bp)=0.597 v(xdiv4buf.cp)=0.846 v(xdiv4buf.dp)=0.001 v(xdiv4buf.bias)=0.97 v(xdiv4buf.ed)=0.2
-.nodeset v(xdiv4buf.en_lb)=3.81e-10 v(xdiv4buf.esn)=0.195 v(xdiv4buf.esp)=0.195 v(xdiv4buf.fn)={vddh-0.945} v(xdiv4buf.fp)={vddh-0.945}
-.nodeset v(xdiv4buf.sn)={vddh-1.12} v(xdiv4buf.sp)={vddh-1.12} v(xdiv4buf.ln)={vddh-0.206} v(xdiv4buf.lp)={vddh-0.206}
-.nodeset v(xdiv4buf.tn)={vddh-1.71} v(xdiv4buf.tp)={vddh-1.71} v(xdiv4buf.tail)=0.062
 .nodeset v(xdummy.bias)=0.964 v(xdummy.ck_n)={vddh-1.02} v(xdummy.ck_p)={vddh-1.02} v(xdummy.cm)=0.674 v(xdummy.cs)=0.674 v(xdummy.ed)=0.196
 .nodeset v(xdummy.em)=0.194 v(xdummy.en_b)=3.8e-10 v(xdummy.es)=0.194 v(xdummy.esn)=0.194 v(xdummy.esp)=0.194 v(xdummy.hm)={vddh-0.951}
 .nodeset v(xdummy.hs)={vddh-0.951} v(xdummy.m_n)={vddh-0.169} v(xdummy.m_p)={vddh-0.169} v(xdummy.sn)={vddh-1.22} v(xdummy.sp)={vddh-1.22} v(xdummy.tm)={vddh-0.951}
