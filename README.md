@@ -32,8 +32,8 @@ cycles, searches a band for each of the four rates (a binary search over the fiv
 with 64-cycle windows, then the neighbour on the other side of 64 counts, the nearer kept),
 loads the current rate and closes the loop. Lock windows open and close on the falling edge of
 ref_logic, and locked rises after two windows of exactly 64 fb_clk edges. A reference that is
-silent for N/2 div4_clk edges raises ref_lost, which turns the pump off without the reference
-clock. Every signal that enters another domain passes a two-flop synchroniser. The first bus
+silent for N/2 div4_clk edges raises ref_lost, and pump_off holds the PFD's flip-flops in
+reset without the reference clock, so the pump stops. Every signal that enters another domain passes a two-flop synchroniser. The first bus
 access must come three cycles after reset.
 
 | Port | Direction | Width | Clock | Function |
@@ -168,16 +168,17 @@ same run.
 | divider_count (own) | 0 cycles | 0 | every corner | vco bench, the real divider at every point |
 | counter_count, counter_switch (own) | 0 cycles | 0 | every corner | cmos_div bench, schematic |
 | shifter_delay (own) | at most 2 ns | 1.32 ns | slow | level_up bench, schematic |
+| pump_hold (own) | at most 50 mV | 47.00 mV | fast | pump_hold deck, PFD, pump at trim 7 and filter with the reference stopped and pump_off on the logic's edge, schematic |
 
 One binding row is measured and unmet, and listed with its best figure in `signoff/pending`:
 quadrature meets 4 deg without mismatch but not under it, because the four CK buffers' delays
 spread in the deck and the ring's own mismatch adds to it. The jitter estimate is 5.513 to 6.233 ps,
 97 to 98% of it from the ring, whose split tails now keep their noise referred to vctrl
-under 45 nV/√Hz at 1 MHz. The four planted faults (`tests/faults/`) are each caught by the same
+under 45 nV/√Hz at 1 MHz. The five planted faults (`tests/faults/`) are each caught by the same
 run: a filter resistor a quarter long by preset_peaking (the linear loop at loop_whole's preset
-state), the pump's up gates swapped by pump_match, a lock window on the rising edge of
-ref_logic by the logic bench's skew sweep, and band 0's switch drains left off their capacitors
-in the ring's layout by LVS.
+state), the pump's up gates swapped by pump_match, the PFD's hold input cut from pump_off by
+pump_hold, a lock window on the rising edge of ref_logic by the logic bench's skew sweep, and
+band 0's switch drains left off their capacitors in the ring's layout by LVS.
 
 The drawn ring passes DRC (without antenna and density rules), LVS and its capacitance-only
 extraction, and covers 59,437 µm² (from `signoff run signoff/ring_vco.toml`), which signs it
