@@ -309,8 +309,9 @@ unless a row says otherwise.
      - The vco deck found no operating point at typical and 125 °C, nor the ring bench at fast,
        125 °C and the low supply.
      - A bench that can't run inside the range
-     - Decks above 60 °C start from the 27 °C solution swept up in temperature, then solve
-       their operating point with gmin stepping.
+     - A deck above 60 °C is solved at its own temperature first, and where that fails
+       (typical at 125 °C, fast at 125 °C and the low supply) it starts from the 27 °C solution
+       swept up in temperature and solves its operating point with gmin stepping.
      - The drift bench runs at 125 °C at every process corner. tests/test_vco_hot.py.
    * - 10
      - pump_off reaches no analog pin, so on a lost reference the pump drives vctrl to a rail.
