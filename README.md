@@ -217,48 +217,46 @@ hold, lock_typical fails. The bench's minutes (100) are its only limit on the wa
 
 ## CI
 
-The clean-clone `.ci/run` of commit 7de354d, in a fresh folder with an empty HOME on this
+The clean-clone `.ci/run` of commit bbbea1a, in a fresh folder with an empty HOME on this
 machine's 8 cores, passed (SIGNOFF OPEN for `signoff/easel_strobe.toml`, whose one failing row,
 quadrature, is in `signoff/pending`, and SIGNOFF PASS for `signoff/ring_vco.toml`) and printed
-3566 s (59.4 minutes) of wall and 27,203 s (453.4 minutes) of CPU. The run of 89af16c, whose
-benches differ only in the labels of their runs and in one shared helper of the noise
-estimate, passed with the same figures in every row and printed 4548 s (75.8 minutes) of wall
-and 33,672 s (561.2 minutes) of CPU: loop_whole ran 4380 s of wall there, against
-3437 s in the first run, because its ngspice process had about three quarters of a core while
-the other benches held the machine. The project's budget is 55 minutes of wall and 300 of CPU,
-with an aim of 45 minutes, and neither is met (row ci-cpu in `signoff/pending`). The wall is
-the setup (installs and the ring's layout, with the tests beside the sign-off), the spec stage
-(3440 and 4383 s, set by loop_whole, which starts first) and the faults stage (119 and 157 s).
-The CPU is set by the benches that hold the revised ring, whose HBTs are four instances each:
-the vco bench at slow, where every level is its own run from a point swept up from 27 °C and
-its operating point takes most of the level's time, the model and loop benches at three
-corners, loop_whole, and the drift bench, new with the revised ring. What was tried to shorten
-them is in `doc/design_notes.rst`.
+2992 s (49.9 minutes) of wall and 21,629 s (360.5 minutes) of CPU. The wall is the setup
+(installs and the ring's layout, with the tests beside the sign-off), the spec stage (2807 s,
+set by loop_whole, which starts first) and the faults stage (180 s). The project's budget is
+55 minutes of wall and 300 of CPU, with an aim of 45 minutes, so the wall is met and the CPU
+is not (row ci-cpu in `signoff/pending`). The benches that hold the revised ring set the CPU:
+the vco bench at three corners, the model and loop benches at three corners, loop_whole and
+the drift bench. A deck above 60 °C is now solved at its own temperature first and swept up
+from 27 °C only where that fails, which halved the vco bench at slow (4303 to 2147 s), and
+the loop bench's ten cycles start from its alignment run's operating point. A busier machine
+gave 87 minutes of wall and 623 minutes of CPU for the tree before these cuts, where the ring
+bench at slow ran past its 20 minutes. What was tried to shorten the benches is in
+`doc/design_notes.rst`.
 
-CPU of each bench in seconds in the run of 7de354d (cpu_s as printed by the bench, or ngspice's analysis
-time for a deck):
+CPU of each bench in seconds in the run of bbbea1a (cpu_s as printed by the bench, or ngspice's
+analysis time for a deck):
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| loop_whole | 2666 | | |
-| vco | 1262 | 4303 | 1361 |
-| loop | 1178 | 1518 | 1392 |
-| model | 781 | 1607 | 968 |
-| drift | 816 | 706 | 1271 |
-| noise_check | 1026 | | |
-| clocks (three corners, and 20 samples at typical) | 51, and 1140 for the 20 samples together | 60 | 5 (no operating point) |
-| xo | 311 | 288, 82 at −40 °C, 293 at 125 °C | 420 |
-| ring (signoff/ring_vco.toml) | 116 | 420 | 126 |
-| counter | 236 | 220 | 227 |
-| divider | 138 | 100 | 225 |
-| ring_enable | | 196 at −40 °C | |
-| linear | 43 | 134 | 52 |
-| pfd | 71 | 71 | 70 |
-| pump | 29 | 27 | 30 |
-| bias (three temperatures a corner) | 8 to 9 | 7 to 9 | 7 to 8 |
-| filter, shifter | 1 to 2 | 1 | 1 |
-| flow | 309 | | |
-| logic, reset | 155, 0.23 | | |
+| loop_whole | 2245 | | |
+| vco | 1081 | 2147 | 1171 |
+| loop | 946 | 1201 | 1132 |
+| model | 678 | 1195 | 827 |
+| drift | 677 | 408 | 812 |
+| noise_check | 927 | | |
+| clocks (three corners, and 20 samples at typical) | 43, and 913 for the 20 samples together | 45 | 4 (no operating point) |
+| xo | 291 | 263 | 385 |
+| ring (signoff/ring_vco.toml) | 99 | 259 | 110 |
+| counter | 225 | 209 | 224 |
+| divider | 140 | 106 | 227 |
+| linear | 37 | 106 | 47 |
+| pfd | 65 | 67 | 72 |
+| pump_hold (two runs a corner) | 92 | 86 | 85 |
+| ring_enable | | 189 at −40 °C | |
+| bias (three temperatures a corner) | 6 | 6 | 7 |
+| pump | 24 | 23 | 24 |
+| flow | 235 | | |
+| logic | 127 | | |
 
 tail_noise prints no CPU figure; each of its .noise runs takes under 30 s.
 
