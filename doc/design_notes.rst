@@ -100,19 +100,31 @@ The single-ended buffer followed the ring's common mode
    at fast with no edge lost, because the tails cancel only about a quarter of the ripple on
    the collector.
 
-A rebuilt buffer stopped the ring's start at vctrl = 0
-   A cml_to_cmos with its tails from ib_buf through hv NMOS sinks (90 µA a side, switched at
-   the mirror gate), a linear pair of two Nx=1 instances a side into 2.5 kΩ, followers at
-   25 µA and every CMOS device as four instances lost no edge at slow and −40 °C (the previous
-   one lost 18 of 20 at 1.6 GHz) and drew 1.197 mW at typical against 1.047 mW. In the clocks
-   deck each buffer's delay spread 2.8 to 3.4 ps (1σ) against 7.4 ps, and quadrature was
-   5.988° in the worst of 19 samples at typical, 3 over 4° (one sample stopped on its time step
-   in the second divider's bias). Split by class over 8 samples each, the MOS devices alone
-   spread each delay by 3.2 to 4.2 ps and the HBTs alone by 2.0 to 3.1 ps, so the buffer's
-   own mismatch, which follows its tail current, still sets the spread. With its load on the
-   ring, band 24 of the vco bench decayed from the 300 µA kick at vctrl = 0 and ran only after
-   a 1 mA kick, and band 25 at 0.6 V moved by −2.19%. The ring must start by itself at every
-   control voltage, so this buffer is not in circuits/ and quadrature stays open.
+A rebuilt buffer doubled the cost of every deck that holds it
+   A cml_to_cmos was rebuilt with its tails from ib_buf through hv NMOS sinks (90 µA a side,
+   switched at the mirror gate), a linear pair of two Nx=1 instances a side into 2.5 kΩ, one
+   follower instance a side at 25 µA, and every CMOS device as four instances, because the
+   kit draws each MOS instance's length on its own. It lost no edge at 1.6 GHz at slow and
+   −40 °C, where the present buffer loses 18 of 20, nor at any crossing, and drew 1.196 mW at
+   typical against 1.047 mW. In the clocks deck each buffer's delay spread 2.8 to 3.4 ps (1σ)
+   against 7.4 ps, and quadrature was 5.988° in the worst of 19 samples at typical with two
+   follower instances (one sample stopped on its time step in the second divider's bias).
+   Split by class over 8 samples each, the MOS devices alone spread each delay by 3.2 to 4.2 ps
+   and the HBTs alone by 2.0 to 3.1 ps, so the buffer's own mismatch, which follows its tail
+   current, still sets the spread against the plan's 1.2 ps.
+
+   Its load first seemed to stop the ring at vctrl = 0, where band 24 of the vco bench decayed
+   from its kick. The bench had started that run without the staged starting point, source
+   stepping failed, and ngspice's transient fallback left the ring's tail filter at a third of
+   its current. From the staged point the ring starts at vctrl = 0 at every corner.
+
+   The buffer is not in circuits/, because every deck that holds the four CK buffers and the
+   div4_clk buffer grew by their instances. In a clean-clone CI run of it (commit 5bcc4cd) the
+   vco bench took 1832, 3290 and 2180 s of CPU at typical, slow and fast against 1081, 2147 and
+   1171 s in the run of bbbea1a, and the loop bench over 41 minutes of wall at slow and fast,
+   which a busier machine would take past its time-out. A buffer that keeps the matched
+   instances only where they set the delay (the pair and the first inverter) is the next cut,
+   and quadrature stays open.
 
 The CMOS divider's first cut was slow
    278 ps from clk to out at typical. Wider clock inverters, output pass gate and output inverter
@@ -1030,7 +1042,7 @@ Blocks that stop working at the crossings of the ranges
    in the circuits, so each case stays on signoff/pending.
 
    The blocks changed since were run again at the four crossings (python3 benches/crossings.py
-   with --benches ring, pfd, cml_to_cmos, commit 840f154 and later). The revised extracted ring
+   with --benches ring and pfd, commit 840f154). The revised extracted ring
    now runs at all four: band 0 at 0.35 V is 0.5925, 0.9197, 0.9255 and 0.5875 GHz and band 31
    at 0.85 V 1.994, 2.742, 2.515 and 2.112 GHz at slow and cold, fast and hot, slow with fast
    passives and fast with slow passives. At fast and hot it finds no operating point of its
