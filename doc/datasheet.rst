@@ -732,6 +732,12 @@ The project's own rows, from the same run:
      - 1.32 ns
      - slow
      - level_up bench, schematic
+   * - pump_hold
+     - at most 50 mV
+     - 47.00 mV
+     - fast
+     - pump_hold deck (PFD, pump at trim 7 and filter, reference stopped, pump_off on the
+       logic's edge), schematic, clean-clone CI run of bbbea1a
 
 Power is taken over the last 20 reference cycles of the loop_whole run, at 1.6 GHz in lock, from
 both supplies of the analog top level. It leaves out the logic, which the OpenROAD flow puts
