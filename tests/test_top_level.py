@@ -4,18 +4,13 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import loop_run  # noqa: E402
+import noise  # noqa: E402
 import loop_whole  # noqa: E402
 
 
 def subckt_ports(text, name):
     """Port names of subcircuit `name`, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
+    for line in noise.joined(text):
         words = line.split()
         if words[:2] == [".subckt", name]:
             return [word for word in words[2:] if "=" not in word]
