@@ -122,7 +122,10 @@ A rebuilt buffer doubled the cost of every deck that holds it
    div4_clk buffer grew by their instances. In a clean-clone CI run of it (commit 5bcc4cd) the
    vco bench took 1832, 3290 and 2180 s of CPU at typical, slow and fast against 1081, 2147 and
    1171 s in the run of bbbea1a, and the loop bench over 41 minutes of wall at slow and fast,
-   which a busier machine would take past its time-out. A buffer that keeps the matched
+   which a busier machine would take past its time-out. In the same run, with one follower
+   instance a side, all 20 samples of the clocks deck ran and quadrature was 4.678° in the
+   worst (sample 15), 2 of 20 over 4°, 0.30° without mismatch, and duty ran at every corner
+   (52.08%, 51.95% and 52.65% at typical, slow and fast). A buffer that keeps the matched
    instances only where they set the delay (the pair and the first inverter) is the next cut,
    and quadrature stays open.
 
