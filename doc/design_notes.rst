@@ -125,7 +125,10 @@ A rebuilt buffer doubled the cost of every deck that holds it
    which a busier machine would take past its time-out. In the same run, with one follower
    instance a side, all 20 samples of the clocks deck ran and quadrature was 4.678° in the
    worst (sample 15), 2 of 20 over 4°, 0.30° without mismatch, and duty ran at every corner
-   (52.08%, 51.95% and 52.65% at typical, slow and fast). A buffer that keeps the matched
+   (52.08%, 51.95% and 52.65% at typical, slow and fast). loop_whole gave 22.869 mW. That run
+   took 76.1 minutes of wall and 550.6 of CPU and failed, because the noise method check
+   stopped at typical with a ring cycle missing or doubled in its transient, which has not been
+   looked into. A buffer that keeps the matched
    instances only where they set the delay (the pair and the first inverter) is the next cut,
    and quadrature stays open.
 
