@@ -27,8 +27,8 @@ xoutdn qdn dn dnb vdd vss pfd_split
 
 .subckt pfd_nor2_enable a b y vdd vss
 xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u  $ series pair into the reset gate's 5 um of gate
-xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u
-xna y a vss vss sg13_lv_nmos w=1u l=0.13u
+xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u  $ same as xpa, the stack sets the rising edge
+xna y a vss vss sg13_lv_nmos w=1u l=0.13u  $ half the pmos, each pulls down alone
 xnb y b vss vss sg13_lv_nmos w=1u l=0.13u  $ enable falls 35 ps after hold, typical
 .ends pfd_nor2_enable
 
@@ -99,7 +99,7 @@ xnb mid b vss vss sg13_lv_nmos w=2u l=0.13u
 
 .subckt pfd_nor2 a b y vdd vss
 xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u  $ series pair, sets the rise of q
-xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u
+xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u  $ same as xpa, the stack sets the rising edge
 xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnb y b vss vss sg13_lv_nmos w=2u l=0.13u  $ reset input, fast clear
 .ends pfd_nor2
