@@ -50,10 +50,11 @@ def source(period, density=DENSITY, hold=HOLD):
     return lines, sigma, step
 
 
-def run_deck(context, period, cycles, with_source):
-    """The ring with its loads as the noise estimate has them, running `cycles` cycles after
-    settling, with or without the source. Returns the rising crossings of i_p - i_n, the
-    unit source's waveform and the run's statistics."""
+def run_deck(context, period, cycles, with_source, initial):
+    """The ring with its loads as the noise estimate has them, started from the `initial`
+    lines of the ring's own point and running `cycles` cycles after settling, with or without
+    the source. Returns the rising crossings of i_p - i_n, the unit source's waveform and the
+    run's statistics."""
     name = "noise_on" if with_source else "noise_off"
     lines = source(period)[0] if with_source else "vunit unit 0 dc 0"
     step = period / STEPS_PER_CYCLE
@@ -61,6 +62,7 @@ def run_deck(context, period, cycles, with_source):
     stop = start + (cycles + 2) * period
     body = f"""{lines}
 ikick 0 i_n pulse(0 300u 10p 20p 20p 100p)
+{chr(10).join(initial)}
 .options method=trap seed={SEED}
 .control
 save v(i_p) v(i_n) v(unit)
@@ -70,7 +72,7 @@ rusage all
 .endc"""
     deck = noise.ring_deck(context, BAND, body, noise.ring_instance(context["netlist"]),
                            title=f"ring {name}")
-    log = spice.run(deck, context["folder"], name)
+    log = vco.settled(spice.run(deck, context["folder"], name), BAND)
     time, (difference, unit) = spice.read_wrdata(context["folder"] / f"{name}.txt", 2)
     return noise.rising(time, difference), (time, unit), spice.stats(log)
 
@@ -140,15 +142,18 @@ def realized(coefficients, crossings, unit, sigma, step, points=8):
 
 def main():
     context = spice.context()
-    time, waves, schedule, _, _ = noise.isf_run(context, BAND, vco.guess(BAND))
+    # both runs start from the ring's own point: from ngspice's transient fallback the ring's
+    # bias filter is not settled, its tails are starved and it decays from the kick
+    initial = noise.start_lines(context, BAND)
+    time, waves, schedule, _, _ = noise.isf_run(context, BAND, vco.guess(BAND), initial=initial)
     found = noise.isf(time, waves, schedule)
     coefficients = found["coefficients"][NODE]
     crossings = noise.rising(time, waves["i_p"] - waves["i_n"])
     period = float(np.mean(np.diff(crossings[crossings < schedule[0][0]][-8:])))
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        on = pool.submit(run_deck, context, period, CYCLES, True)
-        off = pool.submit(run_deck, context, period, FLOOR_CYCLES, False)
+        on = pool.submit(run_deck, context, period, CYCLES, True, initial)
+        off = pool.submit(run_deck, context, period, FLOOR_CYCLES, False, initial)
         (on_crossings, unit, on_stats), (off_crossings, _, _) = on.result(), off.result()
 
     theta, period_on = phases(on_crossings)

@@ -4,7 +4,8 @@
 * with timestep too small, and self-heating here is under 1 K
 
 * The kit draws the area of each npn13G2 instance and the length of each MOS instance on
-* its own, whatever its Nx or ng, so matched devices are separate instances in parallel.
+* its own, whatever its Nx or ng, so the pair and the first inverter are separate instances
+* in parallel.
 
 * enable, translated to vdd levels
 xpen en_lb en vdd vdd sg13_hv_pmos w=0.6u l=0.45u  $ hv gate takes the vddh-level en from a vdd source
@@ -30,14 +31,8 @@ xqp1 ln fp tp vss npn13G2 Nx=1 selft=0
 xqn0 lp fn tn vss npn13G2 Nx=1 selft=0
 xqn1 lp fn tn vss npn13G2 Nx=1 selft=0
 xre tp tn vss rppd w=1u l=5.8u  $ 1.5 kohm
-xntp0 tp bias vss vss sg13_hv_nmos w=5.4u l=1u  $ four units of 22.5 uA a side, wide for a low saturation voltage at slow and -40 C
-xntp1 tp bias vss vss sg13_hv_nmos w=5.4u l=1u
-xntp2 tp bias vss vss sg13_hv_nmos w=5.4u l=1u
-xntp3 tp bias vss vss sg13_hv_nmos w=5.4u l=1u
-xntn0 tn bias vss vss sg13_hv_nmos w=5.4u l=1u
-xntn1 tn bias vss vss sg13_hv_nmos w=5.4u l=1u
-xntn2 tn bias vss vss sg13_hv_nmos w=5.4u l=1u
-xntn3 tn bias vss vss sg13_hv_nmos w=5.4u l=1u
+xntp tp bias vss vss sg13_hv_nmos w=21.6u l=1u ng=4  $ 90 uA a side, wide for a low saturation voltage at slow and -40 C; one instance, as the kit's threshold spread follows its whole area and its 2 nm length spread is 0.2% of 1 um
+xntn tn bias vss vss sg13_hv_nmos w=21.6u l=1u ng=4
 xrlp vddh lp vss rppd w=1u l=9.6u  $ 2.5 kohm, 0.4 V at lp
 xrln vddh ln vss rppd w=1u l=9.6u  $ unused side, loaded alike
 
@@ -54,31 +49,13 @@ xp0_1 bp ap vdd vdd sg13_lv_pmos w=1.125u l=0.2u
 xp0_2 bp ap vdd vdd sg13_lv_pmos w=1.125u l=0.2u
 xp0_3 bp ap vdd vdd sg13_lv_pmos w=1.125u l=0.2u
 
-* restoring stages, four instances a device
-xn1_0 cp bp vss vss sg13_lv_nmos w=0.25u l=0.13u  $ small, so the first stage's output moves fast
-xn1_1 cp bp vss vss sg13_lv_nmos w=0.25u l=0.13u
-xn1_2 cp bp vss vss sg13_lv_nmos w=0.25u l=0.13u
-xn1_3 cp bp vss vss sg13_lv_nmos w=0.25u l=0.13u
-xp1_0 cp bp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xp1_1 cp bp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xp1_2 cp bp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xp1_3 cp bp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xn2_0 dp cp vss vss sg13_lv_nmos w=0.5u l=0.13u  $ fanout near 3 into the driver
-xn2_1 dp cp vss vss sg13_lv_nmos w=0.5u l=0.13u
-xn2_2 dp cp vss vss sg13_lv_nmos w=0.5u l=0.13u
-xn2_3 dp cp vss vss sg13_lv_nmos w=0.5u l=0.13u
-xp2_0 dp cp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp2_1 dp cp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp2_2 dp cp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp2_3 dp cp vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-* output driver
-xn3_0 out dp vss vss sg13_lv_nmos w=1.5u l=0.13u  $ 6 um in all, as the previous driver
-xn3_1 out dp vss vss sg13_lv_nmos w=1.5u l=0.13u
-xn3_2 out dp vss vss sg13_lv_nmos w=1.5u l=0.13u
-xn3_3 out dp vss vss sg13_lv_nmos w=1.5u l=0.13u
-xp3_0 out dp vdd vdd sg13_lv_pmos w=3u l=0.13u  $ 2x n for equal edges
-xp3_1 out dp vdd vdd sg13_lv_pmos w=3u l=0.13u
-xp3_2 out dp vdd vdd sg13_lv_pmos w=3u l=0.13u
-xp3_3 out dp vdd vdd sg13_lv_pmos w=3u l=0.13u
+* restoring stages and driver, one instance a device: four instances a device here gave each
+* buffer's delay a spread of 3.4 to 4.2 ps over 20 mismatch samples of the clocks deck,
+* against 3.2 to 4.9 ps with one, within the estimate's own spread, for 30% more CPU
+xn1 cp bp vss vss sg13_lv_nmos w=1u l=0.13u  $ small, so the first stage's output moves fast
+xp1 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u  $ 2x n for equal edges
+xn2 dp cp vss vss sg13_lv_nmos w=2u l=0.13u ng=2  $ fanout near 3 into the driver
+xp2 dp cp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xn3 out dp vss vss sg13_lv_nmos w=6u l=0.13u ng=4  $ 6 um, as the previous driver
+xp3 out dp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=8  $ 2x n for equal edges
 .ends

@@ -105,3 +105,36 @@ def test_own_source_needs_a_record_over_the_crossings():
     short = unit_record(np.ones(16 * 5), step)
     with pytest.raises(noise_check.CheckError):
         noise_check.realized([1e13, 0, 0], crossings, short, 1e-5, step)
+
+
+def fake_ring(monkeypatch, log):
+    """noise_check's ring deck with ngspice replaced: the deck text is kept and `log` is
+    returned; the waveform read back is a clean 1.6 GHz sine."""
+    decks = []
+    monkeypatch.setattr(noise_check.noise, "ring_deck", lambda *args, **kwargs: args[2])
+    monkeypatch.setattr(noise_check.noise, "ring_instance", lambda netlist: "")
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return log
+
+    time = np.arange(0, 20 * PERIOD, PERIOD / 50)
+    monkeypatch.setattr(noise_check.spice, "run", run)
+    monkeypatch.setattr(noise_check.spice, "read_wrdata",
+                        lambda path, count: (time, (np.sin(2 * np.pi * time / PERIOD), 0 * time)))
+    return decks
+
+
+def test_ring_run_starts_from_the_given_point(monkeypatch):
+    decks = fake_ring(monkeypatch, "Note: Starting dynamic gmin stepping\n")
+    context = {"netlist": "", "folder": pathlib.Path(".")}
+    crossings, _, _ = noise_check.run_deck(context, PERIOD, 10, False, [".nodeset v(xbias.ng)=0.962"])
+    assert ".nodeset v(xbias.ng)=0.962" in decks[0]
+    assert np.allclose(np.diff(crossings), PERIOD)
+
+
+def test_ring_run_from_the_transient_fallback_fails(monkeypatch):
+    fake_ring(monkeypatch, "Warning: source stepping failed\nNote: Transient op started\n")
+    context = {"netlist": "", "folder": pathlib.Path(".")}
+    with pytest.raises(noise_check.spice.SpiceError, match="transient fallback"):
+        noise_check.run_deck(context, PERIOD, 10, True, [])
