@@ -53,7 +53,7 @@ xp0_3 bp ap vdd vdd sg13_lv_pmos w=1.125u l=0.2u
 * buffer's delay a spread of 3.4 to 4.2 ps over 20 mismatch samples of the clocks deck,
 * against 3.2 to 4.9 ps with one, within the estimate's own spread, for 30% more CPU
 xn1 cp bp vss vss sg13_lv_nmos w=1u l=0.13u  $ small, so the first stage's output moves fast
-xp1 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u  $ 2x n for equal edges
+xp1 cp bp vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ 1.5x n, as the first inverter, so its trip point meets that stage's own level: duty 50.2 to 51.5% against 52.7 to 53.7% with 2x
 xn2 dp cp vss vss sg13_lv_nmos w=2u l=0.13u ng=2  $ fanout near 3 into the driver
 xp2 dp cp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xn3 out dp vss vss sg13_lv_nmos w=6u l=0.13u ng=4  $ 6 um, as the previous driver
