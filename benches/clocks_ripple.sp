@@ -68,40 +68,164 @@ xw_vref vref 0 cparasitic c=20f
 * a 100 ps kick starts the ring at once
 ikick i_n 0 pulse(0 300u 10p 20p 20p 100p)
 
-* starting guess for the operating point: the typical one rounded, with nodes near
-* vddh written relative to it. Without it, source stepping fails at 125 C.
-.nodeset v(ck0)=1.17 v(ck180)=1.17 v(ck270)=1.17 v(ck90)=1.17 v(d2_n)={vddh-0.169} v(d2_p)={vddh-0.169}
-.nodeset v(d4_n)={vddh-0.169} v(d4_p)={vddh-0.169} v(div4_clk)=1.17 v(dummy_n)={vddh-0.169} v(dummy_p)={vddh-0.169}
-.nodeset v(i_n)={vddh-0.233} v(i_p)={vddh-0.233} v(ib_buf0)=0.971 v(ib_buf1)=0.971 v(ib_buf2)=0.971 v(ib_buf3)=0.971
-.nodeset v(ib_buf4)=0.971 v(ib_cp)=0.655 v(ib_div1)=0.967 v(ib_div2)=0.967 v(ib_div3)=0.967 v(ib_vco)=0.922
-.nodeset v(q_n)={vddh-0.233} v(q_p)={vddh-0.233} v(tune_n)=1.19 v(tune_p)=1.22 v(vref)=0.603
-.nodeset v(xbias.ctl)=0.918 v(xbias.ctlv)=0.876 v(xbias.dbg)=0.924 v(xbias.dra)=0.743 v(xbias.drb)=0.687 v(xbias.dvi)=0.925
-.nodeset v(xbias.enb)=2.81e-10 v(xbias.gfn)=0.979 v(xbias.gfp)=0.18 v(xbias.na)=0.709 v(xbias.nb)=0.709 v(xbias.nbg)=1.03
-.nodeset v(xbias.ncp)=0.915 v(xbias.ne)=0.654 v(xbias.ng)=0.923 v(xbias.ngs)=0.139 v(xbias.nq3)=0.723 v(xbias.nr1)=0.525
-.nodeset v(xbias.nr2)=0.45 v(xbias.nr3)=0.375 v(xbias.nr4)=0.3 v(xbias.nr5)=0.225 v(xbias.nr6)=0.15 v(xbias.nr7)=0.075
-.nodeset v(xbias.nsv)=0.102 v(xbias.nt1)=0.6 v(xbias.nt2)=0.608 v(xbias.nx)=0.6 v(xbias.pcp)=0.711 v(xbias.pg)={vddh-1.07}
-.nodeset v(xbias.pgm)={vddh-1.07} v(xbias.pgv)={vddh-1.07} v(xbias.prd)=0.971 v(xbias.sbg)={vddh-1.1} v(xbias.sbg_up)=0.00526 v(xbias.sgm_up)=0.00757
-.nodeset v(xbias.srp)={vddh-1.16} v(xbias.svi)={vddh-1.21} v(xbias.vmid)=0.597 v(xbias.vrep)=0.603 v(xbias.xrk)=0.0748 v(xbias.xrl)=0.0784
-.nodeset v(xdiv1.bias)=0.964 v(xdiv1.ck_n)={vddh-1.02} v(xdiv1.ck_p)={vddh-1.02} v(xdiv1.cm)=0.674 v(xdiv1.cs)=0.674 v(xdiv1.ed)=0.196
-.nodeset v(xdiv1.em)=0.194 v(xdiv1.en_b)=3.8e-10 v(xdiv1.es)=0.194 v(xdiv1.esn)=0.194 v(xdiv1.esp)=0.194 v(xdiv1.hm)={vddh-0.951}
-.nodeset v(xdiv1.hs)={vddh-0.951} v(xdiv1.m_n)={vddh-0.169} v(xdiv1.m_p)={vddh-0.169} v(xdiv1.sn)={vddh-1.22} v(xdiv1.sp)={vddh-1.22} v(xdiv1.tm)={vddh-0.951}
-.nodeset v(xdiv1.ts)={vddh-0.951}
-.nodeset v(xdiv2.bias)=0.964 v(xdiv2.ck_n)={vddh-0.96} v(xdiv2.ck_p)={vddh-0.96} v(xdiv2.cm)=0.738 v(xdiv2.cs)=0.738 v(xdiv2.ed)=0.196
-.nodeset v(xdiv2.em)=0.194 v(xdiv2.en_b)=3.8e-10 v(xdiv2.es)=0.194 v(xdiv2.esn)=0.194 v(xdiv2.esp)=0.194 v(xdiv2.hm)={vddh-0.951}
-.nodeset v(xdiv2.hs)={vddh-0.951} v(xdiv2.m_n)={vddh-0.169} v(xdiv2.m_p)={vddh-0.169} v(xdiv2.sn)={vddh-1.15} v(xdiv2.sp)={vddh-1.15} v(xdiv2.tm)={vddh-0.951}
-.nodeset v(xdiv2.ts)={vddh-0.951}
-.nodeset v(xdummy.bias)=0.964 v(xdummy.ck_n)={vddh-1.02} v(xdummy.ck_p)={vddh-1.02} v(xdummy.cm)=0.674 v(xdummy.cs)=0.674 v(xdummy.ed)=0.196
-.nodeset v(xdummy.em)=0.194 v(xdummy.en_b)=3.8e-10 v(xdummy.es)=0.194 v(xdummy.esn)=0.194 v(xdummy.esp)=0.194 v(xdummy.hm)={vddh-0.951}
-.nodeset v(xdummy.hs)={vddh-0.951} v(xdummy.m_n)={vddh-0.169} v(xdummy.m_p)={vddh-0.169} v(xdummy.sn)={vddh-1.22} v(xdummy.sp)={vddh-1.22} v(xdummy.tm)={vddh-0.951}
-.nodeset v(xdummy.ts)={vddh-0.951}
-.nodeset v(xring.in_b0)=0 v(xring.in_b1)=0 v(xring.in_b2)=0
-.nodeset v(xring.in_b3)=0 v(xring.in_b4)=0 v(xring.ip_b0)=0 v(xring.ip_b1)=0 v(xring.ip_b2)=0 v(xring.ip_b3)=0
-.nodeset v(xring.ip_b4)=0 v(xring.latch_i)={vddh-1.05} v(xring.latch_q)={vddh-1.05} v(xring.qn_b0)=0 v(xring.qn_b1)=0 v(xring.qn_b2)=0
-.nodeset v(xring.qn_b3)=0 v(xring.qn_b4)=0 v(xring.qp_b0)=0 v(xring.qp_b1)=0 v(xring.qp_b2)=0 v(xring.qp_b3)=0
-.nodeset v(xring.qp_b4)=0 v(xring.sel0)=3.1e-10 v(xring.sel1)={vddh-3e-10} v(xring.sel2)={vddh-3e-10} v(xring.sel3)=3.1e-10 v(xring.sel4)=3.1e-10
-.nodeset v(xring.tail_i)={vddh-1.05} v(xring.tail_q)={vddh-1.05}
-.nodeset v(xvtoi.drain_a)=0.798 v(xvtoi.drain_b)=0.794 v(xvtoi.enb)=3.1e-10 v(xvtoi.pbias)=1.25 v(xvtoi.source_a)={vddh-1.09} v(xvtoi.source_b)={vddh-1.08}
-.nodeset v(xvtoi.vref)=0.612
+* starting point of each corner, the operating point solved there (fast stepped down
+* from 27 C), with nodes near vddh written against it. Source stepping alone fails on
+* this deck at slow and fast, so each corner starts from its own point, told apart by
+* its vddh.
+.if (vddh < 2.45)
+.nodeset v(band0)={vddh} v(band0_source)={vddh} v(band1)=0 v(band1_source)=0 v(band2)=0 v(band2_source)=0
+.nodeset v(band3)={vddh} v(band3_source)={vddh} v(band4)={vddh} v(band4_source)={vddh} v(bias_en)={vddh} v(bias_en_source)={vddh}
+.nodeset v(ck0)=1.14 v(ck180)=1.14 v(ck270)=1.14 v(ck90)=1.14 v(control_source)=0.6 v(d2_n)={vddh-0.19}
+.nodeset v(d2_p)={vddh-0.19} v(d4_n)={vddh-0.19} v(d4_p)={vddh-0.19} v(div4_clk)=1.14 v(dummy_n)={vddh-0.19} v(dummy_p)={vddh-0.19}
+.nodeset v(en)={vddh} v(en_source)={vddh} v(i_n)={vddh-0.355} v(i_p)={vddh-0.355} v(ib_buf0)=0.944 v(ib_buf1)=0.944
+.nodeset v(ib_buf2)=0.944 v(ib_buf3)=0.944 v(ib_buf4)=0.944 v(ib_cp)=0.74 v(ib_div1)=0.912 v(ib_div2)=0.912
+.nodeset v(ib_div3)=0.912 v(ib_tail)={vddh-0.347} v(ib_vco)=0.921 v(q_n)={vddh-0.355} v(q_p)={vddh-0.355} v(tune_n)={vddh-1.03}
+.nodeset v(tune_p)={vddh-1.02} v(vctrl)=0.6 v(vref)=0.61 v(xbias.ctl)=0.977 v(xbias.ctlv)=0.847 v(xbias.dbg)=0.984
+.nodeset v(xbias.dra)=0.732 v(xbias.drb)=0.658 v(xbias.dvi)=0.984 v(xbias.enb)=1.04e-07 v(xbias.gfn)=0.972 v(xbias.gfp)=0.213
+.nodeset v(xbias.na)=0.598 v(xbias.nb)=0.598 v(xbias.nbg)=1.04 v(xbias.ncp)=0.909 v(xbias.ne)=0.524 v(xbias.ng)=0.962
+.nodeset v(xbias.ngs)=0.173 v(xbias.nq3)=0.618 v(xbias.nr1)=0.533 v(xbias.nr2)=0.457 v(xbias.nr3)=0.381 v(xbias.nr4)=0.304
+.nodeset v(xbias.nr5)=0.228 v(xbias.nr6)=0.152 v(xbias.nr7)=0.0761 v(xbias.nsv)=0.104 v(xbias.nt1)=0.608 v(xbias.nt2)=0.617
+.nodeset v(xbias.nx)=0.609 v(xbias.pcp)=0.656 v(xbias.pg)=1.23 v(xbias.pgm)={vddh-1.11} v(xbias.pgv)={vddh-1.06} v(xbias.prd)=0.674
+.nodeset v(xbias.sbg)=1.24 v(xbias.sbg_up)=0.0045 v(xbias.sgm_up)=0.00558 v(xbias.srp)={vddh-1.07} v(xbias.svi)=1.25 v(xbias.vmid)=0.605
+.nodeset v(xbias.vrep)=0.61 v(xbias.xrk)=0.0925 v(xbias.xrl)=0.0964 v(xck0.ap)=0.531 v(xck0.bias)=0.944 v(xck0.bp)=0.531
+.nodeset v(xck0.cp)=1.09 v(xck0.dp)=2.36e-06 v(xck0.en_lb)=1.56e-08 v(xck0.fn)={vddh-0.984} v(xck0.fp)={vddh-0.984} v(xck0.ln)={vddh-0.284}
+.nodeset v(xck0.lp)={vddh-0.284} v(xck0.tn)=0.716 v(xck0.tp)=0.716 v(xck180.ap)=0.531 v(xck180.bias)=0.944 v(xck180.bp)=0.531
+.nodeset v(xck180.cp)=1.09 v(xck180.dp)=2.36e-06 v(xck180.en_lb)=1.56e-08 v(xck180.fn)={vddh-0.984} v(xck180.fp)={vddh-0.984} v(xck180.ln)={vddh-0.284}
+.nodeset v(xck180.lp)={vddh-0.284} v(xck180.tn)=0.716 v(xck180.tp)=0.716 v(xck270.ap)=0.531 v(xck270.bias)=0.944 v(xck270.bp)=0.531
+.nodeset v(xck270.cp)=1.09 v(xck270.dp)=2.36e-06 v(xck270.en_lb)=1.56e-08 v(xck270.fn)={vddh-0.984} v(xck270.fp)={vddh-0.984} v(xck270.ln)={vddh-0.284}
+.nodeset v(xck270.lp)={vddh-0.284} v(xck270.tn)=0.716 v(xck270.tp)=0.716 v(xck90.ap)=0.531 v(xck90.bias)=0.944 v(xck90.bp)=0.531
+.nodeset v(xck90.cp)=1.09 v(xck90.dp)=2.36e-06 v(xck90.en_lb)=1.56e-08 v(xck90.fn)={vddh-0.984} v(xck90.fp)={vddh-0.984} v(xck90.ln)={vddh-0.284}
+.nodeset v(xck90.lp)={vddh-0.284} v(xck90.tn)=0.716 v(xck90.tp)=0.716 v(xdiv1.bias)=0.893 v(xdiv1.ck_n)={vddh-1.06} v(xdiv1.ck_p)={vddh-1.06}
+.nodeset v(xdiv1.cm)=0.601 v(xdiv1.cs)=0.601 v(xdiv1.ed)=0.235 v(xdiv1.em)=0.219 v(xdiv1.en_b)=1.04e-07 v(xdiv1.es)=0.219
+.nodeset v(xdiv1.esn)=0.219 v(xdiv1.esp)=0.219 v(xdiv1.hm)={vddh-0.879} v(xdiv1.hs)={vddh-0.879} v(xdiv1.m_n)={vddh-0.19} v(xdiv1.m_p)={vddh-0.19}
+.nodeset v(xdiv1.sn)=1.1 v(xdiv1.sp)=1.1 v(xdiv1.tm)={vddh-0.879} v(xdiv1.ts)={vddh-0.879} v(xdiv2.bias)=0.893 v(xdiv2.ck_n)={vddh-0.891}
+.nodeset v(xdiv2.ck_p)={vddh-0.891} v(xdiv2.cm)=0.766 v(xdiv2.cs)=0.766 v(xdiv2.ed)=0.235 v(xdiv2.em)=0.219 v(xdiv2.en_b)=1.04e-07
+.nodeset v(xdiv2.es)=0.219 v(xdiv2.esn)=0.219 v(xdiv2.esp)=0.219 v(xdiv2.hm)={vddh-0.879} v(xdiv2.hs)={vddh-0.879} v(xdiv2.m_n)={vddh-0.19}
+.nodeset v(xdiv2.m_p)={vddh-0.19} v(xdiv2.sn)={vddh-1.11} v(xdiv2.sp)={vddh-1.11} v(xdiv2.tm)={vddh-0.879} v(xdiv2.ts)={vddh-0.879} v(xdiv4buf.ap)=0.531
+.nodeset v(xdiv4buf.bias)=0.944 v(xdiv4buf.bp)=0.531 v(xdiv4buf.cp)=1.09 v(xdiv4buf.dp)=2.36e-06 v(xdiv4buf.en_lb)=1.56e-08 v(xdiv4buf.fn)={vddh-0.819}
+.nodeset v(xdiv4buf.fp)={vddh-0.819} v(xdiv4buf.ln)={vddh-0.287} v(xdiv4buf.lp)={vddh-0.287} v(xdiv4buf.tn)=0.88 v(xdiv4buf.tp)=0.88 v(xdummy.bias)=0.893
+.nodeset v(xdummy.ck_n)={vddh-1.06} v(xdummy.ck_p)={vddh-1.06} v(xdummy.cm)=0.601 v(xdummy.cs)=0.601 v(xdummy.ed)=0.235 v(xdummy.em)=0.219
+.nodeset v(xdummy.en_b)=1.04e-07 v(xdummy.es)=0.219 v(xdummy.esn)=0.219 v(xdummy.esp)=0.219 v(xdummy.hm)={vddh-0.879} v(xdummy.hs)={vddh-0.879}
+.nodeset v(xdummy.m_n)={vddh-0.19} v(xdummy.m_p)={vddh-0.19} v(xdummy.sn)=1.1 v(xdummy.sp)=1.1 v(xdummy.tm)={vddh-0.879} v(xdummy.ts)={vddh-0.879}
+.nodeset v(xring.copy_b)=0.0387 v(xring.copy_d)=1.12 v(xring.copy_o)={vddh-0.135} v(xring.copy_p)={vddh-0.135} v(xring.copy_s)=0.608 v(xring.emitter_q3)={vddh-1.06}
+.nodeset v(xring.emitter_q4)={vddh-1.06} v(xring.emitter_q7)={vddh-1.06} v(xring.emitter_q8)={vddh-1.06} v(xring.fixed_gate)={vddh-0.347} v(xring.in_b0)=0 v(xring.in_b1)=0
+.nodeset v(xring.in_b2)=0 v(xring.in_b3)=0 v(xring.in_b4)=0 v(xring.ip_b0)=0 v(xring.ip_b1)=0 v(xring.ip_b2)=0
+.nodeset v(xring.ip_b3)=0 v(xring.ip_b4)=0 v(xring.latch_i)={vddh-1.1} v(xring.latch_q)={vddh-1.1} v(xring.level)={vddh-0.369} v(xring.li_b)=0.0381
+.nodeset v(xring.li_s)=0.62 v(xring.lq_b)=0.0381 v(xring.lq_s)=0.62 v(xring.net_0_5_28_02)=0 v(xring.net_0_5_n38_1)=0 v(xring.net_30_61_19_75)=0
+.nodeset v(xring.net_30_61_n27_25)=0 v(xring.net_50_23_19_75)=0 v(xring.net_50_23_n20_25)=0 v(xring.net_n47_81_20_45)=0 v(xring.net_n47_81_n27_35)=0 v(xring.net_n49_01_34_45)=0
+.nodeset v(xring.net_n49_01_n33_85)=0 v(xring.net_n50_96_20_45)=0 v(xring.net_n50_96_n23_35)=0 v(xring.net_n54_11_20_45)=0 v(xring.net_n54_11_n23_35)=0 v(xring.net_n60_43_20_45)=0
+.nodeset v(xring.net_n60_43_n19_85)=0 v(xring.net_n69_83_34_45)=0 v(xring.net_n69_83_n33_85)=0 v(xring.net_n82_62_n101_15)=0 v(xring.net_n84_42_n101_15)=0 v(xring.net_n84_42_n101_58)={vddh-0.347}
+.nodeset v(xring.net_n86_22_n101_15)=0 v(xring.net_n86_22_n78_15)={vddh-0.347} v(xring.net_n88_02_n101_15)=0 v(xring.net_n88_02_n101_58)={vddh-0.347} v(xring.net_n89_82_n101_15)=0 v(xring.net_n89_82_n78_15)={vddh-0.347}
+.nodeset v(xring.net_n8_5_28_02)=0 v(xring.net_n8_5_n38_1)=0 v(xring.net_n91_62_n101_15)=0 v(xring.net_n91_62_n101_58)={vddh-0.347} v(xring.net_n93_42_n101_15)=0 v(xring.net_n93_42_n78_15)={vddh-0.347}
+.nodeset v(xring.net_n95_22_n101_15)=0 v(xring.net_n95_22_n101_58)={vddh-0.347} v(xring.qn_b0)=0 v(xring.qn_b1)=0 v(xring.qn_b2)=0 v(xring.qn_b3)=0
+.nodeset v(xring.qn_b4)=0 v(xring.qp_b0)=0 v(xring.qp_b1)=0 v(xring.qp_b2)=0 v(xring.qp_b3)=0 v(xring.qp_b4)=0
+.nodeset v(xring.ref_b)=0.0399 v(xring.ref_s)=0.628 v(xring.sel0)=9.94e-08 v(xring.sel1)={vddh} v(xring.sel2)={vddh} v(xring.sel3)=9.94e-08
+.nodeset v(xring.sel4)=9.94e-08 v(xring.steer_g)=0.895 v(xring.steer_i)=0.721 v(xring.steer_q)=0.721 v(xring.tail_i)={vddh-1.06} v(xring.tail_q)={vddh-1.06}
+.nodeset v(xring.ti_b)=0.0385 v(xring.ti_s)=0.621 v(xring.tq_b)=0.0385 v(xring.tq_s)=0.621 v(xvtoi.drain_a)=0.876 v(xvtoi.drain_b)=0.863
+.nodeset v(xvtoi.enb)=9.95e-08 v(xvtoi.pbias)=1.1 v(xvtoi.source_a)={vddh-0.962} v(xvtoi.source_b)={vddh-0.955} v(xvtoi.vref)=0.618 v(xvtoi.vref_raw)=0.618
+.elseif (vddh > 2.55)
+.nodeset v(band0)={vddh} v(band0_source)={vddh} v(band1)=0 v(band1_source)=0 v(band2)=0 v(band2_source)=0
+.nodeset v(band3)={vddh} v(band3_source)={vddh} v(band4)={vddh} v(band4_source)={vddh} v(bias_en)={vddh} v(bias_en_source)={vddh}
+.nodeset v(ck0)={vddh-1.36} v(ck180)={vddh-1.36} v(ck270)={vddh-1.36} v(ck90)={vddh-1.36} v(control_source)=0.6 v(d2_n)={vddh-0.158}
+.nodeset v(d2_p)={vddh-0.158} v(d4_n)={vddh-0.158} v(d4_p)={vddh-0.158} v(div4_clk)={vddh-1.36} v(dummy_n)={vddh-0.158} v(dummy_p)={vddh-0.158}
+.nodeset v(en)={vddh} v(en_source)={vddh} v(i_n)={vddh-0.214} v(i_p)={vddh-0.214} v(ib_buf0)=0.873 v(ib_buf1)=0.873
+.nodeset v(ib_buf2)=0.873 v(ib_buf3)=0.873 v(ib_buf4)=0.873 v(ib_cp)=0.591 v(ib_div1)=1.01 v(ib_div2)=1.01
+.nodeset v(ib_div3)=1.01 v(ib_tail)={vddh-1.16} v(ib_vco)=0.903 v(q_n)={vddh-0.214} v(q_p)={vddh-0.214} v(tune_n)={vddh-1.04}
+.nodeset v(tune_p)={vddh-1.04} v(vctrl)=0.6 v(vref)=0.594 v(xbias.ctl)=0.865 v(xbias.ctlv)=0.87 v(xbias.dbg)=0.871
+.nodeset v(xbias.dra)=0.733 v(xbias.drb)=0.686 v(xbias.dvi)=0.871 v(xbias.enb)=4.63e-10 v(xbias.gfn)=0.966 v(xbias.gfp)=0.177
+.nodeset v(xbias.na)=0.783 v(xbias.nb)=0.783 v(xbias.nbg)=1.01 v(xbias.ncp)=0.899 v(xbias.ne)=0.74 v(xbias.ng)=0.891
+.nodeset v(xbias.ngs)=0.125 v(xbias.nq3)=0.792 v(xbias.nr1)=0.517 v(xbias.nr2)=0.443 v(xbias.nr3)=0.369 v(xbias.nr4)=0.295
+.nodeset v(xbias.nr5)=0.222 v(xbias.nr6)=0.148 v(xbias.nr7)=0.0738 v(xbias.nsv)=0.101 v(xbias.nt1)=0.591 v(xbias.nt2)=0.599
+.nodeset v(xbias.nx)=0.591 v(xbias.pcp)=0.796 v(xbias.pg)={vddh-1} v(xbias.pgm)={vddh-1.03} v(xbias.pgv)={vddh-1.04} v(xbias.prd)=1.2
+.nodeset v(xbias.sbg)={vddh-1.14} v(xbias.sbg_up)=0.0059 v(xbias.sgm_up)=0.00956 v(xbias.srp)={vddh-1.28} v(xbias.svi)={vddh-1.34} v(xbias.vmid)=0.589
+.nodeset v(xbias.vrep)=0.594 v(xbias.xrk)=0.0671 v(xbias.xrl)=0.0705 v(xck0.ap)=0.579 v(xck0.bias)=0.873 v(xck0.bp)=0.579
+.nodeset v(xck0.cp)=1.19 v(xck0.dp)=3.98e-07 v(xck0.en_lb)=3.86e-10 v(xck0.fn)={vddh-1.02} v(xck0.fp)={vddh-1.02} v(xck0.ln)={vddh-0.217}
+.nodeset v(xck0.lp)={vddh-0.217} v(xck0.tn)=0.773 v(xck0.tp)=0.773 v(xck180.ap)=0.579 v(xck180.bias)=0.873 v(xck180.bp)=0.579
+.nodeset v(xck180.cp)=1.19 v(xck180.dp)=3.98e-07 v(xck180.en_lb)=3.86e-10 v(xck180.fn)={vddh-1.02} v(xck180.fp)={vddh-1.02} v(xck180.ln)={vddh-0.217}
+.nodeset v(xck180.lp)={vddh-0.217} v(xck180.tn)=0.773 v(xck180.tp)=0.773 v(xck270.ap)=0.579 v(xck270.bias)=0.873 v(xck270.bp)=0.579
+.nodeset v(xck270.cp)=1.19 v(xck270.dp)=3.98e-07 v(xck270.en_lb)=3.86e-10 v(xck270.fn)={vddh-1.02} v(xck270.fp)={vddh-1.02} v(xck270.ln)={vddh-0.217}
+.nodeset v(xck270.lp)={vddh-0.217} v(xck270.tn)=0.773 v(xck270.tp)=0.773 v(xck90.ap)=0.579 v(xck90.bias)=0.873 v(xck90.bp)=0.579
+.nodeset v(xck90.cp)=1.19 v(xck90.dp)=3.98e-07 v(xck90.en_lb)=3.86e-10 v(xck90.fn)={vddh-1.02} v(xck90.fp)={vddh-1.02} v(xck90.ln)={vddh-0.217}
+.nodeset v(xck90.lp)={vddh-0.217} v(xck90.tn)=0.773 v(xck90.tp)=0.773 v(xdiv1.bias)=1.01 v(xdiv1.ck_n)={vddh-1.06} v(xdiv1.ck_p)={vddh-1.06}
+.nodeset v(xdiv1.cm)=0.704 v(xdiv1.cs)=0.704 v(xdiv1.ed)=0.179 v(xdiv1.em)=0.179 v(xdiv1.en_b)=4.1e-10 v(xdiv1.es)=0.179
+.nodeset v(xdiv1.esn)=0.179 v(xdiv1.esp)=0.179 v(xdiv1.hm)={vddh-1} v(xdiv1.hs)={vddh-1} v(xdiv1.m_n)={vddh-0.158} v(xdiv1.m_p)={vddh-0.158}
+.nodeset v(xdiv1.sn)={vddh-1.24} v(xdiv1.sp)={vddh-1.24} v(xdiv1.tm)={vddh-1} v(xdiv1.ts)={vddh-1} v(xdiv2.bias)=1.01 v(xdiv2.ck_n)={vddh-1.01}
+.nodeset v(xdiv2.ck_p)={vddh-1.01} v(xdiv2.cm)=0.76 v(xdiv2.cs)=0.76 v(xdiv2.ed)=0.179 v(xdiv2.em)=0.179 v(xdiv2.en_b)=4.1e-10
+.nodeset v(xdiv2.es)=0.179 v(xdiv2.esn)=0.179 v(xdiv2.esp)=0.179 v(xdiv2.hm)={vddh-1} v(xdiv2.hs)={vddh-1} v(xdiv2.m_n)={vddh-0.158}
+.nodeset v(xdiv2.m_p)={vddh-0.158} v(xdiv2.sn)={vddh-1.19} v(xdiv2.sp)={vddh-1.19} v(xdiv2.tm)={vddh-1} v(xdiv2.ts)={vddh-1} v(xdiv4buf.ap)=0.579
+.nodeset v(xdiv4buf.bias)=0.873 v(xdiv4buf.bp)=0.579 v(xdiv4buf.cp)=1.19 v(xdiv4buf.dp)=3.98e-07 v(xdiv4buf.en_lb)=3.86e-10 v(xdiv4buf.fn)={vddh-0.964}
+.nodeset v(xdiv4buf.fp)={vddh-0.964} v(xdiv4buf.ln)={vddh-0.218} v(xdiv4buf.lp)={vddh-0.218} v(xdiv4buf.tn)=0.829 v(xdiv4buf.tp)=0.829 v(xdummy.bias)=1.01
+.nodeset v(xdummy.ck_n)={vddh-1.06} v(xdummy.ck_p)={vddh-1.06} v(xdummy.cm)=0.704 v(xdummy.cs)=0.704 v(xdummy.ed)=0.179 v(xdummy.em)=0.179
+.nodeset v(xdummy.en_b)=4.1e-10 v(xdummy.es)=0.179 v(xdummy.esn)=0.179 v(xdummy.esp)=0.179 v(xdummy.hm)={vddh-1} v(xdummy.hs)={vddh-1}
+.nodeset v(xdummy.m_n)={vddh-0.158} v(xdummy.m_p)={vddh-0.158} v(xdummy.sn)={vddh-1.24} v(xdummy.sp)={vddh-1.24} v(xdummy.tm)={vddh-1} v(xdummy.ts)={vddh-1}
+.nodeset v(xring.copy_b)=0.013 v(xring.copy_d)={vddh-1.08} v(xring.copy_o)={vddh-0.085} v(xring.copy_p)={vddh-0.0847} v(xring.copy_s)=0.364 v(xring.emitter_q3)={vddh-1.06}
+.nodeset v(xring.emitter_q4)={vddh-1.06} v(xring.emitter_q7)={vddh-1.06} v(xring.emitter_q8)={vddh-1.06} v(xring.fixed_gate)={vddh-1.16} v(xring.in_b0)=-9.07e-19 v(xring.in_b1)=5.55e-19
+.nodeset v(xring.in_b2)=1.54e-19 v(xring.in_b3)=-2.1e-19 v(xring.in_b4)=-1.01e-18 v(xring.ip_b0)=-7.91e-19 v(xring.ip_b1)=-1.53e-19 v(xring.ip_b2)=1.08e-19
+.nodeset v(xring.ip_b3)=-3.42e-19 v(xring.ip_b4)=-1.07e-18 v(xring.latch_i)={vddh-1.08} v(xring.latch_q)={vddh-1.08} v(xring.level)={vddh-0.215} v(xring.li_b)=0.0126
+.nodeset v(xring.li_s)=0.36 v(xring.lq_b)=0.0126 v(xring.lq_s)=0.36 v(xring.net_0_5_28_02)=0 v(xring.net_0_5_n38_1)=0 v(xring.net_30_61_19_75)=0
+.nodeset v(xring.net_30_61_n27_25)=0 v(xring.net_50_23_19_75)=0 v(xring.net_50_23_n20_25)=0 v(xring.net_n47_81_20_45)=0 v(xring.net_n47_81_n27_35)=0 v(xring.net_n49_01_34_45)=0
+.nodeset v(xring.net_n49_01_n33_85)=0 v(xring.net_n50_96_20_45)=0 v(xring.net_n50_96_n23_35)=0 v(xring.net_n54_11_20_45)=0 v(xring.net_n54_11_n23_35)=0 v(xring.net_n60_43_20_45)=0
+.nodeset v(xring.net_n60_43_n19_85)=0 v(xring.net_n69_83_34_45)=0 v(xring.net_n69_83_n33_85)=0 v(xring.net_n82_62_n101_15)=0 v(xring.net_n84_42_n101_15)=0 v(xring.net_n84_42_n101_58)={vddh-1.16}
+.nodeset v(xring.net_n86_22_n101_15)=0 v(xring.net_n86_22_n78_15)={vddh-1.16} v(xring.net_n88_02_n101_15)=0 v(xring.net_n88_02_n101_58)={vddh-1.16} v(xring.net_n89_82_n101_15)=0 v(xring.net_n89_82_n78_15)={vddh-1.16}
+.nodeset v(xring.net_n8_5_28_02)=0 v(xring.net_n8_5_n38_1)=0 v(xring.net_n91_62_n101_15)=0 v(xring.net_n91_62_n101_58)={vddh-1.16} v(xring.net_n93_42_n101_15)=0 v(xring.net_n93_42_n78_15)={vddh-1.16}
+.nodeset v(xring.net_n95_22_n101_15)=0 v(xring.net_n95_22_n101_58)={vddh-1.16} v(xring.qn_b0)=3.35e-19 v(xring.qn_b1)=-1.13e-18 v(xring.qn_b2)=6.21e-19 v(xring.qn_b3)=8.99e-19
+.nodeset v(xring.qn_b4)=9.42e-19 v(xring.qp_b0)=-4.06e-19 v(xring.qp_b1)=-1.06e-18 v(xring.qp_b2)=7.37e-19 v(xring.qp_b3)=-1.08e-18 v(xring.qp_b4)=-8.86e-19
+.nodeset v(xring.ref_b)=0.013 v(xring.ref_s)=0.363 v(xring.sel0)=1.35e-10 v(xring.sel1)={vddh} v(xring.sel2)={vddh} v(xring.sel3)=1.35e-10
+.nodeset v(xring.sel4)=1.35e-10 v(xring.steer_g)=0.82 v(xring.steer_i)=0.781 v(xring.steer_q)=0.781 v(xring.tail_i)={vddh-1.06} v(xring.tail_q)={vddh-1.06}
+.nodeset v(xring.ti_b)=0.0126 v(xring.ti_s)=0.361 v(xring.tq_b)=0.0126 v(xring.tq_s)=0.361 v(xvtoi.drain_a)=0.873 v(xvtoi.drain_b)=0.869
+.nodeset v(xvtoi.enb)=4.19e-10 v(xvtoi.pbias)={vddh-1.21} v(xvtoi.source_a)={vddh-1.17} v(xvtoi.source_b)={vddh-1.17} v(xvtoi.vref)=0.606 v(xvtoi.vref_raw)=0.606
+.else
+.nodeset v(band0)={vddh} v(band0_source)={vddh} v(band1)=0 v(band1_source)=0 v(band2)=0 v(band2_source)=0
+.nodeset v(band3)={vddh} v(band3_source)={vddh} v(band4)={vddh} v(band4_source)={vddh} v(bias_en)={vddh} v(bias_en_source)={vddh}
+.nodeset v(ck0)=1.2 v(ck180)=1.2 v(ck270)=1.2 v(ck90)=1.2 v(control_source)=0.6 v(d2_n)={vddh-0.169}
+.nodeset v(d2_p)={vddh-0.169} v(d4_n)={vddh-0.169} v(d4_p)={vddh-0.169} v(div4_clk)=1.2 v(dummy_n)={vddh-0.169} v(dummy_p)={vddh-0.169}
+.nodeset v(en)={vddh} v(en_source)={vddh} v(i_n)={vddh-0.277} v(i_p)={vddh-0.277} v(ib_buf0)=0.906 v(ib_buf1)=0.906
+.nodeset v(ib_buf2)=0.906 v(ib_buf3)=0.906 v(ib_buf4)=0.906 v(ib_cp)=0.655 v(ib_div1)=0.967 v(ib_div2)=0.967
+.nodeset v(ib_div3)=0.967 v(ib_tail)={vddh-0.795} v(ib_vco)=0.922 v(q_n)={vddh-0.277} v(q_p)={vddh-0.277} v(tune_n)={vddh-1.04}
+.nodeset v(tune_p)={vddh-1.04} v(vctrl)=0.6 v(vref)=0.603 v(xbias.ctl)=0.918 v(xbias.ctlv)=0.876 v(xbias.dbg)=0.924
+.nodeset v(xbias.dra)=0.743 v(xbias.drb)=0.687 v(xbias.dvi)=0.925 v(xbias.enb)=2.81e-10 v(xbias.gfn)=0.979 v(xbias.gfp)=0.18
+.nodeset v(xbias.na)=0.709 v(xbias.nb)=0.709 v(xbias.nbg)=1.03 v(xbias.ncp)=0.915 v(xbias.ne)=0.654 v(xbias.ng)=0.923
+.nodeset v(xbias.ngs)=0.139 v(xbias.nq3)=0.723 v(xbias.nr1)=0.525 v(xbias.nr2)=0.45 v(xbias.nr3)=0.375 v(xbias.nr4)=0.3
+.nodeset v(xbias.nr5)=0.225 v(xbias.nr6)=0.15 v(xbias.nr7)=0.075 v(xbias.nsv)=0.102 v(xbias.nt1)=0.6 v(xbias.nt2)=0.608
+.nodeset v(xbias.nx)=0.6 v(xbias.pcp)=0.711 v(xbias.pg)={vddh-1.07} v(xbias.pgm)={vddh-1.07} v(xbias.pgv)={vddh-1.07} v(xbias.prd)=0.971
+.nodeset v(xbias.sbg)={vddh-1.1} v(xbias.sbg_up)=0.00526 v(xbias.sgm_up)=0.00757 v(xbias.srp)={vddh-1.16} v(xbias.svi)={vddh-1.21} v(xbias.vmid)=0.597
+.nodeset v(xbias.vrep)=0.603 v(xbias.xrk)=0.0748 v(xbias.xrl)=0.0784 v(xck0.ap)=0.554 v(xck0.bias)=0.906 v(xck0.bp)=0.554
+.nodeset v(xck0.cp)=1.14 v(xck0.dp)=4e-07 v(xck0.en_lb)=1.54e-10 v(xck0.fn)={vddh-1.01} v(xck0.fp)={vddh-1.01} v(xck0.ln)={vddh-0.235}
+.nodeset v(xck0.lp)={vddh-0.235} v(xck0.tn)=0.72 v(xck0.tp)=0.72 v(xck180.ap)=0.554 v(xck180.bias)=0.906 v(xck180.bp)=0.554
+.nodeset v(xck180.cp)=1.14 v(xck180.dp)=4e-07 v(xck180.en_lb)=1.54e-10 v(xck180.fn)={vddh-1.01} v(xck180.fp)={vddh-1.01} v(xck180.ln)={vddh-0.235}
+.nodeset v(xck180.lp)={vddh-0.235} v(xck180.tn)=0.72 v(xck180.tp)=0.72 v(xck270.ap)=0.554 v(xck270.bias)=0.906 v(xck270.bp)=0.554
+.nodeset v(xck270.cp)=1.14 v(xck270.dp)=4e-07 v(xck270.en_lb)=1.54e-10 v(xck270.fn)={vddh-1.01} v(xck270.fp)={vddh-1.01} v(xck270.ln)={vddh-0.235}
+.nodeset v(xck270.lp)={vddh-0.235} v(xck270.tn)=0.72 v(xck270.tp)=0.72 v(xck90.ap)=0.554 v(xck90.bias)=0.906 v(xck90.bp)=0.554
+.nodeset v(xck90.cp)=1.14 v(xck90.dp)=4e-07 v(xck90.en_lb)=1.54e-10 v(xck90.fn)={vddh-1.01} v(xck90.fp)={vddh-1.01} v(xck90.ln)={vddh-0.235}
+.nodeset v(xck90.lp)={vddh-0.235} v(xck90.tn)=0.72 v(xck90.tp)=0.72 v(xdiv1.bias)=0.964 v(xdiv1.ck_n)={vddh-1.07} v(xdiv1.ck_p)={vddh-1.07}
+.nodeset v(xdiv1.cm)=0.631 v(xdiv1.cs)=0.631 v(xdiv1.ed)=0.196 v(xdiv1.em)=0.194 v(xdiv1.en_b)=3.8e-10 v(xdiv1.es)=0.194
+.nodeset v(xdiv1.esn)=0.194 v(xdiv1.esp)=0.194 v(xdiv1.hm)={vddh-0.951} v(xdiv1.hs)={vddh-0.951} v(xdiv1.m_n)={vddh-0.169} v(xdiv1.m_p)={vddh-0.169}
+.nodeset v(xdiv1.sn)=1.24 v(xdiv1.sp)=1.24 v(xdiv1.tm)={vddh-0.951} v(xdiv1.ts)={vddh-0.951} v(xdiv2.bias)=0.964 v(xdiv2.ck_n)={vddh-0.96}
+.nodeset v(xdiv2.ck_p)={vddh-0.96} v(xdiv2.cm)=0.738 v(xdiv2.cs)=0.738 v(xdiv2.ed)=0.196 v(xdiv2.em)=0.194 v(xdiv2.en_b)=3.8e-10
+.nodeset v(xdiv2.es)=0.194 v(xdiv2.esn)=0.194 v(xdiv2.esp)=0.194 v(xdiv2.hm)={vddh-0.951} v(xdiv2.hs)={vddh-0.951} v(xdiv2.m_n)={vddh-0.169}
+.nodeset v(xdiv2.m_p)={vddh-0.169} v(xdiv2.sn)={vddh-1.15} v(xdiv2.sp)={vddh-1.15} v(xdiv2.tm)={vddh-0.951} v(xdiv2.ts)={vddh-0.951} v(xdiv4buf.ap)=0.554
+.nodeset v(xdiv4buf.bias)=0.906 v(xdiv4buf.bp)=0.554 v(xdiv4buf.cp)=1.14 v(xdiv4buf.dp)=4e-07 v(xdiv4buf.en_lb)=1.54e-10 v(xdiv4buf.fn)={vddh-0.904}
+.nodeset v(xdiv4buf.fp)={vddh-0.904} v(xdiv4buf.ln)={vddh-0.237} v(xdiv4buf.lp)={vddh-0.237} v(xdiv4buf.tn)=0.827 v(xdiv4buf.tp)=0.827 v(xdummy.bias)=0.964
+.nodeset v(xdummy.ck_n)={vddh-1.07} v(xdummy.ck_p)={vddh-1.07} v(xdummy.cm)=0.631 v(xdummy.cs)=0.631 v(xdummy.ed)=0.196 v(xdummy.em)=0.194
+.nodeset v(xdummy.en_b)=3.8e-10 v(xdummy.es)=0.194 v(xdummy.esn)=0.194 v(xdummy.esp)=0.194 v(xdummy.hm)={vddh-0.951} v(xdummy.hs)={vddh-0.951}
+.nodeset v(xdummy.m_n)={vddh-0.169} v(xdummy.m_p)={vddh-0.169} v(xdummy.sn)=1.24 v(xdummy.sp)=1.24 v(xdummy.tm)={vddh-0.951} v(xdummy.ts)={vddh-0.951}
+.nodeset v(xring.copy_b)=0.0216 v(xring.copy_d)={vddh-1.17} v(xring.copy_o)={vddh-0.108} v(xring.copy_p)={vddh-0.108} v(xring.copy_s)=0.473 v(xring.emitter_q3)={vddh-1.07}
+.nodeset v(xring.emitter_q4)={vddh-1.07} v(xring.emitter_q7)={vddh-1.07} v(xring.emitter_q8)={vddh-1.07} v(xring.fixed_gate)={vddh-0.795} v(xring.in_b0)=-2.16e-08 v(xring.in_b1)=2.92e-19
+.nodeset v(xring.in_b2)=-2.12e-19 v(xring.in_b3)=1.28e-18 v(xring.in_b4)=7.81e-19 v(xring.ip_b0)=-1.37e-08 v(xring.ip_b1)=-6.85e-19 v(xring.ip_b2)=7.73e-19
+.nodeset v(xring.ip_b3)=1.16e-18 v(xring.ip_b4)=1.39e-19 v(xring.latch_i)={vddh-1.1} v(xring.latch_q)={vddh-1.1} v(xring.level)={vddh-0.282} v(xring.li_b)=0.0209
+.nodeset v(xring.li_s)=0.473 v(xring.lq_b)=0.0209 v(xring.lq_s)=0.473 v(xring.net_0_5_28_02)=0 v(xring.net_0_5_n38_1)=0 v(xring.net_30_61_19_75)=0
+.nodeset v(xring.net_30_61_n27_25)=0 v(xring.net_50_23_19_75)=0 v(xring.net_50_23_n20_25)=0 v(xring.net_n47_81_20_45)=0 v(xring.net_n47_81_n27_35)=0 v(xring.net_n49_01_34_45)=0
+.nodeset v(xring.net_n49_01_n33_85)=0 v(xring.net_n50_96_20_45)=0 v(xring.net_n50_96_n23_35)=0 v(xring.net_n54_11_20_45)=0 v(xring.net_n54_11_n23_35)=0 v(xring.net_n60_43_20_45)=0
+.nodeset v(xring.net_n60_43_n19_85)=0 v(xring.net_n69_83_34_45)=0 v(xring.net_n69_83_n33_85)=0 v(xring.net_n82_62_n101_15)=0 v(xring.net_n84_42_n101_15)=0 v(xring.net_n84_42_n101_58)={vddh-0.795}
+.nodeset v(xring.net_n86_22_n101_15)=0 v(xring.net_n86_22_n78_15)={vddh-0.795} v(xring.net_n88_02_n101_15)=0 v(xring.net_n88_02_n101_58)={vddh-0.795} v(xring.net_n89_82_n101_15)=0 v(xring.net_n89_82_n78_15)={vddh-0.795}
+.nodeset v(xring.net_n8_5_28_02)=0 v(xring.net_n8_5_n38_1)=0 v(xring.net_n91_62_n101_15)=0 v(xring.net_n91_62_n101_58)={vddh-0.795} v(xring.net_n93_42_n101_15)=0 v(xring.net_n93_42_n78_15)={vddh-0.795}
+.nodeset v(xring.net_n95_22_n101_15)=0 v(xring.net_n95_22_n101_58)={vddh-0.795} v(xring.qn_b0)=-2.35e-08 v(xring.qn_b1)=3.96e-19 v(xring.qn_b2)=1.18e-18 v(xring.qn_b3)=-1.11e-18
+.nodeset v(xring.qn_b4)=-1.05e-18 v(xring.qp_b0)=-5.4e-08 v(xring.qp_b1)=-6.91e-19 v(xring.qp_b2)=1.03e-18 v(xring.qp_b3)=-7.14e-19 v(xring.qp_b4)=-1.15e-18
+.nodeset v(xring.ref_b)=0.0217 v(xring.ref_s)=0.476 v(xring.sel0)=2.8e-10 v(xring.sel1)={vddh} v(xring.sel2)={vddh} v(xring.sel3)=2.8e-10
+.nodeset v(xring.sel4)=2.8e-10 v(xring.steer_g)=0.865 v(xring.steer_i)=0.724 v(xring.steer_q)=0.724 v(xring.tail_i)={vddh-1.07} v(xring.tail_q)={vddh-1.07}
+.nodeset v(xring.ti_b)=0.0211 v(xring.ti_s)=0.474 v(xring.tq_b)=0.0211 v(xring.tq_s)=0.474 v(xvtoi.drain_a)=0.887 v(xvtoi.drain_b)=0.878
+.nodeset v(xvtoi.enb)=3.1e-10 v(xvtoi.pbias)=1.25 v(xvtoi.source_a)={vddh-1.04} v(xvtoi.source_b)={vddh-1.04} v(xvtoi.vref)=0.612 v(xvtoi.vref_raw)=0.612
+.endif
 
 * gmin stepping fails on this deck at every corner, so it is skipped
 .options method=trap gminsteps=0

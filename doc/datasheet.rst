@@ -1038,10 +1038,11 @@ unmet on the first drawn ring (37.2 ps at slow), is met on the revised ring at 5
 
 The following are known and not yet closed. Each stands in ``signoff/pending``.
 
-- cml_to_cmos reads in_p − in_n through a degenerated pair with resistor tails, which cancel
-  only about a quarter of the supply ripple. 20 mV peak at 50 MHz on vddh moves the ck0 edge by
-  46.8 ps at typical, 56.7 ps at slow and 29.8 ps at fast, with no edge lost on the first drawn ring (ripple deck,
-  signoff sim at each corner, extracted ring, not part of ``signoff run``).
+- cml_to_cmos reads in_p − in_n through a degenerated pair with constant tail currents, so
+  supply ripple reaches the pair's collector whole. 20 mV peak at 50 MHz on vddh moves the ck0
+  edge by 17.92 ps at typical, 19.07 ps at slow and 13.24 ps at fast, with no edge lost (ripple
+  deck, signoff sim at each corner, commit 810d51d, extracted ring, not part of
+  ``signoff run``).
 - The transistor loop locks with fb 30 to 54 ps late where the model gives about 3 ps. Pump
   switching is not in the model, and the pump's dummy follower reads up to 28 mV low at 0.85 V
   at slow. The reference spur is 23 dB under its row, so the follower was not trimmed.

@@ -170,7 +170,47 @@ The clocks deck found no operating point at fast
    The deck now holds each corner's own solved point, chosen by vddh with .if, the fast one
    stepped down from 27 °C to -40 °C. Typical and fast then converge at once and slow after
    source stepping, and duty is measured at every corner (52.08%, 51.95% and 52.64% at
-   typical, slow and fast, commit 2bba198).
+   typical, slow and fast, commit 2bba198). The ripple deck, the same circuit with 20 mV of 50 MHz on
+   vddh, kept the single typical guess and found no operating point at fast with the rebuilt
+   buffer; it now holds the clocks deck's points and runs at every corner.
+
+Four instances a device past the first inverter bought no matching
+   With every CMOS device of the rebuilt buffer as four instances and four tail sinks a side,
+   every deck that holds the four CK buffers and the div4_clk buffer grew by their instances:
+   in the clean-clone CI run of 5bcc4cd the vco bench took 1832, 3290 and 2180 s of CPU at
+   typical, slow and fast against 1081, 2147 and 1171 s in the run of bbbea1a, and loop_whole
+   70 minutes of wall against 47. The kit's length spread is drawn for each instance, but only
+   the pair and the first inverter see a slow edge. With the restoring stages and the driver
+   as one instance a device and each side's sinks as one 21.6 µm instance of four fingers (the
+   kit's threshold spread follows a device's whole area, and 2 nm is 0.2% of its 1 µm length),
+   the clocks deck over the same 20 seeds at typical gave each buffer's delay a spread of 3.2
+   to 4.9 ps (1σ) against 3.4 to 4.2 ps, and its worst quadrature 5.607 deg (19 samples)
+   against 4.678 deg; with only the first restoring stage split again, 3.1 to 4.0 ps and
+   7.422 deg (19 samples). The draw of each sample differs between the cuts, as the kit takes
+   its random numbers in instance order, so these are spreads of 20 samples, each good to
+   about a sixth, and the worst of 20 moves with them. The clocks deck's CPU fell by 23% under
+   the same load, to that of the previous buffer (201 s against 196 s for four runs side by
+   side, make clocks-mismatch's runner, extracted ring, typical).
+
+The restoring stage's trip point pushed duty over 53% at fast
+   With the restoring stages as one instance a device and the first one's PMOS at twice its
+   NMOS, duty in the clocks deck was 52.91%, 52.73% and 53.70% at typical, slow and fast. The
+   first inverter sits at its own trip point through its feedback resistor, so the duty of
+   every later stage is the share of the cycle in which its slow output stays under the first
+   restoring stage's trip point. That PMOS at 1.5 times the NMOS, the first inverter's ratio,
+   gives 50.59%, 50.21% and 51.47%, and 1.75 times gives 51.87%, 51.60% and 52.69%, for 8 ps
+   more delay at typical (clocks deck, nominal, extracted ring). The buffer bench still loses
+   no edge at any corner or at slow and -40 °C.
+
+The noise check ran a still ring
+   In the clean-clone CI run of 5bcc4cd the noise method check stopped at typical with "a
+   cycle is missing or doubled". Its two runs had no starting point of their own, source
+   stepping failed, and ngspice's transient fallback left the ring's tail filter unsettled, as
+   in the vco bench above, so the ring decayed from its kick and the differential output stayed
+   under 7 mV. Both runs now start from the ring's own staged point, the one that the kick run
+   uses, and fail if their log shows the transient fallback. At typical the ratio is then 1.09
+   with a floor of 1.0e-6 (python3 benches/noise_check.py, typical, extracted ring, 899 s of
+   CPU).
 
 The CMOS divider's first cut was slow
    278 ps from clk to out at typical. Wider clock inverters, output pass gate and output inverter
@@ -1089,16 +1129,19 @@ Blocks that stop working at the crossings of the ranges
 
    The blocks changed since were run again at the four crossings (python3 benches/crossings.py
    with --benches ring, pfd and cml_to_cmos). The ring and the PFD ran at commit 840f154, with
-   the previous buffer on the ring's outputs, and the buffer at 5bcc4cd. The revised extracted
+   the previous buffer on the ring's outputs. The revised extracted
    ring now runs at all four: band 0 at 0.35 V is 0.5925, 0.9197, 0.9255 and 0.5875 GHz and band 31
    at 0.85 V 1.994, 2.742, 2.515 and 2.112 GHz at slow and cold, fast and hot, slow with fast
    passives and fast with slow passives. At fast and hot it finds no operating point of its
    own at 125 °C and low supply, and its runs are swept up from 27 °C (690 s). The PFD with its
    hold gate gives the same reset pulse as before (289 ps at slow and cold, 157 ps at fast and
    hot, 215.4 and 203.3 ps with the passives crossed), so pfd-reset-crossings stays open.
-   The rebuilt cml_to_cmos loses no edge at 1.6 GHz at any of the four and takes 397.2, 260.9,
-   379.7 and 235.9 ps in the same order, with duty in its own bench from 51.7 to 53.77% (the
-   last at fast and hot, where the buffer bench's source is the typical ring swing).
+   The rebuilt cml_to_cmos, as it is in circuits/ (one instance a device past the first
+   inverter, the first restoring stage at 1.5 times), loses no edge at 1.6 GHz at any of the
+   four and takes 383.7, 256.7, 367.3 and 233.5 ps in the same order, with duty in its own
+   bench from 49.63 to 52.38% (the last at fast and hot, where the buffer bench's source is
+   the typical ring swing). Its first cut, with four instances a device, had taken 397.2,
+   260.9, 379.7 and 235.9 ps at commit 5bcc4cd.
 
 Reference loss
 --------------

@@ -185,9 +185,12 @@ band 0's switch drains left off their capacitors in the ring's layout by LVS.
 The drawn ring passes DRC (without antenna and density rules), LVS and its capacitance-only
 extraction, and covers 59,437 µm² (from `signoff run signoff/ring_vco.toml`), which signs it
 off (SIGNOFF PASS). The largest step between adjacent bands is 5.34, 5.16 and 5.31% at typical, slow and
-fast. The ripple deck (20 mV at 50 MHz on vddh, ck0's edge shift) is not part of `signoff run`,
-and its last figures, for the first drawn ring, are in `signoff/pending` (row
-buffer-common-mode).
+fast. The ripple deck (20 mV peak at 50 MHz on vddh, which feeds the ring, its bias and the CK
+buffers) moves ck0's edge by 17.92 ps at typical, 19.07 ps at slow and 13.24 ps at fast, with
+no edge lost (`signoff sim signoff/easel_strobe.toml ripple --corner C --samples 0`, extracted
+ring, run outside `signoff run`, which runs no bench that no row reads); the buffer's constant
+tail current lets the ripple reach its pair's collector whole (row buffer-common-mode in
+`signoff/pending`).
 
 The control logic goes through the stock OpenROAD flow in the flow bench on two threads:
 1,339 cells and 1.82 mW with the slow Liberty and 2.76 mW with the fast one in lock at
