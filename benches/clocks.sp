@@ -230,7 +230,9 @@ ikick i_n 0 pulse(0 300u 10p 20p 20p 100p)
 
 .control
 save v(ck0) v(ck90) v(ck180) v(ck270) v(vdd) v(i_p) v(i_n) v(q_p) v(q_n)
-tran 10p 60n 0 10p
+* an 8 ps step: at 10 ps the mismatch sample of seed 9 stopped on its time step at 44.4 ns
+* in a buffer's pair; at 8 ps every seed runs and the typical ring moves by -0.04%
+tran 8p 60n 0 8p
 rusage all
 
 * rising and falling edges at half the ck supply, from 40 ns on, when the

@@ -125,20 +125,21 @@ The kit's area spread reaches the buffer through its capacitances
    2.3 ps (1.5 ps from the HBTs, 1.7 ps from the MOS devices).
 
 The buffers still set the quadrature spread
-   With the rebuilt buffers the clocks deck gives 0.28 deg nominal and 1.51 to 5.99 deg over 19
-   of the 20 mismatch samples, 3 of them over 4 deg (signoff sim, typical, commit 2bba198,
-   extracted ring). Each buffer's delay spreads 2.8 to 3.4 ps (1σ) and the ring's I-to-Q lag
-   1.23 deg. On an earlier cut with the same input stage, the same deck with every buffer
-   device held at its nominal value gave at most 1.03 deg over 6 samples, so the buffers' own
-   mismatch, not the ring's waveform, sets the rest. These figures are from a cut with two
-   follower instances a side. Sample 9 stopped on its time step in the second divider's bias.
-   With one device class mismatched at a time (make clocks-mismatch with 8 samples a class,
-   commit 2bba198), the HBTs alone spread the ring's lag by 1.06 deg and each buffer's delay by
-   2.0 to 3.1 ps (quadrature at most 3.49 deg), the MOS devices alone the lag by 0.11 deg and
-   the delays by 3.2 to 4.2 ps (at most 3.42 deg), and the resistors and capacitors alone the
-   lag by 0.35 deg and the delays by 0.4 to 0.6 ps (at most 0.69 deg). The MOS share in the deck
-   is twice the 1.7 ps that the buffer shows alone with an ideal ib, so the buffer's delay
-   follows its tail current, which the bias block's ib_buf outputs and the sink mirror set.
+   With the rebuilt buffers as built (commit 810d51d, extracted ring, typical) the clocks deck
+   gives 0.28 deg without mismatch. Over the row's 20 seeds with every device class mismatched
+   (make clocks-mismatch's runner), the ring's I-to-Q lag spreads 1.21 deg (1σ) and each
+   buffer's delay 3.2 to 5.1 ps, and the worst quadrature is 5.919 deg (seed 18, 19 samples,
+   as seed 9 stopped on its time step in that run). One class at a time over the same 20
+   seeds: the HBTs alone spread the lag by 0.99 deg and the delays by 1.6 to 2.3 ps (worst
+   3.946 deg), the MOS devices alone the lag by 0.08 deg and the delays by 2.5 to 3.0 ps
+   (worst 5.179 deg), and the resistors and capacitors the lag by 0.44 deg and the delays by
+   0.46 to 0.59 ps (worst 0.887 deg). On the first cut, with two follower instances a side
+   and every CMOS device as four instances, the same split over 8 samples a class gave the
+   MOS devices 3.2 to 4.2 ps and the HBTs 2.0 to 3.1 ps (commit 2bba198), and the buffer
+   alone with an ideal ib about 1.7 ps from its MOS devices, so the MOS share follows the
+   buffer's tail current, which the bias block's ib_buf outputs and the sink mirror set.
+   Each delay would have to spread by 1.2 ps for the plan's 4 deg, a third of what the
+   buffer's own devices now give.
 
 The second follower instance loaded the ring
    With two follower instances a side the rebuilt buffers moved band 25 at 0.6 V from 1.6429
@@ -211,6 +212,17 @@ The noise check ran a still ring
    uses, and fail if their log shows the transient fallback. At typical the ratio is then 1.09
    with a floor of 1.0e-6 (python3 benches/noise_check.py, typical, extracted ring, 899 s of
    CPU).
+
+A mismatch sample of the clocks deck stopped on its time step
+   With the buffer as built, the sample of seed 9 stopped with "timestep too small" at
+   44.4 ns in a pair transistor of a buffer (xck0.xqn0, and xdiv4buf.xqp0 on a cut with a
+   2x restoring stage), and on a cut with only the first restoring stage split, seed 5 at
+   8.5 ns; the row then has no value. Seed 9 ran with an 8 ps step instead of 10 ps
+   (5.866 deg), with gear integration (5.873 deg), trap with xmu 0.45 (5.902 deg) or
+   reltol 5e-4 (5.868 deg), while the ring's frequency in that sample moved by up to 0.4%
+   between them. With the 8 ps step all 20 seeds and the three corners run, the nominal ring
+   moves by -0.04% and the worst quadrature is 5.889 deg against 5.919 deg over 19 seeds, for
+   about a tenth more CPU, so the deck steps at 8 ps.
 
 The CMOS divider's first cut was slow
    278 ps from clk to out at typical. Wider clock inverters, output pass gate and output inverter
