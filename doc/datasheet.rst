@@ -493,9 +493,9 @@ Results
 -------
 
 Unless a row says otherwise, every figure in the tables of this section comes from the
-clean-clone CI run of commit 7de354d (``signoff run`` on ``signoff/easel_strobe.toml`` and
+clean-clone CI run of commit 22d96d1 (``signoff run`` on ``signoff/easel_strobe.toml`` and
 ``signoff/ring_vco.toml``), with the revised ring (split tails, four HBT instances a
-transistor), and is the worst of the typical, slow and fast corners. Elsewhere in this
+transistor) and the rebuilt CK buffers, and is the worst of the typical, slow and fast corners. Elsewhere in this
 datasheet "the CI run" is the clean-clone CI run of commit 30b0bc8 of the first drawn ring,
 made before the band capacitors were sized for binary steps and before cml_to_cmos had its
 differential input stage, and those sections have not been brought up to the revised ring.
@@ -517,17 +517,17 @@ ring themselves.
      - Source
    * - range_low
      - at most 1.0 GHz
-     - 0.8809 GHz
+     - 0.8806 GHz
      - fast
      - vco bench, extracted ring
    * - range_high
      - at least 1.6 GHz
-     - 1.894 GHz
+     - 1.881 GHz
      - slow
      - vco bench, extracted ring
    * - band_overlap
      - at least 2%
-     - 11.54%
+     - 11.42%
      - slow
      - vco bench, extracted ring
    * - xo_negative_resistance
@@ -542,12 +542,12 @@ ring themselves.
      - xo bench, schematic
    * - bandwidth
      - 1.5 to 3.0 MHz
-     - 1.941 to 2.427 MHz
+     - 1.914 to 2.418 MHz
      - slow
      - model
    * - peaking
      - at most 2 dB
-     - 1.702 dB
+     - 1.706 dB
      - fast
      - model
    * - relock
@@ -558,27 +558,27 @@ ring themselves.
    * - calibration
      - at most 4 counts
      - 1 count
-     - typical
+     - slow and fast
      - model, band search on the corner's table
    * - cold_lock (stretch)
      - at most 40 µs
-     - 36.44 µs
+     - 36.3 µs
      - slow
      - model, event-driven
    * - jitter
      - at most 12 ps
-     - 6.233 ps (5.513 at slow, 6.155 at typical)
+     - 6.206 ps (5.453 at slow, 6.134 at typical)
      - fast
      - model, estimate from device noise
    * - quadrature
      - at most 4 °, 20 mismatch samples
-     - 8.694 °, unmet (1.634 to 8.694, 14 of 20 over)
-     - typical, sample 11
+     - 5.889 °, unmet (1.010 to 5.889, 8 of 20 over)
+     - typical, sample 18
      - clocks deck, extracted ring
    * - duty (stretch)
      - 47 to 53%
-     - 50.54%; not measured at fast, where the deck finds no operating point
-     - slow
+     - 51.47% (50.21% at slow, 50.59% at typical)
+     - fast
      - clocks deck, extracted ring
    * - ring_top (ring_vco)
      - at least 1.6 GHz
@@ -587,17 +587,17 @@ ring themselves.
      - ring bench of signoff/ring_vco.toml, extracted ring
    * - lock_typical
      - at most 100 ps
-     - 28.72 ps
+     - 71.04 ps
      - typical
      - loop_whole bench, extracted ring
    * - power
      - at most 25 mW
-     - 22.106 mW
+     - 22.717 mW
      - typical
      - loop_whole bench, extracted ring
    * - model_agreement
      - at most 20%
-     - 6.83%
+     - 7.22%
      - typical
      - loop_whole bench against the model
    * - lock_settle
@@ -617,12 +617,12 @@ ring themselves.
      - loop bench, ten cycles on transistors
    * - reference_spur
      - at most −35 dBc
-     - −64.19 dBc
+     - −64.35 dBc
      - fast
      - loop bench, ten cycles on transistors
    * - model_agreement_corners
      - at most 20%
-     - 12.27% (6.761% at best)
+     - 11.73% (7.917% at best)
      - slow
      - loop bench settling run against the model
    * - logic_bench, logic_cases
@@ -642,7 +642,7 @@ ring themselves.
      - flow bench, OpenROAD flow on the control logic
    * - pump_match (trims 0, 3, 7)
      - at most 5%
-     - 3.8%
+     - 3.77%
      - slow
      - charge_pump bench, schematic
 
@@ -669,22 +669,22 @@ The project's own rows, from the same run:
      - tail_noise bench, extracted ring
    * - ring_enable
      - at most 4.5%
-     - 2.02%
+     - 1.99%
      - slow, −40 °C
      - ring_enable deck, extracted ring
    * - noise_method, noise_method_floor
      - ratio 0.8 to 1.25, floor at most 0.05
-     - 1.077, floor 5.7e-7
+     - 1.089, floor 1.0e-6
      - typical
      - noise_check bench, 400 cycles with a seeded white current into i_p, extracted ring
    * - drift_vctrl_low, drift_vctrl_high
      - 0.35 to 0.85 V
-     - 0.5143 to 0.6534 V
+     - 0.5247 to 0.6694 V
      - slow
      - drift bench, band search at one temperature end and lock at the other, both ways, extracted ring
    * - preset_peaking
      - at most 2 dB
-     - 1.477 dB
+     - 1.483 dB
      - fast
      - linear bench, the model's linear loop at loop_whole's preset state
    * - icp_r
@@ -699,12 +699,12 @@ The project's own rows, from the same run:
      - bias bench, schematic
    * - filter_preset
      - at most 10 mV
-     - 7.5 mV
+     - 7.46 mV
      - slow
      - loop_filter bench, schematic
    * - pump_match (trims 0, 3, 7)
      - at most 5%
-     - 3.8%
+     - 3.77%
      - slow
      - charge_pump bench, schematic
    * - pfd_reset
@@ -737,7 +737,17 @@ The project's own rows, from the same run:
      - 47.00 mV
      - fast
      - pump_hold deck (PFD, pump at trim 7 and filter, reference stopped, pump_off on the
-       logic's edge), schematic, clean-clone CI run of bbbea1a
+       logic's edge), schematic
+   * - buffer_edges, buffer_edges_cold, buffer_edges_hot
+     - 0 edges lost at 1.6 GHz
+     - 0
+     - every corner, and slow at −40 and 125 °C
+     - buffer bench (the ring's swing through its load resistance into 100 fF), schematic
+   * - buffer_delay (stretch)
+     - at most 625 ps
+     - 383.9 ps
+     - slow (383.7 ps at −40 °C)
+     - buffer bench, schematic
 
 Power is taken over the last 20 reference cycles of the loop_whole run, at 1.6 GHz in lock, from
 both supplies of the analog top level. It leaves out the logic, which the OpenROAD flow puts
@@ -961,7 +971,7 @@ Area
    * - ring_vco
      - 59,437
      - Drawn, DRC and LVS clean (signoff run of signoff/ring_vco.toml in the clean-clone CI run
-       of 7de354d). The revised ring is 282.4 µm by 210.5 µm with its tail section and its
+       of 22d96d1). The revised ring is 282.4 µm by 210.5 µm with its tail section and its
        20 pF tail filter; the first drawn ring was 10,955 µm².
    * - xtal_osc
      - 41,456
@@ -993,18 +1003,18 @@ Figures
 
 .. figure:: tuning_curves.png
 
-   Tuning curves of every band at the three corners (vco bench tables of the clean-clone CI run of 7de354d, extracted
+   Tuning curves of every band at the three corners (vco bench tables of the clean-clone CI run of 22d96d1, extracted
    ring). The grey band is the CK range. Drawn by ``doc/plots.py``.
 
 .. figure:: phase_noise.png
 
    Output phase noise by source at the worst corner (fast, 1.6 GHz), an estimate from device
-   noise by the model bench of the clean-clone CI run of 7de354d. Drawn by ``python3 -m model.jitter --plot``.
+   noise by the model bench of the clean-clone CI run of 22d96d1. Drawn by ``python3 -m model.jitter --plot``.
 
 .. figure:: lock_transient.png
 
    Lock of the whole transistor loop at 1.6 GHz from the IP's own preset in band 24, with the
-   extracted ring (loop_whole bench, typical, clean-clone CI run of 7de354d). Phase error of fb_clk against ref at each
+   extracted ring (loop_whole bench, typical, clean-clone CI run of 22d96d1). Phase error of fb_clk against ref at each
    reference edge, and vctrl. Drawn by ``python3 doc/lock_plot.py`` from the run folder.
 
 .. figure:: ring_vco_layout.png
@@ -1017,8 +1027,8 @@ Unmet rows and open items
 
 One binding row is measured and unmet. It is printed with its best figure and stays listed in
 ``signoff/pending`` until it is met or three recorded attempts show it out of reach. jitter,
-unmet on the first drawn ring (37.2 ps at slow), is met on the revised ring at 5.513 to
-6.233 ps.
+unmet on the first drawn ring (37.2 ps at slow), is met on the revised ring at 5.453 to
+6.206 ps.
 
 .. list-table::
    :header-rows: 1
@@ -1028,13 +1038,16 @@ unmet on the first drawn ring (37.2 ps at slow), is met on the revised ring at 5
      - Best figure
      - Reason
    * - quadrature
-     - 8.694° in the worst of 20 mismatch samples at typical, 14 of 20 over 4° (clocks deck,
-       extracted revised ring, clean-clone CI run of 7de354d); 11.17° on the first drawn ring
-     - The ring's own I-to-Q spread fell from 3.25° to 1.24° (1σ, make clocks-mismatch,
-       schematic) with four HBT instances a transistor and larger loads. The differential
-       buffers' delays spread by 8.0 ps sigma in the deck on the first ring, because the pair's
-       collector is slew limited by its 35 µA tails. This is attempt 2 of 3 (attempt 1,
-       single-ended buffers, gave 10.68°). The buffers' rebuild is next.
+     - 5.889° in the worst of 20 mismatch samples at typical, 8 of 20 over 4°, 0.28° without
+       mismatch (clocks deck, extracted revised ring, rebuilt CK buffers, clean-clone CI run
+       of 22d96d1)
+     - Attempt 3 of 3. The ring's own I-to-Q lag spreads 1.2° (1σ). Each CK buffer's delay
+       spreads 3.2 to 5.1 ps against the 1.2 ps that 4° needs: 2.5 to 3.0 ps from its MOS
+       devices, which follow its tail current from the bias block's ib_buf output, and 1.6 to
+       2.3 ps from its HBTs (make clocks-mismatch, one device class at a time, 20 seeds,
+       commit 810d51d). Attempt 1 (single-ended buffers) gave 10.68° and attempt 2
+       (differential input stage with resistor tails) 8.694°. The analysis of the three is in
+       the design notes.
 
 The following are known and not yet closed. Each stands in ``signoff/pending``.
 

@@ -111,7 +111,9 @@ The buffer's slewed collector spread its delay
    offsets of the followers and the pair then become a dc level that the ac coupling removes:
    1.27 mV in series with in_p moved the delay by 0.06 ps. It loses no edge at any corner or at
    slow and -40 °C, and draws 1.197 mW at typical against 1.047 mW for the previous buffer in
-   the same bench.
+   the same bench (1.160 mW as built, with one instance a device past the first inverter). The
+   five buffers raise loop_whole's power from 22.106 mW (clean-clone CI run of bbbea1a) to
+   22.717 mW (that of 22d96d1), 0.611 mW against the 2.5 mW that the plan allows them.
 
 The kit's area spread reaches the buffer through its capacitances
    The kit's 10% area spread of each npn13G2 instance scales its capacitances as well as its
@@ -191,7 +193,9 @@ Four instances a device past the first inverter bought no matching
    its random numbers in instance order, so these are spreads of 20 samples, each good to
    about a sixth, and the worst of 20 moves with them. The clocks deck's CPU fell by 23% under
    the same load, to that of the previous buffer (201 s against 196 s for four runs side by
-   side, make clocks-mismatch's runner, extracted ring, typical).
+   side, make clocks-mismatch's runner, extracted ring, typical). In the clean-clone CI run of
+   22d96d1 the vco bench took 1097, 2119 and 1212 s, loop_whole 2273 s and 46.3 minutes, and
+   the whole run 49.0 minutes of wall and 366.8 of CPU, against 49.9 and 360.5 for bbbea1a.
 
 The restoring stage's trip point pushed duty over 53% at fast
    With the restoring stages as one instance a device and the first one's PMOS at twice its
@@ -311,6 +315,18 @@ The re-sized band table moved loop_whole's start
    degrees, which puts the feedback 786 ps early, so the pump starts downward and the phase
    and frequency errors do not add. The model then agrees within 13.1% (make loop-whole,
    typical, extracted ring, outside CI).
+
+The rebuilt buffers slowed loop_whole's settling
+   With the rebuilt CK buffers on the ring, band 24 at the preset's 0.6 V runs at 1.5861 GHz
+   against 1.5902 GHz with the previous buffers, 0.87% under the 1.6 GHz that the loop locks
+   to instead of 0.61%. loop_whole starts with the reference 1.9 ns ahead of the feedback, so
+   the pump first drives up, and the larger frequency error adds to the phase error for
+   longer: in the clean-clone CI run of 22d96d1 the error fell under 100 ps 0.508 µs after
+   enable (0.348 µs in the run of bbbea1a), the model from the same start took 0.500 µs
+   (0.320 µs) and agreed within 7.22%, and the error was still falling through the 20-cycle
+   hold, from 71.04 to 39.2 ps, so lock_typical reads 71.04 ps against 28.71 ps. The row is
+   met. Neither the bench's start nor its 1.0 µs stop was changed for it; a later stop would
+   read the loop's own offset (row model-lock-offset) at about a fifth more CPU.
 
 Pump follower offset left as drawn
    The pump's dummy follower reads up to 28 mV low at 0.85 V at slow. That mismatches the up and

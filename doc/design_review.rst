@@ -236,9 +236,9 @@ The landing with the drawn ring, the logic's flow and the crossings was reviewed
 netlists, its 20 mismatch samples, the model bench's noise densities and its plots, with three
 probes of its own (a .noise deck of the ring's tail chain, band 25 from −40 to 125 °C, and the
 model on four textbook loop cases). Findings 1, 2, 4 to 7, 9, 11, 12, 14 and 15 are fixed in the ring,
-its bias and the benches. Findings 3, 8 and 10 belong to the CK buffers and the pump, and stay
-open on signoff/pending. The runs named below are those of the clean-clone CI run of 7de354d
-unless a row says otherwise.
+its bias and the benches. Findings 3, 8 and 10 belong to the CK buffers and the pump: 8 and
+10 are fixed, and 3 stays open on signoff/pending after its third attempt. The runs named
+below are those of the clean-clone CI run of 7de354d unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -271,8 +271,9 @@ unless a row says otherwise.
      - Breaks quadrature
      - Ring within 0.7°, each buffer within 1.2 ps.
      - The ring's part is built and split by device class (make clocks-mismatch, design notes).
-       The rebuilt buffers' delays still spread about 3 ps (1σ) in the deck, and row
-       quadrature stays on signoff/pending after its third attempt.
+       The rebuilt buffers' delays still spread 3.2 to 5.1 ps (1σ) in the deck, and row
+       quadrature, 5.889° in the worst of 20 samples in the clean-clone CI run of 22d96d1,
+       stays on signoff/pending after its third attempt.
    * - 4
      - The kit spreads each npn13G2 instance's area by 10% whatever its Nx, so a larger Nx buys
        no matching.
@@ -306,7 +307,8 @@ unless a row says otherwise.
      - Breaks CK at slow and −40 °C
      - Buffer sinks of wide hv NMOS, in saturation under 0.25 V.
      - Own rows buffer_edges at every corner and buffer_edges_cold and buffer_edges_hot at
-       slow (buffer bench, 1.6 GHz into 100 fF), with the delay as stretch rows.
+       slow (buffer bench, 1.6 GHz into 100 fF), with the delay as stretch rows: no edge lost
+       and at most 383.9 ps in the clean-clone CI run of 22d96d1.
    * - 9
      - The vco deck found no operating point at typical and 125 °C, nor the ring bench at fast,
        125 °C and the low supply.

@@ -118,7 +118,7 @@ The plan view is in `doc/ring_vco_layout.png`, which `python3 doc/layout_plot.py
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 7de354d (`signoff run
+Every figure below comes from the clean-clone `.ci/run` of commit 22d96d1 (`signoff run
 signoff/easel_strobe.toml` and `signoff run signoff/ring_vco.toml` side by side, 8 cores),
 unless its row says otherwise, and gives the worst of the typical, slow and fast corners.
 Every bench that holds the ring simulates its extraction (the project's netlist from Magic's,
@@ -128,53 +128,54 @@ same run.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| range_low | at most 1.0 GHz | 0.8809 GHz | fast | vco bench, extracted ring |
-| range_high | at least 1.6 GHz | 1.894 GHz | slow | vco bench, extracted ring |
-| band_overlap | at least 2% | 11.54% | slow | vco bench, extracted ring |
+| range_low | at most 1.0 GHz | 0.8806 GHz | fast | vco bench, extracted ring |
+| range_high | at least 1.6 GHz | 1.881 GHz | slow | vco bench, extracted ring |
+| band_overlap | at least 2% | 11.42% | slow | vco bench, extracted ring |
 | xo_negative_resistance | at least 150 Ω | 174.8 Ω | slow, 125 °C | xo bench, schematic |
 | xo_drive (stretch) | at most 100 µW | 65.88 µW | fast | xo bench, schematic |
-| bandwidth | 1.5 to 3.0 MHz | 1.941 to 2.427 MHz | slow | model |
-| peaking | at most 2 dB | 1.702 dB | fast | model |
+| bandwidth | 1.5 to 3.0 MHz | 1.914 to 2.418 MHz | slow | model |
+| peaking | at most 2 dB | 1.706 dB | fast | model |
 | relock | at most 3 µs | 1.54 µs | slow | model, event-driven |
-| calibration | at most 4 counts | 1 count | typical | model, band search on the corner's table |
-| cold_lock (stretch) | at most 40 µs | 36.44 µs | slow | model, event-driven |
-| jitter | at most 12 ps | 6.233 ps (5.513 at slow, 6.155 at typical) | fast | model, estimate from device noise |
-| quadrature | at most 4 deg, 20 mismatch samples | 8.694 deg, unmet (1.634 to 8.694, 14 of 20 over) | typical, sample 11 | clocks deck, extracted ring |
-| duty (stretch) | 47 to 53% | 50.54%; not measured at fast, where the deck finds no operating point | slow | clocks deck, extracted ring |
+| calibration | at most 4 counts | 1 count | slow and fast | model, band search on the corner's table |
+| cold_lock (stretch) | at most 40 µs | 36.3 µs | slow | model, event-driven |
+| jitter | at most 12 ps | 6.206 ps (5.453 at slow, 6.134 at typical) | fast | model, estimate from device noise |
+| quadrature | at most 4 deg, 20 mismatch samples | 5.889 deg, unmet (1.010 to 5.889, 8 of 20 over) | typical, sample 18 | clocks deck, extracted ring |
+| duty (stretch) | 47 to 53% | 51.47% (50.21% at slow, 50.59% at typical) | fast | clocks deck, extracted ring |
 | ring_top (ring_vco) | at least 1.6 GHz | met, SIGNOFF PASS | every corner | ring bench of signoff/ring_vco.toml, extracted ring |
-| lock_typical | at most 100 ps | 28.72 ps | typical | loop_whole bench, extracted ring |
-| power | at most 25 mW | 22.106 mW | typical | loop_whole bench, extracted ring |
-| model_agreement | at most 20% | 6.83% | typical | loop_whole bench against the model |
+| lock_typical | at most 100 ps | 71.04 ps | typical | loop_whole bench, extracted ring |
+| power | at most 25 mW | 22.717 mW | typical | loop_whole bench, extracted ring |
+| model_agreement | at most 20% | 7.22% | typical | loop_whole bench against the model |
 | lock_settle | at most 100 ps | 47.79 ps | slow | loop bench settling run (ring and dividers behavioural, fitted at the corner) |
 | lock_count | 0 cycles | 0 | every corner | loop bench, ten cycles on transistors |
 | lock_sign | correction opposes the offset | yes | every corner | loop bench, ten cycles on transistors |
-| reference_spur | at most −35 dBc | −64.19 dBc | fast | loop bench, ten cycles on transistors |
-| model_agreement_corners | at most 20% | 12.27% (6.761% at best) | slow | loop bench settling run against the model |
+| reference_spur | at most −35 dBc | −64.35 dBc | fast | loop bench, ten cycles on transistors |
+| model_agreement_corners | at most 20% | 11.73% (7.917% at best) | slow | loop bench settling run against the model |
 | logic_bench, logic_cases | no failure, at least 8 cases | 0 failures in 18 cases | | logic bench, cocotb on Icarus |
 | logic_reset, logic_reset_checked | no unknown output | 0 of 29 | | reset test, Icarus |
 | flow_routing, flow_setup, flow_hold | no violation, no negative slack | 0 violations, +0.1442 ns setup, +0.1044 ns hold | setup at slow, hold at fast Liberty | flow bench, OpenROAD flow on the control logic |
 | tail_noise_100k (own) | at most 150 nV/√Hz | 96.78 nV/√Hz | fast | tail_noise bench, .noise of the ring's tail chain with vtoi and bias, extracted ring |
 | tail_noise_1m (own) | at most 45 nV/√Hz | 43.32 nV/√Hz (36.51 at fast) | slow | tail_noise bench, extracted ring |
-| ring_enable (own) | at most 4.5% | 2.02% | slow, −40 °C | ring_enable deck, extracted ring |
-| noise_method, noise_method_floor (own) | ratio 0.8 to 1.25, floor at most 0.05 | 1.077, floor 5.7e-7 | typical | noise_check bench, 400 cycles with a seeded white current into i_p, extracted ring |
-| drift_vctrl_low, drift_vctrl_high (own) | 0.35 to 0.85 V | 0.5143 to 0.6534 V | slow | drift bench, band search at one temperature end and lock at the other, both ways, extracted ring |
-| preset_peaking (own) | at most 2 dB | 1.477 dB | fast | linear bench, the model's linear loop at loop_whole's preset state |
+| ring_enable (own) | at most 4.5% | 1.99% | slow, −40 °C | ring_enable deck, extracted ring |
+| noise_method, noise_method_floor (own) | ratio 0.8 to 1.25, floor at most 0.05 | 1.089, floor 1.0e-6 | typical | noise_check bench, 400 cycles with a seeded white current into i_p, extracted ring |
+| drift_vctrl_low, drift_vctrl_high (own) | 0.35 to 0.85 V | 0.5247 to 0.6694 V | slow | drift bench, band search at one temperature end and lock at the other, both ways, extracted ring |
+| preset_peaking (own) | at most 2 dB | 1.483 dB | fast | linear bench, the model's linear loop at loop_whole's preset state |
 | icp_r (own) | 72 mV ± 5% | 73.1 mV | slow | bias bench, schematic |
 | vref_preset_high, vref_preset_low (own) | at most 10 mV | 2.5 and 2.9 mV | slow | bias bench, schematic |
-| filter_preset (own) | at most 10 mV | 7.5 mV | slow | loop_filter bench, schematic |
-| pump_match (own, trims 0, 3, 7) | at most 5% | 3.8% | slow | charge_pump bench, schematic |
+| filter_preset (own) | at most 10 mV | 7.46 mV | slow | loop_filter bench, schematic |
+| pump_match (own, trims 0, 3, 7) | at most 5% | 3.77% | slow | charge_pump bench, schematic |
 | pfd_reset (own) | 150 to 250 ps | 159 to 244 ps | fast and slow | pfd bench, schematic |
 | divider_speed (own) | at least 4.25 GHz | 16.05 GHz | slow | cml_div2 bench, schematic |
 | divider_count (own) | 0 cycles | 0 | every corner | vco bench, the real divider at every point |
 | counter_count, counter_switch (own) | 0 cycles | 0 | every corner | cmos_div bench, schematic |
 | shifter_delay (own) | at most 2 ns | 1.32 ns | slow | level_up bench, schematic |
 | buffer_edges, buffer_edges_cold, buffer_edges_hot (own) | 0 edges lost at 1.6 GHz | 0 | every corner, and slow at −40 and 125 °C | buffer bench, the ring's swing through its load resistance into 100 fF, schematic |
-| buffer_delay (own, stretch) | at most 625 ps | 397.2 ps | slow, −40 °C | buffer bench, schematic |
+| buffer_delay (own, stretch) | at most 625 ps | 383.9 ps | slow (383.7 ps at −40 °C) | buffer bench, schematic |
 | pump_hold (own) | at most 50 mV | 47.00 mV | fast | pump_hold deck, PFD, pump at trim 7 and filter with the reference stopped and pump_off on the logic's edge, schematic |
 
 One binding row is measured and unmet, and listed with its best figure in `signoff/pending`:
-quadrature meets 4 deg without mismatch but not under it, because the four CK buffers' delays
-spread in the deck and the ring's own mismatch adds to it. The jitter estimate is 5.513 to 6.233 ps,
+quadrature meets 4 deg without mismatch (0.28 deg) but not under it, because each CK buffer's
+delay spreads 3.2 to 5.1 ps (1σ) in the deck, mostly from its MOS devices and tail current,
+and the ring's own I-to-Q lag 1.2 deg (design notes). The jitter estimate is 5.453 to 6.206 ps,
 97 to 98% of it from the ring, whose split tails now keep their noise referred to vctrl
 under 45 nV/√Hz at 1 MHz. The five planted faults (`tests/faults/`) are each caught by the same
 run: a filter resistor a quarter long by preset_peaking (the linear loop at loop_whole's preset
@@ -184,7 +185,7 @@ band 0's switch drains left off their capacitors in the ring's layout by LVS.
 
 The drawn ring passes DRC (without antenna and density rules), LVS and its capacitance-only
 extraction, and covers 59,437 µm² (from `signoff run signoff/ring_vco.toml`), which signs it
-off (SIGNOFF PASS). The largest step between adjacent bands is 5.34, 5.16 and 5.31% at typical, slow and
+off (SIGNOFF PASS). The largest step between adjacent bands is 5.30, 5.12 and 5.27% at typical, slow and
 fast. The ripple deck (20 mV peak at 50 MHz on vddh, which feeds the ring, its bias and the CK
 buffers) moves ck0's edge by 17.92 ps at typical, 19.07 ps at slow and 13.24 ps at fast, with
 no edge lost (`signoff sim signoff/easel_strobe.toml ripple --corner C --samples 0`, extracted
@@ -207,61 +208,69 @@ draws from a loop_whole run folder (loop.txt, loop.sp and run.json).
 
 The loop_whole bench runs the whole transistor deck at 1.6 GHz (N = 32) inside `signoff run`
 at the typical corner. It starts from the IP's own preset in band 24, the band that the typical
-table gives for 1.6 GHz at 0.6 V (0.6% slow), releases the preset and enables the PFD after two
-reference cycles. The crystal path starts from the state of a 1 µs warm-up of the crystal and
-xtal_osc alone, restarted so that the first reference edge after enable leads the first
-feedback edge by 1.9 ns, and the pump starts upward as the slow band needs. In the CI run the
-error fell under 100 ps 0.348 µs after enable, the largest error over the last 20 reference
-cycles was 28.72 ps, and the model, whose own settling from the same start takes
-0.320 µs, agreed within 6.83%. The model is started from the run's own state at enable
+table gives for 1.6 GHz at 0.6 V (0.87% slow in this run, 1.5861 GHz), releases the preset and
+enables the PFD after two reference cycles. The crystal path starts from the state of a 1 µs
+warm-up of the crystal and xtal_osc alone, restarted so that the first reference edge after
+enable leads the first feedback edge by 1.9 ns, and the pump starts upward as the slow band
+needs. In the CI run the error fell under 100 ps 0.508 µs after enable, the largest error
+over the last 20 reference cycles was 71.04 ps, and the model, whose own settling from the
+same start takes 0.500 µs, agreed within 7.22%. The error was still falling through the hold,
+from 71.0 to 39.2 ps, towards the transistor loop's offset of 30 to 54 ps (row
+model-lock-offset): with the rebuilt CK buffers on the ring, band 24 runs 0.26% slower than
+with the previous ones (1.5902 GHz in the run of bbbea1a, where the error fell under 100 ps
+after 0.348 µs and lock_typical was 28.71 ps), so the frequency error at enable adds to the
+starting phase error for longer. The model is started from the run's own state at enable
 and driven by the run's own reference edges, and model_agreement is the largest difference
 between the two phase errors over the run, in percent of the starting error. The stop is
 1.0 µs at 10 ps steps, which leaves 0.54 µs of settling before the 20-cycle hold:
-100,037 time points for 2666 s of CPU in that run. If the loop has not settled by the
+100,037 time points for 2273 s of CPU in that run. If the loop has not settled by the
 hold, lock_typical fails. The bench's minutes (100) are its only limit on the wall clock.
 
 ## CI
 
-The clean-clone `.ci/run` of commit bbbea1a, in a fresh folder with an empty HOME on this
+The clean-clone `.ci/run` of commit 22d96d1, in a fresh folder with an empty HOME on this
 machine's 8 cores, passed (SIGNOFF OPEN for `signoff/easel_strobe.toml`, whose one failing row,
 quadrature, is in `signoff/pending`, and SIGNOFF PASS for `signoff/ring_vco.toml`) and printed
-2992 s (49.9 minutes) of wall and 21,629 s (360.5 minutes) of CPU. The wall is the setup
-(installs and the ring's layout, with the tests beside the sign-off), the spec stage (2807 s,
-set by loop_whole, which starts first) and the faults stage (180 s). The project's budget is
-55 minutes of wall and 300 of CPU, with an aim of 45 minutes, so the wall is met and the CPU
-is not (row ci-cpu in `signoff/pending`). The benches that hold the revised ring set the CPU:
-the vco bench at three corners, the model and loop benches at three corners, loop_whole and
-the drift bench. A deck above 60 °C is now solved at its own temperature first and swept up
-from 27 °C only where that fails, which halved the vco bench at slow (4303 to 2147 s), and
-the loop bench's ten cycles start from its alignment run's operating point. A busier machine
-gave 87 minutes of wall and 623 minutes of CPU for the tree before these cuts, where the ring
-bench at slow ran past its 20 minutes. What was tried to shorten the benches is in
-`doc/design_notes.rst`.
+2943 s (49.0 minutes) of wall and 22,008 s (366.8 minutes) of CPU. The wall is the setup
+(installs and the ring's layout, with the tests beside the sign-off), the spec stage (2783 s,
+set by loop_whole, which starts first and took 46.3 minutes) and the faults stage (154 s).
+The project's budget is 55 minutes of wall and 300 of CPU, with an aim of 45 minutes, so the
+wall is met and the CPU is not (row ci-cpu in `signoff/pending`). The benches that hold the
+revised ring set the CPU: the vco bench at three corners, the model and loop benches at three
+corners, loop_whole and the drift bench. A deck above 60 °C is solved at its own temperature
+first and swept up from 27 °C only where that fails, which halved the vco bench at slow (4303
+to 2147 s), and the loop bench's ten cycles start from its alignment run's operating point.
+The rebuilt CK buffers, with one instance a device past the first inverter, cost about what the
+previous ones did; with every CMOS device as four instances they had taken the same CI to 76.1
+minutes of wall and 550.6 of CPU (commit 5bcc4cd). A busier machine gave 87 minutes of wall
+and 623 minutes of CPU for an earlier tree, where the ring bench at slow ran past its 20
+minutes. What was tried to shorten the benches is in `doc/design_notes.rst`.
 
-CPU of each bench in seconds in the run of bbbea1a (cpu_s as printed by the bench, or ngspice's
+CPU of each bench in seconds in the run of 22d96d1 (cpu_s as printed by the bench, or ngspice's
 analysis time for a deck):
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| loop_whole | 2245 | | |
-| vco | 1081 | 2147 | 1171 |
-| loop | 946 | 1201 | 1132 |
-| model | 678 | 1195 | 827 |
-| drift | 677 | 408 | 812 |
-| noise_check | 927 | | |
-| clocks (three corners, and 20 samples at typical) | 43, and 913 for the 20 samples together | 45 | 4 (no operating point) |
-| xo | 291 | 263 | 385 |
-| ring (signoff/ring_vco.toml) | 99 | 259 | 110 |
-| counter | 225 | 209 | 224 |
-| divider | 140 | 106 | 227 |
-| linear | 37 | 106 | 47 |
-| pfd | 65 | 67 | 72 |
-| pump_hold (two runs a corner) | 92 | 86 | 85 |
-| ring_enable | | 189 at −40 °C | |
-| bias (three temperatures a corner) | 6 | 6 | 7 |
-| pump | 24 | 23 | 24 |
-| flow | 235 | | |
-| logic | 127 | | |
+| loop_whole | 2273 | | |
+| vco | 1097 | 2119 | 1212 |
+| loop | 976 | 1220 | 1163 |
+| model | 726 | 1125 | 865 |
+| drift | 700 | 421 | 828 |
+| noise_check | 959 | | |
+| clocks (three corners, and 20 samples at typical) | 61, and 1133 for the 20 samples together | 66 | 94 |
+| xo | 273 | 255 | 371 |
+| ring (signoff/ring_vco.toml) | 103 | 242 | 115 |
+| counter | 227 | 218 | 231 |
+| divider | 132 | 96 | 219 |
+| linear | 40 | 105 | 47 |
+| pfd | 63 | 64 | 64 |
+| pump_hold (two runs a corner) | 88 | 85 | 80 |
+| ring_enable | | 199 at −40 °C | |
+| bias (three temperatures a corner) | 7 | 7 | 7 |
+| pump | 25 | 23 | 24 |
+| buffer | 2 | 6, with −40 °C | 2 |
+| flow | 253 | | |
+| logic | 133 | | |
 
 tail_noise prints no CPU figure; each of its .noise runs takes under 30 s.
 
