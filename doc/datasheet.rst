@@ -24,7 +24,7 @@ for each of the four rates by counting the divider output against the reference,
 loop at the selected rate. It also flags lock, loss of lock and loss of reference, and holds the
 standby state.
 
-The IP is not signed off. Two binding rows (jitter and quadrature) are measured and unmet (see
+The IP is not signed off. One binding row (quadrature) is measured and unmet (see
 `Unmet rows and open items`_).
 
 Block diagram
@@ -399,7 +399,7 @@ Frequency plan
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 12 8 14 8 16 34
+   :widths: 12 16 10 20 10 32
 
    * - Rate
      - CK (GHz)
@@ -407,72 +407,68 @@ Frequency plan
      - CMOS modulus
      - sel
      - After ÷4 (MHz)
-     - Band found (typical, slow, fast)
    * - 0
      - 1.0
      - 20
      - 5
      - 00
      - 250
-     - 12, 14, 7
    * - 1
      - 1.2
      - 24
      - 6
      - 01
      - 300
-     - 18, 20, 14
    * - 2
      - 1.4
      - 28
      - 7
      - 10
      - 350
-     - 22, 24, 19
    * - 3
      - 1.6
      - 32
      - 8
      - 11
      - 400
-     - 25, 27, 23
 
-The bands are those that the band search finds on each corner's band table in the model bench
-of the CI run (see `Results`_). The 32 bands span 0.64 to 2.73 GHz over the control window and
-the corners (vco bench, extracted ring), and adjacent bands overlap by at least 12.2%. A new sel
-takes effect at the divider's terminal count, so no short or long cycle reaches the PFD.
+The band search at start-up chooses each rate's band on the part itself. At typical, 1.6 GHz
+lies nearest band 24, which runs at 1.5861 GHz at vctrl = 0.6 V (loop_whole bench, typical,
+clean-clone CI run of 22d96d1, extracted ring); the bands that the other rates and corners
+find are not given here. At every corner the slowest band reaches 0.8806 GHz or lower and the
+fastest 1.881 GHz or higher across the control window, and adjacent bands overlap by at least
+11.42% (rows range_low, range_high and band_overlap in `Results`_, vco bench, extracted ring).
+A new sel takes effect at the divider's terminal count, so no short or long cycle reaches the
+PFD.
 
 Loop
 ----
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 60 40
 
    * - Quantity
      - Design value
-     - Fitted in the CI run (typical, slow, fast)
    * - Pump current Icp at trim 3
      - 56 µA
-     - up 57.9, 57.1, 59.0 µA
    * - Filter resistor R (rppd)
      - 9.0 kΩ
-     - 9.00, 10.1, 8.03 kΩ
    * - Filter capacitor C (cap_cmim)
      - 44 pF
-     - 44.1, 48.5, 39.7 pF
    * - Ripple capacitor C2 (cap_cmim)
      - 1.5 pF
-     - 1.51, 1.66, 1.36 pF
    * - PFD reset pulse
      - 150 to 250 ps
-     - 199, 244, 159 ps
    * - Closed-loop bandwidth
      - 2.2 MHz
-     - 2.27 to 2.63 MHz over rates and corners
    * - Phase margin
      - 68°
-     - 68.0° to 69.4°
+
+Over rates and corners the model fitted to the block benches gives a closed-loop bandwidth of
+1.914 to 2.418 MHz and at most 1.706 dB of peaking, Icp·R is 73.1 mV at its worst (slow), and
+the PFD reset pulse is 159 to 244 ps (rows bandwidth, peaking, icp_r and pfd_reset in
+`Results`_). No row reports the phase margin; the peaking row stands for it.
 
 R is set by the critical-damping rule R = 2·sqrt(N/(Kvco·Icp·C)), with Kvco in Hz/V, which is
 equation (4) of section I of "Using the gate capacitance of a MOS transistor as the loop-filter
@@ -486,8 +482,9 @@ For context, the same paper reports a 130 nm processor PLL family with Ic = 3 µ
 Cd = 15 pF and Rd = 54 kΩ, locking in about 25 µs, whose area fell fourfold when MOS gate
 capacitance replaced metal capacitors (section IV). easel-strobe keeps the filter in cap_cmim
 (1.5 fF/µm²), which costs about 30,300 µm² for C and C2 but has no gate leakage. The pump
-leaks 0.009 to 0.43 nA (pump fit of the model bench, CI run), so the static offset ψ = I_leak/I of
-section III.B is negligible against 56 µA.
+leaks 0.009 to 0.43 nA (pump fit of the model bench, clean-clone CI run of 30b0bc8 of the
+first drawn ring; the pump's schematic has not changed since), so the static offset
+ψ = I_leak/I of section III.B is negligible against 56 µA.
 
 Results
 -------
@@ -495,14 +492,10 @@ Results
 Unless a row says otherwise, every figure in the tables of this section comes from the
 clean-clone CI run of commit 22d96d1 (``signoff run`` on ``signoff/easel_strobe.toml`` and
 ``signoff/ring_vco.toml``), with the revised ring (split tails, four HBT instances a
-transistor) and the rebuilt CK buffers, and is the worst of the typical, slow and fast corners. Elsewhere in this
-datasheet "the CI run" is the clean-clone CI run of commit 30b0bc8 of the first drawn ring,
-made before the band capacitors were sized for binary steps and before cml_to_cmos had its
-differential input stage, and those sections have not been brought up to the revised ring.
-Every bench that holds the
-ring simulates its extracted layout. The other blocks are schematics with junction areas and
-estimated wire loads. Model figures come from the phase-domain model fitted at each corner to
-the block benches of the same run. The sign-off tables of that run label every analog figure
+transistor) and the rebuilt CK buffers, and is the worst of the typical, slow and fast
+corners. Every bench that holds the ring simulates its extracted layout. The other blocks are
+schematics with junction areas and estimated wire loads. Model figures come from the
+phase-domain model fitted at each corner to the block benches of the same run. The sign-off tables of that run label every analog figure
 "schematic", because the configuration is of kind models and the benches load the extracted
 ring themselves.
 
@@ -591,10 +584,15 @@ ring themselves.
      - typical
      - loop_whole bench, extracted ring
    * - power
-     - at most 25 mW
+     - at most 23.8 mW
      - 22.717 mW
      - typical
-     - loop_whole bench, extracted ring
+     - loop_whole bench, analog top level, extracted ring
+   * - logic_power
+     - at most 1.2 mW
+     - not built (1.82 mW with the slow Liberty, 2.76 mW with the fast one)
+     - typical Liberty
+     - flow bench, OpenROAD flow on the control logic; no typical-Liberty run
    * - model_agreement
      - at most 20%
      - 7.22%
@@ -750,15 +748,19 @@ The project's own rows, from the same run:
      - buffer bench, schematic
 
 Power is taken over the last 20 reference cycles of the loop_whole run, at 1.6 GHz in lock, from
-both supplies of the analog top level. It leaves out the logic, which the OpenROAD flow puts
-at 1.82 mW with the slow Liberty and 2.76 mW with the fast one, in lock at 1.6 GHz (ref_logic
-and fb_clk at 50 MHz, div4_clk at 400 MHz, input activity 0.1). With the logic the IP stays
-under the 25 mW row. Power in standby has not been simulated.
+both supplies of the analog top level, which the power row holds to 23.8 mW. It leaves out the
+logic, which the logic_power row holds to 1.2 mW with the typical Liberty; the two rows make
+the specification's 25 mW. The OpenROAD flow puts the logic at 1.82 mW with the slow Liberty
+and 2.76 mW with the fast one, in lock at 1.6 GHz (ref_logic and fb_clk at 50 MHz, div4_clk at
+400 MHz, input activity 0.1). With the logic's slow-Liberty figure the IP takes 24.54 mW, and
+with its fast-Liberty figure 25.48 mW. The logic has not been run with the typical Liberty, so
+logic_power has no figure yet and stands in ``signoff/pending``. Power in standby has not been
+simulated.
 
-In the loop_whole run of the CI run the ring ran at 1.5902 GHz during the preset in band 24
-against 1.5903 GHz in the model's band table. The crystal path started from its warm-up with
-the feedback 1891 ps late at the first reference edge after enable, and the error fell under
-100 ps 0.348 µs after enable and stayed within 28.72 ps over the last 20 reference cycles.
+In the loop_whole run of the CI run of 22d96d1 the ring ran at 1.5861 GHz during the preset in
+band 24, 0.87% under 1.6 GHz. The crystal path started from its warm-up with the first reference
+edge after enable 1.9 ns ahead of the first feedback edge, and the error fell under 100 ps
+0.508 µs after enable and stayed within 71.04 ps over the last 20 reference cycles.
 
 Timing
 ------
@@ -787,20 +789,20 @@ Timing
      - logic
    * - Cold lock from xtal_ready
      - The four searches, 8 cycles of preset, then lock to within 100 ps.
-     - 35.4 to 36.3 µs
-     - model, CI run
+     - at most 36.3 µs
+     - model, row cold_lock (`Results`_)
    * - locked
      - Rises after two 64-cycle windows with exactly 64 fb_clk edges, after 8 settling cycles.
      - 2.7 µs at the earliest
      - logic
    * - Rate change
      - A write of rate loads the stored n and band and keeps vctrl.
-     - 0.28 to 1.54 µs to 100 ps
-     - model, CI run
+     - at most 1.54 µs to 100 ps, to an adjacent rate
+     - model, row relock (`Results`_)
    * - Rate change with preset
      - As above, with 8 cycles of preset first (for comparison).
      - 0.52 to 1.86 µs to 100 ps
-     - model, CI run
+     - model, clean-clone CI run of 30b0bc8 of the first drawn ring
    * - Wake from standby
      - 8 cycles of preset, then the loop closes on the stored band.
      - 160 ns and relock
@@ -906,7 +908,8 @@ limits of this design.
 
    * - Parameter
      - Published IC
-     - xtal_osc (xo bench, schematic, CI run)
+     - xtal_osc (xo bench, schematic, clean-clone CI run of 30b0bc8; xtal_osc and the xo
+       bench's measurements have not changed since)
    * - Dynamic current
      - at most 0.42 mA/MHz
      - 0.0036 to 0.0050 mA/MHz. This is the whole supply current in steady oscillation (0.18
@@ -936,7 +939,8 @@ Start-up time
 
 The swing grows by one e-fold in 2·Ls/(Rn − Rs), where Rn is the magnitude of the negative
 resistance. With Ls = 3.38 mH (3 fF at 50 MHz), a typical
-Rs of 30 Ω and Rn of 174.8 Ω (slow, 125 °C) to 202.3 Ω (typical) from the xo bench of the CI run,
+Rs of 30 Ω and Rn of 174.8 Ω (slow, 125 °C, xo bench, clean-clone CI run of 22d96d1) to
+202.3 Ω (typical, the same bench in that of 30b0bc8),
 an e-fold takes 39 to 47 µs. From the motional branch's thermal current, sqrt(kT/Ls) or about
 1 nA, to the steady 2 mA peak is 14.5 e-folds, so start-up takes 0.57 to 0.68 ms. A crystal at
 the 50 Ω maximum ESR at slow takes 54 µs an e-fold and 0.79 ms. The −R figures are small-signal
@@ -1051,6 +1055,9 @@ unmet on the first drawn ring (37.2 ps at slow), is met on the revised ring at 5
 
 The following are known and not yet closed. Each stands in ``signoff/pending``.
 
+- logic_power has no figure: the flow bench gives the logic's power with the slow Liberty
+  (1.82 mW) and the fast one (2.76 mW), both over the row's 1.2 mW, and not with the typical
+  Liberty, where the row is judged.
 - cml_to_cmos reads in_p − in_n through a degenerated pair with constant tail currents, so
   supply ripple reaches the pair's collector whole. 20 mV peak at 50 MHz on vddh moves the ck0
   edge by 17.92 ps at typical, 19.07 ps at slow and 13.24 ps at fast, with no edge lost (ripple

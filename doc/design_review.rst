@@ -435,3 +435,22 @@ Review of CI's length
      - The jitter estimate stays in the model bench.
      - cpu_s of the model bench in the run of c6c62bc: 523, 741 and 627 s, of which the noise
        estimate took 214, 247 and 273 s.
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Jitter stated unmet, an old lock run, the first ring's bands and loop fit, and a 25 mW
+       margin from the logic's slow-Liberty power.
+     - Misleads users
+     - Figures from the Results table's run, or withdrawn.
+     - No test; text only.

@@ -143,7 +143,8 @@ same run.
 | duty (stretch) | 47 to 53% | 51.47% (50.21% at slow, 50.59% at typical) | fast | clocks deck, extracted ring |
 | ring_top (ring_vco) | at least 1.6 GHz | met, SIGNOFF PASS | every corner | ring bench of signoff/ring_vco.toml, extracted ring |
 | lock_typical | at most 100 ps | 71.04 ps | typical | loop_whole bench, extracted ring |
-| power | at most 25 mW | 22.717 mW | typical | loop_whole bench, extracted ring |
+| power | at most 23.8 mW | 22.717 mW | typical | loop_whole bench, analog top level, extracted ring |
+| logic_power | at most 1.2 mW | not built (1.82 mW with the slow Liberty, 2.76 mW with the fast one) | typical Liberty | flow bench, OpenROAD flow on the control logic; no typical-Liberty run |
 | model_agreement | at most 20% | 7.22% | typical | loop_whole bench against the model |
 | lock_settle | at most 100 ps | 47.79 ps | slow | loop bench settling run (ring and dividers behavioural, fitted at the corner) |
 | lock_count | 0 cycles | 0 | every corner | loop bench, ten cycles on transistors |
@@ -196,8 +197,11 @@ tail current lets the ripple reach its pair's collector whole (row buffer-common
 The control logic goes through the stock OpenROAD flow in the flow bench on two threads:
 1,339 cells and 1.82 mW with the slow Liberty and 2.76 mW with the fast one in lock at
 1.6 GHz (flow bench, in 312 s), and 23,732 µm² of standard cells (flow bench, clean-clone CI run
-of c6c62bc; the logic has not changed since). That replaces the plan's 0.5 mW for the logic, and the IP with its logic stays
-under the 25 mW row. The datasheet gives the rest of the area.
+of c6c62bc; the logic has not changed since). That replaces the plan's 0.5 mW for the logic.
+With the logic's slow-Liberty figure the IP takes 24.54 mW, and with its fast-Liberty figure
+25.48 mW. The logic has not been run with the typical Liberty, where the logic_power row holds
+it to 1.2 mW beside the power row's 23.8 mW for the analog top level, so logic_power is listed
+in `signoff/pending` as not built. The datasheet gives the rest of the area.
 
 The tuning curves of every band at the three corners are in `doc/tuning_curves.png`, which
 `doc/plots.py` draws from the vco bench's tables of that run, and the phase noise by source at
