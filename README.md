@@ -248,7 +248,12 @@ The rebuilt CK buffers, with one instance a device past the first inverter, cost
 previous ones did; with every CMOS device as four instances they had taken the same CI to 76.1
 minutes of wall and 550.6 of CPU (commit 5bcc4cd). A busier machine gave 87 minutes of wall
 and 623 minutes of CPU for an earlier tree, where the ring bench at slow ran past its 20
-minutes. What was tried to shorten the benches is in `doc/design_notes.rst`.
+minutes. The clean-clone `.ci/run` of 3719078, whose circuits and benches are those of 22d96d1
+and which gave the same figures (71.04 ps over loop_whole's 100,037 points), passed with the
+same two verdicts and printed 4616 s (76.9 minutes) of wall and 33,679 s (561.3 minutes) of CPU:
+loop_whole took 3575 s and the vco bench 2072, 3392 and 2228 s, about 1.6 times the CPU for
+the same work, so the 76.1 minutes of 5bcc4cd cannot be laid on its four instances alone.
+What was tried to shorten the benches is in `doc/design_notes.rst`.
 
 CPU of each bench in seconds in the run of 22d96d1 (cpu_s as printed by the bench, or ngspice's
 analysis time for a deck):
