@@ -453,4 +453,4 @@ Review of the datasheet
        margin from the logic's slow-Liberty power.
      - Misleads users
      - Figures from the Results table's run, or withdrawn.
-     - No test; text only.
+     - Read against the Results table of the CI run of 22d96d1; no test reads text.
