@@ -610,6 +610,19 @@ The latch resistors put a row off the 5 nm grid
    each resistor on a 10 nm step. The kit's deck, without density and antenna rules, finds
    nothing.
 
+The far ends of three gate capacitors were out of a substrate tie's reach
+   Cause: xcgd, xcge and xcgf, in the band row below the lower bank, are thick-oxide NMOS
+   capacitors with 20 µm fingers, and each was tied to the substrate only along its source
+   bar. The far 0.7 µm of each, under its gate bar, lay up to 20.7 µm from that tie, against
+   LU.b's 20 µm for any portion of N+Activ in PWell. The kit's KLayout deck keeps an N+Activ
+   shape whole when it touches the grown tie region, so its LU.b, and the sign-off's DRC that
+   runs it, found nothing. Fix: a contacted pSD tie runs under the row beyond its channel
+   (0.5 µm past the last track, 0.4 µm high) and is joined to vss through each capacitor's
+   source pin; it adds 0.78 µm to the cell's height. layout/latchup.py judges every part of
+   N+Activ in PWell against the tie region grown in the deck's own 0.5 µm octagon steps, and
+   tests/test_latchup.py runs it on the built ring (before the fix: the three parts centred at
+   x = −64.29, −32.03 and 0.23 µm, y = −131.85 µm; after it: none of 102 N+Activ shapes).
+
 Parts of one bench read a half-written .spiceinit
    With the vco bench's bands in four processes in one folder, every run copied .spiceinit
    into the folder, and one part read it half written: band 30 failed with "Unknown model

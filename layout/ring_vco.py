@@ -832,6 +832,25 @@ def draw_band(plan):
     router = Router(Frame(1, 1))
     plan.positions = {}
     _, far = draw_quarter(router, frame, BAND_ROWS, devices, plan.hbt, x0, start, plan.positions)
+
+    # substrate tie beyond the last channel: the gate capacitors' 20 um fingers put their far
+    # ends 20.7 um from their own source-side ties, past LU.b's 20 um, so the row is tied on
+    # both sides; it is joined to vss through each capacitor's source pin
+    last = [name for name in BAND_ROWS[-1] if not name.startswith("@")]
+    tie_left = plan.positions[last[0]][0] + 1.2
+    tie_right = plan.positions[last[-1]][2] - 1.2 - ROW_GAP
+    tie_y = far + 0.5
+    frame.box("activ", tie_left, tie_y, tie_right, tie_y + 0.4)
+    frame.box("psd", tie_left - 0.03, tie_y - 0.03, tie_right + 0.03, tie_y + 0.43)
+    sources = [plan.positions[name][2] - ROW_GAP - 0.3 for name in last]
+    frame.box("m1", tie_left, tie_y, max(tie_right, sources[-1] + 0.2), tie_y + 0.4)
+    count = int((tie_right - tie_left - 0.14 - 0.16) / 0.36) + 1
+    first = tie_left + (tie_right - tie_left - (count - 1) * 0.36 - 0.16) / 2
+    for index in range(count):
+        x = first + index * 0.36
+        frame.box("cont", x, tie_y + 0.12, x + 0.16, tie_y + 0.28)
+    for source_x in sources:
+        router.pin("vss", (frame.sy, len(BAND_ROWS) - 1), source_x, -(tie_y + 0.2), via=True)
     plan.band_bottom = far
     right = plan.routers["input"]
 
