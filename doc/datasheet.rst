@@ -973,10 +973,11 @@ Area
      - Area (µm²)
      - Basis
    * - ring_vco
-     - 59,437
-     - Drawn, DRC and LVS clean (signoff run of signoff/ring_vco.toml in the clean-clone CI run
-       of 22d96d1). The revised ring is 282.4 µm by 210.5 µm with its tail section and its
-       20 pF tail filter; the first drawn ring was 10,955 µm².
+     - 59,657
+     - Drawn, DRC and LVS clean (``signoff run signoff/ring_vco.toml --only drc,lvs,pex`` at
+       commit f81fad7). The revised ring is 282.4 µm by 211.3 µm with its tail section, its
+       20 pF tail filter and the substrate tie under its gate capacitors; the first drawn ring
+       was 10,955 µm².
    * - xtal_osc
      - 41,456
      - Capacitors and resistors of the schematic, of which 26,912 µm² is the 40 pF bypass of
@@ -1000,7 +1001,10 @@ leave out transistors, wiring and spacing. The whole IP therefore needs more tha
 167,000 µm² that the table sums to. The top level's wire loads were estimated for a 300 µm by
 200 µm floorplan, which is smaller than the capacitors alone, so they may be low.
 
-The ring's DRC ran without antenna rules and without density rules.
+The ring's DRC ran without antenna rules and without density rules. The kit's deck judges
+LU.b (N+Activ in PWell within 20 µm of a substrate tie) shape by shape; ``layout/latchup.py``
+judges every part of each shape, and ``tests/test_latchup.py`` finds no part of the ring's
+N+Activ out of reach (layout of commit f81fad7).
 
 Figures
 -------
@@ -1024,7 +1028,7 @@ Figures
 .. figure:: ring_vco_layout.png
 
    Plan view of the drawn ring (``layout/ring_vco.py``), drawn by ``doc/layout_plot.py`` from
-   ``build/gds/ring_vco.gds``.
+   ``build/gds/ring_vco.gds`` of commit f81fad7.
 
 Unmet rows and open items
 -------------------------

@@ -454,3 +454,22 @@ Review of the datasheet
      - Misleads users
      - Figures from the Results table's run, or withdrawn.
      - Read against the Results table of the CI run of 22d96d1; no test reads text.
+
+Review of the drawn ring's substrate ties
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Three gate capacitors' far ends lay 20.7 µm from a substrate tie, past LU.b's 20 µm,
+       while the kit's deck, judging whole shapes, passed them.
+     - Latch-up rule broken
+     - A contacted tie under the row, joined to vss (design notes, "Drawn ring").
+     - tests/test_latchup.py: drawn cases of known answer, and the built ring, part by part.

@@ -102,7 +102,8 @@ half has its twin at the mirror position in the Q half. The gain cell's steering
 interleaved ABBA ABBA in their row, and its level diodes form one common-centroid group across
 the I and Q halves. The tail filter (xrf, and 20 pF of
 thick-oxide gate capacitance under three MIMs), the level capacitor and the band inverters sit
-in a band below the lower capacitor bank. The cell is 282.4 µm by 210.5 µm.
+in a band below the lower capacitor bank, with a substrate tie along both sides of its row of
+gate capacitors. The cell is 282.4 µm by 211.3 µm.
 
 `make layout` writes `build/gds/ring_vco.gds`, extracts it with `signoff extract` and writes `build/extracted/own/ring_vco.spice` through
 `layout/extracted.py`: Magic's netlist with the parallel MOS fingers merged into one device
@@ -114,7 +115,8 @@ real next stages, vtoi and bias from `circuits/`), and a planted layout fault.
 
 The fixed capacitors (75 fF) and the band unit (11.22 fF) were set on the extraction, which adds
 about 52 fF to each output and 33 to 55 fF to each tail node (see `doc/design_notes.rst`).
-The plan view is in `doc/ring_vco_layout.png`, which `python3 doc/layout_plot.py build/gds/ring_vco.gds doc/ring_vco_layout.png` draws.
+The plan view is in `doc/ring_vco_layout.png`, which `python3 doc/layout_plot.py build/gds/ring_vco.gds doc/ring_vco_layout.png` draws
+(drawn from the layout of commit f81fad7).
 
 ## Results
 
@@ -185,8 +187,13 @@ pump_hold, a lock window on the rising edge of ref_logic by the logic bench's sk
 band 0's switch drains left off their capacitors in the ring's layout by LVS.
 
 The drawn ring passes DRC (without antenna and density rules), LVS and its capacitance-only
-extraction, and covers 59,437 µm² (from `signoff run signoff/ring_vco.toml`), which signs it
-off (SIGNOFF PASS). The largest step between adjacent bands is 5.30, 5.12 and 5.27% at typical, slow and
+extraction, and covers 59,657 µm² (from `signoff run signoff/ring_vco.toml --only drc,lvs,pex`
+at commit f81fad7), and the whole of that run signs it off (SIGNOFF PASS in the clean-clone CI
+run of 22d96d1, before the substrate tie below was added). The kit's deck judges LU.b (N+Activ
+in PWell within 20 µm of a substrate tie) shape by shape and passes a shape that touches the
+tie region anywhere; `layout/latchup.py` judges every part of each shape, and
+`tests/test_latchup.py` finds none of the ring's 102 N+Activ shapes in PWell with a part out
+of reach. The largest step between adjacent bands is 5.30, 5.12 and 5.27% at typical, slow and
 fast. The ripple deck (20 mV peak at 50 MHz on vddh, which feeds the ring, its bias and the CK
 buffers) moves ck0's edge by 17.92 ps at typical, 19.07 ps at slow and 13.24 ps at fast, with
 no edge lost (`signoff sim signoff/easel_strobe.toml ripple --corner C --samples 0`, extracted
