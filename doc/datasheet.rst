@@ -974,8 +974,8 @@ Area
      - Basis
    * - ring_vco
      - 59,657
-     - Drawn, DRC and LVS clean (``signoff run signoff/ring_vco.toml --only drc,lvs,pex`` at
-       commit f81fad7). The revised ring is 282.4 µm by 211.3 µm with its tail section, its
+     - Drawn, DRC and LVS clean (signoff run of signoff/ring_vco.toml in the clean-clone CI run
+       of ccc965e). The revised ring is 282.4 µm by 211.3 µm with its tail section, its
        20 pF tail filter and the substrate tie under its gate capacitors; the first drawn ring
        was 10,955 µm².
    * - xtal_osc

@@ -187,13 +187,12 @@ pump_hold, a lock window on the rising edge of ref_logic by the logic bench's sk
 band 0's switch drains left off their capacitors in the ring's layout by LVS.
 
 The drawn ring passes DRC (without antenna and density rules), LVS and its capacitance-only
-extraction, and covers 59,657 µm² (from `signoff run signoff/ring_vco.toml --only drc,lvs,pex`
-at commit f81fad7), and the whole of that run signs it off (SIGNOFF PASS in the clean-clone CI
-run of 22d96d1, before the substrate tie below was added). The kit's deck judges LU.b (N+Activ
+extraction, and covers 59,657 µm² (from `signoff run signoff/ring_vco.toml`), which signs it
+off (SIGNOFF PASS, clean-clone CI run of ccc965e). The kit's deck judges LU.b (N+Activ
 in PWell within 20 µm of a substrate tie) shape by shape and passes a shape that touches the
-tie region anywhere; `layout/latchup.py` judges every part of each shape, and
-`tests/test_latchup.py` finds none of the ring's 102 N+Activ shapes in PWell with a part out
-of reach. The largest step between adjacent bands is 5.30, 5.12 and 5.27% at typical, slow and
+tie region anywhere; `layout/latchup.py` judges every part of each shape. On the layout of
+ccc965e it finds none of the ring's 102 N+Activ shapes in PWell with a part out of reach, and
+`tests/test_latchup.py` judges the built ring so in every test run. The largest step between adjacent bands is 5.30, 5.12 and 5.27% at typical, slow and
 fast. The ripple deck (20 mV peak at 50 MHz on vddh, which feeds the ring, its bias and the CK
 buffers) moves ck0's edge by 17.92 ps at typical, 19.07 ps at slow and 13.24 ps at fast, with
 no edge lost (`signoff sim signoff/easel_strobe.toml ripple --corner C --samples 0`, extracted
@@ -260,6 +259,10 @@ and which gave the same figures (71.04 ps over loop_whole's 100,037 points), pas
 same two verdicts and printed 4616 s (76.9 minutes) of wall and 33,679 s (561.3 minutes) of CPU:
 loop_whole took 3575 s and the vco bench 2072, 3392 and 2228 s, about 1.6 times the CPU for
 the same work, so the 76.1 minutes of 5bcc4cd cannot be laid on its four instances alone.
+The clean-clone `.ci/run` of ccc965e, with the ring's added substrate tie and the same
+figures again (area aside, 59,657 µm²), passed with the same verdicts and printed 3904 s
+(65.1 minutes) of wall and 27,375 s (456.3 minutes) of CPU: loop_whole took 2995 s and the vco
+bench 1429, 2397 and 1549 s.
 What was tried to shorten the benches is in `doc/design_notes.rst`.
 
 CPU of each bench in seconds in the run of 22d96d1 (cpu_s as printed by the bench, or ngspice's
