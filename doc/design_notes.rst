@@ -617,9 +617,10 @@ The far ends of three gate capacitors were out of a substrate tie's reach
    LU.b's 20 µm for any portion of N+Activ in PWell. The kit's KLayout deck keeps an N+Activ
    shape whole when it touches the grown tie region, so its LU.b, and the sign-off's DRC that
    runs it, found nothing. Fix: a contacted pSD tie runs under the row beyond its channel
-   (0.5 µm past the last track, 0.4 µm high) and is joined to vss through each capacitor's
-   source pin; it adds 0.78 µm to the cell's height. layout/latchup.py judges every part of
-   N+Activ in PWell against the tie region grown in the deck's own 0.5 µm octagon steps, and
+   (0.5 µm past the last track, 0.4 µm high) and is joined to the channel's vss track by a
+   Metal2 stub at each capacitor's source pin; it adds 0.78 µm to the cell's height.
+   layout/latchup.py judges every part of N+Activ in PWell against the tie region grown in the
+   deck's own 0.5 µm octagon steps, and
    tests/test_latchup.py runs it on the built ring (before the fix: the three parts centred at
    x = −64.29, −32.03 and 0.23 µm, y = −131.85 µm; after it: none of 102 N+Activ shapes).
 

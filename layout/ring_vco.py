@@ -835,7 +835,7 @@ def draw_band(plan):
 
     # substrate tie beyond the last channel: the gate capacitors' 20 um fingers put their far
     # ends 20.7 um from their own source-side ties, past LU.b's 20 um, so the row is tied on
-    # both sides; it is joined to vss through each capacitor's source pin
+    # both sides; a Metal2 stub at each capacitor's source pin joins it to the channel's vss track
     last = [name for name in BAND_ROWS[-1] if not name.startswith("@")]
     tie_left = plan.positions[last[0]][0] + 1.2
     tie_right = plan.positions[last[-1]][2] - 1.2 - ROW_GAP
